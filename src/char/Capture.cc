@@ -1,0 +1,82 @@
+#include "char/Capture.hh"
+
+#include <algorithm>
+
+namespace notch::chr {
+
+bool capturesRise(CaptureKind k) {
+  return k == CaptureKind::RiseSettled || k == CaptureKind::SetupRise ||
+         k == CaptureKind::HoldFall;
+}
+
+bool dPostRises(CaptureKind k) {
+  return k == CaptureKind::RiseSettled || k == CaptureKind::SetupRise ||
+         k == CaptureKind::HoldRise;
+}
+
+deck::DeckTemplate captureDeck(const CellContext &ctx, CaptureKind kind,
+                               const std::string &reltol) {
+  auto f = ctx.baseFill();
+  double v = ctx.vdd;
+  bool qRise = capturesRise(kind);
+  // D before the first edge primes Q to the opposite of the captured value.
+  double prime = qRise ? 0 : v;
+  double pre = 0, post = 0;
+  switch (kind) {
+  case CaptureKind::RiseSettled: pre = v; post = v; break;
+  case CaptureKind::FallSettled: pre = 0; post = 0; break;
+  case CaptureKind::SetupRise: pre = 0; post = v; break;
+  case CaptureKind::SetupFall: pre = v; post = 0; break;
+  case CaptureKind::HoldRise: pre = 0; post = v; break;
+  case CaptureKind::HoldFall: pre = v; post = 0; break;
+  }
+  f["DPRIME"] = deck::paramValue(prime);
+  f["DPRE"] = deck::paramValue(pre);
+  f["DPOST"] = deck::paramValue(post);
+  f["FCLK"] = deck::paramValue(ctx.inputFraction(true));
+  f["FD"] = deck::paramValue(ctx.inputFraction(dPostRises(kind)));
+  f["VTH_CLK"] = deck::paramValue(ctx.vdd * ctx.shipped->thresholds.input_rise / 100.0);
+  f["VTH_Q"] = deck::paramValue(ctx.outputThreshold(qRise));
+  auto lv = ctx.slewLevels(qRise);
+  f["VQ_FROM"] = deck::paramValue(lv.first);
+  f["VQ_TO"] = deck::paramValue(lv.second);
+  f["Q_EDGE"] = qRise ? "rise" : "fall";
+  f["RELTOL"] = reltol;
+  return deck::fillTemplate(
+      deck::loadTemplate(ctx.templatesDir + "/capture.sp"), f);
+}
+
+spice::Point capturePoint(const CellContext &ctx, CaptureKind kind,
+                          const CaptureStimulus &s) {
+  // Time for Q to settle: a generous bound from the load (20 kohm drive).
+  double settle = 1e-9 + 2 * std::max(s.clkSlew, s.dSlew) + 2e4 * s.load;
+  double ph = s.halfPeriod > 0 ? s.halfPeriod : settle;
+  double t1 = 0.2e-9;
+  double t2 = t1 + 2 * s.clkSlew + 2 * ph;
+  double tpre = t1 + s.clkSlew + 0.25 * ph;
+  double maxStep = s.maxStep > 0 ? s.maxStep
+                                 : std::max(0.5e-12, std::min(s.clkSlew, s.dSlew) / 10);
+  double tstop = t2 + s.clkSlew + std::max(ph, std::abs(s.toff) + s.dSlew + settle);
+  spice::Point p;
+  p.params = {{"tclk", s.clkSlew}, {"td", s.dSlew}, {"t1", t1}, {"ph", ph},
+              {"toff", s.toff},    {"tpre", tpre},  {"cl", s.load}};
+  p.subst["TSTEP"] = deck::paramValue(std::min(1e-12, maxStep));
+  p.subst["TSTOP"] = deck::paramValue(tstop);
+  p.subst["T_END"] = deck::paramValue(tstop - 2 * maxStep);
+  p.subst["MAXSTEP"] = deck::paramValue(maxStep);
+  // Count Q's edges from the first CLK fall: the prime edge's Q transition
+  // has settled by then (ph covers it).
+  p.subst["TD_MEAS"] = deck::paramValue(t1 + s.clkSlew + ph);
+  return p;
+}
+
+bool captured(const CellContext &ctx, CaptureKind kind,
+              const spice::PointResult &r) {
+  auto it = r.values.find("qend");
+  if (it == r.values.end())
+    return false;
+  bool high = it->second > ctx.vdd / 2;
+  return high == capturesRise(kind);
+}
+
+} // namespace notch::chr

@@ -1,0 +1,43 @@
+// Points of templates/capture.sp: one capture of D by the second CLK edge,
+// with the D edge `toff` after CLK's input-threshold point. Clock-to-Q NLDM,
+// setup/hold and the metastability sweep are all built on it.
+#pragma once
+
+#include "char/Context.hh"
+#include "spice/Runner.hh"
+
+namespace notch::chr {
+
+// Which value is captured and how D moves around the second edge.
+enum class CaptureKind {
+  RiseSettled,   // Q 0 -> 1, D settled high long before the edge
+  FallSettled,   // Q 1 -> 0, D settled low
+  SetupRise,     // Q 0 -> 1, D rises at toff (toff < 0: before CLK)
+  SetupFall,     // Q 1 -> 0, D falls at toff
+  HoldRise,      // captures 0 (Q 1 -> 0); D rises at toff after the edge
+  HoldFall,      // captures 1 (Q 0 -> 1); D falls at toff after the edge
+};
+
+bool capturesRise(CaptureKind k); // does Q rise at the second edge?
+bool dPostRises(CaptureKind k);   // direction of D's late edge
+
+struct CaptureStimulus {
+  double clkSlew = 0; // full ramps, s
+  double dSlew = 0;
+  double load = 0;    // F
+  double toff = 0;    // s
+  double maxStep = 0; // s, 0: choose from the slews
+  double halfPeriod = 0; // s, 0: choose from slews and load
+};
+
+// Per-job fill of the capture template for a kind.
+deck::DeckTemplate captureDeck(const CellContext &ctx, CaptureKind kind,
+                               const std::string &reltol = "1e-3");
+spice::Point capturePoint(const CellContext &ctx, CaptureKind kind,
+                          const CaptureStimulus &s);
+
+// Did Q end at the captured value? (from the `qend` measure)
+bool captured(const CellContext &ctx, CaptureKind kind,
+              const spice::PointResult &r);
+
+} // namespace notch::chr

@@ -1,0 +1,37 @@
+// One cell, one corner, one netlist kind: run the benches, write the
+// Liberty file, the findings, the histogram and the figures of this run.
+#pragma once
+
+#include "char/Constraint.hh"
+#include "char/Power.hh"
+
+#include <set>
+#include <string>
+
+namespace notch::chr {
+
+struct CharOptions {
+  std::string cell;   // short or full name
+  std::string corner; // shipped Liberty corner, e.g. tt_025C_1v80
+  std::string kind = "plain";  // plain | extracted
+  std::string netlist;         // extracted: the Magic netlist; plain: kit's
+  std::string pdkRoot, pdk, library = "sky130_fd_sc_hd";
+  std::string templatesDir = "templates";
+  std::string outDir = "out";
+  std::string runDir = "runs/default";
+  std::string cacheDir = "runs/cache";
+  int jobs = 2;
+  std::set<std::string> steps = {"nldm", "constraint", "power", "meta"};
+  ConstraintOptions constraint;
+  PowerOptions power;
+  std::string metaFault; // planted fault in the tau fit ("log10")
+};
+
+// Returns 0 when every requested table was written, 1 when some point failed
+// (its error is printed and its table left out), throws on bad input.
+int characterize(const CharOptions &opt);
+
+// Output file stem: <out>/<cell>__<corner>__<kind>
+std::string outputStem(const CharOptions &opt, const std::string &fullCell);
+
+} // namespace notch::chr

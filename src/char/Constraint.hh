@@ -1,0 +1,51 @@
+// Setup and hold (setup_rising / hold_rising, rise and fall constraint) by a
+// bracketed search on the shipped cell's own push-out criterion
+// (violation_delay_degrade_pct): the constraint is the D-to-CLK offset at
+// which clock-to-Q has grown by that percentage over its value with D far
+// from the edge. The residual at the found point is checked, not assumed.
+#pragma once
+
+#include "char/Context.hh"
+#include "liberty/LibertyReader.hh"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace notch::chr {
+
+struct ConstraintPoint {
+  double value = 0;     // library time units (setup: before CLK, hold: after)
+  double tcqRef = 0;    // s, clock-to-Q with D far away
+  double tcqAtGood = 0; // s, at the passing end of the final bracket
+  double residual = 0;  // (tcqAtGood - target) / target
+  double width = 0;     // s, final bracket width
+};
+
+struct ConstraintArc {
+  std::string timing_type; // setup_rising / hold_rising
+  double degradePct = 0;
+  // rise_constraint / fall_constraint, library units
+  std::map<std::string, liberty::LibertyTable> tables;
+  std::map<std::string, std::vector<ConstraintPoint>> points;
+};
+
+struct ConstraintResult {
+  std::vector<ConstraintArc> arcs;
+  std::vector<std::string> errors;
+  spice::RunStats stats;
+};
+
+struct ConstraintOptions {
+  bool firstPointOnly = false; // only (0,0) of each table
+  double resolution = 0.1e-12; // s
+  int pointsPerRound = 6;
+  int maxRounds = 12;
+  double maxResidual = 0.01;   // |residual| allowed at the found point
+};
+
+// Grids and criterion from the shipped D pin's setup_rising/hold_rising.
+ConstraintResult characterizeConstraints(const CellContext &ctx,
+                                         const ConstraintOptions &opt);
+
+} // namespace notch::chr

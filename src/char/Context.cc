@@ -1,0 +1,138 @@
+#include "char/Context.hh"
+
+#include "deck/DeckTemplate.hh"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+namespace fs = std::filesystem;
+
+namespace notch::chr {
+
+static std::string lower(std::string s) {
+  std::transform(s.begin(), s.end(), s.begin(),
+                 [](unsigned char c) { return std::tolower(c); });
+  return s;
+}
+
+static double spiceNumber(const std::string &text) {
+  static const std::map<std::string, double> suffix = {
+      {"t", 1e12}, {"g", 1e9}, {"meg", 1e6}, {"k", 1e3}, {"m", 1e-3},
+      {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}, {"a", 1e-18}};
+  size_t pos = 0;
+  double v = std::stod(text, &pos);
+  std::string rest = lower(text.substr(pos));
+  for (auto &[k, f] : suffix)
+    if (rest.rfind(k, 0) == 0 && (k != "m" || rest.rfind("meg", 0) != 0))
+      return v * f;
+  return v;
+}
+
+double netlistScale(const Subckt &s) {
+  static const std::regex w(R"(\s[wW]\s*=\s*([0-9.eE+\-]+[a-zA-Z]*))");
+  std::smatch m;
+  if (!std::regex_search(s.text, m, w))
+    throw KitError("KIT-7 " + s.file + " line " + std::to_string(s.line) +
+                   ": subckt " + s.name + " has no transistor width");
+  double metres = spiceNumber(m[1]);
+  return metres > 1e-3 ? 1e-6 : 1.0;
+}
+
+std::string stageNetlist(const CellContext &ctx) {
+  fs::create_directories(ctx.runDir);
+  std::string path = ctx.runDir + "/" + ctx.dut.name + "." + ctx.netlistKind + ".sp";
+  std::string text = "* " + ctx.dut.name + " from " + ctx.dut.file + " line " +
+                     std::to_string(ctx.dut.line) + "\n" + ctx.dut.text;
+  std::ifstream old(path);
+  std::stringstream cur;
+  cur << old.rdbuf();
+  if (!old || cur.str() != text) {
+    std::string tmp = path + ".tmp";
+    std::ofstream(tmp) << text;
+    fs::rename(tmp, path);
+  }
+  return fs::absolute(path).string();
+}
+
+std::map<std::string, std::string> CellContext::baseFill() const {
+  std::map<std::string, std::string> f;
+  f["MODELS"] = kit.models;
+  f["CORNER"] = modelCorner(corner);
+  f["DUT_NETLIST"] = runDir + "/" + dut.name + "." + netlistKind + ".sp";
+  f["SCALE"] = deck::paramValue(netlistScale(dut));
+  f["TEMP"] = deck::paramValue(temperature);
+  f["VDD"] = deck::paramValue(vdd);
+  f["SUBCKT"] = dut.name;
+  f["RELTOL"] = "1e-3";
+  std::string ports, ties;
+  for (auto &p : dut.ports) {
+    std::string n = lower(p);
+    ports += (ports.empty() ? "" : " ") + n;
+    static const char *known[] = {"clk", "d", "q", "vpwr", "vgnd", "vpb", "vnb"};
+    bool isKnown = std::find(std::begin(known), std::end(known), n) != std::end(known);
+    if (isKnown)
+      continue;
+    // Active-low asynchronous controls held inactive.
+    if (n == "reset_b" || n == "set_b")
+      ties += "VTIE_" + n + " " + n + " 0 " + deck::paramValue(vdd) + "\n";
+    else if (n == "q_n")
+      ties += "CQN " + n + " 0 1f\n";
+    else
+      throw KitError("KIT-8 " + dut.file + " line " + std::to_string(dut.line) +
+                     ": no stimulus rule for pin " + p + " of " + dut.name);
+  }
+  f["PORTS"] = ports;
+  f["TIEOFFS"] = ties;
+  return f;
+}
+
+spice::RunnerOptions CellContext::runnerOptions(const std::string &step) const {
+  spice::RunnerOptions o;
+  o.workDir = runDir + "/" + step;
+  o.cacheDir = cacheDir;
+  o.spinit = kit.spinit;
+  o.jobs = jobs;
+  return o;
+}
+
+double CellContext::toSeconds(double libTime) const {
+  return libTime * shipped->units.time;
+}
+double CellContext::toLibTime(double seconds) const {
+  return seconds / shipped->units.time;
+}
+double CellContext::toFarad(double libCap) const {
+  return libCap * shipped->units.capacitance;
+}
+
+double CellContext::fullRamp(double libSlew, bool rise) const {
+  const auto &t = shipped->thresholds;
+  double lo = rise ? t.slew_lower_rise : t.slew_lower_fall;
+  double hi = rise ? t.slew_upper_rise : t.slew_upper_fall;
+  // Measured lower->upper time is the table value times the derate.
+  return toSeconds(libSlew) * t.slew_derate / ((hi - lo) / 100.0);
+}
+
+double CellContext::inputFraction(bool rise) const {
+  const auto &t = shipped->thresholds;
+  return rise ? t.input_rise / 100.0 : 1.0 - t.input_fall / 100.0;
+}
+
+double CellContext::outputThreshold(bool rise) const {
+  const auto &t = shipped->thresholds;
+  return vdd * (rise ? t.output_rise : t.output_fall) / 100.0;
+}
+
+std::pair<double, double> CellContext::slewLevels(bool rise) const {
+  const auto &t = shipped->thresholds;
+  if (rise)
+    return {vdd * t.slew_lower_rise / 100.0, vdd * t.slew_upper_rise / 100.0};
+  return {vdd * t.slew_upper_fall / 100.0, vdd * t.slew_lower_fall / 100.0};
+}
+
+} // namespace notch::chr

@@ -1,0 +1,53 @@
+// Everything one cell at one corner with one netlist kind needs to be
+// characterized: the kit, the shipped Liberty (read for conventions and for
+// comparison only), the DUT netlist and where runs and cache live.
+#pragma once
+
+#include "char/Kit.hh"
+#include "liberty/LibertyReader.hh"
+#include "spice/Runner.hh"
+
+#include <map>
+#include <string>
+
+namespace notch::chr {
+
+struct CellContext {
+  Kit kit;
+  const liberty::LibertyLibrary *shipped = nullptr;
+  const liberty::LibertyCell *shippedCell = nullptr;
+  std::string cell;        // full name, e.g. sky130_fd_sc_hd__dfxtp_1
+  std::string corner;      // e.g. tt_025C_1v80
+  std::string netlistKind; // "plain" or "extracted"
+  Subckt dut;              // the subckt simulated
+  double vdd = 0, temperature = 0;
+  std::string templatesDir;
+  std::string runDir;   // this cell/corner/kind's run folder
+  std::string cacheDir; // shared cache
+  int jobs = 1;
+
+  // Text for the {{...}} placeholders common to every template.
+  std::map<std::string, std::string> baseFill() const;
+  spice::RunnerOptions runnerOptions(const std::string &step) const;
+
+  // Stimulus conventions from the shipped header.
+  // Full-rail ramp time (s) of a Liberty transition value (library units).
+  double fullRamp(double libSlew, bool rise) const;
+  // Fraction of the ramp at which the input threshold is crossed.
+  double inputFraction(bool rise) const;
+  double outputThreshold(bool rise) const;            // V
+  std::pair<double, double> slewLevels(bool rise) const; // V, from -> to
+  double toSeconds(double libTime) const;
+  double toLibTime(double seconds) const;
+  double toFarad(double libCap) const;
+};
+
+// `.option scale` the netlist needs: the kit's netlists write w=420000u
+// (scale 1e-6); a netlist in metres needs 1.
+double netlistScale(const Subckt &s);
+
+// Writes the DUT subckt into the run folder (so a planted fault or an
+// extracted view is one file the cache key hashes) and returns its path.
+std::string stageNetlist(const CellContext &ctx);
+
+} // namespace notch::chr

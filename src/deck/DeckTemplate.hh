@@ -1,0 +1,46 @@
+// SPICE deck templates as files. A template is a netlist with named sections
+// (`*== models`, `*== DUT`, `*== loads`, `*== stimuli`, `*== measure`),
+// `{{NAME}}` placeholders for text filled once per job (model path, corner,
+// DUT netlist, supply, temperature) and `.param NAME=...` lines for values
+// swept per point. Measurements are `meas` control commands in the
+// `*== measure` section; the runner wraps them in its `.control` block.
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace notch::deck {
+
+class DeckError : public std::runtime_error {
+public:
+  using std::runtime_error::runtime_error;
+};
+
+struct DeckTemplate {
+  std::string path;
+  std::string raw;                   // the text as read (or filled)
+  std::string netlist;               // everything outside `*== measure`
+  std::vector<std::string> measures; // control-language meas lines
+  std::vector<std::string> measureNames;
+  // Measures that may fail without failing the point (`*@optional NAME`):
+  // a search reads their absence as an outcome, e.g. "Q did not switch".
+  std::vector<std::string> optional;
+  std::vector<std::string> required() const;
+  std::vector<std::string> params;   // names of `.param` swept values
+  std::string analysis;              // the `*@analysis` line, e.g. "tran 1p 4n"
+};
+
+// Reads and checks a template file. Errors name the file and line.
+DeckTemplate loadTemplate(const std::string &path);
+
+// Replaces every {{NAME}}; an unknown or unfilled placeholder is an error
+// naming the template file and line.
+DeckTemplate fillTemplate(const DeckTemplate &tmpl,
+                          const std::map<std::string, std::string> &values);
+
+// Text for `.param` values in full double precision.
+std::string paramValue(double v);
+
+} // namespace notch::deck

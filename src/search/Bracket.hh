@@ -1,0 +1,39 @@
+// Bracketed root finding on a pass/fail criterion, many searches in
+// lock-step so that each round is one batch of ngspice runs. Each round
+// places K points inside every open bracket (K-section), so a bracket
+// shrinks by K+1 per model load. Limits are by count: rounds and width.
+#pragma once
+
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace notch::search {
+
+enum class Outcome { Pass, Fail, Error };
+
+struct Bracket {
+  double good = 0; // x where the criterion passes
+  double bad = 0;  // x where it fails
+  bool open = true;
+  std::string error; // set when a point errored: the search stops there
+  int rounds = 0;
+  double width() const { return good > bad ? good - bad : bad - good; }
+};
+
+// evaluate(queries) -> outcomes, queries as (search index, x).
+using BatchEval = std::function<std::vector<Outcome>(
+    const std::vector<std::pair<size_t, double>> &)>;
+
+struct KSectionOptions {
+  int pointsPerRound = 4;
+  double resolution = 1e-13; // stop when a bracket is this narrow
+  int maxRounds = 20;        // and never run more rounds than this
+};
+
+// Narrows every bracket until its width <= resolution. The ends are not
+// checked here (the caller verifies good passes and bad fails first).
+void kSection(std::vector<Bracket> &brackets, const BatchEval &eval,
+              const KSectionOptions &opt);
+
+} // namespace notch::search

@@ -14,40 +14,27 @@ bool dPostRises(CaptureKind k) {
          k == CaptureKind::HoldRise;
 }
 
-deck::DeckTemplate captureDeck(const CellContext &ctx, CaptureKind kind,
-                               const std::string &reltol) {
+deck::DeckTemplate captureDeck(const CellContext &ctx, const std::string &reltol) {
   auto f = ctx.baseFill();
-  double v = ctx.vdd;
-  bool qRise = capturesRise(kind);
-  // D before the first edge primes Q to the opposite of the captured value.
-  double prime = qRise ? 0 : v;
-  double pre = 0, post = 0;
-  switch (kind) {
-  case CaptureKind::RiseSettled: pre = v; post = v; break;
-  case CaptureKind::FallSettled: pre = 0; post = 0; break;
-  case CaptureKind::SetupRise: pre = 0; post = v; break;
-  case CaptureKind::SetupFall: pre = v; post = 0; break;
-  case CaptureKind::HoldRise: pre = 0; post = v; break;
-  case CaptureKind::HoldFall: pre = v; post = 0; break;
-  }
-  f["DPRIME"] = deck::paramValue(prime);
-  f["DPRE"] = deck::paramValue(pre);
-  f["DPOST"] = deck::paramValue(post);
   f["FCLK"] = deck::paramValue(ctx.inputFraction(true));
-  f["FD"] = deck::paramValue(ctx.inputFraction(dPostRises(kind)));
   f["VTH_CLK"] = deck::paramValue(ctx.vdd * ctx.shipped->thresholds.input_rise / 100.0);
-  f["VTH_Q"] = deck::paramValue(ctx.outputThreshold(qRise));
-  auto lv = ctx.slewLevels(qRise);
-  f["VQ_FROM"] = deck::paramValue(lv.first);
-  f["VQ_TO"] = deck::paramValue(lv.second);
-  f["Q_EDGE"] = qRise ? "rise" : "fall";
   f["RELTOL"] = reltol;
-  return deck::fillTemplate(
-      deck::loadTemplate(ctx.templatesDir + "/capture.sp"), f);
+  return deck::fillTemplate(deck::loadTemplate(ctx.templatesDir + "/capture.sp"), f);
 }
 
 spice::Point capturePoint(const CellContext &ctx, CaptureKind kind,
                           const CaptureStimulus &s) {
+  bool qRise = capturesRise(kind);
+  // D before the first edge primes Q to the opposite of the captured value.
+  double prime = qRise ? 0 : 1, pre = 0, post = 0;
+  switch (kind) {
+  case CaptureKind::RiseSettled: pre = 1; post = 1; break;
+  case CaptureKind::FallSettled: pre = 0; post = 0; break;
+  case CaptureKind::SetupRise: pre = 0; post = 1; break;
+  case CaptureKind::SetupFall: pre = 1; post = 0; break;
+  case CaptureKind::HoldRise: pre = 0; post = 1; break;
+  case CaptureKind::HoldFall: pre = 1; post = 0; break;
+  }
   // Time for Q to settle: a generous bound from the load (20 kohm drive).
   double settle = 1e-9 + 2 * std::max(s.clkSlew, s.dSlew) + 2e4 * s.load;
   double ph = s.halfPeriod > 0 ? s.halfPeriod : settle;
@@ -58,8 +45,15 @@ spice::Point capturePoint(const CellContext &ctx, CaptureKind kind,
                                  : std::max(0.5e-12, std::min(s.clkSlew, s.dSlew) / 10);
   double tstop = t2 + s.clkSlew + std::max(ph, std::abs(s.toff) + s.dSlew + settle);
   spice::Point p;
-  p.params = {{"tclk", s.clkSlew}, {"td", s.dSlew}, {"t1", t1}, {"ph", ph},
-              {"toff", s.toff},    {"tpre", tpre},  {"cl", s.load}};
+  p.params = {{"tclk", s.clkSlew}, {"td", s.dSlew},   {"t1", t1},
+              {"ph", ph},          {"toff", s.toff},    {"tpre", tpre},
+              {"cl", s.load},      {"dprime", prime},   {"dpre", pre},
+              {"dpost", post},     {"fd", ctx.inputFraction(dPostRises(kind))}};
+  auto lv = ctx.slewLevels(qRise);
+  p.subst["Q_EDGE"] = qRise ? "rise" : "fall";
+  p.subst["VTH_Q"] = deck::paramValue(ctx.outputThreshold(qRise));
+  p.subst["VQ_FROM"] = deck::paramValue(lv.first);
+  p.subst["VQ_TO"] = deck::paramValue(lv.second);
   p.subst["TSTEP"] = deck::paramValue(std::min(1e-12, maxStep));
   p.subst["TSTOP"] = deck::paramValue(tstop);
   p.subst["T_END"] = deck::paramValue(tstop - 2 * maxStep);

@@ -30,8 +30,9 @@ struct CaptureStimulus {
   double halfPeriod = 0; // s, 0: choose from slews and load
 };
 
-// Per-job fill of the capture template for a kind.
-deck::DeckTemplate captureDeck(const CellContext &ctx, CaptureKind kind,
+// Per-job fill of the capture template; every kind shares it (the kind's
+// D levels and Q edge are per-point values), so one batch runs them all.
+deck::DeckTemplate captureDeck(const CellContext &ctx,
                                const std::string &reltol = "1e-3");
 spice::Point capturePoint(const CellContext &ctx, CaptureKind kind,
                           const CaptureStimulus &s);

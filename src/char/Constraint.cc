@@ -106,31 +106,20 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
   for (auto &s : searches)
     s.stim.halfPeriod = 2 * span + 1e-9;
 
-  std::map<CaptureKind, deck::DeckTemplate> decks;
-  for (auto &s : searches)
-    if (!decks.count(s.kind))
-      decks.emplace(s.kind, captureDeck(ctx, s.kind));
+  deck::DeckTemplate deck = captureDeck(ctx);
 
   int round = 0;
   // Runs (search, toff) pairs, one batch per capture kind.
   auto runBatch = [&](const std::vector<std::pair<size_t, double>> &q) {
-    std::vector<spice::PointResult> res(q.size());
-    std::map<CaptureKind, std::vector<size_t>> byKind;
-    for (size_t n = 0; n < q.size(); ++n)
-      byKind[searches[q[n].first].kind].push_back(n);
-    for (auto &[kind, idx] : byKind) {
-      std::vector<spice::Point> pts;
-      for (size_t n : idx) {
-        CaptureStimulus st = searches[q[n].first].stim;
-        st.toff = q[n].second;
-        pts.push_back(capturePoint(ctx, kind, st));
-      }
-      spice::Runner runner(ctx.runnerOptions("constraint/r" + std::to_string(round)));
-      auto r = runner.run(decks.at(kind), pts);
-      addStats(out.stats, runner.stats());
-      for (size_t k = 0; k < idx.size(); ++k)
-        res[idx[k]] = r[k];
+    std::vector<spice::Point> pts;
+    for (auto &[i, toff] : q) {
+      CaptureStimulus st = searches[i].stim;
+      st.toff = toff;
+      pts.push_back(capturePoint(ctx, searches[i].kind, st));
     }
+    spice::Runner runner(ctx.runnerOptions("constraint/r" + std::to_string(round)));
+    auto res = runner.run(deck, pts);
+    addStats(out.stats, runner.stats());
     ++round;
     return res;
   };

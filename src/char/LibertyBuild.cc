@@ -53,6 +53,10 @@ void addTable(LibertyGroup &parent, const std::string &name, const LibertyTable 
   for (size_t i = 0; i < t.indices.size(); ++i)
     g.addComplex("index_" + std::to_string(i + 1), {q(liberty::libList(t.indices[i]))});
   std::vector<LibertyValue> rows;
+  if (t.indices.size() == 1) { // one-dimensional: a single row
+    g.addComplex("values", {q(liberty::libList(t.values))});
+    return;
+  }
   size_t nc = t.cols();
   for (size_t r = 0; r < t.rows(); ++r)
     rows.push_back(q(liberty::libList(

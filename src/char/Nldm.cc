@@ -28,7 +28,7 @@ NldmResult characterizeClockToQ(const CellContext &ctx,
   NldmResult out;
   for (bool rise : {true, false}) {
     CaptureKind kind = rise ? CaptureKind::RiseSettled : CaptureKind::FallSettled;
-    auto deck = captureDeck(ctx, kind);
+    auto deck = captureDeck(ctx);
     std::vector<spice::Point> points;
     for (double slew : idx[0])
       for (double load : idx[1]) {

@@ -60,7 +60,7 @@ PowerResult characterizeHiddenPower(const CellContext &ctx,
         auto v = [](double x) { return deck::paramValue(x); };
         double maxStep = std::max(0.5e-12, tin / 10);
         p.subst = {{"TSTEP", v(std::min(1e-12, maxStep))},
-                   {"TSTOP", v(t1 + 4 * ph)},
+                   {"TSTOP", v(t1 + 4 * ph + 0.1e-9)},
                    {"MAXSTEP", v(maxStep)},
                    {"T_R0", v(t1 + 2 * ph)},
                    {"T_R1", v(t1 + 3 * ph)},

@@ -4,12 +4,14 @@
 //               [--steps nldm,constraint,power,meta] [--constraint-grid full|first]
 //               [--fault log10|energy-unit]
 //   notch merge --out F --name N FILE...
+//   notch gate  --gaps GAPS.tsv --checks FILE
 //   notch mtbf  --tau S --tw S --fclk HZ --fdata HZ --period S --setup S
 //               --tcq S [--stages N]
 #include "char/Characterize.hh"
 #include "char/LibertyBuild.hh"
 #include "liberty/LibertyWriter.hh"
 #include "mtbf/Mtbf.hh"
+#include "qa/Gaps.hh"
 
 #include <cstdlib>
 #include <iostream>
@@ -134,6 +136,21 @@ int cmdMtbf(int argc, char **argv) {
   return 0;
 }
 
+// Gate figure checks through GAPS.tsv; prints one line per check.
+int cmdGate(int argc, char **argv) {
+  Args a = parse(argc, argv, 2, {"gaps", "checks"});
+  auto gaps = qa::readGaps(need(a, "gaps"));
+  auto checks = qa::readChecks(need(a, "checks"));
+  int bad = 0;
+  for (auto &c : checks) {
+    auto v = qa::gate(c, gaps);
+    std::cout << "GATE " << qa::verdictName(v) << " " << c.id << ": " << c.figure << " = "
+              << c.measured << " (target " << c.op << " " << c.bound << ")\n";
+    bad += v == qa::Verdict::Fail || v == qa::Verdict::StaleGap;
+  }
+  return bad ? 1 : 0;
+}
+
 } // namespace
 
 int main(int argc, char **argv) {
@@ -143,9 +160,11 @@ int main(int argc, char **argv) {
       return cmdChar(argc, argv);
     if (cmd == "merge")
       return cmdMerge(argc, argv);
+    if (cmd == "gate")
+      return cmdGate(argc, argv);
     if (cmd == "mtbf")
       return cmdMtbf(argc, argv);
-    std::cerr << "usage: notch char|merge|mtbf [options] (see src/cli/main.cc)\n";
+    std::cerr << "usage: notch char|merge|gate|mtbf [options] (see src/cli/main.cc)\n";
     return 2;
   } catch (const std::exception &e) {
     std::cerr << "notch: " << e.what() << "\n";

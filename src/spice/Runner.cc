@@ -305,7 +305,9 @@ std::vector<PointResult> Runner::run(const deck::DeckTemplate &deck,
   if (todo.empty())
     return results;
 
-  int workers = std::min<int>(opt_.jobs, (int)todo.size());
+  // A worker pays the model load once: give each at least kMinPoints.
+  const int kMinPoints = 4;
+  int workers = std::max(1, std::min<int>(opt_.jobs, (int)todo.size() / kMinPoints));
   std::vector<std::vector<size_t>> chunks(workers);
   for (size_t k = 0; k < todo.size(); ++k)
     chunks[k % workers].push_back(todo[k]);

@@ -1,0 +1,69 @@
+# NOTCH job control: make and the notch CLI, nothing more.
+#   make            set up, build, characterize the default cells at the
+#                   default corners (plain and extracted), merge, prove
+#   make test       set up, build, run every test (unit + flow checks)
+# Variables: CELLS, CORNERS, KINDS, JOBS, RUN, OUT, CONSTRAINT_GRID.
+SHELL       := /bin/bash
+TOP         := $(abspath .)
+PDK_ROOT    ?= /opt/pdk
+PDK         ?= sky130A
+export PDK_ROOT PDK
+LIBRARY     := sky130_fd_sc_hd
+CELLS       ?= $(shell grep -v '^\#' cells/default.txt)
+CORNERS     ?= $(shell grep -v '^\#' cells/corners.txt)
+KINDS       ?= plain extracted
+JOBS        ?= $(shell nproc)
+RUN         ?= $(TOP)/runs/default
+OUT         ?= $(TOP)/out
+CACHE       ?= $(TOP)/runs/cache
+CONSTRAINT_GRID ?= full
+BUILD       := $(TOP)/build
+NOTCH       := $(BUILD)/notch
+
+.PHONY: all setup build libs proof test clean
+all: libs proof
+
+setup:
+	@scripts/setup.sh
+
+build: setup
+	@cmake -S $(TOP) -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	@cmake --build $(BUILD) -j $(JOBS)
+
+include mk/layout.mk
+
+# One file per cell, corner and netlist kind.
+cellfile = $(OUT)/cells/$(LIBRARY)__$(1)__$(2)__$(3)
+$(OUT)/cells/$(LIBRARY)__%.lib: build
+	@set -e; stem=$*; cell=$${stem%%__*}; rest=$${stem#*__}; corner=$${rest%%__*}; kind=$${rest#*__}; \
+	net=""; if [ "$$kind" = extracted ]; then \
+	  $(MAKE) --no-print-directory $(RUN)/extracted/$(LIBRARY)__$$cell.ext.spice; \
+	  $(MAKE) --no-print-directory lvs-$$cell; \
+	  net="--netlist $(RUN)/extracted/$(LIBRARY)__$$cell.ext.spice"; fi; \
+	$(NOTCH) char --cell $$cell --corner $$corner --kind $$kind $$net --jobs $(JOBS) \
+	  --out $(OUT)/cells --run $(RUN) --cache $(CACHE) --constraint-grid $(CONSTRAINT_GRID)
+
+CELL_LIBS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(foreach n,$(KINDS),$(call cellfile,$(c),$(k),$(n)).lib)))
+MERGED    := $(foreach k,$(CORNERS),$(foreach n,$(KINDS),$(OUT)/notch_$(LIBRARY)__$(k)_$(n).lib))
+
+# make merges the per-cell files into one library per corner and kind.
+$(OUT)/notch_$(LIBRARY)__%.lib: $(CELL_LIBS)
+	@set -e; ck=$*; kind=$${ck##*_}; corner=$${ck%_*}; \
+	$(NOTCH) merge --name notch_$(LIBRARY)__$$ck --out $@ \
+	  $$(ls $(OUT)/cells/$(LIBRARY)__*__$${corner}__$${kind}.lib); \
+	cat $(OUT)/cells/*__$${corner}__$${kind}.findings.tsv | awk 'NR==1||!/^cell\t/' > $(OUT)/findings_$${ck}.tsv; \
+	cat $(OUT)/cells/*__$${corner}__$${kind}.hist.txt > $(OUT)/histograms_$${ck}.txt; \
+	echo "make: wrote $@"
+
+libs: $(MERGED)
+
+proof: libs
+	@scripts/proof_sta.sh $(CELL_LIBS) $(MERGED)
+	@scripts/proof_yosys.sh $(MERGED)
+
+test: build
+	@cd $(BUILD) && ctest --output-on-failure -j 2
+	@tests/ci/flow_check.sh
+
+clean:
+	rm -rf $(BUILD) $(OUT) runs

@@ -1,0 +1,82 @@
+#!/usr/bin/env bash
+# CI flow check: characterize the fixed sample afresh, then prove it.
+# Every step is a check; a figure check goes through GAPS.tsv (notch gate).
+# Ends with the plain closing line "flow: N passed, N failed".
+set -u
+top=$(cd "$(dirname "$0")/../.." && pwd)
+cd "$top"
+SAMPLE_CELLS=${SAMPLE_CELLS:-dfxtp_1}
+SAMPLE_CORNERS=${SAMPLE_CORNERS:-tt_025C_1v80}
+out=$top/out/ci
+run=$top/runs/ci
+jobs=$(nproc)
+notch=$top/build/notch
+pass=0; fail=0
+log_dir=$run/logs
+ok()  { pass=$((pass+1)); echo "CHECK PASS $*"; }
+bad() { fail=$((fail+1)); echo "CHECK FAIL $*"; }
+check() { # check NAME CMD... : passes when CMD exits 0
+  local name=$1; shift
+  local log=$log_dir/$name.log
+  if "$@" >"$log" 2>&1; then ok "$name"; else bad "$name (see $log)"; tail -20 "$log" | sed 's/^/    /'; fi
+}
+fig() { # fig FILE KEY -> value or nan
+  awk -F'\t' -v k="$2" '$1==k{v=$2} END{print (v==""?"nan":v)}' "$1" 2>/dev/null || echo nan
+}
+
+rm -rf "$out" "$run"
+mkdir -p "$log_dir"
+t0=$(date +%s)
+
+# 1. Models written afresh: one file per cell, corner and kind, then merged.
+check characterize make --no-print-directory libs CELLS="$SAMPLE_CELLS" CORNERS="$SAMPLE_CORNERS" \
+  CONSTRAINT_GRID=first OUT="$out" RUN="$run" CACHE="$run/cache" JOBS="$jobs"
+libs=$(ls "$out"/cells/*.lib "$out"/notch_*.lib 2>/dev/null)
+merged=$(ls "$out"/notch_*.lib 2>/dev/null)
+
+# 2. Layout -> extracted netlist -> LVS (a broken netlist must mismatch).
+check lvs tests/cases/lvs/run_lvs_tests.sh "$run/lvs_test"
+
+# 3. OpenSTA and Yosys read every Liberty file written, with no warning.
+export PROOF_WORK=$run/proof
+check proof_selftest tests/cases/proof/run_proof_tests.sh
+if [ -n "$libs" ]; then
+  check sta_reads_every_lib scripts/proof_sta.sh $libs
+  check yosys_maps_every_lib scripts/proof_yosys.sh $merged
+else
+  bad "no Liberty file was written"
+fi
+
+# 4. Figures, gated through GAPS.tsv.
+checks=$run/checks.tsv
+: > "$checks"
+for cell in $SAMPLE_CELLS; do
+  full=sky130_fd_sc_hd__$cell
+  for corner in $SAMPLE_CORNERS; do
+    for kind in plain extracted; do
+      f=$out/cells/${full}__${corner}__${kind}.figures.tsv
+      bound=25; [ $kind = extracted ] && bound=10
+      printf '%s\t%s\t%s\t<=\t%s\n' "${kind}_delay_median_${cell}" \
+        "median |error| of clock-to-Q vs shipped, $kind, $cell $corner (%)" \
+        "$(fig "$f" median_abs_error_pct.delay)" $bound >> "$checks"
+      for cls in transition constraint; do
+        printf '%s\t%s\t%s\t<=\t%s\n' "${kind}_${cls}_median_${cell}" \
+          "median |error| of $cls vs shipped, $kind, $cell $corner (%)" \
+          "$(fig "$f" median_abs_error_pct.$cls)" $bound >> "$checks"
+      done
+      printf '%s\t%s\t%s\t<=\t%s\n' "${kind}_failed_points_${cell}" \
+        "points without a value, $kind, $cell $corner" "$(fig "$f" errors)" 0 >> "$checks"
+      printf '%s\t%s\t%s\t<=\t%s\n' "${kind}_power_median_${cell}" \
+        "median |error| of internal energy vs shipped, $kind, $cell $corner (%)" \
+        "$(fig "$f" median_abs_error_pct.power)" 40 >> "$checks"
+    done
+  done
+done
+wall=$(( $(date +%s) - t0 ))
+printf '%s\t%s\t%s\t<=\t%s\n' ci_flow_wall_s "flow check wall time on this machine (s)" "$wall" 3600 >> "$checks"
+cp "$checks" "$out/checks.tsv"
+check figures "$notch" gate --gaps GAPS.tsv --checks "$checks"
+cat "$log_dir/figures.log"
+
+echo "flow: $pass passed, $fail failed"
+[ $fail -eq 0 ]

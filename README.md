@@ -1,0 +1,89 @@
+# NOTCH — NOminal Tau, Clock and Hidden-power checks
+
+A C++17 QA tool for signing off synchronizers built from `sky130_fd_sc_hd`
+flops. From the kit's transistor netlists — plain, and re-extracted by Magic
+from the kit layouts (LVS-checked with Netgen) — NOTCH generates ngspice 45
+decks from templates, runs them in batch mode with `.measure`, and writes one
+file per cell, corner and netlist kind, which `make` merges:
+
+* a Liberty file: clock-to-Q NLDM (`cell_rise`, `cell_fall`,
+  `rise_transition`, `fall_transition`), `setup_rising`/`hold_rising`
+  constraints, `internal_power` on CLK (`when : "D"`/`"!D"`) and on D
+  (`when : "CLK"`/`"!CLK"`) with `related_pg_pin : "VPWR"`, and measured pin
+  capacitances;
+* a findings report against the shipped Liberty (cell, pin, corner, measured,
+  shipped, action), one row per compared point;
+* error histograms of measured vs shipped, per arc class;
+* a figures file (medians, run counts, ngspice analysis and CPU time).
+
+Every number comes from NOTCH's own ngspice runs. Thresholds, slew derate,
+units, index grids, operating conditions and the constraint criterion
+(`violation_delay_degrade_pct`) are read from the shipped Liberty header and
+cells; none is hard-coded.
+
+## The two commands
+
+```
+make        # set-up, build, characterize the default (cells/default.txt at
+            # cells/corners.txt: dfxtp_1 at tt_025C_1v80, plain and
+            # extracted), merge, and have OpenSTA and Yosys read the result
+make test   # set-up, build, unit tests (ctest) and the CI flow check
+```
+
+Both run `scripts/setup.sh` first, which installs missing system packages
+(`apt-get install -y libgtest-dev libeigen3-dev flex bison cmake`) and checks
+that ngspice, magic, netgen, sta and yosys are on PATH and that
+`$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`) exists. `.ci/run` calls
+`make test` and prints `GAPS.tsv`.
+
+Outputs of `make` go to `out/`: `out/cells/<cell>__<corner>__<kind>.{lib,
+findings.tsv,hist.txt,figures.tsv}` and the merged
+`out/notch_sky130_fd_sc_hd__<corner>_<kind>.lib` with
+`out/findings_<corner>_<kind>.tsv` and `out/histograms_<corner>_<kind>.txt`.
+Variables: `CELLS`, `CORNERS`, `KINDS`, `JOBS`, `CONSTRAINT_GRID=full|first`.
+
+## Layout
+
+| folder | what |
+|---|---|
+| `src/liberty` | flex/bison Liberty parser (group/attribute tree, a line on every node), reader (units, thresholds, templates, cells), writer (fixed precision, stable order) |
+| `src/deck` | deck templates: named sections, `{{JOB}}` and `[[POINT]]` placeholders, content hash |
+| `src/spice` | the runner: points differing only in `.param` share one ngspice process (`alterparam`+`reset`); results cached by the hash of each point's single deck, atomically, so an interrupted run resumes |
+| `src/search` | K-section bracketing, many searches in lock-step (one batch per round) |
+| `src/char` | benches: clock-to-Q NLDM, setup/hold on the 10 % push-out criterion, hidden power; Liberty building and merging |
+| `src/fit` | tau fits (delay vs offset, latch-node divergence, RC/(A-1)) |
+| `src/power` | internal energy per edge with settled-state leakage subtracted |
+| `src/mtbf` | entry rate and MTBF of N-stage chains |
+| `src/qa`, `src/report` | findings, GAPS gate, histograms |
+| `templates/` | SPICE deck templates (`capture.sp`, `power_toggle.sp`, ...) |
+| `tcl/` | Magic extraction, Netgen LVS, OpenSTA and Yosys proof scripts |
+| `tests/cases/` | inputs NOTCH writes itself (one pathology each); `tests/ci/` the flow check |
+
+Each subsystem's unit tests sit beside it in `src/<sub>/test/`.
+
+## Conventions worth knowing
+
+* Input ramps are linear and full-rail; a Liberty transition value `s` maps to
+  a ramp of `s * slew_derate / ((upper - lower) / 100)` seconds (derate and
+  thresholds from the shipped header). Output transitions are measured
+  between the slew thresholds and divided by the derate.
+* Setup and hold are found by bracketing the D-to-CLK offset until the
+  bracket is 0.1 ps wide; the criterion is the shipped
+  `violation_delay_degrade_pct` (10 %) push-out of clock-to-Q over its value
+  with D far from the edge, and a failed capture counts as a violation. The
+  residual at the found offset is checked (|residual| <= 1 %).
+* A missing measurement is an error for that point: the table holding it is
+  not written and the run exits non-zero; no default is ever substituted.
+* Constraint and power benches load Q with the lightest load of the shipped
+  clock-to-Q grid.
+
+## Packages
+
+The mission names CMake, Eigen, flex, bison and GoogleTest; all are served by
+Debian's registry and used as named (no substitutes).
+
+## Figures and gaps
+
+`GAPS.tsv` is the one list of unmet figures. CI gates every figure through it
+(`notch gate`): a missed figure without a row fails, a row whose figure is met
+fails too (remove the row).

@@ -4,6 +4,10 @@
 
 namespace notch::chr {
 
+double stepFor(double fastestRamp) {
+  return std::clamp(fastestRamp / 10, 0.5e-12, 5e-12);
+}
+
 bool capturesRise(CaptureKind k) {
   return k == CaptureKind::RiseSettled || k == CaptureKind::SetupRise ||
          k == CaptureKind::HoldFall;
@@ -41,8 +45,7 @@ spice::Point capturePoint(const CellContext &ctx, CaptureKind kind,
   double t1 = 0.2e-9;
   double t2 = t1 + 2 * s.clkSlew + 2 * ph;
   double tpre = t1 + s.clkSlew + 0.25 * ph;
-  double maxStep = s.maxStep > 0 ? s.maxStep
-                                 : std::max(0.5e-12, std::min(s.clkSlew, s.dSlew) / 10);
+  double maxStep = s.maxStep > 0 ? s.maxStep : stepFor(std::min(s.clkSlew, s.dSlew));
   double tstop = t2 + s.clkSlew + std::max(ph, std::abs(s.toff) + s.dSlew + settle);
   spice::Point p;
   p.params = {{"tclk", s.clkSlew}, {"td", s.dSlew},   {"t1", t1},

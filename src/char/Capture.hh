@@ -19,6 +19,12 @@ enum class CaptureKind {
 };
 
 bool capturesRise(CaptureKind k); // does Q rise at the second edge?
+
+// Maximum transient step: a tenth of the fastest input ramp, but never over
+// 5 ps, because Q switches in tens of ps however slow the inputs are (with
+// 250 ps steps a 54 ps Q transition read as 190 ps); 5 ps moves clock-to-Q
+// by 0.02 % and the transition by 0.2 % against 0.5 ps.
+double stepFor(double fastestRamp);
 bool dPostRises(CaptureKind k);   // direction of D's late edge
 
 struct CaptureStimulus {

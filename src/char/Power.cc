@@ -1,5 +1,6 @@
 #include "char/Power.hh"
 
+#include "char/Capture.hh"
 #include "power/Energy.hh"
 
 #include <algorithm>
@@ -58,7 +59,7 @@ PowerResult characterizeHiddenPower(const CellContext &ctx,
         spice::Point p;
         p.params = {{"tin", tin}, {"t1", t1}, {"ph", ph}};
         auto v = [](double x) { return deck::paramValue(x); };
-        double maxStep = std::max(0.5e-12, tin / 10);
+        double maxStep = stepFor(tin);
         p.subst = {{"TSTEP", v(std::min(1e-12, maxStep))},
                    {"TSTOP", v(t1 + 4 * ph + 0.1e-9)},
                    {"MAXSTEP", v(maxStep)},

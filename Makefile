@@ -53,6 +53,9 @@ $(OUT)/notch_$(LIBRARY)__%.lib: $(CELL_LIBS)
 	  $$(ls $(OUT)/cells/$(LIBRARY)__*__$${corner}__$${kind}.lib); \
 	cat $(OUT)/cells/*__$${corner}__$${kind}.findings.tsv | awk 'NR==1||!/^cell\t/' > $(OUT)/findings_$${ck}.tsv; \
 	cat $(OUT)/cells/*__$${corner}__$${kind}.hist.txt > $(OUT)/histograms_$${ck}.txt; \
+	if ls $(OUT)/cells/*__$${corner}__$${kind}.resolution.tsv >/dev/null 2>&1; then \
+	  cat $(OUT)/cells/*__$${corner}__$${kind}.resolution.tsv | awk 'NR==1||!/^cell\t/' \
+	    > $(OUT)/resolution_$${ck}.tsv; fi; \
 	echo "make: wrote $@"
 
 libs: $(MERGED)

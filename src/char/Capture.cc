@@ -8,6 +8,19 @@ double stepFor(double fastestRamp) {
   return std::clamp(fastestRamp / 10, 0.5e-12, 5e-12);
 }
 
+namespace {
+const double kFirstEdge = 0.2e-9;
+// Time for Q to settle: a generous bound from the load (20 kohm drive).
+double settleTime(const CaptureStimulus &s) {
+  return 1e-9 + 2 * std::max(s.clkSlew, s.dSlew) + 2e4 * s.load;
+}
+} // namespace
+
+double captureEdgeTime(const CellContext &ctx, const CaptureStimulus &s) {
+  double ph = s.halfPeriod > 0 ? s.halfPeriod : settleTime(s);
+  return kFirstEdge + 2 * s.clkSlew + 2 * ph + ctx.inputFraction(true) * s.clkSlew;
+}
+
 bool capturesRise(CaptureKind k) {
   return k == CaptureKind::RiseSettled || k == CaptureKind::SetupRise ||
          k == CaptureKind::HoldFall;
@@ -39,14 +52,14 @@ spice::Point capturePoint(const CellContext &ctx, CaptureKind kind,
   case CaptureKind::HoldRise: pre = 0; post = 1; break;
   case CaptureKind::HoldFall: pre = 1; post = 0; break;
   }
-  // Time for Q to settle: a generous bound from the load (20 kohm drive).
-  double settle = 1e-9 + 2 * std::max(s.clkSlew, s.dSlew) + 2e4 * s.load;
+  double settle = settleTime(s);
   double ph = s.halfPeriod > 0 ? s.halfPeriod : settle;
-  double t1 = 0.2e-9;
+  double t1 = kFirstEdge;
   double t2 = t1 + 2 * s.clkSlew + 2 * ph;
   double tpre = t1 + s.clkSlew + 0.25 * ph;
   double maxStep = s.maxStep > 0 ? s.maxStep : stepFor(std::min(s.clkSlew, s.dSlew));
-  double tstop = t2 + s.clkSlew + std::max(ph, std::abs(s.toff) + s.dSlew + settle);
+  double tstop = t2 + s.clkSlew +
+                 (s.tail > 0 ? s.tail : std::max(ph, std::abs(s.toff) + s.dSlew + settle));
   spice::Point p;
   p.params = {{"tclk", s.clkSlew}, {"td", s.dSlew},   {"t1", t1},
               {"ph", ph},          {"toff", s.toff},    {"tpre", tpre},

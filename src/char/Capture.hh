@@ -34,6 +34,7 @@ struct CaptureStimulus {
   double toff = 0;    // s
   double maxStep = 0; // s, 0: choose from the slews
   double halfPeriod = 0; // s, 0: choose from slews and load
+  double tail = 0;       // s after the second edge to simulate, 0: from ph
 };
 
 // Per-job fill of the capture template; every kind shares it (the kind's
@@ -42,6 +43,9 @@ deck::DeckTemplate captureDeck(const CellContext &ctx,
                                const std::string &reltol = "1e-3");
 spice::Point capturePoint(const CellContext &ctx, CaptureKind kind,
                           const CaptureStimulus &s);
+
+// Time of the capturing (second) CLK edge's input-threshold crossing.
+double captureEdgeTime(const CellContext &ctx, const CaptureStimulus &s);
 
 // Did Q end at the captured value? (from the `qend` measure)
 bool captured(const CellContext &ctx, CaptureKind kind,

@@ -2,12 +2,14 @@
 
 #include "char/Kit.hh"
 #include "char/LibertyBuild.hh"
+#include "char/Metastability.hh"
 #include "char/Nldm.hh"
 #include "liberty/LibertyWriter.hh"
 #include "qa/Findings.hh"
 #include "report/Histogram.hh"
 
 #include <chrono>
+#include <cstdio>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -66,6 +68,7 @@ int characterize(const CharOptions &opt) {
   ctx.vdd = oc.voltage;
   ctx.temperature = oc.temperature;
   ctx.templatesDir = fs::absolute(opt.templatesDir).string();
+  ctx.cellsDir = fs::absolute(opt.cellsDir).string();
   ctx.runDir = fs::absolute(opt.runDir + "/" + ctx.cell + "__" + opt.corner + "__" + opt.kind)
                    .string();
   ctx.cacheDir = fs::absolute(opt.cacheDir).string();
@@ -177,6 +180,39 @@ int characterize(const CharOptions &opt) {
     }
   }
 
+  MetaResult meta;
+  bool haveMeta = false;
+  if (opt.steps.count("meta")) {
+    std::cerr << "notch: " << ctx.cell << " " << opt.kind << ": metastability\n";
+    MetaOptions mo;
+    if (opt.metaFault == "log10")
+      mo.logBase = fit::LogBase::ten;
+    meta = characterizeMetastability(ctx, mo);
+    haveMeta = true;
+    errors.insert(errors.end(), meta.errors.begin(), meta.errors.end());
+    add(stats, meta.stats);
+    for (auto &e : meta.edges) {
+      qa::Finding f = proto;
+      f.pin = "D";
+      f.arc = "metastability D " + e.edge;
+      f.table = "tau";
+      f.point = "-";
+      f.measured = ctx.toLibTime(e.fit.tau);
+      f.hasShipped = false;
+      f.unit = "time_unit";
+      char b[256];
+      std::snprintf(b, sizeof b,
+                    "report: tau(fit) %.2f ps vs tau(latch) %.2f ps (%+.1f %%), TW %.3g ps; "
+                    "the shipped library has no resolution model",
+                    e.fit.tau * 1e12, e.latch.tau * 1e12, e.agreement * 100, e.tw * 1e12);
+      f.action = b;
+      if (std::abs(e.agreement) > 0.05)
+        f.action = "review: Q's clock-to-Q and the master latch resolve with different tau; " +
+                   f.action;
+      findings.push_back(f);
+    }
+  }
+
   std::string stem = outputStem(opt, ctx.cell);
   auto lib = buildLibrary(shipped, libraryName(opt.library, opt.corner, opt.kind), {&model});
   liberty::writeLibertyFile(stem + ".lib", *lib);
@@ -195,6 +231,20 @@ int characterize(const CharOptions &opt) {
     fig << "points." << cls << "\t" << e.size() << "\n";
   }
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
+  if (haveMeta) {
+    writeAtomic(stem + ".resolution.tsv", resolutionHeader() + "\n" + resolutionRows(ctx, meta));
+    for (auto &e : meta.edges) {
+      fig << "tau_fit_ps." << e.edge << "\t" << e.fit.tau * 1e12 << "\n";
+      fig << "tau_latch_ps." << e.edge << "\t" << e.latch.tau * 1e12 << "\n";
+      fig << "tau_fit_vs_latch_abs_pct." << e.edge << "\t" << std::abs(e.agreement) * 100 << "\n";
+      fig << "heldout_worst_over_tolerance." << e.edge << "\t"
+          << (e.heldOut.checked.empty() ? std::nan("") : e.heldOut.worstRatio) << "\n";
+      fig << "heldout_points." << e.edge << "\t" << e.heldOut.checked.size() << "\n";
+      fig << "half_step_tau_change_pct." << e.edge << "\t" << e.halfStepChange * 100 << "\n";
+      fig << "tw_ps." << e.edge << "\t" << e.tw * 1e12 << "\n";
+    }
+    fig << "tau_rc_ps\t" << meta.op.tauRc * 1e12 << "\n";
+  }
   fig << "ngspice_processes\t" << stats.processes << "\n";
   fig << "points_run\t" << stats.pointsRun << "\n";
   fig << "points_cached\t" << stats.pointsCached << "\n";

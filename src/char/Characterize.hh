@@ -17,6 +17,7 @@ struct CharOptions {
   std::string netlist;         // extracted: the Magic netlist; plain: kit's
   std::string pdkRoot, pdk, library = "sky130_fd_sc_hd";
   std::string templatesDir = "templates";
+  std::string cellsDir = "cells";
   std::string outDir = "out";
   std::string runDir = "runs/default";
   std::string cacheDir = "runs/cache";

@@ -22,6 +22,7 @@ struct CellContext {
   Subckt dut;              // the subckt simulated
   double vdd = 0, temperature = 0;
   std::string templatesDir;
+  std::string cellsDir; // per-cell data NOTCH keeps (cells/latch_nodes.tsv)
   std::string runDir;   // this cell/corner/kind's run folder
   std::string cacheDir; // shared cache
   int jobs = 1;

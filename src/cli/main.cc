@@ -79,7 +79,7 @@ std::string env(const char *n) {
 int cmdChar(int argc, char **argv) {
   Args a = parse(argc, argv, 2,
                  {"cell", "corner", "kind", "netlist", "out", "run", "cache", "jobs", "steps",
-                  "constraint-grid", "fault", "pdk-root", "pdk", "templates"});
+                  "constraint-grid", "fault", "pdk-root", "pdk", "templates", "cells"});
   chr::CharOptions o;
   o.cell = need(a, "cell");
   o.corner = need(a, "corner");
@@ -91,6 +91,7 @@ int cmdChar(int argc, char **argv) {
   o.runDir = get(a, "run", "runs/default");
   o.cacheDir = get(a, "cache", "runs/cache");
   o.templatesDir = get(a, "templates", "templates");
+  o.cellsDir = get(a, "cells", "cells");
   o.pdkRoot = get(a, "pdk-root", env("PDK_ROOT"));
   o.pdk = get(a, "pdk", env("PDK"));
   o.jobs = std::stoi(get(a, "jobs", "2"));

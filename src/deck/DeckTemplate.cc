@@ -33,6 +33,8 @@ static void parseInto(DeckTemplate &t, const std::string &text) {
   t.measureNames.clear();
   t.params.clear();
   t.optional.clear();
+  t.letNames.clear();
+  t.printed.clear();
   t.analysis.clear();
   std::set<std::string> seen;
   while (std::getline(in, line)) {
@@ -48,16 +50,35 @@ static void parseInto(DeckTemplate &t, const std::string &text) {
       continue;
     }
     if (section == "measure") {
+      if (s.rfind("*@value", 0) == 0) {
+        std::string name = trim(s.substr(7));
+        if (!seen.insert(name).second)
+          throw DeckError("DECK-2 " + where(t.path, n) + ": value '" + name +
+                          "' defined twice");
+        t.printed.push_back(name);
+        t.measureNames.push_back(name);
+        continue;
+      }
       if (s.rfind("*@optional", 0) == 0) {
         t.optional.push_back(trim(s.substr(10)));
         continue;
       }
       if (s.empty() || s[0] == '*')
         continue;
+      static const std::regex onlyPlaceholder(R"(^\{\{[A-Za-z0-9_]+\}\}$)");
+      if (std::regex_match(s, onlyPlaceholder))
+        continue; // checked once filled
       std::smatch m;
+      static const std::regex letRe(R"(^let\s+([A-Za-z_][A-Za-z0-9_]*)\s*=)");
+      if (std::regex_search(s, m, letRe)) {
+        // A derived value: computed, then printed by the runner.
+        t.measures.push_back(s);
+        t.letNames.push_back(m[1]);
+        continue;
+      }
       if (!std::regex_search(s, m, measRe))
         throw DeckError("DECK-1 " + where(t.path, n) +
-                        ": the measure section holds only `meas` commands");
+                        ": the measure section holds only `meas` and `let` commands");
       if (!seen.insert(m[2]).second)
         throw DeckError("DECK-2 " + where(t.path, n) + ": measure '" +
                         std::string(m[2]) + "' defined twice");
@@ -81,6 +102,9 @@ static void parseInto(DeckTemplate &t, const std::string &text) {
     }
     net << line << '\n';
   }
+  for (auto &p : t.printed)
+    if (std::find(t.letNames.begin(), t.letNames.end(), p) == t.letNames.end())
+      throw DeckError("DECK-9 " + t.path + ": `*@value " + p + "` names no `let`");
   for (auto &o : t.optional)
     if (!seen.count(o))
       throw DeckError("DECK-8 " + t.path + ": `*@optional " + o +

@@ -24,6 +24,10 @@ struct DeckTemplate {
   std::string netlist;               // everything outside `*== measure`
   std::vector<std::string> measures; // control-language meas lines
   std::vector<std::string> measureNames;
+  // `let NAME = ...` lines are helpers for later meas lines; a name listed
+  // with `*@value NAME` is printed and read back like a measure.
+  std::vector<std::string> letNames;
+  std::vector<std::string> printed; // `*@value` names, in order
   // Measures that may fail without failing the point (`*@optional NAME`):
   // a search reads their absence as an outcome, e.g. "Q did not switch".
   std::vector<std::string> optional;

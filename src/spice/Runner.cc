@@ -93,6 +93,8 @@ std::string Runner::controlFor(const deck::DeckTemplate &deck,
   c << substPoint(deck.analysis, point) << "\n";
   for (auto &m : deck.measures)
     c << substPoint(m, point) << "\n";
+  for (auto &v : deck.printed)
+    c << "print " << v << "\n";
   if (!vecFile.empty() && !opt_.saveVectors.empty()) {
     c << "wrdata " << vecFile;
     for (auto &v : opt_.saveVectors)
@@ -105,7 +107,8 @@ std::string Runner::controlFor(const deck::DeckTemplate &deck,
   return c.str();
 }
 
-static const char *kControlHead = ".control\nset num_threads=1\n";
+static const char *kControlHead =
+    ".control\nset num_threads=1\nset numdgt=15\nset wr_singlescale\n";
 
 std::string Runner::singleDeck(const deck::DeckTemplate &deck,
                                const Point &point) const {

@@ -69,7 +69,33 @@ for cell in $SAMPLE_CELLS; do
       printf '%s\t%s\t%s\t<=\t%s\n' "${kind}_power_median_${cell}" \
         "median |error| of internal energy vs shipped, $kind, $cell $corner (%)" \
         "$(fig "$f" median_abs_error_pct.power)" 40 >> "$checks"
+      for edge in rise fall; do
+        printf '%s\t%s\t%s\t<=\t%s\n' "${kind}_tau_agreement_${edge}_${cell}" \
+          "|tau(fit) - tau(latch)| / tau(latch), D $edge, $kind, $cell $corner (%)" \
+          "$(fig "$f" tau_fit_vs_latch_abs_pct.$edge)" 5 >> "$checks"
+        printf '%s\t%s\t%s\t<=\t%s\n' "${kind}_heldout_${edge}_${cell}" \
+          "worst held-out clock-to-Q error over max(5 %, 2 ps), D $edge, $kind, $cell $corner" \
+          "$(fig "$f" heldout_worst_over_tolerance.$edge)" 1 >> "$checks"
+        printf '%s\t%s\t%s\t>=\t%s\n' "${kind}_heldout_points_${edge}_${cell}" \
+          "held-out points inside the fit window, D $edge, $kind, $cell $corner" \
+          "$(fig "$f" heldout_points.$edge)" 3 >> "$checks"
+        printf '%s\t%s\t%s\t<\t%s\n' "${kind}_half_step_${edge}_${cell}" \
+          "tau change when the maximum step is halved, D $edge, $kind, $cell $corner (%)" \
+          "$(fig "$f" half_step_tau_change_pct.$edge)" 1 >> "$checks"
+      done
     done
+    # Planted fault: log10 in place of ln in the fit must be caught by the
+    # tau cross-check on this cell's own D-rise arc (a value, not a crash).
+    fo=$out/fault_log10
+    if "$notch" char --cell "$cell" --corner "$corner" --steps meta --fault log10 --jobs "$jobs" \
+        --out "$fo" --run "$run" --cache "$run/cache" > "$log_dir/fault_log10_$cell.log" 2>&1; then
+      v=$(fig "$fo/${full}__${corner}__plain.figures.tsv" tau_fit_vs_latch_abs_pct.rise)
+    else
+      v=nan
+    fi
+    printf '%s\t%s\t%s\t>\t%s\n' "fault_log10_caught_${cell}" \
+      "planted log10 fit: |tau(fit) - tau(latch)| / tau(latch), D rise, plain, $cell (%)" \
+      "$v" 5 >> "$checks"
   done
 done
 wall=$(( $(date +%s) - t0 ))

@@ -1,7 +1,7 @@
 * NOTCH deck: one capture of a rising-edge flop.
-* CLK rises twice. The first edge primes Q with D = DPRIME; D then moves to
-* DPRE while CLK is high, and to DPOST in a ramp whose input-threshold point
-* stands `toff` after the second CLK edge's. Clock-to-Q NLDM (toff far
+* CLK rises twice. The first edge primes Q with D at dprime; D then moves to
+* dpre while CLK is high, and to dpost in a ramp whose input-threshold point
+* stands `toff` after the second CLK edge's (levels are fractions of VDD). Clock-to-Q NLDM (toff far
 * negative), setup/hold searches and the metastability sweep all use it.
 * Times are absolute seconds computed by notch; slews are full-rail ramps.
 * Placeholders in double braces are filled once per job, those in double

@@ -36,14 +36,6 @@ static void writeAtomic(const std::string &path, const std::string &text) {
   fs::rename(tmp, path);
 }
 
-static void add(spice::RunStats &a, const spice::RunStats &b) {
-  a.processes += b.processes;
-  a.pointsRun += b.pointsRun;
-  a.pointsCached += b.pointsCached;
-  a.analysisSeconds += b.analysisSeconds;
-  a.cpuSeconds += b.cpuSeconds;
-}
-
 int characterize(const CharOptions &opt) {
   auto wall0 = std::chrono::steady_clock::now();
   Kit kit = findKit(opt.pdkRoot, opt.pdk, opt.library);
@@ -94,7 +86,7 @@ int characterize(const CharOptions &opt) {
     std::cerr << "notch: " << ctx.cell << " " << opt.kind << ": clock-to-Q NLDM\n";
     model.nldm = characterizeClockToQ(ctx, cq);
     errors.insert(errors.end(), model.nldm.errors.begin(), model.nldm.errors.end());
-    add(stats, model.nldm.stats);
+    stats += model.nldm.stats;
     for (auto &[name, t] : model.nldm.tables) {
       qa::Finding p = proto;
       p.pin = "Q";
@@ -117,7 +109,7 @@ int characterize(const CharOptions &opt) {
     model.constraints = characterizeConstraints(ctx, opt.constraint);
     errors.insert(errors.end(), model.constraints.errors.begin(),
                   model.constraints.errors.end());
-    add(stats, model.constraints.stats);
+    stats += model.constraints.stats;
     const liberty::LibertyPin *d = ctx.shippedCell->pin("D");
     for (auto &arc : model.constraints.arcs)
       for (auto &[name, t] : arc.tables) {
@@ -148,7 +140,7 @@ int characterize(const CharOptions &opt) {
     std::cerr << "notch: " << ctx.cell << " " << opt.kind << ": hidden power\n";
     model.power = characterizeHiddenPower(ctx, opt.power);
     errors.insert(errors.end(), model.power.errors.begin(), model.power.errors.end());
-    add(stats, model.power.stats);
+    stats += model.power.stats;
     for (auto &arc : model.power.arcs) {
       const liberty::LibertyPin *sp = ctx.shippedCell->pin(arc.pin);
       for (auto &[name, t] : arc.tables) {
@@ -190,7 +182,7 @@ int characterize(const CharOptions &opt) {
     meta = characterizeMetastability(ctx, mo);
     haveMeta = true;
     errors.insert(errors.end(), meta.errors.begin(), meta.errors.end());
-    add(stats, meta.stats);
+    stats += meta.stats;
     for (auto &e : meta.edges) {
       qa::Finding f = proto;
       f.pin = "D";

@@ -25,14 +25,6 @@ bool isSetup(CaptureKind k) {
   return k == CaptureKind::SetupRise || k == CaptureKind::SetupFall;
 }
 
-void addStats(spice::RunStats &a, const spice::RunStats &b) {
-  a.processes += b.processes;
-  a.pointsRun += b.pointsRun;
-  a.pointsCached += b.pointsCached;
-  a.analysisSeconds += b.analysisSeconds;
-  a.cpuSeconds += b.cpuSeconds;
-}
-
 } // namespace
 
 ConstraintResult characterizeConstraints(const CellContext &ctx,
@@ -119,7 +111,7 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
     }
     spice::Runner runner(ctx.runnerOptions("constraint/r" + std::to_string(round)));
     auto res = runner.run(deck, pts);
-    addStats(out.stats, runner.stats());
+    out.stats += runner.stats();
     ++round;
     return res;
   };

@@ -35,14 +35,6 @@ std::pair<std::string, std::string> latchNodes(const std::string &table,
 
 namespace {
 
-void addStats(spice::RunStats &a, const spice::RunStats &b) {
-  a.processes += b.processes;
-  a.pointsRun += b.pointsRun;
-  a.pointsCached += b.pointsCached;
-  a.analysisSeconds += b.analysisSeconds;
-  a.cpuSeconds += b.cpuSeconds;
-}
-
 bool readVectors(const std::string &file, std::vector<double> &t, std::vector<double> &d) {
   std::ifstream in(file);
   if (!in)
@@ -107,7 +99,7 @@ MetaResult characterizeMetastability(const CellContext &ctx, const MetaOptions &
       ro.saveVectors = {"v(xdut." + nodes.first + ")", "v(xdut." + nodes.second + ")"};
     spice::Runner runner(ro);
     auto r = runner.run(deck, pts);
-    addStats(out.stats, runner.stats());
+    out.stats += runner.stats();
     return r;
   };
 
@@ -262,7 +254,7 @@ MetaResult characterizeMetastability(const CellContext &ctx, const MetaOptions &
     auto dcDeck = deck::fillTemplate(tmpl, f);
     spice::Runner r1(ctx.runnerOptions("meta_op/dc"));
     auto rd = r1.run(dcDeck, {spice::Point()});
-    addStats(out.stats, r1.stats());
+    out.stats += r1.stats();
     if (!rd[0].ok) {
       out.op.error = rd[0].error;
     } else {
@@ -282,7 +274,7 @@ MetaResult characterizeMetastability(const CellContext &ctx, const MetaOptions &
                          {"ac1", j == 1 ? 1.0 : 0.0}};
       spice::Runner r2(ctx.runnerOptions("meta_op/ac"));
       auto ra = r2.run(acDeck, pts);
-      addStats(out.stats, r2.stats());
+      out.stats += r2.stats();
       if (!ra[0].ok || !ra[1].ok) {
         out.op.error = ra[0].ok ? ra[1].error : ra[0].error;
       } else {

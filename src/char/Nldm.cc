@@ -65,12 +65,7 @@ NldmResult characterizeClockToQ(const CellContext &ctx,
       out.tables[rise ? "cell_rise" : "cell_fall"] = delay;
       out.tables[rise ? "rise_transition" : "fall_transition"] = trans;
     }
-    auto &st = runner.stats();
-    out.stats.processes += st.processes;
-    out.stats.pointsRun += st.pointsRun;
-    out.stats.pointsCached += st.pointsCached;
-    out.stats.analysisSeconds += st.analysisSeconds;
-    out.stats.cpuSeconds += st.cpuSeconds;
+    out.stats += runner.stats();
   }
   return out;
 }

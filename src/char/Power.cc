@@ -75,12 +75,7 @@ PowerResult characterizeHiddenPower(const CellContext &ctx,
       std::string step = "power_" + b.toggle + (high ? "_hi" : "_lo");
       spice::Runner runner(ctx.runnerOptions(step));
       auto res = runner.run(deck, pts);
-      auto &st = runner.stats();
-      out.stats.processes += st.processes;
-      out.stats.pointsRun += st.pointsRun;
-      out.stats.pointsCached += st.pointsCached;
-      out.stats.analysisSeconds += st.analysisSeconds;
-      out.stats.cpuSeconds += st.cpuSeconds;
+      out.stats += runner.stats();
 
       PowerArc arc;
       arc.pin = b.toggle;

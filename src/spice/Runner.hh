@@ -46,6 +46,14 @@ struct RunStats {
   int pointsCached = 0;
   double analysisSeconds = 0; // sum of ngspice's own transient times
   double cpuSeconds = 0;      // user+sys CPU of the ngspice processes
+  RunStats &operator+=(const RunStats &o) {
+    processes += o.processes;
+    pointsRun += o.pointsRun;
+    pointsCached += o.pointsCached;
+    analysisSeconds += o.analysisSeconds;
+    cpuSeconds += o.cpuSeconds;
+    return *this;
+  }
 };
 
 class Runner {

@@ -34,6 +34,11 @@ check characterize make --no-print-directory libs CELLS="$SAMPLE_CELLS" CORNERS=
 libs=$(ls "$out"/cells/*.lib "$out"/notch_*.lib 2>/dev/null)
 merged=$(ls "$out"/notch_*.lib 2>/dev/null)
 
+# 1b. A batched process gives what the same point's deck gives alone.
+w=$(ls -d "$run"/*__plain/nldm_rise/w* 2>/dev/null | head -1)
+if [ -n "$w" ]; then check batch_equals_alone tests/ci/batch_vs_alone.sh "$w" 2
+else bad "batch_equals_alone (no NLDM worker folder)"; fi
+
 # 2. Layout -> extracted netlist -> LVS (a broken netlist must mismatch).
 check lvs tests/cases/lvs/run_lvs_tests.sh "$run/lvs_test"
 

@@ -109,5 +109,11 @@ cp "$checks" "$out/checks.tsv"
 check figures "$notch" gate --gaps GAPS.tsv --checks "$checks"
 cat "$log_dir/figures.log"
 
+# Report: ngspice analysis time over ngspice process CPU time (load cost).
+awk -F'\t' '$1=="ngspice_analysis_s"{a+=$2} $1=="ngspice_cpu_s"{c+=$2}
+  END{ if (c > 0) printf "REPORT ngspice analysis %.0f s / process CPU %.0f s = %.3f\n", a, c, a/c }' \
+  "$out"/cells/*.figures.tsv
+echo "REPORT flow wall time ${wall} s on $(nproc) cores"
+
 echo "flow: $pass passed, $fail failed"
 [ $fail -eq 0 ]

@@ -55,38 +55,39 @@ fi
 # 4. Figures, gated through GAPS.tsv.
 checks=$run/checks.tsv
 : > "$checks"
+row() { printf '%s\t%s\t%s\t%s\t%s\n' "$@" >> "$checks"; } # id figure measured op bound
 for cell in $SAMPLE_CELLS; do
   full=sky130_fd_sc_hd__$cell
   for corner in $SAMPLE_CORNERS; do
     for kind in plain extracted; do
       f=$out/cells/${full}__${corner}__${kind}.figures.tsv
       bound=25; [ $kind = extracted ] && bound=10
-      printf '%s\t%s\t%s\t<=\t%s\n' "${kind}_delay_median_${cell}" \
+      row "${kind}_delay_median_${cell}" \
         "median |error| of clock-to-Q vs shipped, $kind, $cell $corner (%)" \
-        "$(fig "$f" median_abs_error_pct.delay)" $bound >> "$checks"
+        "$(fig "$f" median_abs_error_pct.delay)" '<=' $bound
       for cls in transition constraint; do
-        printf '%s\t%s\t%s\t<=\t%s\n' "${kind}_${cls}_median_${cell}" \
+        row "${kind}_${cls}_median_${cell}" \
           "median |error| of $cls vs shipped, $kind, $cell $corner (%)" \
-          "$(fig "$f" median_abs_error_pct.$cls)" $bound >> "$checks"
+          "$(fig "$f" median_abs_error_pct.$cls)" '<=' $bound
       done
-      printf '%s\t%s\t%s\t<=\t%s\n' "${kind}_failed_points_${cell}" \
-        "points without a value, $kind, $cell $corner" "$(fig "$f" errors)" 0 >> "$checks"
-      printf '%s\t%s\t%s\t<=\t%s\n' "${kind}_power_median_${cell}" \
+      row "${kind}_failed_points_${cell}" \
+        "points without a value, $kind, $cell $corner" "$(fig "$f" errors)" '<=' 0
+      row "${kind}_power_median_${cell}" \
         "median |error| of internal energy vs shipped, $kind, $cell $corner (%)" \
-        "$(fig "$f" median_abs_error_pct.power)" 40 >> "$checks"
+        "$(fig "$f" median_abs_error_pct.power)" '<=' 40
       for edge in rise fall; do
-        printf '%s\t%s\t%s\t<=\t%s\n' "${kind}_tau_agreement_${edge}_${cell}" \
+        row "${kind}_tau_agreement_${edge}_${cell}" \
           "|tau(fit) - tau(latch)| / tau(latch), D $edge, $kind, $cell $corner (%)" \
-          "$(fig "$f" tau_fit_vs_latch_abs_pct.$edge)" 5 >> "$checks"
-        printf '%s\t%s\t%s\t<=\t%s\n' "${kind}_heldout_${edge}_${cell}" \
+          "$(fig "$f" tau_fit_vs_latch_abs_pct.$edge)" '<=' 5
+        row "${kind}_heldout_${edge}_${cell}" \
           "worst held-out clock-to-Q error over max(5 %, 2 ps), D $edge, $kind, $cell $corner" \
-          "$(fig "$f" heldout_worst_over_tolerance.$edge)" 1 >> "$checks"
-        printf '%s\t%s\t%s\t>=\t%s\n' "${kind}_heldout_points_${edge}_${cell}" \
+          "$(fig "$f" heldout_worst_over_tolerance.$edge)" '<=' 1
+        row "${kind}_heldout_points_${edge}_${cell}" \
           "held-out points inside the fit window, D $edge, $kind, $cell $corner" \
-          "$(fig "$f" heldout_points.$edge)" 3 >> "$checks"
-        printf '%s\t%s\t%s\t<\t%s\n' "${kind}_half_step_${edge}_${cell}" \
+          "$(fig "$f" heldout_points.$edge)" '>=' 3
+        row "${kind}_half_step_${edge}_${cell}" \
           "tau change when the maximum step is halved, D $edge, $kind, $cell $corner (%)" \
-          "$(fig "$f" half_step_tau_change_pct.$edge)" 1 >> "$checks"
+          "$(fig "$f" half_step_tau_change_pct.$edge)" '<' 1
       done
     done
     # Planted fault: log10 in place of ln in the fit must be caught by the
@@ -98,13 +99,13 @@ for cell in $SAMPLE_CELLS; do
     else
       v=nan
     fi
-    printf '%s\t%s\t%s\t>\t%s\n' "fault_log10_caught_${cell}" \
+    row "fault_log10_caught_${cell}" \
       "planted log10 fit: |tau(fit) - tau(latch)| / tau(latch), D rise, plain, $cell (%)" \
-      "$v" 5 >> "$checks"
+      "$v" '>' 5
   done
 done
 wall=$(( $(date +%s) - t0 ))
-printf '%s\t%s\t%s\t<=\t%s\n' ci_flow_wall_s "flow check wall time on this machine (s)" "$wall" 3600 >> "$checks"
+row ci_flow_wall_s "flow check wall time on this machine (s)" "$wall" '<=' 3600
 cp "$checks" "$out/checks.tsv"
 check figures "$notch" gate --gaps GAPS.tsv --checks "$checks"
 cat "$log_dir/figures.log"

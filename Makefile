@@ -53,16 +53,18 @@ $(OUT)/notch_$(LIBRARY)__%.lib: $(CELL_LIBS)
 	  $$(ls $(OUT)/cells/$(LIBRARY)__*__$${corner}__$${kind}.lib); \
 	cat $(OUT)/cells/*__$${corner}__$${kind}.findings.tsv | awk 'NR==1||!/^cell\t/' > $(OUT)/findings_$${ck}.tsv; \
 	cat $(OUT)/cells/*__$${corner}__$${kind}.hist.txt > $(OUT)/histograms_$${ck}.txt; \
-	if ls $(OUT)/cells/*__$${corner}__$${kind}.resolution.tsv >/dev/null 2>&1; then \
-	  cat $(OUT)/cells/*__$${corner}__$${kind}.resolution.tsv | awk 'NR==1||!/^cell\t/' \
-	    > $(OUT)/resolution_$${ck}.tsv; fi; \
+	for t in resolution heldout; do \
+	  if ls $(OUT)/cells/*__$${corner}__$${kind}.$$t.tsv >/dev/null 2>&1; then \
+	    cat $(OUT)/cells/*__$${corner}__$${kind}.$$t.tsv | awk 'NR==1||!/^cell\t/' \
+	      > $(OUT)/$${t}_$${ck}.tsv; fi; done; \
 	echo "make: wrote $@"
 
 libs: $(MERGED)
 
+# Proof logs and netlists go to this run's own folder.
 proof: libs
-	@scripts/proof_sta.sh $(CELL_LIBS) $(MERGED)
-	@scripts/proof_yosys.sh $(MERGED)
+	@PROOF_WORK=$(RUN)/proof scripts/proof_sta.sh $(CELL_LIBS) $(MERGED)
+	@PROOF_WORK=$(RUN)/proof scripts/proof_yosys.sh $(MERGED)
 
 test: build
 	@cd $(BUILD) && ctest --output-on-failure -j 2

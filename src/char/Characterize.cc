@@ -208,6 +208,14 @@ int characterize(const CharOptions &opt) {
   std::string stem = outputStem(opt, ctx.cell);
   auto lib = buildLibrary(shipped, libraryName(opt.library, opt.corner, opt.kind), {&model});
   liberty::writeLibertyFile(stem + ".lib", *lib);
+  if (!model.nldm.heldOut.empty()) {
+    liberty::LibertyLibrary written = liberty::readLibertyFile(stem + ".lib");
+    const liberty::LibertyCell *wc = written.cell(ctx.cell);
+    if (!wc)
+      throw std::runtime_error("CHAR-20 " + stem + ".lib: written library has no " + ctx.cell);
+    auto e = readHeldOutModel(*wc, model.nldm.heldOut);
+    errors.insert(errors.end(), e.begin(), e.end());
+  }
   qa::writeFindings(stem + ".findings.tsv", findings);
 
   std::ostringstream hist, fig;
@@ -223,6 +231,22 @@ int characterize(const CharOptions &opt) {
     fig << "points." << cls << "\t" << e.size() << "\n";
   }
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
+  if (!model.nldm.heldOut.empty()) {
+    // Worst held-out error over its tolerance, per class (<= 1 passes).
+    std::map<std::string, double> worst;
+    std::map<std::string, int> count;
+    for (auto &h : model.nldm.heldOut) {
+      std::string cls = h.table.find("transition") != std::string::npos ? "transition" : "delay";
+      worst[cls] = std::max(worst[cls], h.ratio());
+      ++count[cls];
+    }
+    for (auto &[cls, w] : worst) {
+      fig << "nldm_heldout_worst_over_tolerance." << cls << "\t" << w << "\n";
+      fig << "nldm_heldout_points." << cls << "\t" << count[cls] << "\n";
+    }
+    writeAtomic(stem + ".heldout.tsv",
+                heldOutHeader() + "\n" + heldOutRows(ctx, model.nldm.heldOut));
+  }
   if (haveMeta) {
     writeAtomic(stem + ".resolution.tsv", resolutionHeader() + "\n" + resolutionRows(ctx, meta));
     for (auto &e : meta.edges) {

@@ -1,7 +1,11 @@
 #include "char/Nldm.hh"
 
 #include "char/Capture.hh"
+#include "liberty/TableLookup.hh"
 
+#include <cmath>
+#include <cstdio>
+#include <sstream>
 #include <stdexcept>
 
 namespace notch::chr {
@@ -18,8 +22,33 @@ const liberty::TimingArc &clockToQArc(const liberty::LibertyCell &cell,
                            outPin);
 }
 
-NldmResult characterizeClockToQ(const CellContext &ctx,
-                                const liberty::TimingArc &arc) {
+double NldmHeldOut::ratio() const { return std::abs(model - direct) / tolerance; }
+
+std::vector<std::string> readHeldOutModel(const liberty::LibertyCell &written,
+                                          std::vector<NldmHeldOut> &heldOut) {
+  std::vector<std::string> errors;
+  const liberty::TimingArc &arc = clockToQArc(written);
+  for (auto &h : heldOut) {
+    auto t = arc.tables.find(h.table);
+    if (t == arc.tables.end()) {
+      errors.push_back("CHAR-19 written " + written.name + " (line " +
+                       std::to_string(written.line) + ") has no " + h.table);
+      continue;
+    }
+    h.model = liberty::lookup(t->second, h.slew, h.load);
+  }
+  return errors;
+}
+
+std::vector<double> midpoints(const std::vector<double> &index) {
+  std::vector<double> m;
+  for (size_t k = 0; k + 1 < index.size(); ++k)
+    m.push_back(std::sqrt(index[k] * index[k + 1]));
+  return m;
+}
+
+NldmResult characterizeClockToQ(const CellContext &ctx, const liberty::TimingArc &arc,
+                                const NldmHeldOutOptions &hopt) {
   auto grid = arc.tables.find("cell_rise");
   if (grid == arc.tables.end() || grid->second.indices.size() != 2)
     throw std::runtime_error("CHAR-2 shipped arc at line " + std::to_string(arc.line) +
@@ -29,18 +58,27 @@ NldmResult characterizeClockToQ(const CellContext &ctx,
   for (bool rise : {true, false}) {
     CaptureKind kind = rise ? CaptureKind::RiseSettled : CaptureKind::FallSettled;
     auto deck = captureDeck(ctx);
-    std::vector<spice::Point> points;
+    // The grid, then the held-out midpoints, in one batch.
+    std::vector<std::pair<double, double>> at;
     for (double slew : idx[0])
-      for (double load : idx[1]) {
-        CaptureStimulus s;
-        s.clkSlew = ctx.fullRamp(slew, true);
-        s.dSlew = s.clkSlew;
-        s.load = ctx.toFarad(load);
-        s.toff = 0; // D is settled (DPRE == DPOST)
-        points.push_back(capturePoint(ctx, kind, s));
-      }
+      for (double load : idx[1])
+        at.emplace_back(slew, load);
+    const size_t nGrid = at.size();
+    for (double slew : midpoints(idx[0]))
+      for (double load : midpoints(idx[1]))
+        at.emplace_back(slew, load);
+    std::vector<spice::Point> points;
+    for (auto [slew, load] : at) {
+      CaptureStimulus s;
+      s.clkSlew = ctx.fullRamp(slew, true);
+      s.dSlew = s.clkSlew;
+      s.load = ctx.toFarad(load);
+      s.toff = 0; // D is settled (DPRE == DPOST)
+      points.push_back(capturePoint(ctx, kind, s));
+    }
     spice::Runner runner(ctx.runnerOptions(rise ? "nldm_rise" : "nldm_fall"));
-    auto res = runner.run(deck, points);
+    auto all = runner.run(deck, points);
+    std::vector<spice::PointResult> res(all.begin(), all.begin() + nGrid);
     liberty::LibertyTable delay, trans;
     delay.template_name = trans.template_name = grid->second.template_name;
     delay.indices = trans.indices = idx;
@@ -61,13 +99,51 @@ NldmResult characterizeClockToQ(const CellContext &ctx,
       trans.values.push_back(ctx.toLibTime(r.values.at("tq")) /
                              ctx.shipped->thresholds.slew_derate);
     }
+    const std::string dName = rise ? "cell_rise" : "cell_fall";
+    const std::string tName = rise ? "rise_transition" : "fall_transition";
     if (complete) {
-      out.tables[rise ? "cell_rise" : "cell_fall"] = delay;
-      out.tables[rise ? "rise_transition" : "fall_transition"] = trans;
+      out.tables[dName] = delay;
+      out.tables[tName] = trans;
+      const double absTol = ctx.toLibTime(hopt.absTol);
+      for (size_t k = nGrid; k < all.size(); ++k) {
+        const auto &r = all[k];
+        auto [slew, load] = at[k];
+        if (!r.ok || !r.values.count("tcq") || !r.values.count("tq") || !captured(ctx, kind, r)) {
+          char b[96];
+          std::snprintf(b, sizeof b, " held-out point (%.6g, %.6g): ", slew, load);
+          out.errors.push_back("CHAR-18 " + ctx.cell + " " + dName + b +
+                               (r.error.empty() ? "Q did not switch" : r.error));
+          continue;
+        }
+        double d = ctx.toLibTime(r.values.at("tcq"));
+        double tr = ctx.toLibTime(r.values.at("tq")) / ctx.shipped->thresholds.slew_derate;
+        out.heldOut.push_back({dName, slew, load, d, std::nan(""),
+                               std::max(hopt.relTol * std::abs(d), absTol)});
+        out.heldOut.push_back({tName, slew, load, tr, std::nan(""),
+                               std::max(hopt.relTol * std::abs(tr), absTol)});
+      }
     }
     out.stats += runner.stats();
   }
   return out;
+}
+
+std::string heldOutHeader() {
+  return "cell\tcorner\tnetlist\ttable\tslew\tload\tdirect\tmodel\terror_pct\ttolerance"
+         "\tverdict";
+}
+
+std::string heldOutRows(const CellContext &ctx, const std::vector<NldmHeldOut> &h) {
+  std::ostringstream o;
+  for (auto &p : h) {
+    char b[256];
+    std::snprintf(b, sizeof b, "%.10f\t%.10f\t%.10f\t%.10f\t%.4f\t%.10f\t%s", p.slew, p.load,
+                  p.direct, p.model, 100 * (p.model - p.direct) / p.direct, p.tolerance,
+                  p.ratio() <= 1 ? "ok" : "MISS");
+    o << ctx.cell << '\t' << ctx.corner << '\t' << ctx.netlistKind << '\t' << p.table << '\t'
+      << b << '\n';
+  }
+  return o.str();
 }
 
 } // namespace notch::chr

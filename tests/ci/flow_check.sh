@@ -70,6 +70,14 @@ for cell in $SAMPLE_CELLS; do
           "median |error| of $cls vs shipped, $kind, $cell $corner (%)" \
           "$(fig "$f" median_abs_error_pct.$cls)" '<=' $bound
       done
+      for cls in delay transition; do
+        row "${kind}_nldm_heldout_${cls}_${cell}" \
+          "worst |table - direct run| over max(5 %, 2 ps) at grid-cell midpoints, $cls, $kind, $cell $corner" \
+          "$(fig "$f" nldm_heldout_worst_over_tolerance.$cls)" '<=' 1
+        row "${kind}_nldm_heldout_points_${cls}_${cell}" \
+          "off-grid points checked against direct runs, $cls, $kind, $cell $corner" \
+          "$(fig "$f" nldm_heldout_points.$cls)" '>=' 36
+      done
       row "${kind}_failed_points_${cell}" \
         "points without a value, $kind, $cell $corner" "$(fig "$f" errors)" '<=' 0
       row "${kind}_power_median_${cell}" \

@@ -1,6 +1,7 @@
 #include "liberty/LibertyReader.hh"
 #include "liberty/LibertyTree.hh"
 #include "liberty/LibertyWriter.hh"
+#include "liberty/TableLookup.hh"
 
 #include <gtest/gtest.h>
 
@@ -394,4 +395,38 @@ TEST(LibertyParse, InlineErrors) {
               "two", 2, 2);
   expectError([] { readLiberty(parseLibertyString("cell(x) { }", "c"), "c"); },
               "c", 1, 10);
+}
+
+// ---- lookup as a static timer reads a table --------------------------------
+
+TEST(TableLookup, GridPointsMidpointsAndExtension) {
+  LibertyTable t;
+  t.indices = {{1, 2, 4}, {10, 20}};
+  // v = 3*x1 + 0.5*x2 + 1: bilinear is exact on it, inside and outside.
+  for (double a : t.indices[0])
+    for (double b : t.indices[1])
+      t.values.push_back(3 * a + 0.5 * b + 1);
+  EXPECT_DOUBLE_EQ(lookup(t, 2, 20), 3 * 2 + 10 + 1);
+  EXPECT_DOUBLE_EQ(lookup(t, 3, 15), 3 * 3 + 7.5 + 1);
+  EXPECT_DOUBLE_EQ(lookup(t, 0.5, 25), 3 * 0.5 + 12.5 + 1);
+  EXPECT_DOUBLE_EQ(lookup(t, 8, 5), 3 * 8 + 2.5 + 1);
+}
+
+TEST(TableLookup, CrossTermIsBilinearNotLinear) {
+  LibertyTable t;
+  t.indices = {{0, 1}, {0, 1}};
+  t.values = {0, 0, 0, 1}; // v = x1 * x2 at the corners
+  EXPECT_DOUBLE_EQ(lookup(t, 0.5, 0.5), 0.25);
+}
+
+TEST(TableLookup, OneIndexAndBadTables) {
+  LibertyTable t;
+  t.indices = {{0.01, 0.1}};
+  t.values = {1, 2};
+  EXPECT_DOUBLE_EQ(lookup(t, 0.055), 1.5);
+  LibertyTable single;
+  single.indices = {{0.01}};
+  single.values = {1};
+  EXPECT_THROW(lookup(single, 0.02), std::runtime_error);
+  EXPECT_THROW(lookup(LibertyTable(), 0.02), std::runtime_error);
 }

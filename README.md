@@ -13,6 +13,12 @@ file per cell, corner and netlist kind, which `make` merges:
   capacitances;
 * a findings report against the shipped Liberty (cell, pin, corner, measured,
   shipped, action), one row per compared point;
+* a resolution table per D edge: balance offset, tau from the clock-to-Q
+  fit, from the master-latch divergence and RC/(A-1), t0, TW, the fit
+  window, residuals, the held-out check and the half-step acceptance;
+* a held-out table: the written clock-to-Q tables read (as a static timer
+  reads them) at every grid cell's geometric midpoint, against a direct run
+  there, tolerance max(5 %, 2 ps);
 * error histograms of measured vs shipped, per arc class;
 * a figures file (medians, run counts, ngspice analysis and CPU time).
 
@@ -37,9 +43,10 @@ that ngspice, magic, netgen, sta and yosys are on PATH and that
 `make test` and prints `GAPS.tsv`.
 
 Outputs of `make` go to `out/`: `out/cells/<cell>__<corner>__<kind>.{lib,
-findings.tsv,hist.txt,figures.tsv}` and the merged
+findings.tsv,resolution.tsv,heldout.tsv,hist.txt,figures.tsv}` and the merged
 `out/notch_sky130_fd_sc_hd__<corner>_<kind>.lib` with
-`out/findings_<corner>_<kind>.tsv` and `out/histograms_<corner>_<kind>.txt`.
+`out/{findings,resolution,heldout}_<corner>_<kind>.tsv` and
+`out/histograms_<corner>_<kind>.txt`.
 Variables: `CELLS`, `CORNERS`, `KINDS`, `JOBS`, `CONSTRAINT_GRID=full|first`.
 
 ## Layout

@@ -1,5 +1,6 @@
 #include "char/Characterize.hh"
 
+#include "char/Fault.hh"
 #include "char/Kit.hh"
 #include "char/LibertyBuild.hh"
 #include "char/Metastability.hh"
@@ -56,12 +57,21 @@ int characterize(const CharOptions &opt) {
                              opt.kind);
   std::string netlist = opt.netlist.empty() ? kit.cellNetlist() : opt.netlist;
   ctx.dut = readSubckt(netlist, ctx.cell);
+  std::string runTag;
+  if (opt.doubleFeedbackLength) {
+    auto nodes = latchNodes(opt.cellsDir + "/latch_nodes.tsv", ctx.cell);
+    std::string dev = doubleFeedbackLength(ctx.dut, nodes.second);
+    std::cerr << "notch: planted fault: " << ctx.cell << " device " << dev
+              << " (master feedback pfet) at twice its length\n";
+    runTag = "__fault_double_length";
+  }
   const auto &oc = shipped.defaultConditions();
   ctx.vdd = oc.voltage;
   ctx.temperature = oc.temperature;
   ctx.templatesDir = fs::absolute(opt.templatesDir).string();
   ctx.cellsDir = fs::absolute(opt.cellsDir).string();
-  ctx.runDir = fs::absolute(opt.runDir + "/" + ctx.cell + "__" + opt.corner + "__" + opt.kind)
+  ctx.runDir = fs::absolute(opt.runDir + "/" + ctx.cell + "__" + opt.corner + "__" + opt.kind +
+                            runTag)
                    .string();
   ctx.cacheDir = fs::absolute(opt.cacheDir).string();
   ctx.jobs = opt.jobs;
@@ -179,6 +189,8 @@ int characterize(const CharOptions &opt) {
     MetaOptions mo;
     if (opt.metaFault == "log10")
       mo.logBase = fit::LogBase::ten;
+    // A planted circuit fault only has to move tau; it is not accepted.
+    mo.halfStep = !opt.doubleFeedbackLength;
     meta = characterizeMetastability(ctx, mo);
     haveMeta = true;
     errors.insert(errors.end(), meta.errors.begin(), meta.errors.end());

@@ -26,6 +26,9 @@ struct CharOptions {
   ConstraintOptions constraint;
   PowerOptions power;
   std::string metaFault; // planted fault in the tau fit ("log10")
+  // Planted fault in the DUT: the master feedback inverter's pfet at twice
+  // its length (its runs go to a run folder of their own).
+  bool doubleFeedbackLength = false;
 };
 
 // Returns 0 when every requested table was written, 1 when some point failed

@@ -214,30 +214,36 @@ MetaResult characterizeMetastability(const CellContext &ctx, const MetaOptions &
     b.bad = 100e-12;   // D after CLK: the old value stays
   }
   auto [full, br] = onePass(opt.maxStep, start, "h");
-  // Half step: the balance moves by fs, so search again from +-1 ps.
-  std::vector<search::Bracket> near(2);
-  for (size_t e = 0; e < 2; ++e) {
-    double b = full.edges[e].balance;
-    double sgn = br[e].good < br[e].bad ? -1 : 1;
-    near[e].good = b + sgn * 1e-12;
-    near[e].bad = b - sgn * 1e-12;
-    if (!br[e].error.empty()) {
-      near[e].open = false;
-      near[e].error = br[e].error;
+  if (opt.halfStep) {
+    // Half step: the balance moves by fs, so search again from +-1 ps.
+    std::vector<search::Bracket> near(2);
+    for (size_t e = 0; e < 2; ++e) {
+      double b = full.edges[e].balance;
+      double sgn = br[e].good < br[e].bad ? -1 : 1;
+      near[e].good = b + sgn * 1e-12;
+      near[e].bad = b - sgn * 1e-12;
+      if (!br[e].error.empty()) {
+        near[e].open = false;
+        near[e].error = br[e].error;
+      }
     }
+    auto half = onePass(opt.maxStep / 2, near, "h2").first;
+    for (size_t e = 0; e < 2; ++e) {
+      auto &er = full.edges[e];
+      er.tauHalfStep = half.edges[e].fit.tau;
+      if (er.fit.ok && half.edges[e].fit.ok)
+        er.halfStepChange = std::abs(er.tauHalfStep - er.fit.tau) / er.fit.tau;
+      else
+        er.errors.push_back("META-8 " + ctx.cell + " D " + er.edge +
+                            ": no fit at half the maximum step");
+    }
+  } else {
+    for (auto &er : full.edges)
+      er.tauHalfStep = er.halfStepChange = std::nan("");
   }
-  auto half = onePass(opt.maxStep / 2, near, "h2").first;
-  for (size_t e = 0; e < 2; ++e) {
-    auto &er = full.edges[e];
-    er.tauHalfStep = half.edges[e].fit.tau;
-    if (er.fit.ok && half.edges[e].fit.ok)
-      er.halfStepChange = std::abs(er.tauHalfStep - er.fit.tau) / er.fit.tau;
-    else
-      er.errors.push_back("META-8 " + ctx.cell + " D " + er.edge +
-                          ": no fit at half the maximum step");
+  for (auto &er : full.edges)
     for (auto &x : er.errors)
       out.errors.push_back(x);
-  }
   out.edges = full.edges;
 
   // Third estimate, reported only: RC/(A-1) from the two-node admittance.

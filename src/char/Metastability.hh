@@ -59,6 +59,7 @@ struct MetaOptions {
   double sweepMin = 1e-16, sweepMax = 1e-10;
   int pointsPerDecade = 4;
   fit::LogBase logBase = fit::LogBase::natural; // log10: planted fault only
+  bool halfStep = true; // step 5; off only for a planted-fault run
 };
 
 // Master-latch node names of a cell (cells/latch_nodes.tsv).

@@ -2,7 +2,7 @@
 //   notch char  --cell C --corner K [--kind plain|extracted] [--netlist F]
 //               [--out D] [--run D] [--cache D] [--jobs N]
 //               [--steps nldm,constraint,power,meta] [--constraint-grid full|first]
-//               [--fault log10|energy-unit]
+//               [--fault log10|energy-unit|double-length]
 //   notch merge --out F --name N FILE...
 //   notch gate  --gaps GAPS.tsv --checks FILE
 //   notch mtbf  --tau S --tw S --fclk HZ --fdata HZ --period S --setup S
@@ -111,6 +111,8 @@ int cmdChar(int argc, char **argv) {
     o.power.energyScaleFault = 1000.0;
   else if (fault == "log10")
     o.metaFault = "log10";
+  else if (fault == "double-length")
+    o.doubleFeedbackLength = true;
   else if (!fault.empty())
     throw std::runtime_error("CLI-7 unknown --fault " + fault);
   return chr::characterize(o);

@@ -110,6 +110,40 @@ for cell in $SAMPLE_CELLS; do
     row "fault_log10_caught_${cell}" \
       "planted log10 fit: |tau(fit) - tau(latch)| / tau(latch), D rise, plain, $cell (%)" \
       "$v" '>' 5
+    # Planted fault: hidden energy written in pJ as if fJ (x1000) must be
+    # caught by the energy comparison on the extracted view, whose unfaulted
+    # median passes; the runs come from the cache, only the writing changes.
+    fe=$out/fault_energy_unit
+    if "$notch" char --cell "$cell" --corner "$corner" --kind extracted \
+        --netlist "$run/extracted/$full.ext.spice" --steps power --fault energy-unit \
+        --jobs "$jobs" --out "$fe" --run "$run" --cache "$run/cache" \
+        > "$log_dir/fault_energy_unit_$cell.log" 2>&1; then
+      v=$(fig "$fe/${full}__${corner}__extracted.figures.tsv" median_abs_error_pct.power)
+    else
+      v=nan
+    fi
+    # Planted fault: the master feedback inverter's pfet at twice its length
+    # must move tau past 5 % of the unfaulted cell's, by both the clock-to-Q
+    # fit and the latch divergence (D rise; the smaller move is the figure).
+    fl=$out/fault_double_length
+    if "$notch" char --cell "$cell" --corner "$corner" --steps meta --fault double-length \
+        --jobs "$jobs" --out "$fl" --run "$run" --cache "$run/cache" \
+        > "$log_dir/fault_double_length_$cell.log" 2>&1; then
+      v=$(awk -F'\t' 'FNR==NR{n[$1]=$2; next} {f[$1]=$2}
+        function mv(k) { d=(f[k]-n[k])/n[k]*100; return d<0?-d:d }
+        END{ if (n["tau_fit_ps.rise"]=="" || f["tau_fit_ps.rise"]=="") { print "nan"; exit }
+             a=mv("tau_fit_ps.rise"); b=mv("tau_latch_ps.rise"); print (a<b?a:b) }' \
+        "$out/cells/${full}__${corner}__plain.figures.tsv" \
+        "$fl/${full}__${corner}__plain.figures.tsv")
+    else
+      v=nan
+    fi
+    row "fault_double_length_caught_${cell}" \
+      "planted fault, master feedback pfet at twice its length: smaller of the tau(fit) and tau(latch) moves, D rise, plain, $cell (%)" \
+      "$v" '>' 5
+    row "fault_energy_unit_caught_${cell}" \
+      "planted pJ-as-fJ hidden energy: median |error| of internal energy vs shipped, extracted, $cell (%)" \
+      "$v" '>' 40
   done
 done
 wall=$(( $(date +%s) - t0 ))

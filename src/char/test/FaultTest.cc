@@ -1,5 +1,6 @@
 // The length fault touches exactly the master feedback inverter's pfet.
 #include "char/Fault.hh"
+#include "char/test/KitPath.hh"
 
 #include <gtest/gtest.h>
 
@@ -10,9 +11,7 @@ using namespace notch;
 
 namespace {
 std::string kitNetlist() {
-  const char *r = std::getenv("PDK_ROOT"), *p = std::getenv("PDK");
-  return std::string(r ? r : "/opt/pdk") + "/" + (p ? p : "sky130A") +
-         "/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+  return test::kitPath("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
 }
 } // namespace
 

@@ -1,4 +1,5 @@
 #include "char/LibertyBuild.hh"
+#include "char/test/KitPath.hh"
 #include "liberty/LibertyWriter.hh"
 
 #include <gtest/gtest.h>
@@ -11,9 +12,7 @@ using namespace notch;
 
 namespace {
 std::string kitLib() {
-  const char *r = std::getenv("PDK_ROOT"), *p = std::getenv("PDK");
-  return std::string(r ? r : "/opt/pdk") + "/" + (p ? p : "sky130A") +
-         "/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+  return test::kitPath("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
 }
 
 chr::CellModel hiddenPowerModel() {

@@ -94,3 +94,28 @@ Debian's registry and used as named (no substitutes).
 `GAPS.tsv` is the one list of unmet figures. CI gates every figure through it
 (`notch gate`): a missed figure without a row fails, a row whose figure is met
 fails too (remove the row).
+
+What CI (`tests/ci/flow_check.sh`, on dfxtp_1 at tt_025C_1v80, plain and
+extracted, first constraint grid point) checks, each a failure on a miss:
+
+* the models are written afresh; a point cut from a batched deck and run
+  alone gives the same measures;
+* Magic's extraction LVS-matches the kit CDL in Netgen, and a netlist with one
+  gate moved (`tests/cases/lvs/`) is reported as a mismatch;
+* OpenSTA reads every Liberty file written with no error or warning and times
+  a two-stage synchronizer; Yosys maps a two-stage synchronizer feeding a
+  4-bit counter onto every merged library;
+* figures, through `GAPS.tsv`: medians against the shipped tables per arc
+  class (delay, transition, constraint, power), points without a value, tau
+  by the clock-to-Q fit against tau by the latch divergence per D edge,
+  held-out offsets of the fit, the half-step acceptance, the written
+  clock-to-Q tables against direct runs at every grid cell's midpoint;
+* planted faults, each caught by a value outside its tolerance on its own
+  arc: log10 in place of ln in the fit (tau cross-check), hidden energy
+  written in pJ as fJ (energy against shipped, extracted view), and the
+  master feedback inverter's pfet at twice its length (tau moves, by both
+  methods).
+
+Measured on this project's machine: CI about 15 minutes on 2 cores
+(`taskset -c 0,1`), 9 minutes on 8; the full `make` (3x3 constraint grids)
+25 minutes on 6 cores.

@@ -37,19 +37,15 @@ static void writeAtomic(const std::string &path, const std::string &text) {
   fs::rename(tmp, path);
 }
 
-int characterize(const CharOptions &opt) {
-  auto wall0 = std::chrono::steady_clock::now();
-  Kit kit = findKit(opt.pdkRoot, opt.pdk, opt.library);
-  std::string libPath = kit.libertyFor(opt.corner);
-  liberty::LibertyLibrary shipped = liberty::readLibertyFile(libPath);
-
+CellContext makeContext(const CharOptions &opt, const Kit &kit,
+                        const liberty::LibertyLibrary &shipped) {
   CellContext ctx;
   ctx.kit = kit;
   ctx.shipped = &shipped;
   ctx.cell = kit.cellName(opt.cell);
   ctx.shippedCell = shipped.cell(ctx.cell);
   if (!ctx.shippedCell)
-    throw std::runtime_error("CHAR-16 " + libPath + ": no cell " + ctx.cell);
+    throw std::runtime_error("CHAR-16 " + kit.libertyFor(opt.corner) + ": no cell " + ctx.cell);
   ctx.corner = opt.corner;
   ctx.netlistKind = opt.kind;
   if (opt.kind != "plain" && opt.kind != "extracted")
@@ -77,6 +73,14 @@ int characterize(const CharOptions &opt) {
   ctx.jobs = opt.jobs;
   fs::create_directories(opt.outDir);
   stageNetlist(ctx);
+  return ctx;
+}
+
+int characterize(const CharOptions &opt) {
+  auto wall0 = std::chrono::steady_clock::now();
+  Kit kit = findKit(opt.pdkRoot, opt.pdk, opt.library);
+  liberty::LibertyLibrary shipped = liberty::readLibertyFile(kit.libertyFor(opt.corner));
+  CellContext ctx = makeContext(opt, kit, shipped);
 
   CellModel model;
   model.cell = ctx.cell;

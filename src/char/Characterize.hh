@@ -31,6 +31,12 @@ struct CharOptions {
   bool doubleFeedbackLength = false;
 };
 
+// The context of one cell, corner and netlist kind: the kit, the shipped
+// library (which must outlive it), the DUT (with a planted fault if asked)
+// staged in its run folder.
+CellContext makeContext(const CharOptions &opt, const Kit &kit,
+                        const liberty::LibertyLibrary &shipped);
+
 // Returns 0 when every requested table was written, 1 when some point failed
 // (its error is printed and its table left out), throws on bad input.
 int characterize(const CharOptions &opt);

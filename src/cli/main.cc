@@ -3,12 +3,15 @@
 //               [--out D] [--run D] [--cache D] [--jobs N]
 //               [--steps nldm,constraint,power,meta] [--constraint-grid full|first]
 //               [--fault log10|energy-unit|double-length]
+//   notch path  --cell C --corner K --sta STA_LOG [--kind K] [--netlist F]
+//               [--out D] [--run D] [--cache D] [--jobs N]
 //   notch merge --out F --name N FILE...
 //   notch gate  --gaps GAPS.tsv --checks FILE
 //   notch mtbf  --tau S --tw S --fclk HZ --fdata HZ --period S --setup S
 //               --tcq S [--stages N]
 #include "char/Characterize.hh"
 #include "char/LibertyBuild.hh"
+#include "char/Path.hh"
 #include "liberty/LibertyWriter.hh"
 #include "mtbf/Mtbf.hh"
 #include "qa/Gaps.hh"
@@ -76,10 +79,8 @@ std::string env(const char *n) {
   return v ? v : "";
 }
 
-int cmdChar(int argc, char **argv) {
-  Args a = parse(argc, argv, 2,
-                 {"cell", "corner", "kind", "netlist", "out", "run", "cache", "jobs", "steps",
-                  "constraint-grid", "fault", "pdk-root", "pdk", "templates", "cells"});
+// The options char and path share: which cell, netlist, and where runs go.
+chr::CharOptions cellOptions(const Args &a) {
   chr::CharOptions o;
   o.cell = need(a, "cell");
   o.corner = need(a, "corner");
@@ -95,6 +96,14 @@ int cmdChar(int argc, char **argv) {
   o.pdkRoot = get(a, "pdk-root", env("PDK_ROOT"));
   o.pdk = get(a, "pdk", env("PDK"));
   o.jobs = std::stoi(get(a, "jobs", "2"));
+  return o;
+}
+
+int cmdChar(int argc, char **argv) {
+  Args a = parse(argc, argv, 2,
+                 {"cell", "corner", "kind", "netlist", "out", "run", "cache", "jobs", "steps",
+                  "constraint-grid", "fault", "pdk-root", "pdk", "templates", "cells"});
+  chr::CharOptions o = cellOptions(a);
   if (a.opts.count("steps")) {
     o.steps.clear();
     std::stringstream ss(a.opts["steps"]);
@@ -116,6 +125,13 @@ int cmdChar(int argc, char **argv) {
   else if (!fault.empty())
     throw std::runtime_error("CLI-7 unknown --fault " + fault);
   return chr::characterize(o);
+}
+
+int cmdPath(int argc, char **argv) {
+  Args a = parse(argc, argv, 2,
+                 {"cell", "corner", "kind", "netlist", "out", "run", "cache", "jobs", "sta",
+                  "pdk-root", "pdk", "templates", "cells"});
+  return chr::pathCheck(cellOptions(a), need(a, "sta"));
 }
 
 int cmdMerge(int argc, char **argv) {
@@ -163,11 +179,13 @@ int main(int argc, char **argv) {
       return cmdChar(argc, argv);
     if (cmd == "merge")
       return cmdMerge(argc, argv);
+    if (cmd == "path")
+      return cmdPath(argc, argv);
     if (cmd == "gate")
       return cmdGate(argc, argv);
     if (cmd == "mtbf")
       return cmdMtbf(argc, argv);
-    std::cerr << "usage: notch char|merge|gate|mtbf [options] (see src/cli/main.cc)\n";
+    std::cerr << "usage: notch char|path|merge|gate|mtbf [options] (see src/cli/main.cc)\n";
     return 2;
   } catch (const std::exception &e) {
     std::cerr << "notch: " << e.what() << "\n";

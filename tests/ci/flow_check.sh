@@ -52,6 +52,26 @@ else
   bad "no Liberty file was written"
 fi
 
+# 3b. Whole timed paths: OpenSTA's arrivals and transitions on the two-stage
+#     synchronizer (its flops are dfxtp_1) against the same circuit in
+#     ngspice, per merged library.
+path_cell=dfxtp_1
+for lib in $merged; do
+  b=$(basename "$lib" .lib); kind=${b##*_}
+  corner=${b#notch_sky130_fd_sc_hd__}; corner=${corner%_*}
+  net=""; [ "$kind" = extracted ] && net="--netlist $run/extracted/sky130_fd_sc_hd__$path_cell.ext.spice"
+  slog=$log_dir/sta_path_${corner}_$kind.log
+  STA_LIB=$lib STA_NETLIST=$top/tests/cases/rtl/sync2_gates.v STA_TOP=sync2_gates \
+    STA_CLOCK_TRANSITION=0.05 STA_OUTPUT_LOAD=0.005 \
+    sta -no_init -no_splash -exit tcl/sta_path.tcl > "$slog" 2>&1
+  if grep -qE '^(Warning|Error)|NOTCH-PATH-FAIL' "$slog"; then
+    bad "sta_path_${corner}_$kind ($(grep -m1 -E '^(Warning|Error)|NOTCH-PATH-FAIL' "$slog"))"
+  else
+    check "path_${corner}_$kind" "$notch" path --cell $path_cell --corner "$corner" --kind "$kind" \
+      $net --sta "$slog" --jobs "$jobs" --out "$out/path" --run "$run" --cache "$run/cache"
+  fi
+done
+
 # 4. Figures, gated through GAPS.tsv.
 checks=$run/checks.tsv
 : > "$checks"
@@ -144,6 +164,16 @@ for cell in $SAMPLE_CELLS; do
     row "fault_energy_unit_caught_${cell}" \
       "planted pJ-as-fJ hidden energy: median |error| of internal energy vs shipped, extracted, $cell (%)" \
       "$v" '>' 40
+  done
+done
+for corner in $SAMPLE_CORNERS; do
+  for kind in plain extracted; do
+    pf=$out/path/sky130_fd_sc_hd__${path_cell}__${corner}__${kind}.path_figures.tsv
+    for cls in arrival transition; do
+      row "${kind}_path_${cls}_${path_cell}" \
+        "worst |OpenSTA - ngspice| over max(10 %, 2 ps) on the two-stage synchronizer, $cls, $kind, $path_cell $corner" \
+        "$(fig "$pf" path_worst_over_tolerance.$cls)" '<=' 1
+    done
   done
 done
 wall=$(( $(date +%s) - t0 ))

@@ -1,0 +1,157 @@
+#include "char/Path.hh"
+
+#include "char/Capture.hh"
+#include "char/Characterize.hh"
+
+#include <algorithm>
+#include <filesystem>
+#include <iostream>
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace notch::chr {
+
+double PathValue::ratio() const { return std::abs(sta - spice) / tolerance; }
+
+std::map<std::string, double> readStaPathReport(const std::string &file) {
+  std::ifstream in(file);
+  if (!in)
+    throw std::runtime_error("PATH-1 cannot read " + file);
+  std::map<std::string, double> v;
+  std::string line;
+  for (int n = 1; std::getline(in, line); ++n) {
+    if (line.rfind("NOTCH-PATH ", 0) != 0)
+      continue;
+    std::istringstream ls(line.substr(11));
+    std::string name, text, extra;
+    ls >> name >> text;
+    char *end = nullptr;
+    double x = text.empty() ? 0 : std::strtod(text.c_str(), &end);
+    if (name.empty() || text.empty() || *end || (ls >> extra) || !std::isfinite(x))
+      throw std::runtime_error("PATH-2 " + file + " line " + std::to_string(n) +
+                               ": NOTCH-PATH <name> <number> expected");
+    v[name] = x;
+  }
+  return v;
+}
+
+namespace {
+double need(const std::map<std::string, double> &m, const std::string &k) {
+  auto f = m.find(k);
+  if (f == m.end())
+    throw std::runtime_error("PATH-3 the STA report has no NOTCH-PATH " + k);
+  return f->second;
+}
+
+// The cell's ports with D and Q renamed for one instance.
+std::string portsFor(const CellContext &ctx, const std::string &d, const std::string &q) {
+  std::string s;
+  for (auto p : ctx.dut.ports) {
+    for (auto &c : p)
+      c = (char)std::tolower((unsigned char)c);
+    s += (s.empty() ? "" : " ") + (p == "d" ? d : p == "q" ? q : p);
+  }
+  return s;
+}
+} // namespace
+
+PathResult checkSync2Path(const CellContext &ctx, const std::map<std::string, double> &sta,
+                          const PathOptions &opt) {
+  const double tu = need(sta, "time_unit"), cu = need(sta, "capacitance_unit");
+  const double tclk = ctx.fullRamp(ctx.toLibTime(need(sta, "clock_transition") * tu), true);
+  const double period = 4e-9 + 4 * tclk;
+  auto f = ctx.baseFill();
+  f["PORTS_FF1"] = portsFor(ctx, "d", "s1");
+  f["PORTS_FF2"] = portsFor(ctx, "s1", "q2");
+  f["QLOAD"] = deck::paramValue(need(sta, "output_load") * cu);
+  f["TCLK"] = deck::paramValue(tclk);
+  f["PERIOD"] = deck::paramValue(period);
+  f["VTH_CLK"] = deck::paramValue(ctx.vdd * ctx.shipped->thresholds.input_rise / 100.0);
+  f["VTH_QR"] = deck::paramValue(ctx.outputThreshold(true));
+  f["VTH_QF"] = deck::paramValue(ctx.outputThreshold(false));
+  f["LO_R"] = deck::paramValue(ctx.slewLevels(true).first);
+  f["HI_R"] = deck::paramValue(ctx.slewLevels(true).second);
+  f["HI_F"] = deck::paramValue(ctx.slewLevels(false).first);
+  f["LO_F"] = deck::paramValue(ctx.slewLevels(false).second);
+  const double t1 = 200e-12;
+  f["TD_S1"] = deck::paramValue(t1 + period / 2); // after the first edge settled
+  f["TD_Q2"] = deck::paramValue(t1 + 1.5 * period);
+  f["TSTOP"] = deck::paramValue(t1 + 4 * period);
+  f["MAXSTEP"] = deck::paramValue(stepFor(tclk));
+  auto deck = deck::fillTemplate(deck::loadTemplate(ctx.templatesDir + "/path_sync2.sp"), f);
+
+  PathResult out;
+  spice::Runner runner(ctx.runnerOptions("path_sync2"));
+  auto r = runner.run(deck, {spice::Point()});
+  out.stats = runner.stats();
+  if (!r[0].ok) {
+    out.errors.push_back("PATH-4 " + ctx.cell + " sync2 path: " + r[0].error);
+    return out;
+  }
+  for (const char *name : {"d_rise", "d_fall", "q_rise", "q_fall"})
+    for (bool tr : {false, true}) {
+      std::string k = std::string(name) + (tr ? "_tr" : "");
+      PathValue v;
+      v.name = k;
+      v.transition = tr;
+      v.sta = need(sta, k) * tu;
+      v.spice = r[0].values.at(k) / (tr ? ctx.shipped->thresholds.slew_derate : 1.0);
+      v.tolerance = std::max(opt.relTol * std::abs(v.spice), opt.absTol);
+      out.values.push_back(v);
+    }
+  return out;
+}
+
+int pathCheck(const CharOptions &opt, const std::string &staReport) {
+  auto sta = readStaPathReport(staReport);
+  Kit kit = findKit(opt.pdkRoot, opt.pdk, opt.library);
+  liberty::LibertyLibrary shipped = liberty::readLibertyFile(kit.libertyFor(opt.corner));
+  CellContext ctx = makeContext(opt, kit, shipped);
+  std::cerr << "notch: " << ctx.cell << " " << opt.kind << ": sync2 path against OpenSTA\n";
+  PathResult r = checkSync2Path(ctx, sta);
+  std::string stem = outputStem(opt, ctx.cell);
+  std::map<std::string, double> worst;
+  for (auto &v : r.values) {
+    double &w = worst[v.transition ? "transition" : "arrival"];
+    w = std::max(w, v.ratio());
+  }
+  std::ostringstream fig;
+  fig << "figure\tvalue\n";
+  for (auto &[cls, w] : worst)
+    fig << "path_worst_over_tolerance." << cls << "\t" << w << "\n";
+  fig << "path_values\t" << r.values.size() << "\n";
+  fig << "errors\t" << r.errors.size() << "\n";
+  auto write = [](const std::string &path, const std::string &text) {
+    std::ofstream(path + ".tmp") << text;
+    std::filesystem::rename(path + ".tmp", path);
+  };
+  write(stem + ".path.tsv", pathHeader() + "\n" + pathRows(ctx, r));
+  write(stem + ".path_figures.tsv", fig.str());
+  for (auto &e : r.errors)
+    std::cerr << "notch: error: " << e << "\n";
+  std::cerr << "notch: wrote " << stem << ".{path,path_figures}.tsv\n";
+  return r.errors.empty() ? 0 : 1;
+}
+
+std::string pathHeader() {
+  return "cell\tcorner\tnetlist\tvalue\tsta\tspice\terror_pct\ttolerance\tverdict";
+}
+
+std::string pathRows(const CellContext &ctx, const PathResult &r) {
+  std::ostringstream o;
+  for (auto &v : r.values) {
+    char b[160];
+    std::snprintf(b, sizeof b, "%.10f\t%.10f\t%.4f\t%.10f\t%s", ctx.toLibTime(v.sta),
+                  ctx.toLibTime(v.spice), 100 * (v.sta - v.spice) / v.spice,
+                  ctx.toLibTime(v.tolerance), v.ratio() <= 1 ? "ok" : "MISS");
+    o << ctx.cell << '\t' << ctx.corner << '\t' << ctx.netlistKind << '\t' << v.name << '\t'
+      << b << '\n';
+  }
+  return o.str();
+}
+
+} // namespace notch::chr

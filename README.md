@@ -110,6 +110,10 @@ extracted, first constraint grid point) checks, each a failure on a miss:
   by the clock-to-Q fit against tau by the latch divergence per D edge,
   held-out offsets of the fit, the half-step acceptance, the written
   clock-to-Q tables against direct runs at every grid cell's midpoint;
+* whole timed paths: OpenSTA's arrivals and transitions on the two-stage
+  synchronizer (`tcl/sta_path.tcl`, clock transition 0.05 ns, output load
+  5 fF) against the same two flops in ngspice (`notch path`,
+  `templates/path_sync2.sp`), within max(10 %, 2 ps);
 * planted faults, each caught by a value outside its tolerance on its own
   arc: log10 in place of ln in the fit (tau cross-check), hidden energy
   written in pJ as fJ (energy against shipped, extracted view), and the

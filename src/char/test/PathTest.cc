@@ -12,14 +12,14 @@ std::string cases() { return std::string(NOTCH_SOURCE_DIR) + "/tests/cases/path"
 } // namespace
 
 TEST(Path, ReadsNotchPathLinesAmongReportText) {
-  auto v = chr::readStaPathReport(cases() + "/good.log");
+  auto v = chr::readStaPathReport(cases() + "/good.sta.txt");
   ASSERT_EQ(v.size(), 2u);
   EXPECT_DOUBLE_EQ(v.at("time_unit"), 1e-9);
   EXPECT_DOUBLE_EQ(v.at("d_rise"), 0.297814);
 }
 
 TEST(Path, MalformedLineNamesFileAndLine) {
-  std::string f = cases() + "/two_values.log";
+  std::string f = cases() + "/two_values.sta.txt";
   try {
     chr::readStaPathReport(f);
     FAIL() << "accepted a line with two values";
@@ -27,5 +27,5 @@ TEST(Path, MalformedLineNamesFileAndLine) {
     EXPECT_NE(std::string(e.what()).find("PATH-2 " + f + " line 2"), std::string::npos)
         << e.what();
   }
-  EXPECT_THROW(chr::readStaPathReport(cases() + "/missing.log"), std::runtime_error);
+  EXPECT_THROW(chr::readStaPathReport(cases() + "/missing.sta.txt"), std::runtime_error);
 }

@@ -142,6 +142,9 @@ for cell in $SAMPLE_CELLS; do
     else
       v=nan
     fi
+    row "fault_energy_unit_caught_${cell}" \
+      "planted pJ-as-fJ hidden energy: median |error| of internal energy vs shipped, extracted, $cell (%)" \
+      "$v" '>' 40
     # Planted fault: the master feedback inverter's pfet at twice its length
     # must move tau past 5 % of the unfaulted cell's, by both the clock-to-Q
     # fit and the latch divergence (D rise; the smaller move is the figure).
@@ -161,9 +164,6 @@ for cell in $SAMPLE_CELLS; do
     row "fault_double_length_caught_${cell}" \
       "planted fault, master feedback pfet at twice its length: smaller of the tau(fit) and tau(latch) moves, D rise, plain, $cell (%)" \
       "$v" '>' 5
-    row "fault_energy_unit_caught_${cell}" \
-      "planted pJ-as-fJ hidden energy: median |error| of internal energy vs shipped, extracted, $cell (%)" \
-      "$v" '>' 40
   done
 done
 for corner in $SAMPLE_CORNERS; do

@@ -120,6 +120,6 @@ extracted, first constraint grid point) checks, each a failure on a miss:
   master feedback inverter's pfet at twice its length (tau moves, by both
   methods).
 
-Measured on this project's machine: CI about 15 minutes on 2 cores
-(`taskset -c 0,1`), 9 minutes on 8; the full `make` (3x3 constraint grids)
-25 minutes on 6 cores.
+Measured on this project's machine (`taskset` to pin cores, other jobs
+sharing the machine): CI about 20 minutes on 2 cores; the full `make` (3x3
+constraint grids) 25 minutes on 6 cores and 36 on 4.

@@ -7,6 +7,7 @@
 #include "char/Nldm.hh"
 #include "liberty/LibertyWriter.hh"
 #include "qa/Findings.hh"
+#include "report/AtomicFile.hh"
 #include "report/Histogram.hh"
 
 #include <chrono>
@@ -24,17 +25,6 @@ namespace notch::chr {
 
 std::string outputStem(const CharOptions &opt, const std::string &fullCell) {
   return opt.outDir + "/" + fullCell + "__" + opt.corner + "__" + opt.kind;
-}
-
-static void writeAtomic(const std::string &path, const std::string &text) {
-  std::string tmp = path + ".tmp";
-  {
-    std::ofstream o(tmp);
-    o << text;
-    if (!o)
-      throw std::runtime_error("CHAR-15 cannot write " + tmp);
-  }
-  fs::rename(tmp, path);
 }
 
 CellContext makeContext(const CharOptions &opt, const Kit &kit,
@@ -260,11 +250,11 @@ int characterize(const CharOptions &opt) {
       fig << "nldm_heldout_worst_over_tolerance." << cls << "\t" << w << "\n";
       fig << "nldm_heldout_points." << cls << "\t" << count[cls] << "\n";
     }
-    writeAtomic(stem + ".heldout.tsv",
+    report::writeFileAtomic(stem + ".heldout.tsv",
                 heldOutHeader() + "\n" + heldOutRows(ctx, model.nldm.heldOut));
   }
   if (haveMeta) {
-    writeAtomic(stem + ".resolution.tsv", resolutionHeader() + "\n" + resolutionRows(ctx, meta));
+    report::writeFileAtomic(stem + ".resolution.tsv", resolutionHeader() + "\n" + resolutionRows(ctx, meta));
     for (auto &e : meta.edges) {
       fig << "tau_fit_ps." << e.edge << "\t" << e.fit.tau * 1e12 << "\n";
       fig << "tau_latch_ps." << e.edge << "\t" << e.latch.tau * 1e12 << "\n";
@@ -286,8 +276,8 @@ int characterize(const CharOptions &opt) {
     fig << "analysis_over_cpu\t" << stats.analysisSeconds / stats.cpuSeconds << "\n";
   fig << "wall_s\t" << wall << "\n";
   fig << "errors\t" << errors.size() << "\n";
-  writeAtomic(stem + ".hist.txt", hist.str());
-  writeAtomic(stem + ".figures.tsv", fig.str());
+  report::writeFileAtomic(stem + ".hist.txt", hist.str());
+  report::writeFileAtomic(stem + ".figures.tsv", fig.str());
   for (auto &e : errors)
     std::cerr << "notch: error: " << e << "\n";
   std::cerr << "notch: wrote " << stem << ".{lib,findings.tsv,hist.txt,figures.tsv}\n";

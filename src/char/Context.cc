@@ -1,6 +1,7 @@
 #include "char/Context.hh"
 
 #include "deck/DeckTemplate.hh"
+#include "report/AtomicFile.hh"
 
 #include <algorithm>
 #include <cctype>
@@ -51,11 +52,8 @@ std::string stageNetlist(const CellContext &ctx) {
   std::ifstream old(path);
   std::stringstream cur;
   cur << old.rdbuf();
-  if (!old || cur.str() != text) {
-    std::string tmp = path + ".tmp";
-    std::ofstream(tmp) << text;
-    fs::rename(tmp, path);
-  }
+  if (!old || cur.str() != text)
+    report::writeFileAtomic(path, text);
   return fs::absolute(path).string();
 }
 

@@ -2,9 +2,9 @@
 
 #include "char/Capture.hh"
 #include "char/Characterize.hh"
+#include "report/AtomicFile.hh"
 
 #include <algorithm>
-#include <filesystem>
 #include <iostream>
 
 #include <cmath>
@@ -125,12 +125,8 @@ int pathCheck(const CharOptions &opt, const std::string &staReport) {
     fig << "path_worst_over_tolerance." << cls << "\t" << w << "\n";
   fig << "path_values\t" << r.values.size() << "\n";
   fig << "errors\t" << r.errors.size() << "\n";
-  auto write = [](const std::string &path, const std::string &text) {
-    std::ofstream(path + ".tmp") << text;
-    std::filesystem::rename(path + ".tmp", path);
-  };
-  write(stem + ".path.tsv", pathHeader() + "\n" + pathRows(ctx, r));
-  write(stem + ".path_figures.tsv", fig.str());
+  report::writeFileAtomic(stem + ".path.tsv", pathHeader() + "\n" + pathRows(ctx, r));
+  report::writeFileAtomic(stem + ".path_figures.tsv", fig.str());
   for (auto &e : r.errors)
     std::cerr << "notch: error: " << e << "\n";
   std::cerr << "notch: wrote " << stem << ".{path,path_figures}.tsv\n";

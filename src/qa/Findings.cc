@@ -1,4 +1,5 @@
 #include "qa/Findings.hh"
+#include "report/AtomicFile.hh"
 
 #include <algorithm>
 #include <cmath>
@@ -74,21 +75,16 @@ static const char *kHeader =
     "cell\tpin\tcorner\tnetlist\tarc\ttable\tpoint\tmeasured\tshipped\tunit\terror_pct\taction";
 
 void writeFindings(const std::string &path, const std::vector<Finding> &rows) {
-  std::string tmp = path + ".tmp";
-  {
-    std::ofstream o(tmp);
-    o << kHeader << "\n";
-    for (auto &f : rows) {
-      double r = f.relError();
-      o << f.cell << '\t' << f.pin << '\t' << f.corner << '\t' << f.kind << '\t' << f.arc
-        << '\t' << f.table << '\t' << f.point << '\t' << fmt(f.measured) << '\t'
-        << (f.hasShipped ? fmt(f.shipped) : "-") << '\t' << f.unit << '\t'
-        << (std::isfinite(r) ? fmt(r * 100) : "-") << '\t' << f.action << "\n";
-    }
-    if (!o)
-      throw std::runtime_error("QA-1 cannot write " + tmp);
+  std::ostringstream o;
+  o << kHeader << "\n";
+  for (auto &f : rows) {
+    double r = f.relError();
+    o << f.cell << '\t' << f.pin << '\t' << f.corner << '\t' << f.kind << '\t' << f.arc
+      << '\t' << f.table << '\t' << f.point << '\t' << fmt(f.measured) << '\t'
+      << (f.hasShipped ? fmt(f.shipped) : "-") << '\t' << f.unit << '\t'
+      << (std::isfinite(r) ? fmt(r * 100) : "-") << '\t' << f.action << "\n";
   }
-  std::filesystem::rename(tmp, path);
+  report::writeFileAtomic(path, o.str());
 }
 
 std::vector<Finding> readFindings(const std::string &path) {

@@ -1,6 +1,7 @@
 #include "spice/Runner.hh"
 
 #include "deck/Hash.hh"
+#include "report/AtomicFile.hh"
 
 #include <algorithm>
 #include <cmath>
@@ -25,19 +26,6 @@ static std::string readAll(const std::string &path) {
   std::ostringstream ss;
   ss << in.rdbuf();
   return ss.str();
-}
-
-static void writeAtomic(const std::string &path, const std::string &text) {
-  std::string tmp = path + ".tmp." + std::to_string(::getpid()) + "." +
-                    std::to_string(std::hash<std::thread::id>()(
-                        std::this_thread::get_id()));
-  {
-    std::ofstream out(tmp, std::ios::binary);
-    out << text;
-    if (!out)
-      throw std::runtime_error("SPICE-1 cannot write " + tmp);
-  }
-  fs::rename(tmp, path);
 }
 
 Runner::Runner(RunnerOptions options) : opt_(std::move(options)) {
@@ -173,7 +161,7 @@ void Runner::storeCached(const PointResult &r) const {
   else
     o << "error " << r.error << "\n";
   o << "end\n";
-  writeAtomic(opt_.cacheDir + "/" + r.hash + ".meas", o.str());
+  report::writeFileAtomic(opt_.cacheDir + "/" + r.hash + ".meas", o.str());
 }
 
 static bool parseNumber(const std::string &s, double &v) {
@@ -335,7 +323,7 @@ std::vector<PointResult> Runner::run(const deck::DeckTemplate &deck,
       }
       d << ".endc\n.end\n";
       std::string deckPath = dir + "/batch.sp";
-      writeAtomic(deckPath, d.str());
+      report::writeFileAtomic(deckPath, d.str());
       std::string log = dir + "/batch.log";
       ProcResult pr = runProcess(opt_.ngspice, dir, "batch.sp", log);
       cpu[w] = pr.cpu;

@@ -22,7 +22,7 @@ for lib in "$@"; do
   else
     STA_LIBS="$(readlink -f "$lib")" STA_NOTCH_LIB="$(readlink -f "$lib")" \
     STA_NETLIST="$here/tests/cases/rtl/sync2_gates.v" STA_TOP=sync2_gates \
-      timeout 300 "$STA" -no_init -no_splash -exit "$here/tcl/sta_check.tcl" >"$log" 2>&1
+      "$STA" -no_init -no_splash -exit "$here/tcl/sta_check.tcl" >"$log" 2>&1
     rc=$?
     if grep -qE '^(Warning|Error)|(Warning|Error):? [0-9]+' "$log"; then
       reason="OpenSTA printed: $(grep -m1 -E '^(Warning|Error)|(Warning|Error):? [0-9]+' "$log")"

@@ -27,7 +27,7 @@ for lib in "$@"; do
   else
     NOTCH_LIB="$(readlink -f "$lib")" RTL="$here/tests/cases/rtl/sync2_counter.v" \
     TOP=sync2_counter EXPECT_FLOPS=6 OUT_NETLIST="$net" \
-      timeout 600 "$YOSYS" -q -l "$log" -c "$here/tcl/yosys_proof.tcl" >/dev/null 2>&1
+      "$YOSYS" -q -l "$log" -c "$here/tcl/yosys_proof.tcl" >/dev/null 2>&1
     rc=$?
     if [ $rc -ne 0 ]; then
       msg=$(grep -m1 -E 'ERROR|Assertion failed|PROOF-YOSYS: [a-z]' "$log" 2>/dev/null | grep -v 'NOTCH sequential cells\|DONT_USE_CELLS from')

@@ -66,6 +66,178 @@ CellContext makeContext(const CharOptions &opt, const Kit &kit,
   return ctx;
 }
 
+namespace {
+
+// SI scale as the library writes it: 1e-9 "s" -> "ns", 1e-12 "J" -> "pJ".
+std::string unitText(double scale, const std::string &base) {
+  static const std::pair<double, const char *> prefix[] = {
+      {1e-15, "f"}, {1e-12, "p"}, {1e-9, "n"}, {1e-6, "u"}, {1e-3, "m"}, {1, ""}};
+  for (auto &[f, p] : prefix)
+    if (std::abs(scale / f - 1) < 1e-9)
+      return p + base;
+  char b[48];
+  std::snprintf(b, sizeof b, "%g%s", scale, base.c_str());
+  return b;
+}
+
+// What every step adds to: errors, run counts, findings against shipped.
+struct Collect {
+  std::vector<std::string> errors;
+  spice::RunStats stats;
+  std::vector<qa::Finding> findings;
+  qa::Finding proto;
+  qa::ClassFloors floors;
+  void add(const std::vector<std::string> &e, const spice::RunStats &s) {
+    errors.insert(errors.end(), e.begin(), e.end());
+    stats += s;
+  }
+};
+
+void nldmStep(const CellContext &ctx, const CharOptions &opt, CellModel &model, Collect &c) {
+  const liberty::TimingArc &cq = clockToQArc(*ctx.shippedCell);
+  std::cerr << "notch: " << ctx.cell << " " << opt.kind << ": clock-to-Q NLDM\n";
+  model.nldm = characterizeClockToQ(ctx, cq);
+  c.add(model.nldm.errors, model.nldm.stats);
+  for (auto &[name, t] : model.nldm.tables) {
+    qa::Finding p = c.proto;
+    p.pin = "Q";
+    p.arc = "CLK->Q rising_edge";
+    p.table = name;
+    p.unit = unitText(ctx.shipped->units.time, "s");
+    auto s = cq.tables.find(name);
+    auto rows = qa::compareTables(p, t, s == cq.tables.end() ? nullptr : &s->second,
+                                  {opt.kind == "extracted" ? 0.10 : 0.25,
+                                   ctx.toLibTime(c.floors.time)});
+    c.findings.insert(c.findings.end(), rows.begin(), rows.end());
+  }
+}
+
+void constraintStep(const CellContext &ctx, const CharOptions &opt, CellModel &model,
+                    Collect &c) {
+  std::cerr << "notch: " << ctx.cell << " " << opt.kind << ": setup/hold\n";
+  model.constraints = characterizeConstraints(ctx, opt.constraint);
+  c.add(model.constraints.errors, model.constraints.stats);
+  const liberty::LibertyPin *d = ctx.shippedCell->pin("D");
+  for (auto &arc : model.constraints.arcs)
+    for (auto &[name, t] : arc.tables) {
+      bool complete = t.values.size() == t.rows() * t.cols();
+      for (double v : t.values)
+        complete = complete && std::isfinite(v);
+      if (!complete)
+        continue; // its points' errors are already listed
+      const liberty::LibertyTable *s = nullptr;
+      for (auto &st : d->timing)
+        if (st.timing_type == arc.timing_type && st.tables.count(name))
+          s = &st.tables.at(name);
+      qa::Finding p = c.proto;
+      p.pin = "D";
+      p.arc = arc.timing_type;
+      p.table = name;
+      p.unit = unitText(ctx.shipped->units.time, "s");
+      auto rows = qa::compareTables(p, t, s, {0.25, ctx.toLibTime(c.floors.time)});
+      c.findings.insert(c.findings.end(), rows.begin(), rows.end());
+    }
+}
+
+void powerStep(const CellContext &ctx, const CharOptions &opt, CellModel &model, Collect &c) {
+  std::cerr << "notch: " << ctx.cell << " " << opt.kind << ": hidden power\n";
+  model.power = characterizeHiddenPower(ctx, opt.power);
+  c.add(model.power.errors, model.power.stats);
+  const double eUnit = ctx.shipped->units.energy();
+  for (auto &arc : model.power.arcs) {
+    const liberty::LibertyPin *sp = ctx.shippedCell->pin(arc.pin);
+    for (auto &[name, t] : arc.tables) {
+      // The shipped library has no `when` on these input-pin arcs: compare
+      // with its state-independent table and say the conditional arc is new.
+      const liberty::LibertyTable *s = nullptr;
+      bool shippedWhen = false;
+      for (auto &ip : sp->internal_power) {
+        if (ip.when == arc.when)
+          shippedWhen = true;
+        if ((ip.when == arc.when || ip.when.empty()) && ip.tables.count(name))
+          s = &ip.tables.at(name);
+      }
+      qa::Finding p = c.proto;
+      p.pin = arc.pin;
+      p.arc = "internal_power when " + arc.when;
+      p.table = name;
+      p.unit = unitText(eUnit, "J");
+      auto rows = qa::compareTables(p, t, s, {0.40, c.floors.energy / eUnit});
+      for (auto &r : rows)
+        if (!shippedWhen)
+          r.action = "add: shipped has no internal_power on " + arc.pin + " under when \"" +
+                     arc.when + "\" with related_pg_pin; " + r.action;
+      c.findings.insert(c.findings.end(), rows.begin(), rows.end());
+    }
+  }
+}
+
+MetaResult metaStep(const CellContext &ctx, const CharOptions &opt, Collect &c) {
+  std::cerr << "notch: " << ctx.cell << " " << opt.kind << ": metastability\n";
+  MetaOptions mo;
+  if (opt.metaFault == "log10")
+    mo.logBase = fit::LogBase::ten;
+  // A planted circuit fault only has to move tau; it is not accepted.
+  mo.halfStep = !opt.doubleFeedbackLength;
+  MetaResult meta = characterizeMetastability(ctx, mo);
+  c.add(meta.errors, meta.stats);
+  for (auto &e : meta.edges) {
+    qa::Finding f = c.proto;
+    f.pin = "D";
+    f.arc = "metastability D " + e.edge;
+    f.table = "tau";
+    f.point = "-";
+    f.measured = ctx.toLibTime(e.fit.tau);
+    f.hasShipped = false;
+    f.unit = unitText(ctx.shipped->units.time, "s");
+    char b[256];
+    std::snprintf(b, sizeof b,
+                  "report: tau(fit) %.2f ps vs tau(latch) %.2f ps (%+.1f %%), TW %.3g ps; "
+                  "the shipped library has no resolution model",
+                  e.fit.tau * 1e12, e.latch.tau * 1e12, e.agreement * 100, e.tw * 1e12);
+    f.action = b;
+    if (!(std::abs(e.agreement) <= 0.05))
+      f.action = "review: Q's clock-to-Q and the master latch resolve with different tau; " +
+                 f.action;
+    c.findings.push_back(f);
+  }
+  return meta;
+}
+
+// A deviation list as a figure: "<key>\t<value>" with NaN kept as nan.
+std::string figureLine(const std::string &key, double v) {
+  std::ostringstream o;
+  o.precision(10);
+  o << key << '\t' << v << '\n';
+  return o.str();
+}
+
+std::string metaFigures(const MetaResult &meta) {
+  std::string f;
+  for (auto &e : meta.edges) {
+    f += figureLine("tau_fit_ps." + e.edge, e.fit.tau * 1e12);
+    f += figureLine("tau_latch_ps." + e.edge, e.latch.tau * 1e12);
+    f += figureLine("tau_fit_vs_latch_abs_pct." + e.edge,
+                    qa::aggregate({{e.fit.tau, e.latch.tau, e.latch.tau / 100}},
+                                  qa::Aggregate::max));
+    for (auto r : {fit::Region::deep, fit::Region::inside, fit::Region::shallow})
+      f += figureLine("meta_heldout_worst_over_tolerance." + e.edge + "." +
+                          fit::regionName(r),
+                      e.heldOutWorst(r));
+    f += figureLine("meta_heldout_planned." + e.edge, (double)e.heldOutPlanned);
+    f += figureLine("meta_heldout_missing." + e.edge, (double)e.heldOutMissing());
+    f += figureLine("meta_heldout_deep_decades." + e.edge, e.deepDecades());
+    f += figureLine("half_step_tau_change_pct." + e.edge,
+                    qa::aggregate({{e.tauHalfStep, e.fit.tau, e.fit.tau / 100}},
+                                  qa::Aggregate::max));
+    f += figureLine("tw_ps." + e.edge, e.tw * 1e12);
+  }
+  f += figureLine("tau_rc_ps", meta.op.tauRc * 1e12);
+  return f;
+}
+
+} // namespace
+
 int characterize(const CharOptions &opt) {
   auto wall0 = std::chrono::steady_clock::now();
   Kit kit = findKit(opt.pdkRoot, opt.pdk, opt.library);
@@ -76,212 +248,83 @@ int characterize(const CharOptions &opt) {
   model.cell = ctx.cell;
   model.corner = opt.corner;
   model.kind = opt.kind;
-  std::vector<std::string> errors;
-  spice::RunStats stats;
-  std::vector<qa::Finding> findings;
-  std::map<std::string, std::vector<double>> errClass; // class -> error %
-  qa::Finding proto;
-  proto.cell = ctx.cell;
-  proto.corner = opt.corner;
-  proto.kind = opt.kind;
-
-  const liberty::TimingArc &cq = clockToQArc(*ctx.shippedCell);
-  if (opt.steps.count("nldm")) {
-    std::cerr << "notch: " << ctx.cell << " " << opt.kind << ": clock-to-Q NLDM\n";
-    model.nldm = characterizeClockToQ(ctx, cq);
-    errors.insert(errors.end(), model.nldm.errors.begin(), model.nldm.errors.end());
-    stats += model.nldm.stats;
-    for (auto &[name, t] : model.nldm.tables) {
-      qa::Finding p = proto;
-      p.pin = "Q";
-      p.arc = "CLK->Q rising_edge";
-      p.table = name;
-      p.unit = "time_unit";
-      auto s = cq.tables.find(name);
-      auto rows = qa::compareTables(p, t, s == cq.tables.end() ? nullptr : &s->second,
-                                    {opt.kind == "extracted" ? 0.10 : 0.25, 0});
-      for (auto &r : rows) {
-        if (r.hasShipped && std::isfinite(r.relError()))
-          errClass[name.find("transition") != std::string::npos ? "transition" : "delay"]
-              .push_back(r.relError() * 100);
-      }
-      findings.insert(findings.end(), rows.begin(), rows.end());
-    }
-  }
-  if (opt.steps.count("constraint")) {
-    std::cerr << "notch: " << ctx.cell << " " << opt.kind << ": setup/hold\n";
-    model.constraints = characterizeConstraints(ctx, opt.constraint);
-    errors.insert(errors.end(), model.constraints.errors.begin(),
-                  model.constraints.errors.end());
-    stats += model.constraints.stats;
-    const liberty::LibertyPin *d = ctx.shippedCell->pin("D");
-    for (auto &arc : model.constraints.arcs)
-      for (auto &[name, t] : arc.tables) {
-        const liberty::LibertyTable *s = nullptr;
-        for (auto &st : d->timing)
-          if (st.timing_type == arc.timing_type && st.tables.count(name))
-            s = &st.tables.at(name);
-        qa::Finding p = proto;
-        p.pin = "D";
-        p.arc = arc.timing_type;
-        p.table = name;
-        p.unit = "time_unit";
-        liberty::LibertyTable measured = t;
-        bool complete = measured.values.size() == t.rows() * t.cols();
-        for (double v : measured.values)
-          complete = complete && std::isfinite(v);
-        if (!complete)
-          continue;
-        // Constraints sit near zero: differences under 10 ps are not reviewed.
-        auto rows = qa::compareTables(p, measured, s, {0.25, 10e-12 / shipped.units.time});
-        for (auto &r : rows)
-          if (r.hasShipped && std::isfinite(r.relError()))
-            errClass["constraint"].push_back(r.relError() * 100);
-        findings.insert(findings.end(), rows.begin(), rows.end());
-      }
-  }
-  if (opt.steps.count("power")) {
-    std::cerr << "notch: " << ctx.cell << " " << opt.kind << ": hidden power\n";
-    model.power = characterizeHiddenPower(ctx, opt.power);
-    errors.insert(errors.end(), model.power.errors.begin(), model.power.errors.end());
-    stats += model.power.stats;
-    for (auto &arc : model.power.arcs) {
-      const liberty::LibertyPin *sp = ctx.shippedCell->pin(arc.pin);
-      for (auto &[name, t] : arc.tables) {
-        // The shipped library has no `when` on these input-pin arcs: compare
-        // with its state-independent table and say the conditional arc is new.
-        const liberty::LibertyTable *s = nullptr;
-        bool shippedWhen = false;
-        for (auto &ip : sp->internal_power) {
-          if (ip.when == arc.when)
-            shippedWhen = true;
-          if ((ip.when == arc.when || ip.when.empty()) && ip.tables.count(name))
-            s = &ip.tables.at(name);
-        }
-        qa::Finding p = proto;
-        p.pin = arc.pin;
-        p.arc = "internal_power when " + arc.when;
-        p.table = name;
-        p.unit = "energy_unit";
-        auto rows = qa::compareTables(p, t, s, {0.40, 0});
-        for (auto &r : rows) {
-          if (!shippedWhen)
-            r.action = "add: shipped has no internal_power on " + arc.pin + " under when \"" +
-                       arc.when + "\" with related_pg_pin; " + r.action;
-          if (r.hasShipped && std::isfinite(r.relError()))
-            errClass["power"].push_back(r.relError() * 100);
-        }
-        findings.insert(findings.end(), rows.begin(), rows.end());
-      }
-    }
-  }
-
+  Collect c;
+  c.proto.cell = ctx.cell;
+  c.proto.corner = opt.corner;
+  c.proto.kind = opt.kind;
+  if (opt.steps.count("nldm"))
+    nldmStep(ctx, opt, model, c);
+  if (opt.steps.count("constraint"))
+    constraintStep(ctx, opt, model, c);
+  if (opt.steps.count("power"))
+    powerStep(ctx, opt, model, c);
   MetaResult meta;
-  bool haveMeta = false;
-  if (opt.steps.count("meta")) {
-    std::cerr << "notch: " << ctx.cell << " " << opt.kind << ": metastability\n";
-    MetaOptions mo;
-    if (opt.metaFault == "log10")
-      mo.logBase = fit::LogBase::ten;
-    // A planted circuit fault only has to move tau; it is not accepted.
-    mo.halfStep = !opt.doubleFeedbackLength;
-    meta = characterizeMetastability(ctx, mo);
-    haveMeta = true;
-    errors.insert(errors.end(), meta.errors.begin(), meta.errors.end());
-    stats += meta.stats;
-    for (auto &e : meta.edges) {
-      qa::Finding f = proto;
-      f.pin = "D";
-      f.arc = "metastability D " + e.edge;
-      f.table = "tau";
-      f.point = "-";
-      f.measured = ctx.toLibTime(e.fit.tau);
-      f.hasShipped = false;
-      f.unit = "time_unit";
-      char b[256];
-      std::snprintf(b, sizeof b,
-                    "report: tau(fit) %.2f ps vs tau(latch) %.2f ps (%+.1f %%), TW %.3g ps; "
-                    "the shipped library has no resolution model",
-                    e.fit.tau * 1e12, e.latch.tau * 1e12, e.agreement * 100, e.tw * 1e12);
-      f.action = b;
-      if (std::abs(e.agreement) > 0.05)
-        f.action = "review: Q's clock-to-Q and the master latch resolve with different tau; " +
-                   f.action;
-      findings.push_back(f);
-    }
-  }
+  bool haveMeta = opt.steps.count("meta") > 0;
+  if (haveMeta)
+    meta = metaStep(ctx, opt, c);
 
   std::string stem = outputStem(opt, ctx.cell);
   auto lib = buildLibrary(shipped, libraryName(opt.library, opt.corner, opt.kind), {&model});
   liberty::writeLibertyFile(stem + ".lib", *lib);
+  std::string fig = "figure\tvalue\n";
   if (!model.nldm.heldOut.empty()) {
+    // The held-out check reads the tables back from the file as written.
     liberty::LibertyLibrary written = liberty::readLibertyFile(stem + ".lib");
     const liberty::LibertyCell *wc = written.cell(ctx.cell);
     if (!wc)
       throw std::runtime_error("CHAR-20 " + stem + ".lib: written library has no " + ctx.cell);
-    auto e = readHeldOutModel(*wc, model.nldm.heldOut);
-    errors.insert(errors.end(), e.begin(), e.end());
-  }
-  qa::writeFindings(stem + ".findings.tsv", findings);
-
-  std::ostringstream hist, fig;
-  fig << "figure\tvalue\n";
-  for (auto &[cls, e] : errClass) {
-    hist << report::renderHistogram(ctx.cell + " " + opt.corner + " " + opt.kind + " " + cls,
-                                    report::histogram(e))
-         << "\n";
-    std::vector<double> a;
-    for (double x : e)
-      a.push_back(std::abs(x));
-    fig << "median_abs_error_pct." << cls << "\t" << qa::median(a) << "\n";
-    fig << "points." << cls << "\t" << e.size() << "\n";
-  }
-  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
-  if (!model.nldm.heldOut.empty()) {
-    // Worst held-out error over its tolerance, per class (<= 1 passes).
-    std::map<std::string, double> worst;
-    std::map<std::string, int> count;
-    for (auto &h : model.nldm.heldOut) {
-      std::string cls = h.table.find("transition") != std::string::npos ? "transition" : "delay";
-      worst[cls] = std::max(worst[cls], h.ratio());
-      ++count[cls];
-    }
-    for (auto &[cls, w] : worst) {
-      fig << "nldm_heldout_worst_over_tolerance." << cls << "\t" << w << "\n";
-      fig << "nldm_heldout_points." << cls << "\t" << count[cls] << "\n";
-    }
+    for (auto &e : readHeldOutModel(*wc, model.nldm.heldOut))
+      c.errors.push_back(ctx.failure("nldm", e));
     report::writeFileAtomic(stem + ".heldout.tsv",
-                heldOutHeader() + "\n" + heldOutRows(ctx, model.nldm.heldOut));
+                            heldOutHeader() + "\n" + heldOutRows(ctx, model.nldm.heldOut));
+    for (const char *cls : {"delay", "transition"}) {
+      auto d = heldOutDeviations(model.nldm.heldOut, cls);
+      fig += figureLine(std::string("nldm_heldout_worst_over_tolerance.") + cls,
+                        qa::aggregate(d, qa::Aggregate::max));
+      fig += figureLine(std::string("nldm_heldout_points.") + cls, (double)d.size());
+      fig += figureLine(std::string("nldm_heldout_planned.") + cls,
+                        (double)heldOutPlanned(clockToQArc(*ctx.shippedCell)));
+    }
+  }
+  qa::writeFindings(stem + ".findings.tsv", c.findings);
+  std::string hist;
+  for (const char *cls : {"delay", "transition", "constraint", "power"}) {
+    auto d = qa::classDeviations(c.findings, cls);
+    if (d.empty())
+      continue;
+    std::vector<double> e;
+    for (auto &x : d)
+      e.push_back(x.at());
+    hist += report::renderHistogram(ctx.cell + " " + opt.corner + " " + opt.kind + " " + cls,
+                                    report::histogram(e)) +
+            "\n";
+    fig += figureLine(std::string("median_abs_error_pct.") + cls,
+                      qa::aggregate(d, qa::Aggregate::median));
+    fig += figureLine(std::string("points.") + cls, (double)d.size());
   }
   if (haveMeta) {
-    report::writeFileAtomic(stem + ".resolution.tsv", resolutionHeader() + "\n" + resolutionRows(ctx, meta));
-    for (auto &e : meta.edges) {
-      fig << "tau_fit_ps." << e.edge << "\t" << e.fit.tau * 1e12 << "\n";
-      fig << "tau_latch_ps." << e.edge << "\t" << e.latch.tau * 1e12 << "\n";
-      fig << "tau_fit_vs_latch_abs_pct." << e.edge << "\t" << std::abs(e.agreement) * 100 << "\n";
-      fig << "heldout_worst_over_tolerance." << e.edge << "\t"
-          << (e.heldOut.checked.empty() ? std::nan("") : e.heldOut.worstRatio) << "\n";
-      fig << "heldout_points." << e.edge << "\t" << e.heldOut.checked.size() << "\n";
-      fig << "half_step_tau_change_pct." << e.edge << "\t" << e.halfStepChange * 100 << "\n";
-      fig << "tw_ps." << e.edge << "\t" << e.tw * 1e12 << "\n";
-    }
-    fig << "tau_rc_ps\t" << meta.op.tauRc * 1e12 << "\n";
+    report::writeFileAtomic(stem + ".resolution.tsv",
+                            resolutionHeader() + "\n" + resolutionRows(ctx, meta));
+    report::writeFileAtomic(stem + ".meta_heldout.tsv",
+                            metaHeldOutHeader() + "\n" + metaHeldOutRows(ctx, meta));
+    fig += metaFigures(meta);
   }
-  fig << "ngspice_processes\t" << stats.processes << "\n";
-  fig << "points_run\t" << stats.pointsRun << "\n";
-  fig << "points_cached\t" << stats.pointsCached << "\n";
-  fig << "ngspice_analysis_s\t" << stats.analysisSeconds << "\n";
-  fig << "ngspice_cpu_s\t" << stats.cpuSeconds << "\n";
-  if (stats.cpuSeconds > 0)
-    fig << "analysis_over_cpu\t" << stats.analysisSeconds / stats.cpuSeconds << "\n";
-  fig << "wall_s\t" << wall << "\n";
-  fig << "errors\t" << errors.size() << "\n";
-  report::writeFileAtomic(stem + ".hist.txt", hist.str());
-  report::writeFileAtomic(stem + ".figures.tsv", fig.str());
-  for (auto &e : errors)
-    std::cerr << "notch: error: " << e << "\n";
+  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
+  fig += figureLine("ngspice_processes", c.stats.processes);
+  fig += figureLine("points_run", c.stats.pointsRun);
+  fig += figureLine("points_cached", c.stats.pointsCached);
+  fig += figureLine("ngspice_analysis_s", c.stats.analysisSeconds);
+  fig += figureLine("ngspice_cpu_s", c.stats.cpuSeconds);
+  if (c.stats.cpuSeconds > 0)
+    fig += figureLine("analysis_over_cpu", c.stats.analysisSeconds / c.stats.cpuSeconds);
+  fig += figureLine("wall_s", wall);
+  fig += figureLine("errors", (double)c.errors.size());
+  report::writeFileAtomic(stem + ".hist.txt", hist);
+  report::writeFileAtomic(stem + ".figures.tsv", fig);
+  if (!c.errors.empty())
+    std::cerr << "notch: " << c.errors.size() << " error(s), each printed above as it happened\n";
   std::cerr << "notch: wrote " << stem << ".{lib,findings.tsv,hist.txt,figures.tsv}\n";
-  return errors.empty() ? 0 : 1;
+  return c.errors.empty() ? 0 : 1;
 }
 
 } // namespace notch::chr

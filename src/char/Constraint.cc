@@ -175,10 +175,10 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
     auto &arc = out.arcs[s.arc];
     auto &tab = arc.tables[s.table];
     ConstraintPoint p;
-    std::string what = ctx.cell + " " + arc.timing_type + " " + s.table + " (" +
+    std::string what = arc.timing_type + " " + s.table + " (" +
                        std::to_string(s.i1) + "," + std::to_string(s.i2) + ")";
     if (!b.error.empty()) {
-      out.errors.push_back("CHAR-7 " + what + ": " + b.error);
+      out.errors.push_back(ctx.failure("constraint", "CHAR-7 " + what + ": " + b.error));
       continue;
     }
     double toff = b.good;
@@ -188,8 +188,9 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
     p.residual = (s.tcqAtGood - s.target) / s.target;
     p.width = b.width();
     if (std::abs(p.residual) > opt.maxResidual) {
-      out.errors.push_back("CHAR-8 " + what + ": residual " +
-                           std::to_string(p.residual * 100) + " % at the found offset");
+      out.errors.push_back(ctx.failure("constraint", "CHAR-8 " + what + ": residual " +
+                                       std::to_string(p.residual * 100) +
+                                       " % at the found offset"));
       continue;
     }
     arc.points[s.table].push_back(p);

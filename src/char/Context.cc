@@ -8,6 +8,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <regex>
 #include <sstream>
 
@@ -87,6 +88,12 @@ std::map<std::string, std::string> CellContext::baseFill() const {
   f["PORTS"] = ports;
   f["TIEOFFS"] = ties;
   return f;
+}
+
+std::string CellContext::failure(const std::string &step, const std::string &cause) const {
+  std::string line = cell + " " + corner + " " + netlistKind + " " + step + ": " + cause;
+  std::cerr << "notch: error: " << line << std::endl;
+  return line;
 }
 
 spice::RunnerOptions CellContext::runnerOptions(const std::string &step) const {

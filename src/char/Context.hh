@@ -27,6 +27,11 @@ struct CellContext {
   std::string cacheDir; // shared cache
   int jobs = 1;
 
+  // A failed step: printed at once on stderr as "notch: error: <cell>
+  // <corner> <kind> <step>: <cause>" and returned for the step's error list
+  // (any entry there makes the run exit non-zero).
+  std::string failure(const std::string &step, const std::string &cause) const;
+
   // Text for the {{...}} placeholders common to every template.
   std::map<std::string, std::string> baseFill() const;
   spice::RunnerOptions runnerOptions(const std::string &step) const;

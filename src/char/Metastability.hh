@@ -4,43 +4,59 @@
 //     `resolution` (default 1e-19 s, well under the 0.1 fs the mission asks);
 //  2. sweep of clock-to-Q against |offset - balance| (log-spaced, capture
 //     side), fit tcq = t0 - tau ln|delta| over the log-linear window
-//     (fit::WindowRule), held-out points predicted within 5 % or 2 ps;
-//  3. tau from the master-latch divergence of the tightest pair (+-0.1 fs);
-//  4. RC/(A-1) from the latch's two-node admittance at its metastable point
+//     (fit::WindowRule);
+//  3. held out: offsets the fit never saw, run in the same batch as the
+//     sweep -- the geometric midpoints between sweep points (inside the
+//     window and beyond its shallow end) and `deepDecades` decades below the
+//     sweep, toward balance, where MTBF leans on the model -- each predicted
+//     within max(5 %, 2 ps), the worst reported per region;
+//  4. tau from the master-latch divergence of the tightest pair (+-0.1 fs);
+//  5. RC/(A-1) from the latch's two-node admittance at its metastable point
 //     (reported only);
-//  5. the whole of 1-3 again at half the maximum step: accepted only if the
-//     fitted tau moves by less than 1 %.
-// Transient reltol and maximum step are tightened (1e-5, 1 ps).
+//  6. 1, 2 and 4 again at half the maximum step: accepted only if the fitted
+//     tau moves by less than 1 %.
+// Transient reltol and maximum step are tightened (1e-5, 1 ps). A figure
+// whose step failed is NaN, never a default, and the failure is an error.
 #pragma once
 
 #include "char/Context.hh"
 #include "fit/TauFit.hh"
 
+#include <limits>
 #include <string>
 #include <vector>
 
 namespace notch::chr {
 
+constexpr double kNoValue = std::numeric_limits<double>::quiet_NaN();
+
 struct EdgeResolution {
-  std::string edge;           // "rise" / "fall" (D edge)
-  double balance = 0;         // s, D edge after CLK at the balance point
-  double bracket = 0;         // s, final balance bracket width
-  std::vector<double> delta, tcq; // the sweep (capture side)
+  std::string edge;                 // "rise" / "fall" (D edge)
+  double balance = kNoValue;        // s, D edge after CLK at the balance point
+  double bracket = kNoValue;        // s, final balance bracket width
+  std::vector<double> delta, tcq;   // the fit sweep (capture side)
   fit::LogLinearFit fit;
-  fit::HoldOutResult heldOut;
+  size_t heldOutPlanned = 0;               // offsets the plan holds out
+  std::vector<fit::HeldOutPoint> heldOut; // a row for each, NaN where it failed
   fit::DivergenceFit latch;
-  double tw = 0;              // s, one-sided window (fit::metastabilityWindow)
-  double tRef = 0;            // s, tcq at the largest delta of the sweep
-  double tauHalfStep = 0;     // s, fitted tau with half the maximum step
-  double halfStepChange = 0;  // |tau(h/2) - tau(h)| / tau(h)
-  double agreement = 0;       // (tau_fit - tau_latch) / tau_latch
+  double tw = kNoValue;             // s, one-sided window (fit::metastabilityWindow)
+  double tRef = kNoValue;           // s, tcq at the largest delta of the sweep
+  double tauHalfStep = kNoValue;    // s, fitted tau with half the maximum step
+  double halfStepChange = kNoValue; // |tau(h/2) - tau(h)| / tau(h)
+  double agreement = kNoValue;      // (tau_fit - tau_latch) / tau_latch
   std::vector<std::string> errors;
+
+  // Held-out figures: points whose run failed, the worst ratio of a region
+  // (NaN if it has none or a failed one), and how many decades below the
+  // window's deep end the deepest checked offset lies.
+  size_t heldOutMissing() const;
+  double heldOutWorst(fit::Region r) const;
+  double deepDecades() const;
 };
 
 struct LatchOperatingPoint {
-  double vm0 = 0, vm1 = 0, gm0 = 0; // V, V, S
-  double tauRc = 0;                 // s, RC/(A-1) (two-node form)
-  std::string error;
+  double vm0 = kNoValue, vm1 = kNoValue, gm0 = kNoValue; // V, V, S
+  double tauRc = kNoValue;                              // s, RC/(A-1) (two-node form)
 };
 
 struct MetaResult {
@@ -58,18 +74,33 @@ struct MetaOptions {
   int maxRounds = 12;
   double sweepMin = 1e-16, sweepMax = 1e-10;
   int pointsPerDecade = 4;
+  // Held out: decades below sweepMin (a step past the two the mission's
+  // MTBF check needs, so the deepest point clears them by more than
+  // rounding), and how far above the window's shallow end the model is
+  // still held to the tolerance.
+  double deepDecades = 2.25;
+  double shallowDecades = 1;
+  double heldOutRelTol = 0.05, heldOutAbsTol = 2e-12;
   fit::LogBase logBase = fit::LogBase::natural; // log10: planted fault only
-  bool halfStep = true; // step 5; off only for a planted-fault run
+  bool halfStep = true; // step 6; off only for a planted-fault run
 };
 
 // Master-latch node names of a cell (cells/latch_nodes.tsv).
 std::pair<std::string, std::string> latchNodes(const std::string &table,
                                                const std::string &cell);
 
+// The fit sweep and the held-out offsets (|delta|, s) of a plan.
+std::vector<double> sweepOffsets(const MetaOptions &opt);
+std::vector<double> heldOutOffsets(const MetaOptions &opt);
+
 MetaResult characterizeMetastability(const CellContext &ctx, const MetaOptions &opt);
 
 // Resolution table: one row per D edge.
 std::string resolutionHeader();
 std::string resolutionRows(const CellContext &ctx, const MetaResult &m);
+
+// Held-out table: one row per planned held-out offset.
+std::string metaHeldOutHeader();
+std::string metaHeldOutRows(const CellContext &ctx, const MetaResult &m);
 
 } // namespace notch::chr

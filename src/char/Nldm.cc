@@ -2,6 +2,8 @@
 
 #include "char/Capture.hh"
 #include "liberty/TableLookup.hh"
+#include "qa/Findings.hh"
+#include "report/Tsv.hh"
 
 #include <cmath>
 #include <cstdio>
@@ -22,7 +24,9 @@ const liberty::TimingArc &clockToQArc(const liberty::LibertyCell &cell,
                            outPin);
 }
 
-double NldmHeldOut::ratio() const { return std::abs(model - direct) / tolerance; }
+double NldmHeldOut::ratio() const {
+  return tolerance > 0 ? std::abs(model - direct) / tolerance : std::nan("");
+}
 
 std::vector<std::string> readHeldOutModel(const liberty::LibertyCell &written,
                                           std::vector<NldmHeldOut> &heldOut) {
@@ -38,6 +42,31 @@ std::vector<std::string> readHeldOutModel(const liberty::LibertyCell &written,
     h.model = liberty::lookup(t->second, h.slew, h.load);
   }
   return errors;
+}
+
+std::vector<qa::Deviation> heldOutDeviations(const std::vector<NldmHeldOut> &h,
+                                             const std::string &cls) {
+  std::vector<qa::Deviation> d;
+  for (auto &p : h)
+    if (qa::errorClass(p.table) == cls)
+      d.push_back({p.model, p.direct, p.tolerance});
+  return d;
+}
+
+size_t heldOutPlanned(const liberty::TimingArc &arc) {
+  auto t = arc.tables.find("cell_rise");
+  if (t == arc.tables.end() || t->second.indices.size() != 2)
+    return 0;
+  return 2 * midpoints(t->second.indices[0]).size() * midpoints(t->second.indices[1]).size();
+}
+
+std::vector<NldmHeldOut> readHeldOut(const std::string &path) {
+  auto t = report::readTsv(path);
+  std::vector<NldmHeldOut> h;
+  for (size_t i = 0; i < t.rows.size(); ++i)
+    h.push_back({t.text(i, "table"), t.num(i, "slew"), t.num(i, "load"), t.num(i, "direct"),
+                 t.num(i, "model"), t.num(i, "tolerance")});
+  return h;
 }
 
 std::vector<double> midpoints(const std::vector<double> &index) {
@@ -89,10 +118,11 @@ NldmResult characterizeClockToQ(const CellContext &ctx, const liberty::TimingArc
                 captured(ctx, kind, r);
       if (!ok) {
         complete = false;
-        out.errors.push_back("CHAR-3 " + ctx.cell + " " + (rise ? "cell_rise" : "cell_fall") +
-                             " point (" + std::to_string(i / idx[1].size()) + "," +
-                             std::to_string(i % idx[1].size()) + "): " +
-                             (r.error.empty() ? "Q did not switch" : r.error));
+        out.errors.push_back(ctx.failure(
+            "nldm", std::string("CHAR-3 ") + (rise ? "cell_rise" : "cell_fall") + " point (" +
+                        std::to_string(i / idx[1].size()) + "," +
+                        std::to_string(i % idx[1].size()) + "): " +
+                        (r.error.empty() ? "Q did not switch" : r.error)));
         continue;
       }
       delay.values.push_back(ctx.toLibTime(r.values.at("tcq")));
@@ -111,8 +141,8 @@ NldmResult characterizeClockToQ(const CellContext &ctx, const liberty::TimingArc
         if (!r.ok || !r.values.count("tcq") || !r.values.count("tq") || !captured(ctx, kind, r)) {
           char b[96];
           std::snprintf(b, sizeof b, " held-out point (%.6g, %.6g): ", slew, load);
-          out.errors.push_back("CHAR-18 " + ctx.cell + " " + dName + b +
-                               (r.error.empty() ? "Q did not switch" : r.error));
+          out.errors.push_back(ctx.failure("nldm", "CHAR-18 " + dName + b +
+                                               (r.error.empty() ? "Q did not switch" : r.error)));
           continue;
         }
         double d = ctx.toLibTime(r.values.at("tcq"));

@@ -8,6 +8,7 @@
 
 #include "char/Context.hh"
 #include "liberty/LibertyReader.hh"
+#include "qa/Deviation.hh"
 
 #include <map>
 #include <string>
@@ -48,6 +49,20 @@ NldmResult characterizeClockToQ(const CellContext &ctx,
 // (so the check covers the writer and its units too); errors name the table.
 std::vector<std::string> readHeldOutModel(const liberty::LibertyCell &written,
                                           std::vector<NldmHeldOut> &heldOut);
+
+// Held-out deviations of one class (delay, transition): model against the
+// direct run, in units of the tolerance (a figure <= 1 passes).
+std::vector<qa::Deviation> heldOutDeviations(const std::vector<NldmHeldOut> &h,
+                                             const std::string &cls);
+
+// Planned held-out points per class: every grid cell's midpoint of both
+// tables of the class, 2 (n1 - 1)(n2 - 1) on the n1 x n2 cell_rise grid of
+// `arc` (all four clock-to-Q tables share it).
+size_t heldOutPlanned(const liberty::TimingArc &arc);
+
+// Rows of a held-out table as written (model as written too; a caller that
+// checks the written Liberty file looks it up again with readHeldOutModel).
+std::vector<NldmHeldOut> readHeldOut(const std::string &path);
 
 // Geometric midpoints of consecutive breakpoints (the held-out axis).
 std::vector<double> midpoints(const std::vector<double> &index);

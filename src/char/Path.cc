@@ -89,7 +89,7 @@ PathResult checkSync2Path(const CellContext &ctx, const std::map<std::string, do
   auto r = runner.run(deck, {spice::Point()});
   out.stats = runner.stats();
   if (!r[0].ok) {
-    out.errors.push_back("PATH-4 " + ctx.cell + " sync2 path: " + r[0].error);
+    out.errors.push_back(ctx.failure("path", "PATH-4 sync2 path: " + r[0].error));
     return out;
   }
   for (const char *name : {"d_rise", "d_fall", "q_rise", "q_fall"})
@@ -114,15 +114,11 @@ int pathCheck(const CharOptions &opt, const std::string &staReport) {
   std::cerr << "notch: " << ctx.cell << " " << opt.kind << ": sync2 path against OpenSTA\n";
   PathResult r = checkSync2Path(ctx, sta);
   std::string stem = outputStem(opt, ctx.cell);
-  std::map<std::string, double> worst;
-  for (auto &v : r.values) {
-    double &w = worst[v.transition ? "transition" : "arrival"];
-    w = std::max(w, v.ratio());
-  }
   std::ostringstream fig;
   fig << "figure\tvalue\n";
-  for (auto &[cls, w] : worst)
-    fig << "path_worst_over_tolerance." << cls << "\t" << w << "\n";
+  for (const char *cls : {"arrival", "transition"})
+    fig << "path_worst_over_tolerance." << cls << "\t"
+        << qa::aggregate(pathDeviations(r.values, cls), qa::Aggregate::max) << "\n";
   fig << "path_values\t" << r.values.size() << "\n";
   fig << "errors\t" << r.errors.size() << "\n";
   report::writeFileAtomic(stem + ".path.tsv", pathHeader() + "\n" + pathRows(ctx, r));
@@ -131,6 +127,15 @@ int pathCheck(const CharOptions &opt, const std::string &staReport) {
     std::cerr << "notch: error: " << e << "\n";
   std::cerr << "notch: wrote " << stem << ".{path,path_figures}.tsv\n";
   return r.errors.empty() ? 0 : 1;
+}
+
+std::vector<qa::Deviation> pathDeviations(const std::vector<PathValue> &values,
+                                          const std::string &cls) {
+  std::vector<qa::Deviation> d;
+  for (auto &v : values)
+    if (v.transition == (cls == "transition"))
+      d.push_back({v.sta, v.spice, v.tolerance});
+  return d;
 }
 
 std::string pathHeader() {

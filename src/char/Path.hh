@@ -6,6 +6,7 @@
 #pragma once
 
 #include "char/Context.hh"
+#include "qa/Deviation.hh"
 
 #include <map>
 #include <string>
@@ -45,6 +46,11 @@ PathResult checkSync2Path(const CellContext &ctx, const std::map<std::string, do
 // (worst ratio per class). Returns 0 when every value was measured.
 struct CharOptions;
 int pathCheck(const CharOptions &opt, const std::string &staReport);
+
+// OpenSTA against ngspice, in units of the tolerance, of one class
+// ("arrival" or "transition"); a figure <= 1 passes.
+std::vector<qa::Deviation> pathDeviations(const std::vector<PathValue> &values,
+                                          const std::string &cls);
 
 std::string pathHeader();
 std::string pathRows(const CellContext &ctx, const PathResult &r);

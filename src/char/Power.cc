@@ -87,8 +87,8 @@ PowerResult characterizeHiddenPower(const CellContext &ctx,
         auto &r = res[i];
         if (!r.ok) {
           ok = false;
-          out.errors.push_back("CHAR-10 " + ctx.cell + " power " + step + " point " +
-                               std::to_string(i) + ": " + r.error);
+          out.errors.push_back(
+              ctx.failure(step, "CHAR-10 point " + std::to_string(i) + ": " + r.error));
           continue;
         }
         auto er = power::edgeEnergy(ctx.vdd, r.values.at("i_rise"),

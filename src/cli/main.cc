@@ -6,7 +6,8 @@
 //   notch path  --cell C --corner K --sta STA_LOG [--kind K] [--netlist F]
 //               [--out D] [--run D] [--cache D] [--jobs N]
 //   notch merge --out F --name N FILE...
-//   notch gate  --gaps GAPS.tsv --checks FILE
+//   notch gate  --spec tests/ci/gates.tsv --gaps GAPS.tsv --out D --cells C,..
+//               --corners K,.. [--kinds plain,extracted] [--listing FILE]
 //   notch mtbf  --tau S --tw S --fclk HZ --fdata HZ --period S --setup S
 //               --tcq S [--stages N]
 #include "char/Characterize.hh"
@@ -14,7 +15,9 @@
 #include "char/Path.hh"
 #include "liberty/LibertyWriter.hh"
 #include "mtbf/Mtbf.hh"
+#include "gate/Engine.hh"
 #include "qa/Gaps.hh"
+#include "report/AtomicFile.hh"
 
 #include <cstdlib>
 #include <iostream>
@@ -155,19 +158,30 @@ int cmdMtbf(int argc, char **argv) {
   return 0;
 }
 
-// Gate figure checks through GAPS.tsv; prints one line per check.
+std::vector<std::string> list(const std::string &s) {
+  std::vector<std::string> v;
+  std::stringstream ss(s);
+  for (std::string x; std::getline(ss, x, ',');)
+    if (!x.empty())
+      v.push_back(x);
+  return v;
+}
+
+// Every gate of the spec on the sample's result files, through GAPS.tsv,
+// each with its cases just past and just inside its limit.
 int cmdGate(int argc, char **argv) {
-  Args a = parse(argc, argv, 2, {"gaps", "checks"});
-  auto gaps = qa::readGaps(need(a, "gaps"));
-  auto checks = qa::readChecks(need(a, "checks"));
-  int bad = 0;
-  for (auto &c : checks) {
-    auto v = qa::gate(c, gaps);
-    std::cout << "GATE " << qa::verdictName(v) << " " << c.id << ": " << c.figure << " = "
-              << c.measured << " (target " << c.op << " " << c.bound << ")\n";
-    bad += v == qa::Verdict::Fail || v == qa::Verdict::StaleGap;
-  }
-  return bad ? 1 : 0;
+  Args a = parse(argc, argv, 2, {"spec", "gaps", "out", "cells", "corners", "kinds", "listing"});
+  gate::Sample s;
+  s.cells = list(need(a, "cells"));
+  s.corners = list(need(a, "corners"));
+  s.kinds = list(get(a, "kinds", "plain,extracted"));
+  s.out = need(a, "out");
+  auto gates = gate::expand(gate::readSpec(need(a, "spec")), s);
+  auto report = gate::evaluateAll(gates, qa::readGaps(need(a, "gaps")));
+  std::cout << gate::renderReport(report);
+  if (a.opts.count("listing"))
+    report::writeFileAtomic(a.opts["listing"], gate::listingTsv(report));
+  return report.ok() ? 0 : 1;
 }
 
 } // namespace

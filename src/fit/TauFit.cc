@@ -139,36 +139,59 @@ double predict(const LogLinearFit& fit, double delta) {
   return fit.t0 - fit.tau * applyLog(fit.base, std::fabs(delta));
 }
 
-HoldOutResult holdOutCheck(const std::vector<double>& delta,
-                           const std::vector<double>& tcq,
-                           const std::vector<bool>& train, const WindowRule& rule,
-                           double relTol, double absTol, bool withinWindowOnly) {
-  HoldOutResult r;
-  std::vector<double> dT, yT;
-  const std::size_t n = std::min({delta.size(), tcq.size(), train.size()});
-  for (std::size_t i = 0; i < n; ++i)
-    if (train[i]) {
-      dT.push_back(delta[i]);
-      yT.push_back(tcq[i]);
-    }
-  r.fit = fitLogLinear(dT, yT, rule);
-  if (!r.fit.ok) return r;
-  for (std::size_t i = 0; i < n; ++i) {
-    if (train[i] || !std::isfinite(tcq[i]) || !std::isfinite(delta[i]) ||
-        delta[i] == 0.0)
-      continue;
-    const double ad = std::fabs(delta[i]);
-    if (withinWindowOnly && (ad < r.fit.dmin || ad > r.fit.dmax)) continue;
-    const double e = predict(r.fit, delta[i]) - tcq[i];
-    const double tol = std::max(relTol * std::fabs(tcq[i]), absTol);
-    r.checked.push_back(i);
-    r.error.push_back(e);
-    r.tolerance.push_back(tol);
-    r.worstError = std::max(r.worstError, std::fabs(e));
-    r.worstRatio = std::max(r.worstRatio, std::fabs(e) / tol);
+const char* regionName(Region r) {
+  switch (r) {
+    case Region::deep: return "deep";
+    case Region::inside: return "inside";
+    case Region::shallow: return "shallow";
+    case Region::beyond: return "beyond";
   }
-  r.pass = !r.checked.empty() && r.worstRatio <= 1.0;
-  return r;
+  return "?";
+}
+
+Region regionOf(const LogLinearFit& fit, double delta, double shallowDecades) {
+  const double ad = std::fabs(delta);
+  if (ad < fit.dmin) return Region::deep;
+  if (ad <= fit.dmax) return Region::inside;
+  if (ad <= fit.dmax * std::pow(10.0, shallowDecades)) return Region::shallow;
+  return Region::beyond;
+}
+
+double HeldOutPoint::ratio() const {
+  if (!std::isfinite(tcq) || !std::isfinite(model) || !(tolerance > 0)) return kNaN;
+  return std::fabs(model - tcq) / tolerance;
+}
+
+std::vector<HeldOutPoint> predictHeldOut(const LogLinearFit& fit,
+                                         const std::vector<double>& delta,
+                                         const std::vector<double>& tcq,
+                                         double relTol, double absTol,
+                                         double shallowDecades) {
+  std::vector<HeldOutPoint> out;
+  const std::size_t n = std::min(delta.size(), tcq.size());
+  for (std::size_t i = 0; i < n; ++i) {
+    HeldOutPoint p;
+    p.delta = delta[i];
+    p.tcq = tcq[i];
+    p.model = fit.ok ? predict(fit, delta[i]) : kNaN;
+    p.tolerance = std::isfinite(tcq[i]) ? std::max(relTol * std::fabs(tcq[i]), absTol) : kNaN;
+    p.region = fit.ok ? regionOf(fit, delta[i], shallowDecades) : Region::beyond;
+    out.push_back(p);
+  }
+  return out;
+}
+
+double worstRatio(const std::vector<HeldOutPoint>& points, Region region) {
+  double worst = kNaN;
+  bool any = false;
+  for (const auto& p : points) {
+    if (p.region != region) continue;
+    const double r = p.ratio();
+    if (!std::isfinite(r)) return kNaN;
+    worst = any ? std::max(worst, r) : r;
+    any = true;
+  }
+  return worst;
 }
 
 // ---- latch-node method ---------------------------------------------------

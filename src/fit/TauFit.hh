@@ -112,25 +112,37 @@ LogLinearFit fitLogLinear(const std::vector<double>& delta,
 // Model (1) at offset delta (sign ignored).
 double predict(const LogLinearFit& fit, double delta);
 
-struct HoldOutResult {
-  LogLinearFit fit;                  // fit on the training points
-  std::vector<std::size_t> checked;  // indices of held-out points compared
-  std::vector<double> error;         // predicted - measured, per checked
-  std::vector<double> tolerance;     // max(relTol*|measured|, absTol)
-  double worstError = 0.0;           // max |error|
-  double worstRatio = 0.0;           // max |error| / tolerance
-  bool pass = false;                 // every checked point within tolerance
+// ---- held-out offsets ----------------------------------------------------
+
+// Where an offset the fit never saw lies against the fit's window: deeper
+// toward balance (deep, where MTBF leans on the model), inside it (between
+// fit points), above it by at most `shallowDecades` (shallow), or further
+// out, where tcq bends toward the nominal clock-to-Q and model (1) claims
+// nothing (beyond).
+enum class Region { deep, inside, shallow, beyond };
+const char* regionName(Region r);
+Region regionOf(const LogLinearFit& fit, double delta, double shallowDecades);
+
+struct HeldOutPoint {
+  double delta = 0;      // s
+  double tcq = 0;        // s, the direct run (NaN if it failed)
+  double model = 0;      // s, predict(fit, delta)
+  double tolerance = 0;  // s, max(relTol * |tcq|, absTol)
+  Region region = Region::inside;
+  double ratio() const;  // |model - tcq| / tolerance; NaN if tcq is NaN
 };
 
-// Fit on the points with train[i] == true (using `rule`), predict the others.
-// With withinWindowOnly, only held-out points whose |delta| lies inside the
-// training window [dmin, dmax] are checked (the model claims nothing outside
-// its log-linear region).  Tolerance per point: max(relTol*|tcq|, absTol).
-HoldOutResult holdOutCheck(const std::vector<double>& delta,
-                           const std::vector<double>& tcq,
-                           const std::vector<bool>& train,
-                           const WindowRule& rule = {}, double relTol = 0.05,
-                           double absTol = 2e-12, bool withinWindowOnly = true);
+// The fit's prediction at every held-out offset, with its tolerance and
+// region. A failed run (NaN tcq) stays in the list with a NaN ratio.
+std::vector<HeldOutPoint> predictHeldOut(const LogLinearFit& fit,
+                                         const std::vector<double>& delta,
+                                         const std::vector<double>& tcq,
+                                         double relTol, double absTol,
+                                         double shallowDecades);
+
+// Worst ratio over the points of one region: NaN when the region has no
+// point or any of its points has a NaN ratio.
+double worstRatio(const std::vector<HeldOutPoint>& points, Region region);
 
 // ---- latch-node method ---------------------------------------------------
 

@@ -1,21 +1,36 @@
 #include "qa/Findings.hh"
 #include "report/AtomicFile.hh"
+#include "report/Tsv.hh"
 
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <filesystem>
-#include <fstream>
 #include <sstream>
 #include <stdexcept>
 
 namespace notch::qa {
 
-double Finding::relError() const {
-  if (!hasShipped || shipped == 0)
-    return std::nan("");
-  return (measured - shipped) / std::abs(shipped);
+std::string errorClass(const std::string &table) {
+  auto has = [&](const char *s) { return table.find(s) != std::string::npos; };
+  if (table == "cell_rise" || table == "cell_fall")
+    return "delay";
+  if (has("_transition"))
+    return "transition";
+  if (has("_constraint"))
+    return "constraint";
+  if (has("_power"))
+    return "power";
+  return "";
 }
+
+double Finding::relError() const {
+  double den = std::max(std::abs(shipped), floor);
+  if (!hasShipped || !(den > 0))
+    return std::nan("");
+  return (measured - shipped) / den;
+}
+
+bool Finding::floorApplied() const { return hasShipped && std::abs(shipped) < floor; }
 
 static std::string fmt(double v) {
   char b[32];
@@ -28,9 +43,11 @@ std::vector<Finding> compareTables(const Finding &proto,
                                    const liberty::LibertyTable *s,
                                    const CompareBounds &bounds) {
   std::vector<Finding> out;
+  Finding base = proto;
+  base.floor = bounds.floor;
   if (!s) {
     for (size_t i = 0; i < m.values.size(); ++i) {
-      Finding f = proto;
+      Finding f = base;
       f.point = "(" + std::to_string(i / m.cols()) + "," + std::to_string(i % m.cols()) + ")";
       f.measured = m.values[i];
       f.hasShipped = false;
@@ -41,7 +58,7 @@ std::vector<Finding> compareTables(const Finding &proto,
   }
   for (size_t i = 0; i < m.rows(); ++i)
     for (size_t j = 0; j < m.cols(); ++j) {
-      Finding f = proto;
+      Finding f = base;
       f.point = "(" + std::to_string(i) + "," + std::to_string(j) + ")";
       f.measured = m.at(i, j);
       bool same = i < s->rows() && j < s->cols();
@@ -59,20 +76,19 @@ std::vector<Finding> compareTables(const Finding &proto,
       f.shipped = s->at(i, j);
       double d = f.measured - f.shipped;
       double r = f.relError();
-      if (std::abs(d) <= bounds.floor)
+      if (std::isfinite(r) && std::abs(r) <= bounds.review)
         f.action = "ok";
-      else if (!std::isfinite(r) || std::abs(r) > bounds.review)
-        f.action = std::string("review: ") + (d > 0 ? "slower/larger" : "faster/smaller") +
-                   " than shipped by " + fmt(std::isfinite(r) ? r * 100 : 0) + " %";
       else
-        f.action = "ok";
+        f.action = std::string("review: ") + (d > 0 ? "slower/larger" : "faster/smaller") +
+                   " than shipped by " + (std::isfinite(r) ? fmt(r * 100) : "nan") + " %" +
+                   (f.floorApplied() ? " of the floor" : "");
       out.push_back(f);
     }
   return out;
 }
 
-static const char *kHeader =
-    "cell\tpin\tcorner\tnetlist\tarc\ttable\tpoint\tmeasured\tshipped\tunit\terror_pct\taction";
+static const char *kHeader = "cell\tpin\tcorner\tnetlist\tarc\ttable\tpoint\tmeasured\tshipped"
+                             "\tunit\terror_pct\trelative_to\taction";
 
 void writeFindings(const std::string &path, const std::vector<Finding> &rows) {
   std::ostringstream o;
@@ -82,52 +98,48 @@ void writeFindings(const std::string &path, const std::vector<Finding> &rows) {
     o << f.cell << '\t' << f.pin << '\t' << f.corner << '\t' << f.kind << '\t' << f.arc
       << '\t' << f.table << '\t' << f.point << '\t' << fmt(f.measured) << '\t'
       << (f.hasShipped ? fmt(f.shipped) : "-") << '\t' << f.unit << '\t'
-      << (std::isfinite(r) ? fmt(r * 100) : "-") << '\t' << f.action << "\n";
+      << (std::isfinite(r) ? fmt(r * 100) : "-") << '\t'
+      << (!f.hasShipped ? "-" : f.floorApplied() ? "floor " + fmt(f.floor) : "shipped")
+      << '\t' << f.action << "\n";
   }
   report::writeFileAtomic(path, o.str());
 }
 
 std::vector<Finding> readFindings(const std::string &path) {
-  std::ifstream in(path);
-  if (!in)
-    throw std::runtime_error("QA-2 cannot read " + path);
+  auto t = report::readTsv(path);
+  if (report::splitTabs(kHeader) != t.header)
+    throw std::runtime_error("QA-3 " + path + ": not a findings header");
   std::vector<Finding> rows;
-  std::string line;
-  int n = 0;
-  while (std::getline(in, line)) {
-    ++n;
-    if (n == 1) {
-      if (line != kHeader)
-        throw std::runtime_error("QA-3 " + path + " line 1: not a findings header");
-      continue;
-    }
-    std::vector<std::string> c;
-    std::stringstream ss(line);
-    std::string cell;
-    while (std::getline(ss, cell, '\t'))
-      c.push_back(cell);
-    if (c.size() != 12)
-      throw std::runtime_error("QA-4 " + path + " line " + std::to_string(n) +
-                               ": expected 12 columns, found " + std::to_string(c.size()));
+  for (size_t i = 0; i < t.rows.size(); ++i) {
     Finding f;
-    f.cell = c[0]; f.pin = c[1]; f.corner = c[2]; f.kind = c[3]; f.arc = c[4];
-    f.table = c[5]; f.point = c[6];
-    f.measured = std::stod(c[7]);
-    f.hasShipped = c[8] != "-";
+    f.cell = t.text(i, "cell");
+    f.pin = t.text(i, "pin");
+    f.corner = t.text(i, "corner");
+    f.kind = t.text(i, "netlist");
+    f.arc = t.text(i, "arc");
+    f.table = t.text(i, "table");
+    f.point = t.text(i, "point");
+    f.measured = t.num(i, "measured");
+    f.hasShipped = t.text(i, "shipped") != "-";
     if (f.hasShipped)
-      f.shipped = std::stod(c[8]);
-    f.unit = c[9]; f.action = c[11];
+      f.shipped = t.num(i, "shipped");
+    f.unit = t.text(i, "unit");
+    const std::string &rel = t.text(i, "relative_to");
+    if (rel.rfind("floor ", 0) == 0)
+      f.floor = std::strtod(rel.c_str() + 6, nullptr);
+    f.action = t.text(i, "action");
     rows.push_back(f);
   }
   return rows;
 }
 
-double median(std::vector<double> v) {
-  if (v.empty())
-    return std::nan("");
-  std::sort(v.begin(), v.end());
-  size_t n = v.size();
-  return n % 2 ? v[n / 2] : 0.5 * (v[n / 2 - 1] + v[n / 2]);
+std::vector<Deviation> classDeviations(const std::vector<Finding> &rows,
+                                       const std::string &cls) {
+  std::vector<Deviation> d;
+  for (auto &f : rows)
+    if (f.hasShipped && errorClass(f.table) == cls)
+      d.push_back({f.measured, f.shipped, std::max(std::abs(f.shipped), f.floor) / 100});
+  return d;
 }
 
 } // namespace notch::qa

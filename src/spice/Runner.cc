@@ -12,6 +12,9 @@
 #include <regex>
 #include <sstream>
 #include <stdexcept>
+#include <cstring>
+#include <fcntl.h>
+#include <spawn.h>
 #include <sys/resource.h>
 #include <sys/wait.h>
 #include <thread>
@@ -74,10 +77,11 @@ std::string Runner::controlFor(const deck::DeckTemplate &deck,
                                const Point &point, size_t index,
                                const std::string &vecFile) const {
   std::ostringstream c;
+  // The marker comes first: what alterparam and reset print belongs to it.
+  c << "echo NOTCH_POINT " << index << "\n";
   for (auto &[name, value] : point.params)
     c << "alterparam " << name << "=" << deck::paramValue(value) << "\n";
   c << "reset\n";
-  c << "echo NOTCH_POINT " << index << "\n";
   c << substPoint(deck.analysis, point) << "\n";
   for (auto &m : deck.measures)
     c << substPoint(m, point) << "\n";
@@ -95,13 +99,20 @@ std::string Runner::controlFor(const deck::DeckTemplate &deck,
   return c.str();
 }
 
+// Every analysis ends by count, not by a clock: the Newton iteration limits
+// of the operating point (itl1), of DC sweeps (itl2) and of each transient
+// time point (itl4) are pinned here, so a .spiceinit cannot lift them; a
+// time point that does not converge cuts the step, and the transient stops
+// with "timestep too small" (an Error: line, so the point fails). One
+// process runs a fixed number of points.
 static const char *kControlHead =
+    ".option itl1=100 itl2=50 itl4=10\n"
     ".control\nset num_threads=1\nset numdgt=15\nset wr_singlescale\n";
 
 std::string Runner::singleDeck(const deck::DeckTemplate &deck,
                                const Point &point) const {
   return deck.netlist + kControlHead + controlFor(deck, point, 0, "") +
-         ".endc\n.end\n";
+         "quit\n.endc\n.end\n";
 }
 
 std::string Runner::keyFor(const deck::DeckTemplate &deck,
@@ -170,76 +181,156 @@ static bool parseNumber(const std::string &s, double &v) {
   return end != s.c_str() && std::isfinite(v);
 }
 
-std::vector<PointResult> parseBatchLog(const std::string &logText,
-                                       const std::string &logName,
-                                       const std::vector<std::string> &names,
-                                       const std::vector<std::string> &required,
-                                       size_t count, double *analysisSeconds) {
+namespace {
+std::string lowerCase(std::string s) {
+  std::transform(s.begin(), s.end(), s.begin(), ::tolower);
+  return s;
+}
+
+// A line ngspice prints when something went wrong: an `Error:` message, or
+// an analysis it gave up on.
+bool isSimulatorError(const std::string &line) {
+  size_t b = line.find_first_not_of(" \t");
+  return b != std::string::npos &&
+         (line.compare(b, 5, "Error") == 0 ||
+          line.find("simulation(s) aborted") != std::string::npos ||
+          line.find("imestep too small") != std::string::npos);
+}
+
+// "Error: measure  NAME  ..." -> NAME (lower case), else "".
+std::string failedMeasure(const std::string &line) {
+  static const std::regex re(R"(^\s*Error:\s*measure\s+([A-Za-z_][A-Za-z0-9_]*))");
+  std::smatch m;
+  return std::regex_search(line, m, re) ? lowerCase(m[1]) : "";
+}
+
+// "Timestep too small; time = T" with T the stop time to the six digits
+// ngspice prints: the transient gave up on a last step of a few ulp (seen on
+// 4 of 1,900 metastability points), after every instant a measure reads --
+// the latest lies two maximum steps before the stop -- so the run is whole.
+bool endsAtStop(const std::string &line, double stop) {
+  static const std::regex re(R"(imestep too small; time = ([0-9.eE+-]+))");
+  std::smatch m;
+  if (!std::isfinite(stop) || !std::regex_search(line, m, re))
+    return false;
+  double t = std::strtod(std::string(m[1]).c_str(), nullptr);
+  return std::abs(t - stop) <= 1e-6 * stop;
+}
+
+struct PointLog {
+  bool started = false, done = false, endedAtStop = false;
+  size_t startLine = 0;
+  std::string error; // the first error line it owns
+};
+
+// What one error line means for the point that owns it: what ngspice
+// prints after NOTCH_DONE i and before the next point belongs to point i;
+// before the first point, to every point (owner < 0).
+void ownError(std::vector<PointLog> &pts, long owner, const std::string &line, size_t lineNo,
+              const std::vector<std::string> &measures, double stop, std::string &outside) {
+  if (!failedMeasure(line).empty() && owner >= 0) {
+    // A measure that failed is a missing value: an outcome for an optional
+    // measure, an error (SPICE-3) for a required one -- both judged later.
+    if (std::find(measures.begin(), measures.end(), failedMeasure(line)) != measures.end())
+      return;
+  }
+  std::string at = "(log line " + std::to_string(lineNo) + "): " + line;
+  if (owner < 0) {
+    if (outside.empty())
+      outside = at;
+    return;
+  }
+  auto &p = pts[owner];
+  if (endsAtStop(line, stop)) {
+    p.endedAtStop = true;
+    return;
+  }
+  if (p.endedAtStop && line.find("simulation(s) aborted") != std::string::npos)
+    return;
+  if (p.error.empty())
+    p.error = at;
+}
+} // namespace
+
+std::vector<PointResult> parseBatchLog(const std::string &logText, const std::string &logName,
+                                       const BatchLogSpec &spec, double *analysisSeconds) {
+  const size_t count = spec.count;
   std::vector<PointResult> out(count);
-  std::vector<bool> started(count, false), done(count, false);
+  std::vector<PointLog> pts(count);
+  std::string outside; // an error before the first point: it owns them all
+  std::vector<std::string> measures;
+  for (auto &n : spec.names)
+    measures.push_back(lowerCase(n));
   std::istringstream in(logText);
   std::string line;
-  long cur = -1;
+  long cur = -1, owner = -1;
   size_t lineNo = 0;
-  std::vector<size_t> startLine(count, 0);
   static const std::regex measLine(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+))");
   static const std::regex tranTime(R"(Transient analysis time\s*=\s*(\S+))");
   while (std::getline(in, line)) {
     ++lineNo;
-    if (line.rfind("NOTCH_POINT ", 0) == 0) {
-      cur = std::stol(line.substr(12));
-      if (cur >= 0 && (size_t)cur < count) {
-        started[cur] = true;
-        startLine[cur] = lineNo;
-      } else {
-        cur = -1;
+    if (line.rfind("NOTCH_POINT ", 0) == 0 || line.rfind("NOTCH_DONE ", 0) == 0) {
+      bool start = line[6] == 'P';
+      long i = std::stol(line.substr(start ? 12 : 11));
+      if (i < 0 || (size_t)i >= count) {
+        if (outside.empty())
+          outside = "(log line " + std::to_string(lineNo) + "): point " + std::to_string(i) +
+                    " is not in this batch";
+        continue;
       }
+      (start ? pts[i].started : pts[i].done) = true;
+      if (start)
+        pts[i].startLine = lineNo;
+      cur = start ? i : -1;
+      owner = i;
       continue;
     }
-    if (line.rfind("NOTCH_DONE ", 0) == 0) {
-      long i = std::stol(line.substr(11));
-      if (i >= 0 && (size_t)i < count)
-        done[i] = true;
-      cur = -1;
+    if (isSimulatorError(line)) {
+      double stop = owner >= 0 && (size_t)owner < spec.stopTimes.size()
+                        ? spec.stopTimes[owner]
+                        : std::nan("");
+      ownError(pts, owner, line, lineNo, measures, stop, outside);
       continue;
     }
+    std::smatch m;
     if (cur < 0)
       continue;
-    std::smatch m;
     if (analysisSeconds && std::regex_search(line, m, tranTime)) {
       double t;
       if (parseNumber(m[1], t))
         *analysisSeconds += t;
       continue;
     }
-    if (std::regex_search(line, m, measLine)) {
-      std::string name = m[1];
-      std::string lname = name;
-      std::transform(lname.begin(), lname.end(), lname.begin(), ::tolower);
-      for (auto &want : names) {
-        std::string lw = want;
-        std::transform(lw.begin(), lw.end(), lw.begin(), ::tolower);
+    if (std::regex_search(line, m, measLine))
+      for (auto &want : spec.names) {
         double v;
-        if (lw == lname && parseNumber(m[2], v))
+        if (lowerCase(want) == lowerCase(m[1]) && parseNumber(m[2], v))
           out[cur].values[want] = v;
       }
-    }
   }
   for (size_t i = 0; i < count; ++i) {
     auto &r = out[i];
     std::string at = logName + " point " + std::to_string(i);
-    if (!started[i] || !done[i]) {
+    if (!pts[i].started || !pts[i].done) {
       r.error = "SPICE-2 ngspice stopped before finishing " + at;
       r.values.clear();
       continue;
     }
+    if (!outside.empty() || !pts[i].error.empty()) {
+      r.error = !pts[i].error.empty()
+                    ? "SPICE-6 ngspice error in " + at + " " + pts[i].error
+                    : "SPICE-7 ngspice error before the first point of " + logName + " " +
+                          outside;
+      r.values.clear();
+      continue;
+    }
     std::string missing;
-    for (auto &n : required)
+    for (auto &n : spec.required)
       if (!r.values.count(n))
         missing += (missing.empty() ? "" : ", ") + n;
     if (!missing.empty()) {
       r.error = "SPICE-3 measure failed: " + missing + " (" + at + ", log line " +
-                std::to_string(startLine[i]) + ")";
+                std::to_string(pts[i].startLine) + ")";
       continue;
     }
     r.ok = true;
@@ -251,25 +342,34 @@ namespace {
 struct ProcResult {
   int status = -1;
   double cpu = 0;
+  std::string error;
 };
 
+// Starts `ngspice -b -o LOG DECK` in `dir` with posix_spawn (the caller runs
+// worker threads, so no fork), its own output going to LOG in the order it
+// was written (stdout and stderr interleaved by ngspice itself), and waits.
 ProcResult runProcess(const std::string &ngspice, const std::string &dir,
                       const std::string &deck, const std::string &log) {
   ProcResult pr;
-  pid_t pid = ::fork();
-  if (pid == 0) {
-    if (::chdir(dir.c_str()) != 0)
-      ::_exit(127);
-    std::FILE *f = std::freopen(log.c_str(), "w", stdout);
-    if (!f)
-      ::_exit(127);
-    ::dup2(::fileno(stdout), 2);
-    ::execlp(ngspice.c_str(), ngspice.c_str(), "-b", deck.c_str(),
-             (char *)nullptr);
-    ::_exit(127);
-  }
-  if (pid < 0)
+  posix_spawn_file_actions_t fa;
+  posix_spawn_file_actions_init(&fa);
+  posix_spawn_file_actions_addchdir_np(&fa, dir.c_str());
+  std::string banner = dir + "/ngspice.stdout";
+  posix_spawn_file_actions_addopen(&fa, 1, banner.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+  posix_spawn_file_actions_adddup2(&fa, 1, 2);
+  posix_spawn_file_actions_addopen(&fa, 0, "/dev/null", O_RDONLY, 0);
+  std::vector<std::string> args = {ngspice, "-b", "-o", log, deck};
+  std::vector<char *> argv;
+  for (auto &a : args)
+    argv.push_back(const_cast<char *>(a.c_str()));
+  argv.push_back(nullptr);
+  pid_t pid = 0;
+  int rc = ::posix_spawnp(&pid, ngspice.c_str(), &fa, nullptr, argv.data(), environ);
+  posix_spawn_file_actions_destroy(&fa);
+  if (rc != 0) {
+    pr.error = "SPICE-9 cannot start " + ngspice + ": " + std::strerror(rc);
     return pr;
+  }
   int status = 0;
   struct rusage ru {};
   ::wait4(pid, &status, 0, &ru);
@@ -280,11 +380,75 @@ ProcResult runProcess(const std::string &ngspice, const std::string &dir,
 }
 } // namespace
 
+double stopTime(const deck::DeckTemplate &deck, const Point &point) {
+  std::istringstream in(substPoint(deck.analysis, point));
+  std::string kind, step, stop;
+  in >> kind >> step >> stop;
+  if (lowerCase(kind) != "tran")
+    return std::nan("");
+  double v;
+  return parseNumber(stop, v) ? v : std::nan("");
+}
+
+// A point's parameters must be `.param` names of the deck: ngspice's
+// alterparam with an unknown name prints an error and runs the default.
+std::string undefinedParams(const deck::DeckTemplate &deck, const Point &point) {
+  std::string bad;
+  for (auto &[name, value] : point.params) {
+    bool known = false;
+    for (auto &p : deck.params)
+      known = known || lowerCase(p) == lowerCase(name);
+    if (!known)
+      bad += (bad.empty() ? "" : ", ") + name;
+  }
+  return bad;
+}
+
+namespace {
+// One worker's share: its deck text and what the log parser needs are made
+// before the threads start, so a worker only writes, spawns and reads.
+struct Batch {
+  std::vector<size_t> points;
+  std::string dir, text;
+  BatchLogSpec spec;
+  ProcResult proc;
+  std::vector<PointResult> parsed;
+  double analysis = 0;
+};
+
+// A worker thread: nothing may escape it, so a failure of its own (a file it
+// cannot write) becomes every one of its points' error.
+void runBatch(Batch &b, const RunnerOptions &opt) {
+  try {
+    fs::create_directories(b.dir);
+    fs::copy_file(opt.spinit, b.dir + "/.spiceinit", fs::copy_options::overwrite_existing);
+    report::writeFileAtomic(b.dir + "/batch.sp", b.text);
+    std::string log = b.dir + "/batch.log";
+    fs::remove(log);
+    b.proc = runProcess(opt.ngspice, b.dir, "batch.sp", log);
+    b.parsed = parseBatchLog(readAll(log), log, b.spec, &b.analysis);
+    if (!b.proc.error.empty())
+      for (auto &r : b.parsed)
+        r.error = b.proc.error;
+  } catch (const std::exception &e) {
+    b.parsed.assign(b.spec.count, PointResult());
+    for (auto &r : b.parsed)
+      r.error = std::string("SPICE-11 worker in ") + b.dir + ": " + e.what();
+  }
+}
+} // namespace
+
 std::vector<PointResult> Runner::run(const deck::DeckTemplate &deck,
                                      const std::vector<Point> &points) {
   std::vector<PointResult> results(points.size());
   std::vector<size_t> todo;
   for (size_t i = 0; i < points.size(); ++i) {
+    std::string bad = undefinedParams(deck, points[i]);
+    if (!bad.empty()) {
+      results[i].error = "SPICE-8 point " + std::to_string(i) + " sets " + bad +
+                         ", which " + deck.path + " does not define with .param";
+      continue;
+    }
     std::string h = keyFor(deck, points[i]);
     if (loadCached(h, results[i])) {
       ++stats_.pointsCached;
@@ -299,65 +463,61 @@ std::vector<PointResult> Runner::run(const deck::DeckTemplate &deck,
   // A worker pays the model load once: give each at least kMinPoints.
   const int kMinPoints = 4;
   int workers = std::max(1, std::min<int>(opt_.jobs, (int)todo.size() / kMinPoints));
-  std::vector<std::vector<size_t>> chunks(workers);
+  std::vector<Batch> batches(workers);
   for (size_t k = 0; k < todo.size(); ++k)
-    chunks[k % workers].push_back(todo[k]);
-
-  std::vector<double> anal(workers, 0), cpu(workers, 0);
-  std::vector<std::thread> threads;
-  for (int w = 0; w < workers; ++w) {
-    threads.emplace_back([&, w] {
-      const auto &chunk = chunks[w];
-      // Worker folder named by the hash of its first point: stable and unique.
-      std::string dir = opt_.workDir + "/w" + results[chunk[0]].hash.substr(0, 12);
-      fs::create_directories(dir);
-      fs::copy_file(opt_.spinit, dir + "/.spiceinit",
-                    fs::copy_options::overwrite_existing);
-      std::ostringstream d;
-      d << deck.netlist << kControlHead;
-      for (size_t k = 0; k < chunk.size(); ++k) {
-        std::string vec;
-        if (!opt_.saveVectors.empty())
-          vec = opt_.cacheDir + "/" + results[chunk[k]].hash + ".vec.tmp";
-        d << controlFor(deck, points[chunk[k]], k, vec);
-      }
-      d << ".endc\n.end\n";
-      std::string deckPath = dir + "/batch.sp";
-      report::writeFileAtomic(deckPath, d.str());
-      std::string log = dir + "/batch.log";
-      ProcResult pr = runProcess(opt_.ngspice, dir, "batch.sp", log);
-      cpu[w] = pr.cpu;
-      std::vector<std::string> names = deck.measureNames;
-      auto parsed = parseBatchLog(readAll(log), log, names, deck.required(), chunk.size(), &anal[w]);
-      for (size_t k = 0; k < chunk.size(); ++k) {
-        PointResult &r = results[chunk[k]];
-        std::string hash = r.hash;
-        r = parsed[k];
-        r.hash = hash;
-        if (!opt_.saveVectors.empty() && r.ok) {
-          std::string tmp = opt_.cacheDir + "/" + hash + ".vec.tmp";
-          r.vectorFile = opt_.cacheDir + "/" + hash + ".vec";
-          if (fs::exists(tmp))
-            fs::rename(tmp, r.vectorFile);
-          else {
-            r.ok = false;
-            r.error = "SPICE-4 no vectors written for " + log;
-          }
-        }
-        // A process that died says nothing about the point: not cached.
-        if (r.error.rfind("SPICE-2", 0) != 0)
-          storeCached(r);
-      }
-    });
+    batches[k % workers].points.push_back(todo[k]);
+  for (auto &b : batches) {
+    // Worker folder named by the hash of its first point: stable and unique.
+    b.dir = opt_.workDir + "/w" + results[b.points[0]].hash.substr(0, 12);
+    std::ostringstream d;
+    d << deck.netlist << kControlHead;
+    for (size_t k = 0; k < b.points.size(); ++k) {
+      std::string vec;
+      if (!opt_.saveVectors.empty())
+        vec = opt_.cacheDir + "/" + results[b.points[k]].hash + ".vec.tmp";
+      d << controlFor(deck, points[b.points[k]], k, vec);
+      b.spec.stopTimes.push_back(stopTime(deck, points[b.points[k]]));
+    }
+    d << "quit\n.endc\n.end\n";
+    b.text = d.str();
+    b.spec.names = deck.measureNames;
+    b.spec.required = deck.required();
+    b.spec.count = b.points.size();
   }
+  std::vector<std::thread> threads;
+  for (auto &b : batches)
+    threads.emplace_back([&b, this] { runBatch(b, opt_); });
   for (auto &t : threads)
     t.join();
+  for (auto &b : batches) {
+    for (size_t k = 0; k < b.points.size(); ++k) {
+      PointResult &r = results[b.points[k]];
+      std::string hash = r.hash;
+      r = b.parsed[k];
+      r.hash = hash;
+      if (!opt_.saveVectors.empty() && r.ok) {
+        std::string tmp = opt_.cacheDir + "/" + hash + ".vec.tmp";
+        r.vectorFile = opt_.cacheDir + "/" + hash + ".vec";
+        if (fs::exists(tmp)) {
+          fs::rename(tmp, r.vectorFile);
+        } else {
+          r.ok = false;
+          r.error = "SPICE-4 no vectors written for " + b.dir + "/batch.log";
+        }
+      }
+      // A process that died, or a worker that failed, says nothing about
+      // the point: not cached.
+      bool transient = false;
+      for (const char *id : {"SPICE-2 ", "SPICE-9 ", "SPICE-11 "})
+        transient = transient || r.error.rfind(id, 0) == 0;
+      if (!transient)
+        storeCached(r);
+    }
+    stats_.analysisSeconds += b.analysis;
+    stats_.cpuSeconds += b.proc.cpu;
+  }
   stats_.processes += workers;
   stats_.pointsRun += (int)todo.size();
-  for (int w = 0; w < workers; ++w) {
-    stats_.analysisSeconds += anal[w];
-    stats_.cpuSeconds += cpu[w];
-  }
   return results;
 }
 

@@ -76,14 +76,30 @@ private:
   RunStats stats_;
 };
 
-// Parses an ngspice log of a batched run: for every point index in
+// Parses an ngspice log of a batched run (written by `ngspice -o`, so its
+// messages stand in the order they happened): for every point index in
 // [0, count), the values of `names` between NOTCH_POINT i and NOTCH_DONE i.
-// Missing or failed measurements make that point's result an error.
-std::vector<PointResult> parseBatchLog(const std::string &logText,
-                                       const std::string &logName,
-                                       const std::vector<std::string> &names,
-                                       const std::vector<std::string> &required,
-                                       size_t count, double *analysisSeconds);
+// A missing required measurement, an `Error:` line or an aborted analysis in
+// a point's section makes that point an error; so does such a line before
+// the first section, for every point; what ngspice prints after a point's
+// NOTCH_DONE belongs to that point. A failed measure is a missing value (an
+// error only for a required one); a transient that gives up on its last step
+// at its stop time (endsAtStop in Runner.cc) is whole.
+struct BatchLogSpec {
+  std::vector<std::string> names;    // every measure and printed value
+  std::vector<std::string> required; // those whose absence fails a point
+  std::vector<double> stopTimes;     // per point, s (NaN: not a transient)
+  size_t count = 0;                  // points in the batch
+};
+std::vector<PointResult> parseBatchLog(const std::string &logText, const std::string &logName,
+                                       const BatchLogSpec &spec, double *analysisSeconds);
+
+// The stop time of a point's transient (NaN for other analyses).
+double stopTime(const deck::DeckTemplate &deck, const Point &point);
+
+// The names of a point's parameters that the deck does not define with
+// `.param` (comma-separated; empty when all are defined).
+std::string undefinedParams(const deck::DeckTemplate &deck, const Point &point);
 
 // `.include`/`.lib` paths in a netlist, for the cache key.
 std::vector<std::string> includedFiles(const std::string &netlist);

@@ -18,7 +18,7 @@ awk -v k="$k" '
                     block = "" }
   END { print ".endc"; print ".end" }' "$dir/batch.sp" > "$alone/alone.sp"
 grep -q "NOTCH_POINT $k" "$alone/alone.sp" || { echo "no point $k in $dir/batch.sp"; exit 1; }
-(cd "$alone" && ngspice -b alone.sp > alone.log 2>&1)
+(cd "$alone" && ngspice -b -o alone.log alone.sp > alone.stdout 2>&1)
 meas() { # measure lines of point $2 in log $1
   awk -v k="$2" '$0=="NOTCH_POINT " k {on=1; next} /^NOTCH_DONE/ {on=0}
        on && /^[a-z_0-9]+ +=  *[-+0-9.e]+/ {print $1, $3}' "$1"

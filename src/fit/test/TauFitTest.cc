@@ -3,6 +3,8 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstddef>
+#include <limits>
 #include <vector>
 
 using namespace notch::fit;
@@ -17,8 +19,73 @@ std::vector<double> logspace(double a, double b, int n) {
 // Values of the order seen for sky130 dfxtp_1 (tt, 25 C, 1.8 V).
 constexpr double kTau = 45e-12;
 constexpr double kT0 = -1.0e-9;
+// Held-out tolerance max(5 % |tcq|, 2 ps) and one shallow decade, as in Metastability.
+constexpr double kRelTol = 0.05;
+constexpr double kAbsTol = 2e-12;
+constexpr double kShallowDecades = 1.0;
+constexpr double kNaN = std::numeric_limits<double>::quiet_NaN();
+
+// One run's master-latch difference V(M0)-V(M1) on the grid tFirst + i*step:
+// sign * eps * e^{s/tau} minus a decaying mode common to both runs,
+// saturating (tanh) at the 1.8 V rail.
+void masterLatchRun(double tFirst, double tLast, double step, double sign,
+                    std::vector<double>& t, std::vector<double>& v) {
+  const double te = 1.2e-9, eps = 1e-6, common = 0.3, tauDecay = 15e-12, rail = 1.8;
+  const int n = static_cast<int>(std::floor((tLast - tFirst) / step)) + 1;
+  for (int i = 0; i < n; ++i) {
+    const double x = tFirst + i * step;
+    const double s = x - te;
+    const double lin = sign * eps * std::exp(s / kTau) - common * std::exp(-s / tauDecay);
+    t.push_back(x);
+    v.push_back(rail * std::tanh(lin / rail));
+  }
+}
+
+// tcq = tnom + tau*ln(1 + d0/|delta|): log-linear for |delta| << d0,
+// flat (nominal clock-to-Q) for |delta| >> d0.
+constexpr double kTnom = 190e-12;
+constexpr double kD0 = 3e-12;
+double saturatingTcq(double delta) { return kTnom + kTau * std::log1p(kD0 / std::fabs(delta)); }
+
+// 25 offsets, 4 per decade from 1e-16 to 1e-10, fit with the default rule.
+// Its window is sweep points 0..11 (|delta| 1e-16 .. 10^-13.25).
+struct SaturatingSweep {
+  std::vector<double> d, y;
+  LogLinearFit fit;
+};
+SaturatingSweep saturatingSweep() {
+  SaturatingSweep s;
+  s.d = logspace(1e-16, 1e-10, 25);
+  for (double x : s.d) s.y.push_back(saturatingTcq(x));
+  s.fit = fitLogLinear(s.d, s.y);
+  return s;
+}
+
+// Geometric midpoints of consecutive sweep offsets (24), then one offset 2.25
+// decades below the deepest sweep point.
+std::vector<double> heldOutOffsets(const std::vector<double>& d) {
+  std::vector<double> h;
+  for (std::size_t i = 0; i + 1 < d.size(); ++i) h.push_back(std::sqrt(d[i] * d[i + 1]));
+  h.push_back(d.front() * std::pow(10.0, -2.25));
+  return h;
+}
+
+std::vector<double> trueTcq(const std::vector<double>& offsets) {
+  std::vector<double> t;
+  for (double x : offsets) t.push_back(saturatingTcq(x));
+  return t;
+}
+
+std::size_t countIn(const std::vector<HeldOutPoint>& points, Region r) {
+  std::size_t n = 0;
+  for (const auto& p : points) n += p.region == r ? 1 : 0;
+  return n;
+}
+
+const Region kRegions[] = {Region::deep, Region::inside, Region::shallow, Region::beyond};
 }  // namespace
 
+// Catches a wrong least-squares line (t0, tau) or a fit that depends on the sign of delta.
 TEST(TauFit, ExactRecoveryFromNoiselessData) {
   auto d = logspace(1e-16, 1e-11, 21);
   std::vector<double> y;
@@ -39,6 +106,7 @@ TEST(TauFit, ExactRecoveryFromNoiselessData) {
   EXPECT_NEAR(g.tau / kTau, 1.0, 1e-10);
 }
 
+// Catches a window that grows into the saturated region and biases tau.
 TEST(TauFit, WindowStopsWhereTcqSaturates) {
   // tcq = tnom + tau*ln(1 + d0/|delta|): log-linear for |delta| << d0,
   // flat (nominal clock-to-Q) for |delta| >> d0.
@@ -57,6 +125,7 @@ TEST(TauFit, WindowStopsWhereTcqSaturates) {
   EXPECT_GT(std::fabs(all.tau / kTau - 1.0), 0.1);
 }
 
+// Catches a seed that never drops noisy points at the smallest |delta|.
 TEST(TauFit, NoisySmallestPointsAreSkipped) {
   auto d = logspace(1e-16, 1e-12, 17);
   std::vector<double> y;
@@ -69,6 +138,7 @@ TEST(TauFit, NoisySmallestPointsAreSkipped) {
   EXPECT_NEAR(f.tau / kTau, 1.0, 1e-9);
 }
 
+// Catches NaN tcq or delta == 0 leaking into the fit.
 TEST(TauFit, NonFiniteAndZeroOffsetsIgnored) {
   auto d = logspace(1e-16, 1e-12, 9);
   std::vector<double> y;
@@ -83,6 +153,7 @@ TEST(TauFit, NonFiniteAndZeroOffsetsIgnored) {
   EXPECT_NEAR(f.tau / kTau, 1.0, 1e-10);
 }
 
+// Catches an unfailable latch cross-check: sign/log10 slips in the latch path, and the log10 fault.
 TEST(TauFit, Log10FaultScalesTauByLn10AndFailsCrossCheck) {
   auto d = logspace(1e-16, 1e-12, 17);
   std::vector<double> y;
@@ -94,54 +165,29 @@ TEST(TauFit, Log10FaultScalesTauByLn10AndFailsCrossCheck) {
   LogLinearFit b = fitLogLinear(d, y, fault);
   ASSERT_TRUE(a.ok && b.ok);
   EXPECT_NEAR(b.tau / a.tau, std::log(10.0), 1e-9);
-  // Cross-check against a latch-node tau equal to the true one.
-  const double tauLatch = kTau;
+  // Run A resolves up, run B down; both on their own adaptive-like grids.
+  std::vector<double> tA, yA, tB, yB, t, D;
+  masterLatchRun(1.2e-9, 2.2e-9, 0.5e-12, +1.0, tA, yA);
+  masterLatchRun(1.2003e-9, 2.25e-9, 0.7e-12, -1.0, tB, yB);
+  latchDivergence(tA, yA, tB, yB, t, D);
+  const DivergenceFit latch = tauFromLatchDivergence(t, D);
+  ASSERT_TRUE(latch.ok);
+  EXPECT_NEAR(latch.tau / kTau, 1.0, 0.01);
+  EXPECT_NEAR(latch.tauLs / latch.tau, 1.0, 0.01);
+  const double tauLatch = latch.tau;
   EXPECT_LT(std::fabs(a.tau / tauLatch - 1.0), 0.05);
   EXPECT_GT(std::fabs(b.tau / tauLatch - 1.0), 0.05);
-  // Predictions are base-consistent: the faulty fit still reproduces tcq.
-  EXPECT_NEAR(predict(b, 1e-14), predict(a, 1e-14), 1e-18);
+  EXPECT_NEAR(b.tau / tauLatch, std::log(10.0), 0.05 * std::log(10.0));
+  // Predictions are base-consistent: the faulty fit still reproduces tcq,
+  // in its window and at a held-out offset below it.
+  for (double x : {1e-14, 3.3e-15, 1e-18}) EXPECT_NEAR(predict(b, x), predict(a, x), 1e-18);
+  const auto ha = predictHeldOut(a, {1e-18}, {kT0 - kTau * std::log(1e-18)}, kRelTol, kAbsTol, 1);
+  const auto hb = predictHeldOut(b, {1e-18}, {kT0 - kTau * std::log(1e-18)}, kRelTol, kAbsTol, 1);
+  EXPECT_NEAR(hb[0].model, ha[0].model, 1e-18);
+  EXPECT_LT(hb[0].ratio(), 1e-6);
 }
 
-TEST(TauFit, HoldOutPredictsUnseenOffsets) {
-  auto d = logspace(1e-16, 1e-12, 25);
-  std::vector<double> y;
-  std::vector<bool> train;
-  for (std::size_t i = 0; i < d.size(); ++i) {
-    // small deterministic wiggle (0.05 ps) like the simulator's
-    y.push_back(kT0 - kTau * std::log(d[i]) + 0.05e-12 * std::sin(3.0 * i));
-    train.push_back(i % 2 == 0);
-  }
-  HoldOutResult h = holdOutCheck(d, y, train);
-  ASSERT_TRUE(h.fit.ok);
-  EXPECT_TRUE(h.pass);
-  EXPECT_EQ(h.checked.size(), 12u);
-  EXPECT_LT(h.worstError, 0.2e-12);
-  for (double t : h.tolerance) EXPECT_GE(t, 2e-12);
-
-  // A held-out point 8 % off (beyond max(5 %, 2 ps)) is caught.
-  y[5] *= 1.08;  // odd index: held out, 8 % off
-  HoldOutResult bad = holdOutCheck(d, y, train);
-  EXPECT_FALSE(bad.pass);
-  EXPECT_GT(bad.worstRatio, 1.0);
-}
-
-TEST(TauFit, HoldOutOutsideWindowNotClaimed) {
-  const double tnom = 190e-12, d0 = 3e-12;
-  auto d = logspace(1e-16, 1e-10, 25);
-  std::vector<double> y;
-  std::vector<bool> train;
-  for (std::size_t i = 0; i < d.size(); ++i) {
-    y.push_back(tnom + kTau * std::log1p(d0 / d[i]));
-    train.push_back(i % 2 == 0);
-  }
-  HoldOutResult h = holdOutCheck(d, y, train);
-  ASSERT_TRUE(h.fit.ok);
-  for (std::size_t i : h.checked) EXPECT_LE(std::fabs(d[i]), h.fit.dmax);
-  EXPECT_TRUE(h.pass);
-  HoldOutResult all = holdOutCheck(d, y, train, {}, 0.05, 2e-12, false);
-  EXPECT_GT(all.checked.size(), h.checked.size());
-}
-
+// Catches a wrong crossing rule or slope in tauFromLatchDivergence (two-point and LS).
 TEST(TauFit, LatchDivergenceRecoversTau) {
   // D(t) = growing mode + decaying mode, saturating at 2 V.
   const double te = 1.2e-9, taud = 15e-12;
@@ -163,6 +209,7 @@ TEST(TauFit, LatchDivergenceRecoversTau) {
   EXPECT_GT(f.nSamples, 100u);
 }
 
+// Catches a wrong union grid, overlap or interpolation in latchDivergence.
 TEST(TauFit, LatchDivergenceOfTwoRunsOnDifferentGrids) {
   std::vector<double> tA{0, 1, 2, 3, 4}, yA{0, 2, 4, 6, 8};
   std::vector<double> tB{0.5, 1.5, 2.5, 3.5}, yB{0.5, 1.5, 2.5, 3.5};
@@ -172,6 +219,7 @@ TEST(TauFit, LatchDivergenceOfTwoRunsOnDifferentGrids) {
   for (std::size_t i = 0; i < t.size(); ++i) EXPECT_NEAR(d[i], t[i], 1e-12);
 }
 
+// Catches wrong RC/(A-1), two-node and pole-based tau, or a tau reported for a stable point.
 TEST(TauFit, OperatingPointEstimates) {
   EXPECT_NEAR(tauFromOperatingPoint(2e-15, -1e-4), 20e-12, 1e-24);
   EXPECT_TRUE(std::isnan(tauFromOperatingPoint(2e-15, 1e-4)));
@@ -193,6 +241,7 @@ TEST(TauFit, OperatingPointEstimates) {
   EXPECT_TRUE(std::isnan(tauFromPoles({{-1e10, 0}})));
 }
 
+// Catches a TW that is not exp((t0 - tRef)/tau) per side or not base-consistent.
 TEST(TauFit, MetastabilityWindowDefinition) {
   auto d = logspace(1e-16, 1e-12, 9);
   std::vector<double> y;
@@ -213,4 +262,191 @@ TEST(TauFit, MetastabilityWindowDefinition) {
   r.base = LogBase::ten;
   LogLinearFit b = fitLogLinear(d, y, r);
   EXPECT_NEAR(metastabilityWindow(b, tRef) / tw, 1.0, 1e-6);
+}
+
+// Catches held-out offsets put in the wrong region, or a model failing below or inside its window.
+TEST(TauFit, HeldOutRegionsOfSaturatingSweep) {
+  const SaturatingSweep s = saturatingSweep();
+  ASSERT_TRUE(s.fit.ok);
+  ASSERT_EQ(s.fit.skippedLow, 0u);
+  ASSERT_EQ(s.fit.nUsed, 12u);
+  ASSERT_EQ(s.fit.dmin, s.d[0]);
+  ASSERT_EQ(s.fit.dmax, s.d[11]);
+  const auto h = heldOutOffsets(s.d);
+  const auto pts = predictHeldOut(s.fit, h, trueTcq(h), kRelTol, kAbsTol, kShallowDecades);
+  ASSERT_EQ(pts.size(), 25u);
+  // Midpoints 0..10 lie between sweep points 0 and 11; midpoints 11..14
+  // (10^-13.125 .. 10^-12.375) within one decade above 10^-13.25; 15..23
+  // further out; the last offset (10^-18.25) below the window.
+  EXPECT_EQ(countIn(pts, Region::deep), 1u);
+  EXPECT_EQ(countIn(pts, Region::inside), 11u);
+  EXPECT_EQ(countIn(pts, Region::shallow), 4u);
+  EXPECT_EQ(countIn(pts, Region::beyond), 9u);
+  EXPECT_EQ(pts.back().region, Region::deep);
+  for (std::size_t i = 0; i < 24; ++i) {
+    const Region want = i <= 10 ? Region::inside : i <= 14 ? Region::shallow : Region::beyond;
+    EXPECT_EQ(pts[i].region, want) << "midpoint " << i << " delta " << h[i];
+    EXPECT_DOUBLE_EQ(pts[i].delta, h[i]);
+    EXPECT_DOUBLE_EQ(pts[i].model, predict(s.fit, h[i]));
+  }
+  for (const auto& p : pts) {
+    if (p.delta > kD0) {
+      EXPECT_EQ(p.region, Region::beyond) << "delta " << p.delta;
+    }
+  }
+  EXPECT_LT(worstRatio(pts, Region::deep), 1.0);
+  EXPECT_LT(worstRatio(pts, Region::inside), 1.0);
+  EXPECT_GE(worstRatio(pts, Region::deep), 0.0);
+  EXPECT_GE(worstRatio(pts, Region::inside), 0.0);
+  // Where tcq has saturated the model claims nothing, and it is indeed far off.
+  EXPECT_GT(worstRatio(pts, Region::beyond), 1.0);
+}
+
+// Catches off-by-one window edges, a signed delta, and a shallow limit not in decades.
+TEST(TauFit, RegionOfBoundaries) {
+  const SaturatingSweep s = saturatingSweep();
+  ASSERT_TRUE(s.fit.ok);
+  const LogLinearFit& f = s.fit;
+  const double inf = std::numeric_limits<double>::infinity();
+  EXPECT_EQ(regionOf(f, std::nextafter(f.dmin, 0.0), 1.0), Region::deep);
+  EXPECT_EQ(regionOf(f, f.dmin, 1.0), Region::inside);
+  EXPECT_EQ(regionOf(f, f.dmax, 1.0), Region::inside);
+  EXPECT_EQ(regionOf(f, std::nextafter(f.dmax, inf), 1.0), Region::shallow);
+  EXPECT_EQ(regionOf(f, 9.9 * f.dmax, 1.0), Region::shallow);
+  EXPECT_EQ(regionOf(f, 10.1 * f.dmax, 1.0), Region::beyond);
+  EXPECT_EQ(regionOf(f, 10.1 * f.dmax, 2.0), Region::shallow);
+  EXPECT_EQ(regionOf(f, 99 * f.dmax, 2.0), Region::shallow);
+  EXPECT_EQ(regionOf(f, 101 * f.dmax, 2.0), Region::beyond);
+  EXPECT_EQ(regionOf(f, 2.0 * f.dmax, 0.0), Region::beyond);
+  EXPECT_EQ(regionOf(f, 3.16 * f.dmax, 0.5), Region::shallow);
+  EXPECT_EQ(regionOf(f, 3.17 * f.dmax, 0.5), Region::beyond);
+  // The sign of delta does not matter.
+  EXPECT_EQ(regionOf(f, -0.5 * f.dmin, 1.0), Region::deep);
+  EXPECT_EQ(regionOf(f, -std::sqrt(f.dmin * f.dmax), 1.0), Region::inside);
+  EXPECT_EQ(regionOf(f, -5.0 * f.dmax, 1.0), Region::shallow);
+  EXPECT_EQ(regionOf(f, -20.0 * f.dmax, 1.0), Region::beyond);
+}
+
+// Catches a wrong or swapped region name in reports.
+TEST(TauFit, RegionNameSpellsEachRegion) {
+  EXPECT_STREQ(regionName(Region::deep), "deep");
+  EXPECT_STREQ(regionName(Region::inside), "inside");
+  EXPECT_STREQ(regionName(Region::shallow), "shallow");
+  EXPECT_STREQ(regionName(Region::beyond), "beyond");
+}
+
+namespace {
+// Held-out points of the saturating sweep with point k's tcq replaced by
+// model * (1 + offFrac), i.e. a direct run offFrac away from the prediction.
+std::vector<HeldOutPoint> withPointOff(const SaturatingSweep& s, std::size_t k, double offFrac) {
+  const auto h = heldOutOffsets(s.d);
+  auto t = trueTcq(h);
+  t[k] = predict(s.fit, h[k]) * (1.0 + offFrac);
+  return predictHeldOut(s.fit, h, t, kRelTol, kAbsTol, kShallowDecades);
+}
+}  // namespace
+
+// Catches a held-out miss that goes unnoticed (no |.|, wrong limit) or leaks into other regions.
+TEST(TauFit, InsidePointOffByEightPercentFailsOnlyInside) {
+  const SaturatingSweep s = saturatingSweep();
+  ASSERT_TRUE(s.fit.ok);
+  const std::size_t k = 5;  // midpoint of sweep points 5 and 6: inside, tcq ~ 510 ps
+  const auto base = withPointOff(s, k, 0.0);
+  ASSERT_EQ(base[k].region, Region::inside);
+  ASSERT_GT(kRelTol * base[k].tcq, kAbsTol);  // the 5 % limit applies, not 2 ps
+  EXPECT_LT(worstRatio(base, Region::inside), 0.05);
+  for (double off : {0.08, -0.08}) {
+    const auto bad = withPointOff(s, k, off);
+    EXPECT_GT(worstRatio(bad, Region::inside), 1.0) << "off " << off;
+    EXPECT_NEAR(bad[k].ratio(), std::fabs(off) / (kRelTol * (1.0 + off)), 1e-9) << "off " << off;
+    for (Region r : {Region::deep, Region::shallow, Region::beyond})
+      EXPECT_DOUBLE_EQ(worstRatio(bad, r), worstRatio(base, r)) << regionName(r);
+  }
+  for (double off : {0.04, -0.04}) {
+    const auto fine = withPointOff(s, k, off);
+    EXPECT_LT(worstRatio(fine, Region::inside), 1.0) << "off " << off;
+    EXPECT_GT(worstRatio(fine, Region::inside), 0.7) << "off " << off;
+  }
+}
+
+// Catches a failed run (NaN tcq) or an empty region scored as a pass instead of NaN.
+TEST(TauFit, NaNTcqOrEmptyRegionGivesNaN) {
+  const SaturatingSweep s = saturatingSweep();
+  ASSERT_TRUE(s.fit.ok);
+  const auto h = heldOutOffsets(s.d);
+  const auto good = predictHeldOut(s.fit, h, trueTcq(h), kRelTol, kAbsTol, kShallowDecades);
+  // First and last inside point, and the first shallow one.
+  for (std::size_t k : {0u, 10u, 11u}) {
+    auto t = trueTcq(h);
+    t[k] = kNaN;
+    const auto pts = predictHeldOut(s.fit, h, t, kRelTol, kAbsTol, kShallowDecades);
+    ASSERT_EQ(pts.size(), h.size());
+    EXPECT_TRUE(std::isnan(pts[k].ratio())) << k;
+    EXPECT_TRUE(std::isfinite(pts[k].model)) << k;
+    EXPECT_TRUE(std::isnan(worstRatio(pts, pts[k].region))) << k;
+    for (Region r : kRegions) {
+      if (r != pts[k].region) {
+        EXPECT_DOUBLE_EQ(worstRatio(pts, r), worstRatio(good, r)) << k;
+      }
+    }
+  }
+  // No deep offset at all: the deep region is empty, not passed.
+  const std::vector<double> hNoDeep(h.begin(), h.end() - 1);
+  const auto noDeep =
+      predictHeldOut(s.fit, hNoDeep, trueTcq(hNoDeep), kRelTol, kAbsTol, kShallowDecades);
+  EXPECT_EQ(countIn(noDeep, Region::deep), 0u);
+  EXPECT_TRUE(std::isnan(worstRatio(noDeep, Region::deep)));
+  EXPECT_LT(worstRatio(noDeep, Region::inside), 1.0);
+  for (Region r : kRegions) EXPECT_TRUE(std::isnan(worstRatio({}, r))) << regionName(r);
+}
+
+// Catches predictions made from a fit that failed (ok == false).
+TEST(TauFit, FailedFitPredictsNaN) {
+  const SaturatingSweep s = saturatingSweep();
+  const auto h = heldOutOffsets(s.d);
+  // Too few points for a window, and a fit whose numbers look fine but which is
+  // flagged as failed.
+  const LogLinearFit tooFew = fitLogLinear({1e-16, 1e-15, 1e-14}, {1e-9, 0.9e-9, 0.8e-9});
+  ASSERT_FALSE(tooFew.ok);
+  LogLinearFit flagged = s.fit;
+  ASSERT_TRUE(flagged.ok);
+  flagged.ok = false;
+  for (const LogLinearFit& f : {tooFew, flagged}) {
+    const auto pts = predictHeldOut(f, h, trueTcq(h), kRelTol, kAbsTol, kShallowDecades);
+    ASSERT_EQ(pts.size(), h.size());
+    for (const auto& p : pts) {
+      EXPECT_TRUE(std::isnan(p.model)) << "delta " << p.delta;
+      EXPECT_TRUE(std::isnan(p.ratio())) << "delta " << p.delta;
+    }
+    for (Region r : kRegions) EXPECT_TRUE(std::isnan(worstRatio(pts, r))) << regionName(r);
+  }
+}
+
+// Catches a tolerance other than max(5 % |tcq|, 2 ps): no floor, swapped, from the model, signed.
+TEST(TauFit, ToleranceIsMaxOfFivePercentAndTwoPs) {
+  auto d = logspace(1e-16, 1e-12, 9);
+  std::vector<double> y;
+  for (double x : d) y.push_back(kT0 - kTau * std::log(x));
+  const LogLinearFit f = fitLogLinear(d, y);
+  ASSERT_TRUE(f.ok);
+  // Offsets where the model gives 30 ps (2 ps wins) and 400 ps (5 % wins).
+  const double dSmall = std::exp((f.t0 - 30e-12) / f.tau);
+  const double dLarge = std::exp((f.t0 - 400e-12) / f.tau);
+  const double mS = predict(f, dSmall), mL = predict(f, dLarge);
+  ASSERT_NEAR(mS, 30e-12, 1e-15);
+  ASSERT_NEAR(mL, 400e-12, 1e-15);
+  const std::vector<double> hd{dSmall, dSmall, dLarge, dLarge, dLarge};
+  const std::vector<double> ht{mS + 1.9e-12, mS - 2.1e-12, mL + 21e-12, mL - 21e-12, -mL};
+  const auto p = predictHeldOut(f, hd, ht, kRelTol, kAbsTol, kShallowDecades);
+  ASSERT_EQ(p.size(), 5u);
+  EXPECT_DOUBLE_EQ(p[0].tolerance, 2e-12);  // 5 % of 31.9 ps = 1.6 ps
+  EXPECT_DOUBLE_EQ(p[1].tolerance, 2e-12);  // 5 % of 27.9 ps = 1.4 ps
+  EXPECT_LT(p[0].ratio(), 1.0);
+  EXPECT_GT(p[1].ratio(), 1.0);
+  EXPECT_DOUBLE_EQ(p[2].tolerance, 0.05 * (mL + 21e-12));  // 21.05 ps
+  EXPECT_DOUBLE_EQ(p[3].tolerance, 0.05 * (mL - 21e-12));  // 18.95 ps
+  EXPECT_LT(p[2].ratio(), 1.0);  // 21 ps off, limit 21.05 ps
+  EXPECT_GT(p[3].ratio(), 1.0);  // 21 ps off, limit 18.95 ps
+  EXPECT_DOUBLE_EQ(p[4].tolerance, 0.05 * mL);  // |tcq|, not tcq
+  EXPECT_NEAR(p[4].ratio(), 2.0 / 0.05, 1e-9);
 }

@@ -17,9 +17,11 @@ TEST(Histogram, BinsAndTails) {
   EXPECT_EQ(h.counts[19], 1); // 49.9
 }
 
-TEST(Findings, MedianOddEven) {
-  EXPECT_DOUBLE_EQ(qa::median({3, 1, 2}), 2);
-  EXPECT_DOUBLE_EQ(qa::median({4, 1, 2, 3}), 2.5);
+// Odd and even counts: the median of |d| over the middle one or two.
+TEST(Deviation, MedianOddEven) {
+  EXPECT_DOUBLE_EQ(qa::aggregate({{3, 0, 1}, {1, 0, 1}, {2, 0, 1}}, qa::Aggregate::median), 2);
+  EXPECT_DOUBLE_EQ(
+      qa::aggregate({{4, 0, 1}, {1, 0, 1}, {2, 0, 1}, {-3, 0, 1}}, qa::Aggregate::median), 2.5);
 }
 
 TEST(Findings, CompareFlagsLargeErrorsAndGridMismatch) {

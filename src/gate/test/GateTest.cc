@@ -1,0 +1,242 @@
+// The gate engine on a tiny run's files (tests/cases/gate/run), every
+// figure worked out by hand from the fixture numbers.
+#include "gate/Engine.hh"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+using namespace notch;
+
+namespace {
+std::string cases() { return std::string(NOTCH_SOURCE_DIR) + "/tests/cases/gate/"; }
+std::string run() { return cases() + "run"; }
+const std::string kStem = "sky130_fd_sc_hd__dfxtp_1__tt_025C_1v80__plain";
+std::string cellFile(const std::string &ext) { return run() + "/cells/" + kStem + ext; }
+
+double fig(const std::vector<std::string> &source) { return gate::evaluate(source).value(); }
+
+gate::Gate made(const std::string &id, const std::vector<std::string> &source,
+                const std::string &op, double bound) {
+  return {id, "fixture figure", op, bound, source, "GateTest"};
+}
+
+std::vector<qa::GapRow> gaps(const std::string &name) { return qa::readGaps(cases() + name); }
+
+// Bilinear reading of a 2x2 table at (x1, x2), written out here so that the
+// engine's lookup is checked against an independent formula.
+double bilinear(double x1, double x2, const double v[4]) {
+  double f1 = (x1 - 0.01) / (1.5 - 0.01), f2 = (x2 - 0.0005) / (0.16 - 0.0005);
+  return v[0] * (1 - f1) * (1 - f2) + v[1] * (1 - f1) * f2 + v[2] * f1 * (1 - f2) +
+         v[3] * f1 * f2;
+}
+} // namespace
+
+// The median takes |error| over max(|shipped|, floor): a sign or floor slip moves it.
+TEST(GateSource, MediansUseTheClassFloor) {
+  EXPECT_NEAR(fig({"median", cellFile(".findings.tsv"), "delay"}), 10.0, 1e-9);
+  // power: 0.00074 pJ over the 1 fJ floor is 74 %, the other 10 %.
+  EXPECT_NEAR(fig({"median", cellFile(".findings.tsv"), "power"}), 42.0, 1e-9);
+  EXPECT_TRUE(std::isnan(fig({"median", cellFile(".findings.tsv"), "constraint"})));
+}
+
+// The held-out tables are read again from the written Liberty file.
+TEST(GateSource, NldmHeldOutLooksTheTableUpAgain) {
+  const double x1 = std::sqrt(0.01 * 1.5), x2 = std::sqrt(0.0005 * 0.16);
+  const double rise[4] = {0.28, 1.1, 0.33, 1.15}, fall[4] = {0.30, 0.9, 0.35, 0.95};
+  double worst = std::max(std::abs(bilinear(x1, x2, rise) - 0.33) / 0.0165,
+                          std::abs(bilinear(x1, x2, fall) - 0.35) / 0.0175);
+  std::vector<std::string> src = {"nldm_heldout", cellFile(".heldout.tsv"), cellFile(".lib"),
+                                  "sky130_fd_sc_hd__dfxtp_1", "delay"};
+  EXPECT_NEAR(fig(src), worst, 1e-6);
+  src[0] = "nldm_offplan";
+  EXPECT_EQ(fig(src), 0); // 2 planned on the 2x2 grid, 2 checked
+  src[4] = "transition";
+  EXPECT_EQ(fig(src), 1); // one of the two midpoints is missing
+}
+
+// Tau figures come from the resolution table's columns, per D edge.
+TEST(GateSource, TauFigures) {
+  EXPECT_NEAR(fig({"tau_agreement", cellFile(".resolution.tsv"), "rise"}), 200.0 / 46, 1e-9);
+  EXPECT_NEAR(fig({"tau_agreement", cellFile(".resolution.tsv"), "fall"}), 500.0 / 46, 1e-9);
+  EXPECT_NEAR(fig({"half_step", cellFile(".resolution.tsv"), "rise"}), 2.2 / 44, 1e-9);
+  EXPECT_NEAR(fig({"half_step", cellFile(".resolution.tsv"), "fall"}), 40.0 / 41, 1e-9);
+  // The fault's smaller move: fit 44 -> 66 (50 %), latch 46 -> 70 (52 %).
+  EXPECT_NEAR(fig({"tau_move", cellFile(".resolution.tsv"),
+                   run() + "/fault_double_length/" + kStem + ".resolution.tsv", "rise"}),
+              50.0, 1e-9);
+}
+
+// Held-out regions, the plan count and the deep reach; a failed point is NaN.
+TEST(GateSource, MetaHeldOutRegions) {
+  auto mh = cellFile(".meta_heldout.tsv"), res = cellFile(".resolution.tsv");
+  EXPECT_NEAR(fig({"meta_heldout", mh, "rise", "deep"}), 10.0 / 43, 1e-9);
+  EXPECT_NEAR(fig({"meta_heldout", mh, "rise", "inside"}), 2.0 / 30, 1e-9);
+  EXPECT_NEAR(fig({"meta_heldout", mh, "rise", "shallow"}), 6.0 / 15, 1e-9);
+  EXPECT_TRUE(std::isnan(fig({"meta_heldout", mh, "fall", "deep"})));
+  EXPECT_EQ(fig({"meta_offplan", mh, res, "rise"}), 0);
+  EXPECT_EQ(fig({"meta_offplan", mh, res, "fall"}), 1);
+  EXPECT_EQ(fig({"meta_deep_reach", mh, res, "rise", "2"}), 2);
+  EXPECT_EQ(fig({"meta_deep_reach", mh, res, "fall", "2"}), 0);
+  // A plan that held nothing out is no pass, even with nothing missing.
+  EXPECT_TRUE(std::isnan(fig({"meta_offplan", mh, cases() + "resolution_noplan.tsv", "rise"})));
+}
+
+// Path rows split by the _tr suffix; counts read from a figures file.
+TEST(GateSource, PathAndCount) {
+  auto p = run() + "/path/" + kStem + ".path.tsv";
+  EXPECT_NEAR(fig({"path", p, "arrival"}), 0.5, 1e-9);
+  EXPECT_NEAR(fig({"path", p, "transition"}), 2.5, 1e-9);
+  EXPECT_EQ(fig({"count", cellFile(".figures.tsv"), "errors"}), 0);
+  EXPECT_TRUE(std::isnan(fig({"count", cellFile(".figures.tsv"), "nosuch"})));
+}
+
+// A missing file is an error naming it, never a value.
+TEST(GateSource, MissingFileNamesIt) {
+  try {
+    fig({"median", run() + "/cells/none.findings.tsv", "delay"});
+    FAIL();
+  } catch (const std::exception &e) {
+    EXPECT_NE(std::string(e.what()).find("none.findings.tsv"), std::string::npos) << e.what();
+  }
+}
+
+// A passing gate: just past its limit fails on both sides, just inside passes.
+TEST(GateEngine, PassingGateHasFourCasesThatBehave) {
+  auto o = gate::evaluateGate(made("g", {"median", cellFile(".findings.tsv"), "delay"}, "<=", 25),
+                              gaps("gaps_empty.tsv"));
+  EXPECT_EQ(o.result.verdict, qa::Verdict::Pass);
+  ASSERT_EQ(o.cases.size(), 4u);
+  for (auto &c : o.cases) {
+    EXPECT_TRUE(c.ok()) << c.name;
+    EXPECT_NEAR(c.value, c.expectFail ? 25.025 : 24.975, 1e-6) << c.name;
+  }
+  EXPECT_GT(o.cases[0].k, 0);
+  EXPECT_LT(o.cases[1].k, 0);
+  EXPECT_TRUE(o.ok());
+}
+
+// A listed gate: its ceiling is the limit, and meeting the target fails too.
+TEST(GateEngine, ListedGateIsACeiling) {
+  auto g = made("plain_tau_agreement_fall_dfxtp_1",
+                {"tau_agreement", cellFile(".resolution.tsv"), "fall"}, "<=", 5);
+  auto o = gate::evaluateGate(g, gaps("gaps_listed.tsv"));
+  EXPECT_EQ(o.result.verdict, qa::Verdict::Gap);
+  ASSERT_EQ(o.cases.size(), 6u);
+  for (auto &c : o.cases)
+    EXPECT_TRUE(c.ok()) << c.name << " " << c.value << " " << qa::verdictName(c.result.verdict);
+  EXPECT_EQ(o.cases[0].result.verdict, qa::Verdict::PastCeiling);
+  EXPECT_EQ(o.cases[2].result.verdict, qa::Verdict::Gap);
+  EXPECT_EQ(o.cases[4].result.verdict, qa::Verdict::StaleGap);
+  EXPECT_TRUE(o.ok());
+}
+
+// A count gate moves by one row; a failing figure fails its gate.
+TEST(GateEngine, CountGateMovesByOneRow) {
+  auto mh = cellFile(".meta_heldout.tsv"), res = cellFile(".resolution.tsv");
+  auto o = gate::evaluateGate(made("g", {"meta_offplan", mh, res, "rise"}, "<=", 0),
+                              gaps("gaps_empty.tsv"));
+  ASSERT_EQ(o.cases.size(), 2u);
+  EXPECT_EQ(o.cases[0].value, 1);
+  EXPECT_EQ(o.cases[1].value, 0);
+  EXPECT_TRUE(o.ok());
+  auto bad = gate::evaluateGate(made("g", {"meta_offplan", mh, res, "fall"}, "<=", 0),
+                                gaps("gaps_empty.tsv"));
+  EXPECT_TRUE(bad.result.failed());
+  EXPECT_FALSE(bad.ok());
+  auto reach = gate::evaluateGate(made("g", {"meta_deep_reach", mh, res, "rise", "2"}, ">=", 1),
+                                  gaps("gaps_empty.tsv"));
+  ASSERT_EQ(reach.cases.size(), 2u);
+  EXPECT_EQ(reach.cases[0].value, 0); // past: one row short of the bound
+  EXPECT_TRUE(reach.ok());
+}
+
+// A planted fault is a ">" gate: a move just under its tolerance must fail.
+TEST(GateEngine, FaultGateFailsJustBelowItsTolerance) {
+  auto o = gate::evaluateGate(
+      made("g", {"tau_move", cellFile(".resolution.tsv"),
+                 run() + "/fault_double_length/" + kStem + ".resolution.tsv", "rise"},
+           ">", 5),
+      gaps("gaps_empty.tsv"));
+  ASSERT_EQ(o.cases.size(), 4u);
+  EXPECT_NEAR(o.cases[0].value, 4.995, 1e-6);
+  EXPECT_TRUE(o.cases[0].result.failed());
+  EXPECT_NEAR(o.cases[2].value, 5.005, 1e-6);
+  EXPECT_TRUE(o.ok());
+}
+
+// A figure that no perturbation can move (here a fault against itself)
+// is a check that cannot fail: an error, not a pass.
+TEST(GateEngine, FigureThatCannotMoveIsAnError) {
+  auto o = gate::evaluateGate(
+      made("g", {"tau_move", cellFile(".resolution.tsv"), cellFile(".resolution.tsv"), "rise"},
+           ">", 5),
+      gaps("gaps_empty.tsv"));
+  EXPECT_NE(o.error.find("cannot fail"), std::string::npos) << o.error;
+  EXPECT_FALSE(o.ok());
+}
+
+// NaN fails, and a missing file is named in the outcome.
+TEST(GateEngine, NanAndMissingFilesFail) {
+  auto mh = cellFile(".meta_heldout.tsv");
+  auto o = gate::evaluateGate(made("g", {"meta_heldout", mh, "fall", "deep"}, "<=", 1),
+                              gaps("gaps_empty.tsv"));
+  EXPECT_TRUE(o.result.failed());
+  EXPECT_FALSE(o.ok());
+  auto m = gate::evaluateGate(made("g", {"median", run() + "/none.tsv", "delay"}, "<=", 25),
+                              gaps("gaps_empty.tsv"));
+  EXPECT_NE(m.error.find("none.tsv"), std::string::npos);
+  EXPECT_FALSE(m.ok());
+}
+
+// A GAPS row that names no gate of the run is an error naming its line.
+TEST(GateEngine, OrphanGapsRowIsAnError) {
+  auto r = gate::evaluateAll({made("g", {"median", cellFile(".findings.tsv"), "delay"}, "<=", 25)},
+                             gaps("gaps_orphan.tsv"));
+  ASSERT_EQ(r.errors.size(), 1u);
+  EXPECT_NE(r.errors[0].find("gaps_orphan.tsv line 2"), std::string::npos) << r.errors[0];
+  EXPECT_FALSE(r.ok());
+}
+
+// The committed spec expands per kind, edge and region, with the mission's bounds.
+TEST(GateSpec, RepoSpecExpands) {
+  gate::Sample s{{"dfxtp_1"}, {"tt_025C_1v80"}, {"plain", "extracted"}, "OUT"};
+  auto gates = gate::expand(gate::readSpec(std::string(NOTCH_SOURCE_DIR) + "/tests/ci/gates.tsv"), s);
+  auto find = [&](const std::string &id) -> const gate::Gate * {
+    for (auto &g : gates)
+      if (g.id == id)
+        return &g;
+    return nullptr;
+  };
+  ASSERT_TRUE(find("plain_delay_median_dfxtp_1"));
+  EXPECT_EQ(find("plain_delay_median_dfxtp_1")->bound, 25);
+  EXPECT_EQ(find("extracted_delay_median_dfxtp_1")->bound, 10);
+  EXPECT_EQ(find("extracted_power_median_dfxtp_1")->bound, 40);
+  ASSERT_TRUE(find("extracted_meta_heldout_deep_fall_dfxtp_1"));
+  EXPECT_EQ(find("extracted_meta_heldout_deep_fall_dfxtp_1")->source.at(1),
+            "OUT/cells/sky130_fd_sc_hd__dfxtp_1__tt_025C_1v80__extracted.meta_heldout.tsv");
+  EXPECT_EQ(find("plain_tau_agreement_rise_dfxtp_1")->bound, 5);
+  EXPECT_EQ(find("plain_half_step_rise_dfxtp_1")->op, "<");
+  EXPECT_EQ(find("fault_log10_caught_dfxtp_1")->op, ">");
+  EXPECT_FALSE(find("extracted_fault_log10_caught_dfxtp_1"));
+  size_t n = 0;
+  for (auto &g : gates)
+    n += g.id.rfind("fault_", 0) == 0;
+  EXPECT_EQ(n, 3u);
+}
+
+// Spec pathologies name the file and line.
+TEST(GateSpec, BadSpecsNameFileAndLine) {
+  gate::Sample s{{"dfxtp_1"}, {"tt"}, {"plain"}, "OUT"};
+  for (auto [name, line] : {std::pair<const char *, int>{"spec_unknown_placeholder.tsv", 3},
+                            {"spec_bad_op.tsv", 3}}) {
+    try {
+      gate::expand(gate::readSpec(cases() + name), s);
+      FAIL() << name;
+    } catch (const std::exception &e) {
+      EXPECT_NE(std::string(e.what()).find(std::string(name) + " line " + std::to_string(line)),
+                std::string::npos)
+          << e.what();
+    }
+  }
+}

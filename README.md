@@ -12,15 +12,27 @@ file per cell, corner and netlist kind, which `make` merges:
   (`when : "CLK"`/`"!CLK"`) with `related_pg_pin : "VPWR"`, and measured pin
   capacitances;
 * a findings report against the shipped Liberty (cell, pin, corner, measured,
-  shipped, action), one row per compared point;
+  shipped, action), one row per compared point; relative errors are taken
+  against max(|shipped|, floor), the floor per class being the mission's own
+  figures (2 ps for times, 1 fJ for energies), and the row says when the
+  floor applied (`relative_to`);
 * a resolution table per D edge: balance offset, tau from the clock-to-Q
   fit, from the master-latch divergence and RC/(A-1), t0, TW, the fit
-  window, residuals, the held-out check and the half-step acceptance;
+  window, residuals, the worst held-out error per region and the half-step
+  acceptance;
+* a metastability held-out table: clock-to-Q at offsets the fit never saw --
+  the geometric midpoints between sweep points (inside the fit window and
+  beyond its shallow end) and 2.25 decades below the sweep, toward balance,
+  where MTBF leans on the model -- against the fit's prediction, tolerance
+  max(5 %, 2 ps), each row with its region;
 * a held-out table: the written clock-to-Q tables read (as a static timer
   reads them) at every grid cell's geometric midpoint, against a direct run
   there, tolerance max(5 %, 2 ps);
 * error histograms of measured vs shipped, per arc class;
-* a figures file (medians, run counts, ngspice analysis and CPU time).
+* a figures file (medians, run counts, ngspice analysis and CPU time); a
+  figure whose step failed is `nan`, never a default, and the failure was
+  printed as it happened (`notch: error: <cell> <corner> <kind> <step>:
+  <cause>`) and makes the run exit non-zero.
 
 Every number comes from NOTCH's own ngspice runs. Thresholds, slew derate,
 units, index grids, operating conditions and the constraint criterion
@@ -55,13 +67,14 @@ Variables: `CELLS`, `CORNERS`, `KINDS`, `JOBS`, `CONSTRAINT_GRID=full|first`.
 |---|---|
 | `src/liberty` | flex/bison Liberty parser (group/attribute tree, a line on every node), reader (units, thresholds, templates, cells), writer (fixed precision, stable order) |
 | `src/deck` | deck templates: named sections, `{{JOB}}` and `[[POINT]]` placeholders, content hash |
-| `src/spice` | the runner: points differing only in `.param` share one ngspice process (`alterparam`+`reset`); results cached by the hash of each point's single deck, atomically, so an interrupted run resumes |
+| `src/spice` | the runner: points differing only in `.param` share one ngspice process (`alterparam`+`reset`); results cached by the hash of each point's single deck, atomically, so an interrupted run resumes. ngspice starts by `posix_spawn` (the runner's workers are threads: no fork) as `ngspice -b -o LOG`, so its messages stand in the order they happened; an `Error:` line or an aborted analysis fails the point it belongs to, a point parameter the deck does not define fails before ngspice starts |
 | `src/search` | K-section bracketing, many searches in lock-step (one batch per round) |
 | `src/char` | benches: clock-to-Q NLDM, setup/hold on the 10 % push-out criterion, hidden power; Liberty building and merging |
 | `src/fit` | tau fits (delay vs offset, latch-node divergence, RC/(A-1)) |
 | `src/power` | internal energy per edge with settled-state leakage subtracted |
 | `src/mtbf` | entry rate and MTBF of N-stage chains |
-| `src/qa`, `src/report` | findings, GAPS gate, histograms |
+| `src/qa`, `src/report` | findings, deviations and their aggregates, the GAPS verdicts, histograms, TSV reading |
+| `src/gate` | `notch gate`: the CI gate list (`tests/ci/gates.tsv`) expanded over the sample, every figure recomputed from the files a run wrote, gated through `GAPS.tsv`, and each gate shown able to fail by perturbing its own data |
 | `templates/` | SPICE deck templates (`capture.sp`, `power_toggle.sp`, ...) |
 | `tcl/` | Magic extraction, Netgen LVS, OpenSTA and Yosys proof scripts |
 | `tests/cases/` | inputs NOTCH writes itself (one pathology each); `tests/ci/` the flow check |
@@ -91,9 +104,34 @@ Debian's registry and used as named (no substitutes).
 
 ## Figures and gaps
 
-`GAPS.tsv` is the one list of unmet figures. CI gates every figure through it
-(`notch gate`): a missed figure without a row fails, a row whose figure is met
-fails too (remove the row).
+`GAPS.tsv` is the one list of unmet figures: `id`, `figure` (with its
+measured explanation), `target` (`<op> <bound>`, the gate's own), `measured`
+and `since`. A listed row is a ceiling, not a pass: `measured` is the worst
+value CI accepts (the lowest, for a `>`/`>=` figure) with its noise
+allowance, written `33.6 ±0.5`. `notch gate` gives each figure one verdict:
+
+| figure | not listed | listed |
+|---|---|---|
+| meets the target | PASS | FAIL (met: remove the row) |
+| misses, no worse than the ceiling | FAIL | GAP (better by more than the allowance: a line asks to tighten the row) |
+| worse than the ceiling, or `nan` | FAIL | FAIL |
+
+A row whose target differs from its gate's, or that names no gate of the
+run, fails too.
+
+The gates are one committed file, `tests/ci/gates.tsv` (the mission's limits,
+with placeholders expanded over cells, corners, netlist kinds, D edges and
+held-out regions). `notch gate` recomputes every figure from the files the
+run wrote -- findings, held-out tables read back through the written Liberty
+file, resolution and path tables -- not from the run's own figures file, and
+then shows that each gate can fail: it perturbs the gate's own data so that
+the figure lands just past its limit (it must fail) and just inside it (it
+must pass), on both sides of the reference (every deviation scaled by +k and
+by -k about it) for error figures, by one row for counts; for a listed gate
+the limit is the ceiling, and meeting the target must fail as well. It prints
+every gate with its cases and writes them to `out/ci/gate_listing.tsv`; a
+gate that no perturbation can move is an error (a check that cannot fail).
+No simulation is repeated for this.
 
 What CI (`tests/ci/flow_check.sh`, on dfxtp_1 at tt_025C_1v80, plain and
 extracted, first constraint grid point) checks, each a failure on a miss:
@@ -105,21 +143,30 @@ extracted, first constraint grid point) checks, each a failure on a miss:
 * OpenSTA reads every Liberty file written with no error or warning and times
   a two-stage synchronizer; Yosys maps a two-stage synchronizer feeding a
   4-bit counter onto every merged library;
-* figures, through `GAPS.tsv`: medians against the shipped tables per arc
-  class (delay, transition, constraint, power), points without a value, tau
-  by the clock-to-Q fit against tau by the latch divergence per D edge,
-  held-out offsets of the fit, the half-step acceptance, the written
-  clock-to-Q tables against direct runs at every grid cell's midpoint;
-* whole timed paths: OpenSTA's arrivals and transitions on the two-stage
-  synchronizer (`tcl/sta_path.tcl`, clock transition 0.05 ns, output load
-  5 fF) against the same two flops in ngspice (`notch path`,
-  `templates/path_sync2.sp`), within max(10 %, 2 ps);
+* through `notch gate`: medians against the shipped tables per arc class
+  (delay, transition, constraint, power); points without a value; the written
+  clock-to-Q tables against direct runs at every grid cell's midpoint, and
+  that all 2(n1-1)(n2-1) midpoints of the plan were checked; tau by the
+  clock-to-Q fit against tau by the latch divergence per D edge; the fit's
+  predictions at held-out offsets per region (deep, inside, shallow), every
+  planned held-out offset checked, and offsets checked two decades or more
+  below the fit window; the half-step acceptance; whole timed paths --
+  OpenSTA's arrivals and transitions on the two-stage synchronizer
+  (`tcl/sta_path.tcl`, clock transition 0.05 ns, output load 5 fF) against
+  the same two flops in ngspice (`notch path`, `templates/path_sync2.sp`),
+  within max(10 %, 2 ps);
 * planted faults, each caught by a value outside its tolerance on its own
   arc: log10 in place of ln in the fit (tau cross-check), hidden energy
   written in pJ as fJ (energy against shipped, extracted view), and the
-  master feedback inverter's pfet at twice its length (tau moves, by both
-  methods).
+  master feedback inverter's pfet at twice its length (the smaller of the
+  tau moves by the two methods).
 
-Measured on this project's machine (`taskset` to pin cores, other jobs
-sharing the machine): CI about 20 minutes on 2 cores; the full `make` (3x3
-constraint grids) 25 minutes on 6 cores and 36 on 4.
+Nothing in the code, the tests or CI is limited in seconds: searches stop
+after a number of rounds, ngspice's Newton iterations are pinned by count
+(`itl1`, `itl2`, `itl4`), and wall time is reported, never gated.
+
+Measured on this project's machine (`.ci/run` on a clean clone with an
+empty HOME): 14.7 minutes on 8 cores; on 2 cores (`taskset -c 0,1`) see the
+closing note of the issue that last measured it. The full `make` (3x3
+constraint grids) took 25 minutes on 6 cores and 36 on 4 before the
+held-out offsets were added (66 more runs per view).

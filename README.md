@@ -166,7 +166,7 @@ after a number of rounds, ngspice's Newton iterations are pinned by count
 (`itl1`, `itl2`, `itl4`), and wall time is reported, never gated.
 
 Measured on this project's machine (`.ci/run` on a clean clone with an
-empty HOME): 14.7 minutes on 8 cores; on 2 cores (`taskset -c 0,1`) see the
-closing note of the issue that last measured it. The full `make` (3x3
-constraint grids) took 25 minutes on 6 cores and 36 on 4 before the
-held-out offsets were added (66 more runs per view).
+empty HOME): 14.7 minutes on 8 cores, 26.3 on 2 (`taskset -c 0,1`, with the
+full `make` running on the other six); both give the same figures to the
+last digit. The full `make` (3x3 constraint grids) took 31.0 minutes on 6 cores
+(`taskset -c 2-7`, beside that 2-core CI).

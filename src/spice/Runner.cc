@@ -4,6 +4,7 @@
 #include "report/AtomicFile.hh"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -183,7 +184,8 @@ static bool parseNumber(const std::string &s, double &v) {
 
 namespace {
 std::string lowerCase(std::string s) {
-  std::transform(s.begin(), s.end(), s.begin(), ::tolower);
+  std::transform(s.begin(), s.end(), s.begin(),
+                 [](unsigned char c) { return (char)std::tolower(c); });
   return s;
 }
 

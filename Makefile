@@ -2,7 +2,11 @@
 #   make            set up, build, characterize the default cells at the
 #                   default corners (plain and extracted), merge, prove
 #   make test       set up, build, run every test (unit + flow checks)
-# Variables: CELLS, CORNERS, KINDS, JOBS, RUN, OUT, CONSTRAINT_GRID.
+#   make bench      the runner benchmark (reports/bench_runner.txt)
+# Variables: CELLS, CORNERS, KINDS, JOBS, VIEWS, RUN, OUT, CONSTRAINT_GRID.
+# `make` characterizes VIEWS cell files side by side (default 2: the plain
+# and extracted views of a cell), each with JOBS workers (default: the cores
+# shared among them).
 SHELL       := /bin/bash
 TOP         := $(abspath .)
 PDK_ROOT    ?= /opt/pdk
@@ -12,7 +16,8 @@ LIBRARY     := sky130_fd_sc_hd
 CELLS       ?= $(shell grep -v '^\#' cells/default.txt)
 CORNERS     ?= $(shell grep -v '^\#' cells/corners.txt)
 KINDS       ?= plain extracted
-JOBS        ?= $(shell nproc)
+VIEWS       ?= 2
+JOBS        ?= $(shell n=$$(( $$(nproc) / $(VIEWS) )); echo $$(( n > 0 ? n : 1 )))
 RUN         ?= $(TOP)/runs/default
 OUT         ?= $(TOP)/out
 CACHE       ?= $(TOP)/runs/cache
@@ -20,8 +25,10 @@ CONSTRAINT_GRID ?= full
 BUILD       := $(TOP)/build
 NOTCH       := $(BUILD)/notch
 
-.PHONY: all setup build libs proof test clean
-all: libs proof
+.PHONY: all setup build libs proof test bench clean
+all: build
+	@$(MAKE) --no-print-directory -j$(VIEWS) libs JOBS=$(JOBS)
+	@$(MAKE) --no-print-directory proof
 
 setup:
 	@scripts/setup.sh
@@ -69,6 +76,11 @@ proof: libs
 test: build
 	@cd $(BUILD) && ctest --output-on-failure -j 2
 	@tests/ci/flow_check.sh
+
+# The runner benchmark (batch vs session runner, same run, same cores); its
+# output on this project's machine is committed as reports/bench_runner.txt.
+bench: build
+	@scripts/bench_runner.sh $(TOP)/runs/bench | tee $(TOP)/reports/bench_runner.txt
 
 clean:
 	rm -rf $(BUILD) $(OUT) runs

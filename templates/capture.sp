@@ -5,13 +5,15 @@
 * negative), setup/hold searches and the metastability sweep all use it.
 * Times are absolute seconds computed by notch; slews are full-rail ramps.
 * Placeholders in double braces are filled once per job, those in double
-* brackets once per point (analysis and measure lines only).
+* brackets once per point (analysis line only); a per-point value a measure
+* reads is a .param, like the stimulus times.
 
 *== models
 .lib "{{MODELS}}" {{CORNER}}
 .include "{{DUT_NETLIST}}"
 .option scale={{SCALE}}
 .option reltol={{RELTOL}}
+* (each point sets its own reltol after reset: `option reltol=...`)
 .temp {{TEMP}}
 
 *== DUT
@@ -40,10 +42,16 @@ VCLK clk 0 PWL(0 0 t1 0 't1+tclk' {{VDD}} 't1+tclk+ph' {{VDD}}
 VD d 0 PWL(0 'dprime*{{VDD}}' tpre 'dprime*{{VDD}}' 'tpre+td' 'dpre*{{VDD}}'
 + tdpost 'dpre*{{VDD}}' 'tdpost+td' 'dpost*{{VDD}}')
 
+* What the measures read: Q's value at tend; Q's threshold vthq and its slew
+* levels vqfrom -> vqto (V). Q's edges are counted from tdmeas, after the
+* priming edge has settled, so Q's first crossing of any level between the
+* rails is the captured edge, rising or falling (cross=1).
+.param tend=1n vthq=0.9 vqfrom=0.36 vqto=1.44 tdmeas=0
+
 *@analysis tran [[TSTEP]] [[TSTOP]] 0 [[MAXSTEP]]
 *== measure
-meas tran qend find v(q) at=[[T_END]]
+.meas tran qend find v(q) at={tend}
 *@optional tcq
-meas tran tcq trig v(clk) val={{VTH_CLK}} rise=2 targ v(q) val=[[VTH_Q]] [[Q_EDGE]]=1 td=[[TD_MEAS]]
+.meas tran tcq trig v(clk) val={{VTH_CLK}} rise=2 targ v(q) val={vthq} cross=1 td={tdmeas}
 *@optional tq
-meas tran tq trig v(q) val=[[VQ_FROM]] [[Q_EDGE]]=1 td=[[TD_MEAS]] targ v(q) val=[[VQ_TO]] [[Q_EDGE]]=1 td=[[TD_MEAS]]
+.meas tran tq trig v(q) val={vqfrom} cross=1 td={tdmeas} targ v(q) val={vqto} cross=1 td={tdmeas}

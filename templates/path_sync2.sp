@@ -36,11 +36,11 @@ VD d 0 PWL(0 0 't1 + per/2' 0 't1 + per/2 + td' {{VDD}}
 
 *@analysis tran 1p {{TSTOP}} 0 {{MAXSTEP}}
 *== measure
-meas tran d_rise trig v(clk) val={{VTH_CLK}} rise=2 targ v(s1) val={{VTH_QR}} rise=1 td={{TD_S1}}
-meas tran d_fall trig v(clk) val={{VTH_CLK}} rise=3 targ v(s1) val={{VTH_QF}} fall=1 td={{TD_S1}}
-meas tran q_rise trig v(clk) val={{VTH_CLK}} rise=3 targ v(q2) val={{VTH_QR}} rise=1 td={{TD_Q2}}
-meas tran q_fall trig v(clk) val={{VTH_CLK}} rise=4 targ v(q2) val={{VTH_QF}} fall=1 td={{TD_Q2}}
-meas tran d_rise_tr trig v(s1) val={{LO_R}} rise=1 td={{TD_S1}} targ v(s1) val={{HI_R}} rise=1 td={{TD_S1}}
-meas tran d_fall_tr trig v(s1) val={{HI_F}} fall=1 td={{TD_S1}} targ v(s1) val={{LO_F}} fall=1 td={{TD_S1}}
-meas tran q_rise_tr trig v(q2) val={{LO_R}} rise=1 td={{TD_Q2}} targ v(q2) val={{HI_R}} rise=1 td={{TD_Q2}}
-meas tran q_fall_tr trig v(q2) val={{HI_F}} fall=1 td={{TD_Q2}} targ v(q2) val={{LO_F}} fall=1 td={{TD_Q2}}
+.meas tran d_rise trig v(clk) val={{VTH_CLK}} rise=2 targ v(s1) val={{VTH_QR}} rise=1 td={{TD_S1}}
+.meas tran d_fall trig v(clk) val={{VTH_CLK}} rise=3 targ v(s1) val={{VTH_QF}} fall=1 td={{TD_S1}}
+.meas tran q_rise trig v(clk) val={{VTH_CLK}} rise=3 targ v(q2) val={{VTH_QR}} rise=1 td={{TD_Q2}}
+.meas tran q_fall trig v(clk) val={{VTH_CLK}} rise=4 targ v(q2) val={{VTH_QF}} fall=1 td={{TD_Q2}}
+.meas tran d_rise_tr trig v(s1) val={{LO_R}} rise=1 td={{TD_S1}} targ v(s1) val={{HI_R}} rise=1 td={{TD_S1}}
+.meas tran d_fall_tr trig v(s1) val={{HI_F}} fall=1 td={{TD_S1}} targ v(s1) val={{LO_F}} fall=1 td={{TD_S1}}
+.meas tran q_rise_tr trig v(q2) val={{LO_R}} rise=1 td={{TD_Q2}} targ v(q2) val={{HI_R}} rise=1 td={{TD_Q2}}
+.meas tran q_fall_tr trig v(q2) val={{HI_F}} fall=1 td={{TD_Q2}} targ v(q2) val={{LO_F}} fall=1 td={{TD_Q2}}

@@ -31,11 +31,10 @@ bool dPostRises(CaptureKind k) {
          k == CaptureKind::HoldRise;
 }
 
-deck::DeckTemplate captureDeck(const CellContext &ctx, const std::string &reltol) {
+deck::DeckTemplate captureDeck(const CellContext &ctx) {
   auto f = ctx.baseFill();
   f["FCLK"] = deck::paramValue(ctx.inputFraction(true));
   f["VTH_CLK"] = deck::paramValue(ctx.vdd * ctx.shipped->thresholds.input_rise / 100.0);
-  f["RELTOL"] = reltol;
   return deck::fillTemplate(deck::loadTemplate(ctx.templatesDir + "/capture.sp"), f);
 }
 
@@ -58,25 +57,22 @@ spice::Point capturePoint(const CellContext &ctx, CaptureKind kind,
   double t2 = t1 + 2 * s.clkSlew + 2 * ph;
   double tpre = t1 + s.clkSlew + 0.25 * ph;
   double maxStep = s.maxStep > 0 ? s.maxStep : stepFor(std::min(s.clkSlew, s.dSlew));
-  double tstop = t2 + s.clkSlew +
-                 (s.tail > 0 ? s.tail : std::max(ph, std::abs(s.toff) + s.dSlew + settle));
+  double tail = s.tail > 0 ? s.tail : std::max(ph, std::abs(s.toff) + s.dSlew + settle);
+  double tstop = t2 + s.clkSlew + tail;
+  auto lv = ctx.slewLevels(qRise);
   spice::Point p;
+  // Q's edges are counted from the first CLK fall: the prime edge's Q
+  // transition has settled by then (ph covers it).
   p.params = {{"tclk", s.clkSlew}, {"td", s.dSlew},   {"t1", t1},
               {"ph", ph},          {"toff", s.toff},    {"tpre", tpre},
               {"cl", s.load},      {"dprime", prime},   {"dpre", pre},
-              {"dpost", post},     {"fd", ctx.inputFraction(dPostRises(kind))}};
-  auto lv = ctx.slewLevels(qRise);
-  p.subst["Q_EDGE"] = qRise ? "rise" : "fall";
-  p.subst["VTH_Q"] = deck::paramValue(ctx.outputThreshold(qRise));
-  p.subst["VQ_FROM"] = deck::paramValue(lv.first);
-  p.subst["VQ_TO"] = deck::paramValue(lv.second);
+              {"dpost", post},     {"fd", ctx.inputFraction(dPostRises(kind))},
+              {"tend", tstop - 2 * maxStep}, {"vthq", ctx.outputThreshold(qRise)},
+              {"vqfrom", lv.first}, {"vqto", lv.second}, {"tdmeas", t1 + s.clkSlew + ph}};
+  p.options = {{"reltol", s.reltol}};
   p.subst["TSTEP"] = deck::paramValue(std::min(1e-12, maxStep));
   p.subst["TSTOP"] = deck::paramValue(tstop);
-  p.subst["T_END"] = deck::paramValue(tstop - 2 * maxStep);
   p.subst["MAXSTEP"] = deck::paramValue(maxStep);
-  // Count Q's edges from the first CLK fall: the prime edge's Q transition
-  // has settled by then (ph covers it).
-  p.subst["TD_MEAS"] = deck::paramValue(t1 + s.clkSlew + ph);
   return p;
 }
 

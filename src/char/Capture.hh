@@ -35,12 +35,13 @@ struct CaptureStimulus {
   double maxStep = 0; // s, 0: choose from the slews
   double halfPeriod = 0; // s, 0: choose from slews and load
   double tail = 0;       // s after the second edge to simulate, 0: from ph
+  double reltol = 1e-3;  // the transient's, set per point (`option reltol`)
 };
 
-// Per-job fill of the capture template; every kind shares it (the kind's
-// D levels and Q edge are per-point values), so one batch runs them all.
-deck::DeckTemplate captureDeck(const CellContext &ctx,
-                               const std::string &reltol = "1e-3");
+// Per-job fill of the capture template; every kind and every step shares it
+// (the kind's D levels, Q's levels and the reltol are per-point values), so
+// one ngspice per worker runs them all.
+deck::DeckTemplate captureDeck(const CellContext &ctx);
 spice::Point capturePoint(const CellContext &ctx, CaptureKind kind,
                           const CaptureStimulus &s);
 

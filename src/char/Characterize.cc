@@ -9,8 +9,11 @@
 #include "qa/Findings.hh"
 #include "report/AtomicFile.hh"
 #include "report/Histogram.hh"
+#include "spice/Pool.hh"
 
 #include <chrono>
+#include <functional>
+#include <future>
 #include <cstdio>
 #include <cmath>
 #include <filesystem>
@@ -18,6 +21,7 @@
 #include <iostream>
 #include <map>
 #include <sstream>
+#include <sys/resource.h>
 
 namespace fs = std::filesystem;
 
@@ -95,7 +99,7 @@ struct Collect {
 
 void nldmStep(const CellContext &ctx, const CharOptions &opt, CellModel &model, Collect &c) {
   const liberty::TimingArc &cq = clockToQArc(*ctx.shippedCell);
-  std::cerr << "notch: " << ctx.cell << " " << opt.kind << ": clock-to-Q NLDM\n";
+  spice::progressLine(ctx.cell + " " + opt.kind + ": clock-to-Q NLDM");
   model.nldm = characterizeClockToQ(ctx, cq);
   c.add(model.nldm.errors, model.nldm.stats);
   for (auto &[name, t] : model.nldm.tables) {
@@ -114,7 +118,7 @@ void nldmStep(const CellContext &ctx, const CharOptions &opt, CellModel &model, 
 
 void constraintStep(const CellContext &ctx, const CharOptions &opt, CellModel &model,
                     Collect &c) {
-  std::cerr << "notch: " << ctx.cell << " " << opt.kind << ": setup/hold\n";
+  spice::progressLine(ctx.cell + " " + opt.kind + ": setup/hold");
   model.constraints = characterizeConstraints(ctx, opt.constraint);
   c.add(model.constraints.errors, model.constraints.stats);
   const liberty::LibertyPin *d = ctx.shippedCell->pin("D");
@@ -140,7 +144,7 @@ void constraintStep(const CellContext &ctx, const CharOptions &opt, CellModel &m
 }
 
 void powerStep(const CellContext &ctx, const CharOptions &opt, CellModel &model, Collect &c) {
-  std::cerr << "notch: " << ctx.cell << " " << opt.kind << ": hidden power\n";
+  spice::progressLine(ctx.cell + " " + opt.kind + ": hidden power");
   model.power = characterizeHiddenPower(ctx, opt.power);
   c.add(model.power.errors, model.power.stats);
   const double eUnit = ctx.shipped->units.energy();
@@ -173,7 +177,7 @@ void powerStep(const CellContext &ctx, const CharOptions &opt, CellModel &model,
 }
 
 MetaResult metaStep(const CellContext &ctx, const CharOptions &opt, Collect &c) {
-  std::cerr << "notch: " << ctx.cell << " " << opt.kind << ": metastability\n";
+  spice::progressLine(ctx.cell + " " + opt.kind + ": metastability");
   MetaOptions mo;
   if (opt.metaFault == "log10")
     mo.logBase = fit::LogBase::ten;
@@ -243,25 +247,57 @@ int characterize(const CharOptions &opt) {
   Kit kit = findKit(opt.pdkRoot, opt.pdk, opt.library);
   liberty::LibertyLibrary shipped = liberty::readLibertyFile(kit.libertyFor(opt.corner));
   CellContext ctx = makeContext(opt, kit, shipped);
+  spice::progressLine(ctx.cell + " " + opt.corner + " " + opt.kind + ": steps " +
+                      std::to_string(opt.steps.size()) + ", " + std::to_string(opt.jobs) +
+                      " workers, " + opt.runner + " runner");
+
+  if (opt.runner == "session") {
+    // One pool of workers for every step: each keeps an ngspice per netlist.
+    spice::PoolOptions po;
+    po.workDir = ctx.runDir + "/sessions";
+    po.session.spinit = kit.spinit;
+    po.workers = opt.jobs;
+    ctx.pool = std::make_shared<spice::Pool>(po);
+  }
 
   CellModel model;
   model.cell = ctx.cell;
   model.corner = opt.corner;
   model.kind = opt.kind;
-  Collect c;
-  c.proto.cell = ctx.cell;
-  c.proto.corner = opt.corner;
-  c.proto.kind = opt.kind;
-  if (opt.steps.count("nldm"))
-    nldmStep(ctx, opt, model, c);
-  if (opt.steps.count("constraint"))
-    constraintStep(ctx, opt, model, c);
-  if (opt.steps.count("power"))
-    powerStep(ctx, opt, model, c);
+  Collect proto;
+  proto.proto.cell = ctx.cell;
+  proto.proto.corner = opt.corner;
+  proto.proto.kind = opt.kind;
+  // The steps are independent: they run side by side on the shared workers
+  // (session runner), each into its own collection, merged below in a fixed
+  // order.
+  Collect cn = proto, cc = proto, cp = proto, cm = proto;
   MetaResult meta;
   bool haveMeta = opt.steps.count("meta") > 0;
-  if (haveMeta)
-    meta = metaStep(ctx, opt, c);
+  {
+    std::vector<std::future<void>> steps;
+    // The batch runner keeps the former order, one step after another.
+    auto launch = [&](const char *name, std::function<void()> f) {
+      if (!opt.steps.count(name))
+        return;
+      if (opt.runner == "session")
+        steps.push_back(std::async(std::launch::async, std::move(f)));
+      else
+        f();
+    };
+    launch("nldm", [&] { nldmStep(ctx, opt, model, cn); });
+    launch("constraint", [&] { constraintStep(ctx, opt, model, cc); });
+    launch("power", [&] { powerStep(ctx, opt, model, cp); });
+    launch("meta", [&] { meta = metaStep(ctx, opt, cm); });
+    for (auto &f : steps)
+      f.get();
+  }
+  Collect c = proto;
+  for (Collect *part : {&cn, &cc, &cp, &cm}) {
+    c.add(part->errors, part->stats);
+    c.findings.insert(c.findings.end(), part->findings.begin(), part->findings.end());
+  }
+  ctx.pool.reset(); // quits every session
 
   std::string stem = outputStem(opt, ctx.cell);
   auto lib = buildLibrary(shipped, libraryName(opt.library, opt.corner, opt.kind), {&model});
@@ -314,9 +350,15 @@ int characterize(const CharOptions &opt) {
   fig += figureLine("points_run", c.stats.pointsRun);
   fig += figureLine("points_cached", c.stats.pointsCached);
   fig += figureLine("ngspice_analysis_s", c.stats.analysisSeconds);
-  fig += figureLine("ngspice_cpu_s", c.stats.cpuSeconds);
-  if (c.stats.cpuSeconds > 0)
-    fig += figureLine("analysis_over_cpu", c.stats.analysisSeconds / c.stats.cpuSeconds);
+  // Every ngspice this process started has been reaped by now (the pool is
+  // gone): their CPU, loads and exits included, is the children's total.
+  struct rusage ru {};
+  ::getrusage(RUSAGE_CHILDREN, &ru);
+  double cpu = ru.ru_utime.tv_sec + ru.ru_utime.tv_usec * 1e-6 + ru.ru_stime.tv_sec +
+               ru.ru_stime.tv_usec * 1e-6;
+  fig += figureLine("ngspice_cpu_s", cpu);
+  if (cpu > 0)
+    fig += figureLine("analysis_over_cpu", c.stats.analysisSeconds / cpu);
   fig += figureLine("wall_s", wall);
   fig += figureLine("errors", (double)c.errors.size());
   report::writeFileAtomic(stem + ".hist.txt", hist);

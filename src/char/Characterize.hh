@@ -22,6 +22,9 @@ struct CharOptions {
   std::string runDir = "runs/default";
   std::string cacheDir = "runs/cache";
   int jobs = 2;
+  // session: persistent ngspice per worker and netlist (spice/Pool.hh);
+  // batch: an ngspice -b per worker and call (the benchmark's reference).
+  std::string runner = "session";
   std::set<std::string> steps = {"nldm", "constraint", "power", "meta"};
   ConstraintOptions constraint;
   PowerOptions power;

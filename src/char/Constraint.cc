@@ -165,6 +165,7 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
   };
   search::KSectionOptions ko;
   ko.pointsPerRound = opt.pointsPerRound;
+  ko.workers = ctx.jobs;
   ko.resolution = opt.resolution;
   ko.maxRounds = opt.maxRounds;
   search::kSection(brackets, eval, ko);

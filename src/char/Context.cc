@@ -92,7 +92,7 @@ std::map<std::string, std::string> CellContext::baseFill() const {
 
 std::string CellContext::failure(const std::string &step, const std::string &cause) const {
   std::string line = cell + " " + corner + " " + netlistKind + " " + step + ": " + cause;
-  std::cerr << "notch: error: " << line << std::endl;
+  spice::printLine("error: " + line);
   return line;
 }
 
@@ -102,6 +102,9 @@ spice::RunnerOptions CellContext::runnerOptions(const std::string &step) const {
   o.cacheDir = cacheDir;
   o.spinit = kit.spinit;
   o.jobs = jobs;
+  o.pool = pool;
+  o.label = cell.substr(cell.rfind("__") == std::string::npos ? 0 : cell.rfind("__") + 2) + " " +
+            netlistKind + " " + step;
   return o;
 }
 

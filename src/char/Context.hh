@@ -8,6 +8,7 @@
 #include "spice/Runner.hh"
 
 #include <map>
+#include <memory>
 #include <string>
 
 namespace notch::chr {
@@ -26,6 +27,8 @@ struct CellContext {
   std::string runDir;   // this cell/corner/kind's run folder
   std::string cacheDir; // shared cache
   int jobs = 1;
+  // Session mode: the workers every step's runs share; null for batch mode.
+  std::shared_ptr<spice::Pool> pool;
 
   // A failed step: printed at once on stderr as "notch: error: <cell>
   // <corner> <kind> <step>: <cause>" and returned for the step's error list

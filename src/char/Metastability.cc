@@ -156,7 +156,8 @@ void findBalance(Bench &b, std::vector<search::Bracket> &br, double maxStep,
                                                               : search::Outcome::Fail);
     return o;
   };
-  search::kSection(br, eval, {b.opt.pointsPerRound, b.opt.resolution, b.opt.maxRounds});
+  search::kSection(br, eval,
+                   {b.opt.pointsPerRound, b.ctx.jobs, b.opt.resolution, b.opt.maxRounds});
 }
 
 // tau from the master-latch divergence of the tightest pair.
@@ -298,9 +299,10 @@ void operatingPoint(Bench &b) {
   f["QLOAD"] = deck::paramValue(b.base.load);
   auto tmpl = deck::loadTemplate(b.ctx.templatesDir + "/latch_op.sp");
   f["ANALYSIS"] = "dc vf0 0 " + deck::paramValue(b.ctx.vdd) + " 1m";
-  f["MEASURES"] = "let i0 = -i(VF0)\nmeas dc vm0x when i0=0 fall=1\n"
-                  "meas dc vm1x find v(xdut." + b.nodes.second + ") when i0=0 fall=1\n"
-                  "let di0 = deriv(i0)\nmeas dc gm0 find di0 when i0=0 fall=1";
+  // The current the forcing source supplies, -i(VF0), falls through zero:
+  // i(VF0) rises through it.
+  f["MEASURES"] = ".meas dc vm0x when i(VF0)=0 rise=1\n"
+                  ".meas dc vm1x find v(xdut." + b.nodes.second + ") when i(VF0)=0 rise=1";
   auto dcDeck = deck::fillTemplate(tmpl, f);
   spice::Runner r1(b.ctx.runnerOptions("meta_op/dc"));
   auto rd = r1.run(dcDeck, {spice::Point()});
@@ -312,7 +314,6 @@ void operatingPoint(Bench &b) {
   }
   op.vm0 = rd[0].values.at("vm0x");
   op.vm1 = rd[0].values.at("vm1x");
-  op.gm0 = rd[0].values.at("gm0");
   const double fac = 1e6;
   f["ANALYSIS"] = "ac lin 1 " + deck::paramValue(fac) + " " + deck::paramValue(fac);
   f["MEASURES"] = "let y0r = real(-i(VF0))\nlet y0i = imag(-i(VF0))\n"
@@ -359,7 +360,8 @@ MetaResult characterizeMetastability(const CellContext &ctx, const MetaOptions &
     throw std::runtime_error("META-4 no clock-to-Q arc on " + ctx.cell);
   const auto &ix = cq->tables.at("cell_rise").indices;
   Bench b{ctx, opt, latchNodes(ctx.cellsDir + "/latch_nodes.tsv", ctx.cell),
-          captureDeck(ctx, opt.reltol), CaptureStimulus(), ix.at(0).at(0), out};
+          captureDeck(ctx), CaptureStimulus(), ix.at(0).at(0), out};
+  b.base.reltol = std::stod(opt.reltol);
   b.base.clkSlew = ctx.fullRamp(ix.at(0).at(0), true);
   b.base.load = ctx.toFarad(ix.at(1).at(0));
   // Short priming phases (Q settles in < 0.4 ns at the lightest load), and

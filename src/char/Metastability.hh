@@ -55,7 +55,7 @@ struct EdgeResolution {
 };
 
 struct LatchOperatingPoint {
-  double vm0 = kNoValue, vm1 = kNoValue, gm0 = kNoValue; // V, V, S
+  double vm0 = kNoValue, vm1 = kNoValue; // V
   double tauRc = kNoValue;                              // s, RC/(A-1) (two-node form)
 };
 

@@ -42,41 +42,38 @@ PowerResult characterizeHiddenPower(const CellContext &ctx,
     liberty::LibertyTable grid = shippedGrid(ctx, b.toggle);
     PinCap cap;
     int capCount = 0;
-    for (bool high : {true, false}) {
-      auto f = ctx.baseFill();
-      f["TOGGLE"] = b.toggle == "CLK" ? "clk" : "d";
-      f["HOLD"] = b.hold == "CLK" ? "clk" : "d";
-      f["HOLD_LEVEL"] = deck::paramValue(high ? ctx.vdd : 0.0);
-      f["QLOAD"] = deck::paramValue(qload);
-      auto deck = deck::fillTemplate(
-          deck::loadTemplate(ctx.templatesDir + "/power_toggle.sp"), f);
-      std::vector<spice::Point> pts;
-      std::vector<double> phs;
+    // Both held states in one deck (the held level is a parameter): one
+    // batch per toggling pin, high points first.
+    auto f = ctx.baseFill();
+    f["TOGGLE"] = b.toggle == "CLK" ? "clk" : "d";
+    f["HOLD"] = b.hold == "CLK" ? "clk" : "d";
+    f["QLOAD"] = deck::paramValue(qload);
+    auto deck = deck::fillTemplate(deck::loadTemplate(ctx.templatesDir + "/power_toggle.sp"), f);
+    std::vector<spice::Point> pts;
+    std::vector<double> phs;
+    for (bool high : {true, false})
       for (double s : grid.indices[0]) {
         double tin = ctx.fullRamp(s, true);
         double ph = 2e-9 + 4 * tin;
         double t1 = 0.2e-9;
         spice::Point p;
-        p.params = {{"tin", tin}, {"t1", t1}, {"ph", ph}};
+        p.params = {{"tin", tin}, {"t1", t1}, {"ph", ph}, {"hold", high ? 1.0 : 0.0}};
         auto v = [](double x) { return deck::paramValue(x); };
         double maxStep = stepFor(tin);
         p.subst = {{"TSTEP", v(std::min(1e-12, maxStep))},
                    {"TSTOP", v(t1 + 4 * ph + 0.1e-9)},
-                   {"MAXSTEP", v(maxStep)},
-                   {"T_R0", v(t1 + 2 * ph)},
-                   {"T_R1", v(t1 + 3 * ph)},
-                   {"T_RQ", v(t1 + 2.75 * ph)},
-                   {"T_F0", v(t1 + 3 * ph)},
-                   {"T_F1", v(t1 + 4 * ph)},
-                   {"T_FQ", v(t1 + 3.75 * ph)}};
+                   {"MAXSTEP", v(maxStep)}};
         pts.push_back(p);
         phs.push_back(ph);
       }
+    spice::Runner runner(ctx.runnerOptions("power_" + b.toggle));
+    auto all = runner.run(deck, pts);
+    out.stats += runner.stats();
+    const size_t n = grid.indices[0].size();
+    for (bool high : {true, false}) {
       std::string step = "power_" + b.toggle + (high ? "_hi" : "_lo");
-      spice::Runner runner(ctx.runnerOptions(step));
-      auto res = runner.run(deck, pts);
-      out.stats += runner.stats();
-
+      std::vector<spice::PointResult> res(all.begin() + (high ? 0 : n),
+                                          all.begin() + (high ? n : 2 * n));
       PowerArc arc;
       arc.pin = b.toggle;
       arc.when = high ? b.hold : "!" + b.hold;
@@ -92,9 +89,9 @@ PowerResult characterizeHiddenPower(const CellContext &ctx,
           continue;
         }
         auto er = power::edgeEnergy(ctx.vdd, r.values.at("i_rise"),
-                                    r.values.at("ileak_hi"), phs[i]);
+                                    r.values.at("ileak_hi"), phs[(high ? 0 : n) + i]);
         auto ef = power::edgeEnergy(ctx.vdd, r.values.at("i_fall"),
-                                    r.values.at("ileak_lo"), phs[i]);
+                                    r.values.at("ileak_lo"), phs[(high ? 0 : n) + i]);
         // When the held pin is D the toggling clock captures it; the state
         // after the rising CLK edge is settled, so rise/fall leakages are the
         // CLK-high and CLK-low states. For D toggling, hi/lo are D's states.

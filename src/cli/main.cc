@@ -2,7 +2,7 @@
 //   notch char  --cell C --corner K [--kind plain|extracted] [--netlist F]
 //               [--out D] [--run D] [--cache D] [--jobs N]
 //               [--steps nldm,constraint,power,meta] [--constraint-grid full|first]
-//               [--fault log10|energy-unit|double-length]
+//               [--fault log10|energy-unit|double-length] [--runner session|batch]
 //   notch path  --cell C --corner K --sta STA_LOG [--kind K] [--netlist F]
 //               [--out D] [--run D] [--cache D] [--jobs N]
 //   notch merge --out F --name N FILE...
@@ -105,8 +105,12 @@ chr::CharOptions cellOptions(const Args &a) {
 int cmdChar(int argc, char **argv) {
   Args a = parse(argc, argv, 2,
                  {"cell", "corner", "kind", "netlist", "out", "run", "cache", "jobs", "steps",
-                  "constraint-grid", "fault", "pdk-root", "pdk", "templates", "cells"});
+                  "constraint-grid", "fault", "pdk-root", "pdk", "templates", "cells",
+                  "runner"});
   chr::CharOptions o = cellOptions(a);
+  o.runner = get(a, "runner", "session");
+  if (o.runner != "session" && o.runner != "batch")
+    throw std::runtime_error("CLI-8 --runner is session or batch");
   if (a.opts.count("steps")) {
     o.steps.clear();
     std::stringstream ss(a.opts["steps"]);

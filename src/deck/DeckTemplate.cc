@@ -27,10 +27,11 @@ static void parseInto(DeckTemplate &t, const std::string &text) {
   int n = 0;
   static const std::regex paramRe(R"(^\.param\s+(.*)$)", std::regex::icase);
   static const std::regex assignRe(R"(([A-Za-z_][A-Za-z0-9_]*)\s*=)");
-  static const std::regex measRe(R"(^meas(ure)?\s+\w+\s+(\w+)\s)",
+  static const std::regex measRe(R"(^\.meas(ure)?\s+(\w+)\s+(\w+)\s)",
                                  std::regex::icase);
-  t.measures.clear();
+  t.lets.clear();
   t.measureNames.clear();
+  t.cards.clear();
   t.params.clear();
   t.optional.clear();
   t.letNames.clear();
@@ -71,19 +72,27 @@ static void parseInto(DeckTemplate &t, const std::string &text) {
       std::smatch m;
       static const std::regex letRe(R"(^let\s+([A-Za-z_][A-Za-z0-9_]*)\s*=)");
       if (std::regex_search(s, m, letRe)) {
-        // A derived value: computed, then printed by the runner.
-        t.measures.push_back(s);
+        // A derived value: computed after the analysis, printed by the runner.
+        t.lets.push_back(s);
         t.letNames.push_back(m[1]);
         continue;
       }
       if (!std::regex_search(s, m, measRe))
         throw DeckError("DECK-1 " + where(t.path, n) +
-                        ": the measure section holds only `meas` and `let` commands");
-      if (!seen.insert(m[2]).second)
-        throw DeckError("DECK-2 " + where(t.path, n) + ": measure '" +
-                        std::string(m[2]) + "' defined twice");
-      t.measures.push_back(s);
-      t.measureNames.push_back(m[2]);
+                        ": the measure section holds only `.meas` cards and `let` commands");
+      std::string name = m[3];
+      if (s.find("[[") != std::string::npos)
+        throw DeckError("DECK-10 " + where(t.path, n) + ": measure '" + name +
+                        "' takes a per-point value as text; write it as a .param name in braces");
+      if (name.size() > kFullSuffix.size() &&
+          name.compare(name.size() - kFullSuffix.size(), kFullSuffix.size(), kFullSuffix) == 0)
+        throw DeckError("DECK-11 " + where(t.path, n) + ": measure name '" + name +
+                        "' ends in " + kFullSuffix + ", which the runner's echo cards use");
+      if (!seen.insert(name).second)
+        throw DeckError("DECK-2 " + where(t.path, n) + ": measure '" + name + "' defined twice");
+      t.measureNames.push_back(name);
+      t.cards.push_back({name, m[2]});
+      net << line << '\n'; // a card of the netlist, evaluated after each analysis
       continue;
     }
     std::string low = s;
@@ -167,6 +176,13 @@ DeckTemplate fillTemplate(const DeckTemplate &tmpl,
   t.raw = fillText(tmpl.raw, tmpl.path, values);
   parseInto(t, t.raw);
   return t;
+}
+
+std::string echoCards(const DeckTemplate &t) {
+  std::string out;
+  for (auto &[name, analysis] : t.cards)
+    out += ".meas " + analysis + " " + name + kFullSuffix + " param='" + name + "'\n";
+  return out;
 }
 
 std::string paramValue(double v) {

@@ -1,20 +1,24 @@
 #include "search/Bracket.hh"
 
+#include <algorithm>
+
 namespace notch::search {
 
 void kSection(std::vector<Bracket> &brackets, const BatchEval &eval,
               const KSectionOptions &opt) {
-  int k = opt.pointsPerRound < 1 ? 1 : opt.pointsPerRound;
   for (int round = 0; round < opt.maxRounds; ++round) {
+    int open = 0;
+    for (auto &b : brackets) {
+      if (b.open && b.width() <= opt.resolution)
+        b.open = false;
+      open += b.open ? 1 : 0;
+    }
+    int k = std::max({1, opt.pointsPerRound, open > 0 ? opt.workers / open : 0});
     std::vector<std::pair<size_t, double>> q;
     for (size_t i = 0; i < brackets.size(); ++i) {
       auto &b = brackets[i];
       if (!b.open)
         continue;
-      if (b.width() <= opt.resolution) {
-        b.open = false;
-        continue;
-      }
       for (int j = 1; j <= k; ++j)
         q.emplace_back(i, b.good + (b.bad - b.good) * j / (k + 1));
     }

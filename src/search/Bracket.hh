@@ -26,7 +26,12 @@ using BatchEval = std::function<std::vector<Outcome>(
     const std::vector<std::pair<size_t, double>> &)>;
 
 struct KSectionOptions {
+  // Points a round places in each open bracket: at least pointsPerRound,
+  // and as many as the workers shared among the open brackets, so a round
+  // keeps every worker busy. (A count, so a given worker count always runs
+  // the same points.)
   int pointsPerRound = 4;
+  int workers = 0;
   double resolution = 1e-13; // stop when a bracket is this narrow
   int maxRounds = 20;        // and never run more rounds than this
 };

@@ -1,22 +1,26 @@
 #include "spice/Runner.hh"
 
+#include "spice/Pool.hh"
+
 #include "deck/Hash.hh"
 #include "report/AtomicFile.hh"
 
 #include <algorithm>
 #include <cctype>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
-#include <filesystem>
-#include <fstream>
-#include <regex>
-#include <sstream>
-#include <stdexcept>
 #include <cstring>
 #include <fcntl.h>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <mutex>
+#include <regex>
 #include <spawn.h>
-#include <sys/resource.h>
+#include <sstream>
+#include <stdexcept>
 #include <sys/wait.h>
 #include <thread>
 #include <unistd.h>
@@ -30,6 +34,18 @@ static std::string readAll(const std::string &path) {
   std::ostringstream ss;
   ss << in.rdbuf();
   return ss.str();
+}
+
+static bool parseNumber(const std::string &s, double &v) {
+  char *end = nullptr;
+  v = std::strtod(s.c_str(), &end);
+  return end != s.c_str() && std::isfinite(v);
+}
+
+static std::string lowerCase(std::string s) {
+  std::transform(s.begin(), s.end(), s.begin(),
+                 [](unsigned char c) { return (char)std::tolower(c); });
+  return s;
 }
 
 Runner::Runner(RunnerOptions options) : opt_(std::move(options)) {
@@ -74,46 +90,73 @@ static std::string substPoint(const std::string &line, const Point &point) {
   return out + line.substr(pos);
 }
 
-std::string Runner::controlFor(const deck::DeckTemplate &deck,
-                               const Point &point, size_t index,
-                               const std::string &vecFile) const {
+std::string retryText(const std::string &analysis) {
+  std::istringstream in(analysis);
+  std::vector<std::string> w;
+  for (std::string t; in >> t;)
+    w.push_back(t);
+  double stop, step;
+  if (w.size() < 3 || lowerCase(w[0]) != "tran" || !parseNumber(w[2], stop))
+    return "";
+  double later = w.size() >= 5 && parseNumber(w[4], step) && step > 0 ? stop + step / 3
+                                                                      : stop * (1 + 1e-6);
+  std::string again = "tran " + w[1] + " " + deck::paramValue(later);
+  for (size_t i = 3; i < w.size(); ++i)
+    again += " " + w[i];
+  return "if $sim_status = 1\necho NOTCH_RETRY " + deck::paramValue(stop) + "\n" + again +
+         "\nend\n";
+}
+
+std::string pointBody(const deck::DeckTemplate &deck, const Point &point,
+                      const std::string &vecFile, const std::vector<std::string> &saveVectors) {
   std::ostringstream c;
-  // The marker comes first: what alterparam and reset print belongs to it.
-  c << "echo NOTCH_POINT " << index << "\n";
   for (auto &[name, value] : point.params)
     c << "alterparam " << name << "=" << deck::paramValue(value) << "\n";
   c << "reset\n";
-  c << substPoint(deck.analysis, point) << "\n";
-  for (auto &m : deck.measures)
-    c << substPoint(m, point) << "\n";
+  for (auto &[name, value] : point.options)
+    c << "option " << name << "=" << deck::paramValue(value) << "\n";
+  std::string analysis = substPoint(deck.analysis, point);
+  c << analysis << "\n" << retryText(analysis);
+  for (auto &l : deck.lets)
+    c << substPoint(l, point) << "\n";
   for (auto &v : deck.printed)
     c << "print " << v << "\n";
-  if (!vecFile.empty() && !opt_.saveVectors.empty()) {
+  if (!vecFile.empty() && !saveVectors.empty()) {
     c << "wrdata " << vecFile;
-    for (auto &v : opt_.saveVectors)
+    for (auto &v : saveVectors)
       c << " " << v;
     c << "\n";
   }
   c << "rusage trantime\n";
-  c << "echo NOTCH_DONE " << index << "\n";
-  c << "destroy all\n";
   return c.str();
+}
+
+std::string wrapPoint(size_t k, const std::string &body) {
+  // The marker comes first: what alterparam and reset print belongs to it.
+  return "echo NOTCH_POINT " + std::to_string(k) + "\n" + body + "echo NOTCH_DONE " +
+         std::to_string(k) + "\ndestroy all\n";
 }
 
 // Every analysis ends by count, not by a clock: the Newton iteration limits
 // of the operating point (itl1), of DC sweeps (itl2) and of each transient
 // time point (itl4) are pinned here, so a .spiceinit cannot lift them; a
 // time point that does not converge cuts the step, and the transient stops
-// with "timestep too small" (an Error: line, so the point fails). One
-// process runs a fixed number of points.
-static const char *kControlHead =
-    ".option itl1=100 itl2=50 itl4=10\n"
-    ".control\nset num_threads=1\nset numdgt=15\nset wr_singlescale\n";
+// with "timestep too small" (an Error: line, so the point fails).
+static const char *kLimits = ".option itl1=100 itl2=50 itl4=10\n";
+// What every ngspice runs before its first point: one thread, and values
+// printed to 16 digits.
+static const char *kSetup = "set num_threads=1\nset numdgt=15\nset wr_singlescale\n";
+
+std::string runNetlist(const deck::DeckTemplate &deck) {
+  return deck.netlist +
+         "* full-precision echoes of the measures (NGSPICE_MEAS_PRECISION=16)\n" +
+         deck::echoCards(deck) + kLimits;
+}
 
 std::string Runner::singleDeck(const deck::DeckTemplate &deck,
                                const Point &point) const {
-  return deck.netlist + kControlHead + controlFor(deck, point, 0, "") +
-         "quit\n.endc\n.end\n";
+  return runNetlist(deck) + ".control\n" + kSetup +
+         wrapPoint(0, pointBody(deck, point, "", opt_.saveVectors)) + "quit\n.endc\n.end\n";
 }
 
 std::string Runner::keyFor(const deck::DeckTemplate &deck,
@@ -176,21 +219,6 @@ void Runner::storeCached(const PointResult &r) const {
   report::writeFileAtomic(opt_.cacheDir + "/" + r.hash + ".meas", o.str());
 }
 
-static bool parseNumber(const std::string &s, double &v) {
-  char *end = nullptr;
-  v = std::strtod(s.c_str(), &end);
-  return end != s.c_str() && std::isfinite(v);
-}
-
-namespace {
-std::string lowerCase(std::string s) {
-  std::transform(s.begin(), s.end(), s.begin(),
-                 [](unsigned char c) { return (char)std::tolower(c); });
-  return s;
-}
-
-// A line ngspice prints when something went wrong: an `Error:` message, or
-// an analysis it gave up on.
 bool isSimulatorError(const std::string &line) {
   size_t b = line.find_first_not_of(" \t");
   return b != std::string::npos &&
@@ -199,6 +227,9 @@ bool isSimulatorError(const std::string &line) {
           line.find("imestep too small") != std::string::npos);
 }
 
+
+namespace {
+
 // "Error: measure  NAME  ..." -> NAME (lower case), else "".
 std::string failedMeasure(const std::string &line) {
   static const std::regex re(R"(^\s*Error:\s*measure\s+([A-Za-z_][A-Za-z0-9_]*))");
@@ -206,30 +237,43 @@ std::string failedMeasure(const std::string &line) {
   return std::regex_search(line, m, re) ? lowerCase(m[1]) : "";
 }
 
+struct PointLog {
+  bool started = false, done = false;
+  size_t startLine = 0;
+  std::string error;              // the first error line it owns
+  std::vector<std::string> lines; // every error line it owns (until a retry)
+};
+
 // "Timestep too small; time = T" with T the stop time to the six digits
-// ngspice prints: the transient gave up on a last step of a few ulp (seen on
-// 4 of 1,900 metastability points), after every instant a measure reads --
-// the latest lies two maximum steps before the stop -- so the run is whole.
-bool endsAtStop(const std::string &line, double stop) {
+// ngspice prints, or the "aborted" line after it.
+bool givesUpAtStop(const std::string &line, double stop) {
   static const std::regex re(R"(imestep too small; time = ([0-9.eE+-]+))");
   std::smatch m;
-  if (!std::isfinite(stop) || !std::regex_search(line, m, re))
+  if (line.find("simulation(s) aborted") != std::string::npos)
+    return true;
+  if (!std::regex_search(line, m, re))
     return false;
   double t = std::strtod(std::string(m[1]).c_str(), nullptr);
-  return std::abs(t - stop) <= 1e-6 * stop;
+  return std::abs(t - stop) <= 1e-5 * stop;
 }
 
-struct PointLog {
-  bool started = false, done = false, endedAtStop = false;
-  size_t startLine = 0;
-  std::string error; // the first error line it owns
-};
+// `NOTCH_RETRY T` (retryText): the transient gave up and runs again with a
+// later stop time. It clears the point's errors when all of them say it gave
+// up on its last step at T -- ngspice does that when its steps land an ulp
+// short of the stop time -- and leaves any other error standing.
+void retried(PointLog &p, double stop) {
+  for (auto &l : p.lines)
+    if (!givesUpAtStop(l, stop))
+      return;
+  p.error.clear();
+  p.lines.clear();
+}
 
 // What one error line means for the point that owns it: what ngspice
 // prints after NOTCH_DONE i and before the next point belongs to point i;
 // before the first point, to every point (owner < 0).
 void ownError(std::vector<PointLog> &pts, long owner, const std::string &line, size_t lineNo,
-              const std::vector<std::string> &measures, double stop, std::string &outside) {
+              const std::vector<std::string> &measures, std::string &outside) {
   if (!failedMeasure(line).empty() && owner >= 0) {
     // A measure that failed is a missing value: an outcome for an optional
     // measure, an error (SPICE-3) for a required one -- both judged later.
@@ -243,12 +287,7 @@ void ownError(std::vector<PointLog> &pts, long owner, const std::string &line, s
     return;
   }
   auto &p = pts[owner];
-  if (endsAtStop(line, stop)) {
-    p.endedAtStop = true;
-    return;
-  }
-  if (p.endedAtStop && line.find("simulation(s) aborted") != std::string::npos)
-    return;
+  p.lines.push_back(line);
   if (p.error.empty())
     p.error = at;
 }
@@ -269,15 +308,19 @@ std::vector<PointResult> parseBatchLog(const std::string &logText, const std::st
   size_t lineNo = 0;
   static const std::regex measLine(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+))");
   static const std::regex tranTime(R"(Transient analysis time\s*=\s*(\S+))");
+  // A value read from its full-precision echo is not overwritten by the
+  // card's own shorter line.
+  std::vector<std::map<std::string, bool>> full(count);
+  lineNo = spec.lineOffset;
   while (std::getline(in, line)) {
     ++lineNo;
     if (line.rfind("NOTCH_POINT ", 0) == 0 || line.rfind("NOTCH_DONE ", 0) == 0) {
       bool start = line[6] == 'P';
-      long i = std::stol(line.substr(start ? 12 : 11));
+      long i = std::stol(line.substr(start ? 12 : 11)) - (long)spec.first;
       if (i < 0 || (size_t)i >= count) {
         if (outside.empty())
-          outside = "(log line " + std::to_string(lineNo) + "): point " + std::to_string(i) +
-                    " is not in this batch";
+          outside = "(log line " + std::to_string(lineNo) + "): point " +
+                    std::to_string(i + (long)spec.first) + " is not in this batch";
         continue;
       }
       (start ? pts[i].started : pts[i].done) = true;
@@ -287,11 +330,14 @@ std::vector<PointResult> parseBatchLog(const std::string &logText, const std::st
       owner = i;
       continue;
     }
+    if (line.rfind("NOTCH_RETRY ", 0) == 0 && cur >= 0) {
+      double stop;
+      if (parseNumber(line.substr(12), stop))
+        retried(pts[cur], stop);
+      continue;
+    }
     if (isSimulatorError(line)) {
-      double stop = owner >= 0 && (size_t)owner < spec.stopTimes.size()
-                        ? spec.stopTimes[owner]
-                        : std::nan("");
-      ownError(pts, owner, line, lineNo, measures, stop, outside);
+      ownError(pts, owner, line, lineNo, measures, outside);
       continue;
     }
     std::smatch m;
@@ -303,16 +349,25 @@ std::vector<PointResult> parseBatchLog(const std::string &logText, const std::st
         *analysisSeconds += t;
       continue;
     }
-    if (std::regex_search(line, m, measLine))
+    if (std::regex_search(line, m, measLine)) {
+      std::string got = lowerCase(m[1]);
+      bool echo = got.size() > deck::kFullSuffix.size() &&
+                  got.compare(got.size() - deck::kFullSuffix.size(), std::string::npos,
+                              deck::kFullSuffix) == 0;
+      if (echo)
+        got.resize(got.size() - deck::kFullSuffix.size());
       for (auto &want : spec.names) {
         double v;
-        if (lowerCase(want) == lowerCase(m[1]) && parseNumber(m[2], v))
-          out[cur].values[want] = v;
+        if (lowerCase(want) != got || !parseNumber(m[2], v) || (!echo && full[cur][want]))
+          continue;
+        out[cur].values[want] = v;
+        full[cur][want] = echo;
       }
+    }
   }
   for (size_t i = 0; i < count; ++i) {
     auto &r = out[i];
-    std::string at = logName + " point " + std::to_string(i);
+    std::string at = logName + " point " + std::to_string(i + spec.first);
     if (!pts[i].started || !pts[i].done) {
       r.error = "SPICE-2 ngspice stopped before finishing " + at;
       r.values.clear();
@@ -343,7 +398,6 @@ std::vector<PointResult> parseBatchLog(const std::string &logText, const std::st
 namespace {
 struct ProcResult {
   int status = -1;
-  double cpu = 0;
   std::string error;
 };
 
@@ -360,37 +414,17 @@ ProcResult runProcess(const std::string &ngspice, const std::string &dir,
   posix_spawn_file_actions_addopen(&fa, 1, banner.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
   posix_spawn_file_actions_adddup2(&fa, 1, 2);
   posix_spawn_file_actions_addopen(&fa, 0, "/dev/null", O_RDONLY, 0);
-  std::vector<std::string> args = {ngspice, "-b", "-o", log, deck};
-  std::vector<char *> argv;
-  for (auto &a : args)
-    argv.push_back(const_cast<char *>(a.c_str()));
-  argv.push_back(nullptr);
-  pid_t pid = 0;
-  int rc = ::posix_spawnp(&pid, ngspice.c_str(), &fa, nullptr, argv.data(), environ);
+  pid_t pid = spawnNgspice(ngspice, {"-b", "-o", log, deck}, &fa,
+                           SessionOptions().precision, pr.error);
   posix_spawn_file_actions_destroy(&fa);
-  if (rc != 0) {
-    pr.error = "SPICE-9 cannot start " + ngspice + ": " + std::strerror(rc);
+  if (pid < 0)
     return pr;
-  }
   int status = 0;
-  struct rusage ru {};
-  ::wait4(pid, &status, 0, &ru);
+  ::waitpid(pid, &status, 0);
   pr.status = status;
-  pr.cpu = ru.ru_utime.tv_sec + ru.ru_utime.tv_usec * 1e-6 +
-           ru.ru_stime.tv_sec + ru.ru_stime.tv_usec * 1e-6;
   return pr;
 }
 } // namespace
-
-double stopTime(const deck::DeckTemplate &deck, const Point &point) {
-  std::istringstream in(substPoint(deck.analysis, point));
-  std::string kind, step, stop;
-  in >> kind >> step >> stop;
-  if (lowerCase(kind) != "tran")
-    return std::nan("");
-  double v;
-  return parseNumber(stop, v) ? v : std::nan("");
-}
 
 // A point's parameters must be `.param` names of the deck: ngspice's
 // alterparam with an unknown name prints an error and runs the default.
@@ -440,6 +474,77 @@ void runBatch(Batch &b, const RunnerOptions &opt) {
 }
 } // namespace
 
+namespace {
+std::mutex progressMutex;
+std::chrono::steady_clock::time_point progressStart = std::chrono::steady_clock::now();
+
+// A failure that says nothing about the point (its ngspice died or could
+// not start, or its worker failed) is not cached: a rerun tries again.
+bool transientFailure(const std::string &error) {
+  for (const char *id : {"SPICE-2 ", "SPICE-9 ", "SPICE-11 ", "SPICE-12 "})
+    if (error.rfind(id, 0) == 0)
+      return true;
+  return false;
+}
+
+// Progress of one call: a line at every tenth of its points and at its end.
+struct Progress {
+  std::string label;
+  size_t total = 0, cached = 0, done = 0, failed = 0, sessions = 0;
+  size_t nextLine = 0;
+  void point(bool ok, size_t sessionsStarted, const std::string &error) {
+    ++done;
+    sessions += sessionsStarted;
+    if (!ok) {
+      ++failed;
+      printLine("error: " + label + ": " + error);
+    }
+    if (done >= nextLine || done == total) {
+      line();
+      nextLine = done + std::max<size_t>(1, (total + 9) / 10);
+    }
+  }
+  void line() const {
+    progressLine(label + ": " + std::to_string(done + cached) + "/" +
+                 std::to_string(total + cached) + " points (" + std::to_string(cached) +
+                 " cached, " + std::to_string(failed) + " failed, " + std::to_string(sessions) +
+                 " ngspice started)");
+  }
+};
+} // namespace
+
+void progressLine(const std::string &text) {
+  double t = std::chrono::duration<double>(std::chrono::steady_clock::now() - progressStart)
+                 .count();
+  char el[32];
+  std::snprintf(el, sizeof el, "[%7.1f s] ", t);
+  printLine(el + text);
+}
+
+void printLine(const std::string &text) {
+  std::lock_guard<std::mutex> lk(progressMutex);
+  std::cerr << "notch: " << text << std::endl;
+}
+
+std::string Runner::vectorTmp(const std::string &hash) const {
+  return opt_.saveVectors.empty() ? "" : opt_.cacheDir + "/" + hash + ".vec.tmp";
+}
+
+void Runner::settle(PointResult &r, const std::string &where) const {
+  if (!opt_.saveVectors.empty() && r.ok) {
+    std::string tmp = vectorTmp(r.hash);
+    r.vectorFile = opt_.cacheDir + "/" + r.hash + ".vec";
+    if (fs::exists(tmp)) {
+      fs::rename(tmp, r.vectorFile);
+    } else {
+      r.ok = false;
+      r.error = "SPICE-4 no vectors written for " + where;
+    }
+  }
+  if (!transientFailure(r.error))
+    storeCached(r);
+}
+
 std::vector<PointResult> Runner::run(const deck::DeckTemplate &deck,
                                      const std::vector<Point> &points) {
   std::vector<PointResult> results(points.size());
@@ -457,11 +562,65 @@ std::vector<PointResult> Runner::run(const deck::DeckTemplate &deck,
       continue;
     }
     results[i].hash = h;
+    // Every point is a deck file of its own, beside its cached result.
+    report::writeFileAtomic(opt_.cacheDir + "/" + h + ".sp", singleDeck(deck, points[i]));
     todo.push_back(i);
   }
-  if (todo.empty())
-    return results;
+  if (!todo.empty() && !fs::exists(opt_.cacheDir + "/.spiceinit"))
+    fs::copy_file(opt_.spinit, opt_.cacheDir + "/.spiceinit",
+                  fs::copy_options::overwrite_existing);
+  if (opt_.pool)
+    runPooled(deck, points, todo, results);
+  else
+    runBatches(deck, points, todo, results);
+  stats_.pointsRun += (int)todo.size();
+  return results;
+}
 
+void Runner::runPooled(const deck::DeckTemplate &deck, const std::vector<Point> &points,
+                       const std::vector<size_t> &todo, std::vector<PointResult> &results) {
+  Progress prog;
+  prog.label = opt_.label.empty() ? opt_.workDir : opt_.label;
+  prog.total = todo.size();
+  prog.cached = points.size() - todo.size();
+  if (todo.empty()) {
+    prog.line();
+    return;
+  }
+  PoolDeck pd;
+  pd.netlist = runNetlist(deck) + ".end\n";
+  pd.key = deck::contentHash(pd.netlist);
+  pd.setup = kSetup;
+  pd.name = deck.path;
+  std::vector<PoolTask> tasks;
+  for (size_t i : todo) {
+    PoolTask t;
+    t.body = pointBody(deck, points[i], vectorTmp(results[i].hash), opt_.saveVectors);
+    t.spec.names = deck.measureNames;
+    t.spec.required = deck.required();
+    t.spec.count = 1;
+    tasks.push_back(std::move(t));
+  }
+  Pool::Done done = [&](size_t k, const PoolResult &r) {
+    prog.point(r.result.ok, r.startedSession ? 1 : 0,
+               "point " + std::to_string(todo[k]) + ": " + r.result.error);
+  };
+  auto out = opt_.pool->run(pd, tasks, done);
+  for (size_t k = 0; k < todo.size(); ++k) {
+    PointResult &r = results[todo[k]];
+    std::string hash = r.hash;
+    r = out[k].result;
+    r.hash = hash;
+    settle(r, deck.path + " point " + std::to_string(todo[k]));
+    stats_.analysisSeconds += out[k].analysis;
+    stats_.processes += out[k].startedSession ? 1 : 0;
+  }
+}
+
+void Runner::runBatches(const deck::DeckTemplate &deck, const std::vector<Point> &points,
+                        const std::vector<size_t> &todo, std::vector<PointResult> &results) {
+  if (todo.empty())
+    return;
   // A worker pays the model load once: give each at least kMinPoints.
   const int kMinPoints = 4;
   int workers = std::max(1, std::min<int>(opt_.jobs, (int)todo.size() / kMinPoints));
@@ -472,13 +631,11 @@ std::vector<PointResult> Runner::run(const deck::DeckTemplate &deck,
     // Worker folder named by the hash of its first point: stable and unique.
     b.dir = opt_.workDir + "/w" + results[b.points[0]].hash.substr(0, 12);
     std::ostringstream d;
-    d << deck.netlist << kControlHead;
+    d << runNetlist(deck) << ".control\n" << kSetup;
     for (size_t k = 0; k < b.points.size(); ++k) {
-      std::string vec;
-      if (!opt_.saveVectors.empty())
-        vec = opt_.cacheDir + "/" + results[b.points[k]].hash + ".vec.tmp";
-      d << controlFor(deck, points[b.points[k]], k, vec);
-      b.spec.stopTimes.push_back(stopTime(deck, points[b.points[k]]));
+      const Point &p = points[b.points[k]];
+      d << wrapPoint(k, pointBody(deck, p, vectorTmp(results[b.points[k]].hash),
+                                  opt_.saveVectors));
     }
     d << "quit\n.endc\n.end\n";
     b.text = d.str();
@@ -491,36 +648,23 @@ std::vector<PointResult> Runner::run(const deck::DeckTemplate &deck,
     threads.emplace_back([&b, this] { runBatch(b, opt_); });
   for (auto &t : threads)
     t.join();
+  Progress prog;
+  prog.label = opt_.label.empty() ? opt_.workDir : opt_.label;
+  prog.total = todo.size();
+  prog.cached = points.size() - todo.size();
+  prog.nextLine = todo.size(); // one line, at the end: a batch reports when it ends
   for (auto &b : batches) {
     for (size_t k = 0; k < b.points.size(); ++k) {
       PointResult &r = results[b.points[k]];
       std::string hash = r.hash;
       r = b.parsed[k];
       r.hash = hash;
-      if (!opt_.saveVectors.empty() && r.ok) {
-        std::string tmp = opt_.cacheDir + "/" + hash + ".vec.tmp";
-        r.vectorFile = opt_.cacheDir + "/" + hash + ".vec";
-        if (fs::exists(tmp)) {
-          fs::rename(tmp, r.vectorFile);
-        } else {
-          r.ok = false;
-          r.error = "SPICE-4 no vectors written for " + b.dir + "/batch.log";
-        }
-      }
-      // A process that died, or a worker that failed, says nothing about
-      // the point: not cached.
-      bool transient = false;
-      for (const char *id : {"SPICE-2 ", "SPICE-9 ", "SPICE-11 "})
-        transient = transient || r.error.rfind(id, 0) == 0;
-      if (!transient)
-        storeCached(r);
+      settle(r, b.dir + "/batch.log");
+      prog.point(r.ok, k == 0 ? 1 : 0, "point " + std::to_string(b.points[k]) + ": " + r.error);
     }
     stats_.analysisSeconds += b.analysis;
-    stats_.cpuSeconds += b.proc.cpu;
   }
   stats_.processes += workers;
-  stats_.pointsRun += (int)todo.size();
-  return results;
 }
 
 } // namespace notch::spice

@@ -26,15 +26,16 @@ mkdir -p "$log_dir"
 t0=$(date +%s)
 
 # 1. Models written afresh: one file per cell, corner and kind, then merged.
-check characterize make --no-print-directory libs CELLS="$SAMPLE_CELLS" CORNERS="$SAMPLE_CORNERS" \
-  CONSTRAINT_GRID=first OUT="$out" RUN="$run" CACHE="$run/cache" JOBS="$jobs"
+#    The two views run side by side (make -j2), each with half the workers.
+view_jobs=$(( jobs > 1 ? jobs / 2 : 1 ))
+check characterize make --no-print-directory -j2 libs CELLS="$SAMPLE_CELLS" \
+  CORNERS="$SAMPLE_CORNERS" CONSTRAINT_GRID=first OUT="$out" RUN="$run" CACHE="$run/cache" \
+  JOBS="$view_jobs"
 libs=$(ls "$out"/cells/*.lib "$out"/notch_*.lib 2>/dev/null)
 merged=$(ls "$out"/notch_*.lib 2>/dev/null)
 
-# 1b. A batched process gives what the same point's deck gives alone.
-w=$(ls -d "$run"/*__plain/nldm_rise/w* 2>/dev/null | head -1)
-if [ -n "$w" ]; then check batch_equals_alone tests/ci/batch_vs_alone.sh "$w" 2
-else bad "batch_equals_alone (no NLDM worker folder)"; fi
+# 1b. A point run in a persistent session gives what its deck gives alone.
+check session_equals_alone tests/ci/session_vs_alone.sh "$run/cache"
 
 # 2. Layout -> extracted netlist -> LVS (a broken netlist must mismatch).
 check lvs tests/cases/lvs/run_lvs_tests.sh "$run/lvs_test"

@@ -17,7 +17,7 @@ TEST(KSection, FindsStepInLockStep) {
     }
     return o;
   };
-  kSection(b, eval, {7, 1e-6, 30});
+  kSection(b, eval, {7, 0, 1e-6, 30});
   for (size_t i = 0; i < b.size(); ++i) {
     EXPECT_TRUE(b[i].error.empty()) << b[i].error;
     EXPECT_LE(b[i].width(), 1e-6);
@@ -35,7 +35,7 @@ TEST(KSection, ErrorStopsThatSearchOnly) {
       o.push_back(i == 0 ? Outcome::Error : (x < 0.5 ? Outcome::Pass : Outcome::Fail));
     return o;
   };
-  kSection(b, eval, {3, 1e-3, 20});
+  kSection(b, eval, {3, 0, 1e-3, 20});
   EXPECT_FALSE(b[0].error.empty());
   EXPECT_TRUE(b[1].error.empty());
   EXPECT_NEAR(b[1].good, 0.5, 1e-3);
@@ -46,6 +46,31 @@ TEST(KSection, RoundLimitIsReported) {
   BatchEval eval = [](const std::vector<std::pair<size_t, double>> &q) {
     return std::vector<Outcome>(q.size(), Outcome::Pass);
   };
-  kSection(b, eval, {1, 1e-9, 3});
+  kSection(b, eval, {1, 0, 1e-9, 3});
   EXPECT_FALSE(b[0].error.empty());
+}
+
+// A round places as many points as there are workers, shared among the
+// open brackets, and never fewer than pointsPerRound in each.
+TEST(KSection, RoundFillsTheWorkers) {
+  std::vector<Bracket> b(2);
+  b[0].good = 0, b[0].bad = 1;
+  b[1].good = 0, b[1].bad = 1;
+  std::vector<size_t> perRound;
+  BatchEval eval = [&](const std::vector<std::pair<size_t, double>> &q) {
+    perRound.push_back(q.size());
+    std::vector<Outcome> o;
+    for (auto &[i, x] : q)
+      o.push_back(x < (i == 0 ? 0.3 : 0.7) ? Outcome::Pass : Outcome::Fail);
+    return o;
+  };
+  kSection(b, eval, {2, 8, 1e-3, 20});
+  ASSERT_FALSE(perRound.empty());
+  EXPECT_EQ(perRound[0], 8u); // 8 workers over 2 brackets
+  perRound.clear();
+  b.assign(2, Bracket());
+  b[0].good = 0, b[0].bad = 1;
+  b[1].good = 0, b[1].bad = 1;
+  kSection(b, eval, {6, 8, 1e-3, 20});
+  EXPECT_EQ(perRound[0], 12u); // pointsPerRound wins when larger
 }

@@ -3,8 +3,9 @@
 A C++17 QA tool for signing off synchronizers built from `sky130_fd_sc_hd`
 flops. From the kit's transistor netlists — plain, and re-extracted by Magic
 from the kit layouts (LVS-checked with Netgen) — NOTCH generates ngspice 45
-decks from templates, runs them in batch mode with `.measure`, and writes one
-file per cell, corner and netlist kind, which `make` merges:
+decks from templates, runs them with `.measure` in ngspice sessions kept
+alive per worker, and writes one file per cell, corner and netlist kind,
+which `make` merges:
 
 * a Liberty file: clock-to-Q NLDM (`cell_rise`, `cell_fall`,
   `rise_transition`, `fall_transition`), `setup_rising`/`hold_rising`
@@ -48,6 +49,8 @@ make        # set-up, build, characterize the default (cells/default.txt at
 make test   # set-up, build, unit tests (ctest) and the CI flow check
 ```
 
+`make bench` is the runner benchmark (not a test): see "The runner".
+
 Both run `scripts/setup.sh` first, which installs missing system packages
 (`apt-get install -y libgtest-dev libeigen3-dev flex bison cmake`) and checks
 that ngspice, magic, netgen, sta and yosys are on PATH and that
@@ -67,8 +70,8 @@ Variables: `CELLS`, `CORNERS`, `KINDS`, `JOBS`, `CONSTRAINT_GRID=full|first`.
 |---|---|
 | `src/liberty` | flex/bison Liberty parser (group/attribute tree, a line on every node), reader (units, thresholds, templates, cells), writer (fixed precision, stable order) |
 | `src/deck` | deck templates: named sections, `{{JOB}}` and `[[POINT]]` placeholders, content hash |
-| `src/spice` | the runner: points differing only in `.param` share one ngspice process (`alterparam`+`reset`); results cached by the hash of each point's single deck, atomically, so an interrupted run resumes. ngspice starts by `posix_spawn` (the runner's workers are threads: no fork) as `ngspice -b -o LOG`, so its messages stand in the order they happened; an `Error:` line or an aborted analysis fails the point it belongs to, a point parameter the deck does not define fails before ngspice starts |
-| `src/search` | K-section bracketing, many searches in lock-step (one batch per round) |
+| `src/spice` | the runner (below): persistent ngspice sessions kept by a pool of workers, each point also a deck file of its own, cached by the hash of its text, atomically, so an interrupted run resumes; an `Error:` line or an aborted analysis fails the point it belongs to, a point parameter the deck does not define fails before ngspice starts |
+| `src/search` | K-section bracketing, many searches in lock-step (one batch per round, at least as many points as workers) |
 | `src/char` | benches: clock-to-Q NLDM, setup/hold on the 10 % push-out criterion, hidden power; Liberty building and merging |
 | `src/fit` | tau fits (delay vs offset, latch-node divergence, RC/(A-1)) |
 | `src/power` | internal energy per edge with settled-state leakage subtracted |
@@ -96,6 +99,66 @@ Each subsystem's unit tests sit beside it in `src/<sub>/test/`.
   not written and the run exits non-zero; no default is ever substituted.
 * Constraint and power benches load Q with the lightest load of the shipped
   clock-to-Q grid.
+
+## The runner
+
+Every step of `notch char` (NLDM, setup/hold, hidden power, metastability)
+runs side by side on one pool of `--jobs` workers. Each worker keeps an
+ngspice alive per netlist it has run (a filled deck template: the capture
+deck at each reltol, the power deck per toggling pin, the latch deck per
+analysis), at most six at a time, and runs every point of that netlist in it,
+across search rounds and steps: `alterparam` for the point's parameters,
+`reset`, the analysis, after which ngspice evaluates the deck's `.meas`
+cards. A worker takes the oldest waiting point whose netlist it has loaded,
+else the oldest point, so the ~5 s model load is paid about once per worker
+and netlist and no worker idles while points wait. A bisection round places
+at least its points-per-round in each open bracket, and as many as the
+workers shared among the open brackets.
+
+*Why a persistent `ngspice -p` fed through a pipe, not libngspice in forked
+workers:* it is the very binary that runs a deck alone (`ngspice -b`), so a
+point gives the same numbers either way, which CI checks; the runner's
+workers are threads, and a pipe to a process started with `posix_spawn`
+needs no `fork` of a threaded program; a crash ends one process, whose
+point fails (its error is printed at once and not cached) while the worker
+starts a new session for its next point; and ngspice flushes its output
+before it reads each command, so every line it prints stands with the point
+that printed it (markers `NOTCH_POINT k` / `NOTCH_DONE k`). A point that
+printed an error also gets its worker a fresh session.
+
+*Every point is a deck file:* `<cache>/<hash>.sp`, the point's netlist and a
+`.control` block with its `alterparam`s, named by the hash of its text, beside
+its result `<hash>.meas`; `cd <cache>; NGSPICE_MEAS_PRECISION=16 ngspice -b
+<hash>.sp` reruns it. CI runs one alone and compares every value with the
+session's within 1e-9 relative, and shows that the same deck with one
+parameter moved by 1e-6 fails that comparison (`tests/ci/session_vs_alone.sh`).
+
+*Full precision in and out:* parameters are written with 17 significant
+digits; measures are `.meas` cards in the netlist, whose per-point values
+are `.param`s in braces, and each gets an echo card `NAME_full
+param='NAME'`, which ngspice prints with `NGSPICE_MEAS_PRECISION=16` (17
+significant digits; control-mode `meas` keeps 7). A unit test moves an input
+edge by 0.1 fs and sees the measured delay move by 0.1 fs.
+
+*A transient that gives up on its last step:* when ngspice's steps land an
+ulp short of the stop time it tries a last step of ~1e-24 s and aborts
+("timestep too small"), and an aborted analysis evaluates no `.meas` card.
+Each transient is followed by `if $sim_status = 1` -> `echo NOTCH_RETRY
+<stop>` and the same transient to a third of a maximum step later; the first
+run's errors are cleared only if every one of them is that give-up at the
+stop time. The deck file holds the same lines, so a rerun alone agrees.
+
+Limits are counts: one thread per ngspice (`set num_threads=1`,
+`OMP_NUM_THREADS=1`), Newton iterations pinned (`itl1`, `itl2`, `itl4`), no
+timeouts. Progress goes to stderr as it happens: a line per tenth of a
+call's points (step, round, points done/total, cached, failed, sessions
+started, elapsed) and each point's error at once.
+`--runner batch` keeps the former runner (an `ngspice -b` per worker and
+call, a fresh model load for every search round) as the benchmark's
+reference: `make bench` runs dfxtp_1 tt_025C_1v80 plain in CI's reduced form
+with a fresh cache in both runners, in the same run, and prints processes,
+points, analysis s, CPU s, analysis/CPU and wall s for each and the ratios;
+its output on this machine is `reports/bench_runner.txt`.
 
 ## Packages
 
@@ -136,8 +199,10 @@ No simulation is repeated for this.
 What CI (`tests/ci/flow_check.sh`, on dfxtp_1 at tt_025C_1v80, plain and
 extracted, first constraint grid point) checks, each a failure on a miss:
 
-* the models are written afresh; a point cut from a batched deck and run
-  alone gives the same measures;
+* the models are written afresh, the plain and extracted views side by side
+  (`make -j2`, half the cores each); a point's deck run alone in `ngspice -b`
+  gives its session's measures within 1e-9 relative, and a deck with one
+  parameter moved by 1e-6 does not;
 * Magic's extraction LVS-matches the kit CDL in Netgen, and a netlist with one
   gate moved (`tests/cases/lvs/`) is reported as a mismatch;
 * OpenSTA reads every Liberty file written with no error or warning and times

@@ -601,19 +601,20 @@ void Runner::runPooled(const deck::DeckTemplate &deck, const std::vector<Point> 
     t.spec.count = 1;
     tasks.push_back(std::move(t));
   }
-  Pool::Done done = [&](size_t k, const PoolResult &r) {
-    prog.point(r.result.ok, r.startedSession ? 1 : 0,
-               "point " + std::to_string(todo[k]) + ": " + r.result.error);
-  };
-  auto out = opt_.pool->run(pd, tasks, done);
-  for (size_t k = 0; k < todo.size(); ++k) {
+  // Each point is settled (its vectors moved, its result cached) as it
+  // finishes, so an interrupted run loses no finished point.
+  Pool::Done done = [&](size_t k, const PoolResult &pr) {
     PointResult &r = results[todo[k]];
     std::string hash = r.hash;
-    r = out[k].result;
+    r = pr.result;
     r.hash = hash;
     settle(r, deck.path + " point " + std::to_string(todo[k]));
-    stats_.analysisSeconds += out[k].analysis;
-    stats_.processes += out[k].startedSession ? 1 : 0;
+    prog.point(r.ok, pr.startedSession ? 1 : 0, "point " + std::to_string(todo[k]) + ": " + r.error);
+  };
+  auto out = opt_.pool->run(pd, tasks, done);
+  for (auto &o : out) {
+    stats_.analysisSeconds += o.analysis;
+    stats_.processes += o.startedSession ? 1 : 0;
   }
 }
 

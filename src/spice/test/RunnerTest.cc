@@ -278,6 +278,24 @@ struct SessionRig {
   }
 };
 
+std::string readText(const std::string &path) {
+  std::ifstream in(path);
+  std::stringstream ss;
+  ss << in.rdbuf();
+  return ss.str();
+}
+
+// Runs the points in a session runner of `rig`; every point must succeed.
+std::vector<spice::PointResult> runOk(const SessionRig &rig, const deck::DeckTemplate &t,
+                                      const std::vector<spice::Point> &pts, int &processes) {
+  spice::Runner r(rig.options());
+  auto res = r.run(t, pts);
+  for (auto &x : res)
+    EXPECT_TRUE(x.ok) << x.error;
+  processes = r.stats().processes;
+  return res;
+}
+
 // A deck file run alone in `ngspice -b`, as a person would run it, with the
 // environment the runner gives every ngspice; its log parsed as one point.
 spice::PointResult runAlone(const std::string &deckFile, const deck::DeckTemplate &t) {
@@ -286,10 +304,7 @@ spice::PointResult runAlone(const std::string &deckFile, const deck::DeckTemplat
   std::string cmd = "cd '" + dir + "' && NGSPICE_MEAS_PRECISION=16 OMP_NUM_THREADS=1 ngspice -b -o '" +
                     log + "' '" + deckFile + "' >/dev/null 2>&1";
   EXPECT_EQ(std::system(cmd.c_str()), 0) << cmd;
-  std::ifstream in(log);
-  std::stringstream ss;
-  ss << in.rdbuf();
-  return spice::parseBatchLog(ss.str(), log, {t.measureNames, t.required(), 1},
+  return spice::parseBatchLog(readText(log), log, {t.measureNames, t.required(), 1},
                               nullptr)[0];
 }
 
@@ -324,10 +339,7 @@ TEST(Runner, SessionEqualsAlone) {
     ASSERT_TRUE(alone.ok) << alone.error;
     EXPECT_TRUE(sameMeasures(res[i], alone, 1e-9)) << file;
     // The bound is tight enough to see one parameter moved by 1e-6.
-    std::ifstream in(file);
-    std::stringstream ss;
-    ss << in.rdbuf();
-    std::string text = ss.str();
+    std::string text = readText(file);
     std::string from = "alterparam r=" + deck::paramValue(pts[i].params[0].second);
     auto at = text.find(from);
     ASSERT_NE(at, std::string::npos) << from;
@@ -364,10 +376,9 @@ TEST(Runner, TenthOfAFemtosecondReachesTheDeckAndTheMeasure) {
   double moved = res[1].values.at("tcross") - res[0].values.at("tcross");
   EXPECT_NEAR(moved, 1e-16, 0.2e-16);
   // The deck carries the parameter to 17 digits.
-  std::ifstream in(rig.dir + "/cache/" + res[1].hash + ".sp");
-  std::stringstream ss;
-  ss << in.rdbuf();
-  EXPECT_NE(ss.str().find("alterparam tedge=1.0000001000000001e-09"), std::string::npos);
+  EXPECT_NE(readText(rig.dir + "/cache/" + res[1].hash + ".sp")
+                .find("alterparam tedge=1.0000001000000001e-09"),
+            std::string::npos);
 }
 
 // A point that ends its ngspice mid-run fails alone, uncached; the worker
@@ -404,11 +415,9 @@ TEST(Runner, SessionsOutliveCalls) {
       auto pts = rcPoints();
       for (auto &p : pts)
         p.params[1].second *= 1 + round;
-      spice::Runner r(rig.options());
-      auto res = r.run(*d, pts);
-      for (auto &x : res)
-        EXPECT_TRUE(x.ok) << x.error;
-      started += r.stats().processes;
+      int processes = 0;
+      runOk(rig, *d, pts, processes);
+      started += processes;
     }
   EXPECT_LE(started, 4);
   EXPECT_EQ(rig.pool->sessionsStarted(), started);
@@ -444,16 +453,12 @@ TEST(Runner, PointOptionsFollowTheReset) {
   auto pts = rcPoints();
   pts[1].options = {{"reltol", 1e-5}};
   SessionRig rig("options", 1);
-  spice::Runner r(rig.options());
-  auto res = r.run(t, pts);
-  for (auto &x : res)
-    ASSERT_TRUE(x.ok) << x.error;
-  EXPECT_EQ(r.stats().processes, 1);
-  std::ifstream in(rig.dir + "/cache/" + res[1].hash + ".sp");
-  std::stringstream ss;
-  ss << in.rdbuf();
-  EXPECT_NE(ss.str().find("reset\noption reltol=1.0000000000000001e-05\ntran"), std::string::npos)
-      << ss.str();
+  int processes = 0;
+  auto res = runOk(rig, t, pts, processes);
+  EXPECT_EQ(processes, 1);
+  std::string text = readText(rig.dir + "/cache/" + res[1].hash + ".sp");
+  EXPECT_NE(text.find("reset\noption reltol=1.0000000000000001e-05\ntran"), std::string::npos)
+      << text;
 }
 
 // A netlist gets one more session per eight of its points waiting: a model
@@ -468,9 +473,7 @@ TEST(Runner, LoadsFollowTheBacklog) {
     pts.push_back(p);
   }
   SessionRig rig("backlog", 3);
-  spice::Runner r(rig.options());
-  auto res = r.run(t, pts);
-  for (auto &x : res)
-    ASSERT_TRUE(x.ok) << x.error;
-  EXPECT_EQ(r.stats().processes, 1);
+  int processes = 0;
+  runOk(rig, t, pts, processes);
+  EXPECT_EQ(processes, 1);
 }

@@ -103,17 +103,20 @@ Each subsystem's unit tests sit beside it in `src/<sub>/test/`.
 ## The runner
 
 Every step of `notch char` (NLDM, setup/hold, hidden power, metastability)
-runs side by side on one pool of `--jobs` workers. Each worker keeps an
-ngspice alive per netlist it has run (a filled deck template: the capture
-deck at each reltol, the power deck per toggling pin, the latch deck per
-analysis), at most six at a time, and runs every point of that netlist in it,
-across search rounds and steps: `alterparam` for the point's parameters,
-`reset`, the analysis, after which ngspice evaluates the deck's `.meas`
-cards. A worker takes the oldest waiting point whose netlist it has loaded,
-else the oldest point, so the ~5 s model load is paid about once per worker
-and netlist and no worker idles while points wait. A bisection round places
-at least its points-per-round in each open bracket, and as many as the
-workers shared among the open brackets.
+runs side by side on one pool of `--jobs` workers, and `make` runs a cell's
+plain and extracted views side by side (`VIEWS=2`, half the cores each).
+Each worker keeps an ngspice alive per netlist it has run (a filled deck
+template: one capture deck for every step, whose reltol each point sets after
+`reset`; the power deck per toggling pin; the latch deck per analysis), at
+most six at a time, and runs every point of that netlist in it, across search
+rounds and steps: `alterparam` for the point's parameters, `reset`, the
+analysis, after which ngspice evaluates the deck's `.meas` cards. A worker
+takes the oldest waiting point whose netlist it has loaded; else the oldest
+point whose netlist may have one more session -- one per eight of its points
+waiting, at least one, since a ~5 s model load costs what about eight capture
+points do; else it waits for work. A bisection round places at least its
+points-per-round in each open bracket, and as many as the workers shared
+among the open brackets.
 
 *Why a persistent `ngspice -p` fed through a pipe, not libngspice in forked
 workers:* it is the very binary that runs a deck alone (`ngspice -b`), so a
@@ -231,7 +234,9 @@ after a number of rounds, ngspice's Newton iterations are pinned by count
 (`itl1`, `itl2`, `itl4`), and wall time is reported, never gated.
 
 Measured on this project's machine (`.ci/run` on a clean clone with an
-empty HOME): 14.7 minutes on 8 cores, 26.3 on 2 (`taskset -c 0,1`, with the
-full `make` running on the other six); both give the same figures to the
-last digit. The full `make` (3x3 constraint grids) took 31.0 minutes on 6 cores
-(`taskset -c 2-7`, beside that 2-core CI).
+empty HOME): 6.7 minutes on 8 cores, 21.2 on 2 (`taskset -c 0,1`, with the
+full `make` running on the other six); both write the same tables, findings
+and figures, byte for byte. The runner benchmark (`make bench`, 8 workers,
+`reports/bench_runner.txt`): 188 ngspice processes, 1,823 CPU-s, analysis/CPU
+0.389 and 324 s wall with the batch runner; 14 processes, 850 CPU-s,
+analysis/CPU 0.857 and 122 s wall with sessions, every written figure equal.

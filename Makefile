@@ -25,10 +25,10 @@ CONSTRAINT_GRID ?= full
 BUILD       := $(TOP)/build
 NOTCH       := $(BUILD)/notch
 
-.PHONY: all setup build libs proof test bench clean
+.PHONY: all setup build libs proof prove test bench clean
 all: build
 	@$(MAKE) --no-print-directory -j$(VIEWS) libs JOBS=$(JOBS)
-	@$(MAKE) --no-print-directory proof
+	@$(MAKE) --no-print-directory prove
 
 setup:
 	@scripts/setup.sh
@@ -70,6 +70,10 @@ libs: $(MERGED)
 
 # Proof logs and netlists go to this run's own folder.
 proof: libs
+	@$(MAKE) --no-print-directory prove
+
+# The proof alone, on the files written (no characterization is re-run).
+prove:
 	@PROOF_WORK=$(RUN)/proof scripts/proof_sta.sh $(CELL_LIBS) $(MERGED)
 	@PROOF_WORK=$(RUN)/proof scripts/proof_yosys.sh $(MERGED)
 

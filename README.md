@@ -240,3 +240,5 @@ and figures, byte for byte. The runner benchmark (`make bench`, 8 workers,
 `reports/bench_runner.txt`): 188 ngspice processes, 1,823 CPU-s, analysis/CPU
 0.389 and 324 s wall with the batch runner; 14 processes, 850 CPU-s,
 analysis/CPU 0.857 and 122 s wall with sessions, every written figure equal.
+The full `make` (3x3 constraint grids, both views side by side) took 23.7
+minutes on 6 cores (`taskset -c 2-7`, beside that 2-core CI); it was 31.0.

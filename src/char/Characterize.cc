@@ -178,7 +178,7 @@ void powerStep(const CellContext &ctx, const CharOptions &opt, CellModel &model,
 
 MetaResult metaStep(const CellContext &ctx, const CharOptions &opt, Collect &c) {
   spice::progressLine(ctx.cell + " " + opt.kind + ": metastability");
-  MetaOptions mo;
+  MetaOptions mo = opt.meta;
   if (opt.metaFault == "log10")
     mo.logBase = fit::LogBase::ten;
   // A planted circuit fault only has to move tau; it is not accepted.
@@ -241,6 +241,12 @@ std::string metaFigures(const MetaResult &meta) {
 }
 
 } // namespace
+
+void useFormerSearchWidths(CharOptions &opt) {
+  opt.meta.pointsPerRound = 15;
+  opt.meta.maxRounds = 12;
+  opt.constraint.pointsPerRound = 6;
+}
 
 int characterize(const CharOptions &opt) {
   auto wall0 = std::chrono::steady_clock::now();

@@ -3,6 +3,7 @@
 #pragma once
 
 #include "char/Constraint.hh"
+#include "char/Metastability.hh"
 #include "char/Power.hh"
 
 #include <set>
@@ -28,6 +29,7 @@ struct CharOptions {
   std::set<std::string> steps = {"nldm", "constraint", "power", "meta"};
   ConstraintOptions constraint;
   PowerOptions power;
+  MetaOptions meta;
   std::string metaFault; // planted fault in the tau fit ("log10")
   // Planted fault in the DUT: the master feedback inverter's pfet at twice
   // its length (its runs go to a run folder of their own).
@@ -39,6 +41,12 @@ struct CharOptions {
 // staged in its run folder.
 CellContext makeContext(const CharOptions &opt, const Kit &kit,
                         const liberty::LibertyLibrary &shipped);
+
+// The batch runner is the benchmark's reference, the former runner as it
+// was: with it the searches place the points per round they placed then
+// (15 per D edge, 6 per setup/hold search), widths chosen to pay a model
+// load per round.
+void useFormerSearchWidths(CharOptions &opt);
 
 // Returns 0 when every requested table was written, 1 when some point failed
 // (its error is printed and its table left out), throws on bad input.

@@ -70,8 +70,12 @@ struct MetaOptions {
   double maxStep = 1e-12;
   std::string reltol = "1e-5";
   double resolution = 1e-19;
-  int pointsPerRound = 15;
-  int maxRounds = 12;
+  // A round costs no model load (sessions), so few points per bracket
+  // reach the resolution in the fewest runs: 4 shrink a bracket 5x, and on
+  // the two D edges keep 8 workers busy (more workers get more points).
+  int pointsPerRound = 4;
+  int maxRounds = 20; // 500 ps to 1e-19 s takes 14
+
   double sweepMin = 1e-16, sweepMax = 1e-10;
   int pointsPerDecade = 4;
   // Held out: decades below sweepMin (a step past the two the mission's

@@ -111,6 +111,8 @@ int cmdChar(int argc, char **argv) {
   o.runner = get(a, "runner", "session");
   if (o.runner != "session" && o.runner != "batch")
     throw std::runtime_error("CLI-8 --runner is session or batch");
+  if (o.runner == "batch")
+    chr::useFormerSearchWidths(o);
   if (a.opts.count("steps")) {
     o.steps.clear();
     std::stringstream ss(a.opts["steps"]);

@@ -5,7 +5,7 @@
 // takes the oldest queued point whose netlist it already has loaded; else the
 // oldest point whose netlist may have one more session: one per
 // `pointsPerLoad` points of it waiting (at least one), since a ~5 s model
-// load costs what about eight capture points do; else it waits for work.
+// load costs what about ten capture points do; else it waits for work.
 //
 // A point whose ngspice died, or printed an error, fails; that session is
 // quit and the worker starts a new one for its next point of that netlist.
@@ -32,7 +32,7 @@ struct PoolOptions {
   SessionOptions session;
   int workers = 1;
   int sessionsPerWorker = 6; // live sessions one worker keeps
-  int pointsPerLoad = 8;     // waiting points of a netlist per session of it
+  int pointsPerLoad = 16;    // waiting points of a netlist per session of it
 };
 
 // A netlist the pool keeps sessions of.

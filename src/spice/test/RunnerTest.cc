@@ -461,8 +461,8 @@ TEST(Runner, PointOptionsFollowTheReset) {
       << text;
 }
 
-// A netlist gets one more session per eight of its points waiting: a model
-// load costs what about eight points do, so four points on three idle
+// A netlist gets one more session per sixteen of its points waiting: a model
+// load costs what about ten points do, so four points on three idle
 // workers run in one session.
 TEST(Runner, LoadsFollowTheBacklog) {
   auto t = deck::fillTemplate(deck::loadTemplate(cases() + "rc_step.sp"), {{"VDD", "1.8"}});
@@ -476,4 +476,19 @@ TEST(Runner, LoadsFollowTheBacklog) {
   int processes = 0;
   runOk(rig, t, pts, processes);
   EXPECT_EQ(processes, 1);
+}
+
+// An error line in a session fails its point, and the worker leaves that
+// session for a new one: the next point runs in a second ngspice.
+TEST(Runner, SessionErrorLineFailsThePointAndRestarts) {
+  auto t = deck::fillTemplate(deck::loadTemplate(cases() + "error_line.sp"), {{"VDD", "1.8"}});
+  SessionRig rig("session_error", 1);
+  spice::Runner r(rig.options());
+  auto res = r.run(t, {rcPoints()[0], rcPoints()[1]});
+  for (auto &x : res) {
+    EXPECT_FALSE(x.ok);
+    EXPECT_NE(x.error.find("SPICE-6"), std::string::npos) << x.error;
+    EXPECT_NE(x.error.find("nosuchnode"), std::string::npos) << x.error;
+  }
+  EXPECT_EQ(r.stats().processes, 2);
 }

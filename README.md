@@ -112,11 +112,15 @@ most six at a time, and runs every point of that netlist in it, across search
 rounds and steps: `alterparam` for the point's parameters, `reset`, the
 analysis, after which ngspice evaluates the deck's `.meas` cards. A worker
 takes the oldest waiting point whose netlist it has loaded; else the oldest
-point whose netlist may have one more session -- one per eight of its points
-waiting, at least one, since a ~5 s model load costs what about eight capture
-points do; else it waits for work. A bisection round places at least its
+point whose netlist may have one more session -- one per sixteen of its
+points waiting, at least one, since a ~5 s model load costs what about ten
+capture points do; else it waits for work. A bisection round places at least its
 points-per-round in each open bracket, and as many as the workers shared
-among the open brackets.
+among the open brackets. As a round no longer costs a model load, few points
+per bracket reach the resolution in the fewest runs: the balance search
+places 4 per D edge (it was 15) and setup/hold 3 per search (it was 6), which
+cut CI's reduced form of one view from 991 points to 675. (`--runner batch`
+keeps the former widths, as it keeps the former runner.)
 
 *Why a persistent `ngspice -p` fed through a pipe, not libngspice in forked
 workers:* it is the very binary that runs a deck alone (`ngspice -b`), so a
@@ -157,10 +161,12 @@ timeouts. Progress goes to stderr as it happens: a line per tenth of a
 call's points (step, round, points done/total, cached, failed, sessions
 started, elapsed) and each point's error at once.
 `--runner batch` keeps the former runner (an `ngspice -b` per worker and
-call, a fresh model load for every search round) as the benchmark's
-reference: `make bench` runs dfxtp_1 tt_025C_1v80 plain in CI's reduced form
-with a fresh cache in both runners, in the same run, and prints processes,
-points, analysis s, CPU s, analysis/CPU and wall s for each and the ratios;
+call, steps in turn, a fresh model load for every search round) as the
+benchmark's reference: `make bench` runs dfxtp_1 tt_025C_1v80 plain in CI's
+reduced form with a fresh cache in both runners, in turn and twice (batch,
+session, batch, session: a drift of this shared machine's speed touches both
+alike), and prints processes, points, analysis s, CPU s, analysis/CPU and
+wall s for each run, each round's session/batch ratios and their medians;
 its output on this machine is `reports/bench_runner.txt`.
 
 ## Packages

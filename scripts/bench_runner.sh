@@ -42,13 +42,18 @@ done | awk '{ c[NR] = $1 / $2; w[NR] = $3 / $4
               for (i = 1; i <= n; ++i) for (j = i + 1; j <= n; ++j) if (a[j] < a[i]) { t = a[i]; a[i] = a[j]; a[j] = t }
               return n % 2 ? a[(n + 1) / 2] : (a[n / 2] + a[n / 2 + 1]) / 2 }
             END { printf "median session/batch: CPU %.3f, wall %.3f\n", median(c, NR), median(w, NR) }'
-# Written figures (not run counts or times): the largest relative change.
-awk -F'\t' '
-  FNR == 1 { next }
-  $1 ~ /^(ngspice_|points_|wall_s|analysis_over_cpu)/ { next }
-  FNR == NR { b[$1] = $2; next }
-  ($1 in b) { d = $2 - b[$1]; if (d < 0) d = -d; r = (b[$1] != 0) ? d / (b[$1] < 0 ? -b[$1] : b[$1]) : d
-              if (r > worst) { worst = r; at = $1 " " b[$1] " -> " $2 } }
-  END { if (worst == 0) at = "every written figure equal"
-        printf "largest change of a written figure, batch1 -> session1: %.3g (%s)\n", worst, at }' \
-  "$(figs batch1)" "$(figs session1)"
+# Written figures (not run counts or times) that the runner and its search
+# widths moved by more than 1e-6 relative, largest first.
+compare_figures() {
+  awk -F'\t' '
+    FNR == 1 { next }
+    $1 ~ /^(ngspice_|points_|wall_s|analysis_over_cpu)/ { next }
+    FNR == NR { b[$1] = $2; next }
+    ($1 in b) { d = $2 - b[$1]; if (d < 0) d = -d; r = (b[$1] != 0) ? d / (b[$1] < 0 ? -b[$1] : b[$1]) : d
+                if (r > 1e-6) printf "%.3e\t%s\t%.10g\t%.10g\n", r, $1, b[$1], $2; n++ }
+    END { if (n == 0) print "0\tnone\t\t" }' "$1" "$2" |
+    sort -g -r | awk -F'\t' 'BEGIN { print "written figures moved, batch1 -> session1 (relative change):" }
+      $2 == "none" { print "  none: every written figure equal"; next }
+      { printf "  %-44s %14s -> %-14s %s\n", $2, $3, $4, $1 }'
+}
+compare_figures "$(figs batch1)" "$(figs session1)"

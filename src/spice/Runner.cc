@@ -95,16 +95,23 @@ std::string retryText(const std::string &analysis) {
   std::vector<std::string> w;
   for (std::string t; in >> t;)
     w.push_back(t);
+  // Only plain numbers (as NOTCH writes them) are moved: "20n" is left be.
+  auto plain = [](const std::string &t, double &v) {
+    char *end = nullptr;
+    v = std::strtod(t.c_str(), &end);
+    return end == t.c_str() + t.size() && !t.empty() && std::isfinite(v);
+  };
   double stop, step;
-  if (w.size() < 3 || lowerCase(w[0]) != "tran" || !parseNumber(w[2], stop))
+  if (w.size() < 3 || lowerCase(w[0]) != "tran" || !plain(w[2], stop))
     return "";
-  double later = w.size() >= 5 && parseNumber(w[4], step) && step > 0 ? stop + step / 3
-                                                                      : stop * (1 + 1e-6);
-  std::string again = "tran " + w[1] + " " + deck::paramValue(later);
-  for (size_t i = 3; i < w.size(); ++i)
-    again += " " + w[i];
-  return "if $sim_status = 1\necho NOTCH_RETRY " + deck::paramValue(stop) + "\n" + again +
-         "\nend\n";
+  bool hasStep = w.size() >= 5 && plain(w[4], step) && step > 0;
+  if (hasStep)
+    w[4] = deck::paramValue(step * (1 - 1.0 / 64));
+  w[2] = deck::paramValue(hasStep ? stop + step / 3 : stop * (1 + 1e-6));
+  std::string again;
+  for (auto &t : w)
+    again += (again.empty() ? "" : " ") + t;
+  return "if $sim_status = 1\necho NOTCH_RETRY\n" + again + "\nend\n";
 }
 
 std::string pointBody(const deck::DeckTemplate &deck, const Point &point,
@@ -244,26 +251,20 @@ struct PointLog {
   std::vector<std::string> lines; // every error line it owns (until a retry)
 };
 
-// "Timestep too small; time = T" with T the stop time to the six digits
-// ngspice prints, or the "aborted" line after it.
-bool givesUpAtStop(const std::string &line, double stop) {
-  static const std::regex re(R"(imestep too small; time = ([0-9.eE+-]+))");
-  std::smatch m;
-  if (line.find("simulation(s) aborted") != std::string::npos)
-    return true;
-  if (!std::regex_search(line, m, re))
-    return false;
-  double t = std::strtod(std::string(m[1]).c_str(), nullptr);
-  return std::abs(t - stop) <= 1e-5 * stop;
+// "Timestep too small", or the "aborted" line after it.
+bool givesUp(const std::string &line) {
+  return line.find("imestep too small") != std::string::npos ||
+         line.find("simulation(s) aborted") != std::string::npos;
 }
 
-// `NOTCH_RETRY T` (retryText): the transient gave up and runs again with a
-// later stop time. It clears the point's errors when all of them say it gave
-// up on its last step at T -- ngspice does that when its steps land an ulp
-// short of the stop time -- and leaves any other error standing.
-void retried(PointLog &p, double stop) {
+// `NOTCH_RETRY` (retryText): the transient gave up and runs again on a
+// shifted step grid. It clears the point's errors when all of them are that
+// give-up -- ngspice gives up when its steps land an ulp short of a
+// breakpoint or the stop time -- and leaves any other error standing; the
+// second run's errors count as any.
+void retried(PointLog &p) {
   for (auto &l : p.lines)
-    if (!givesUpAtStop(l, stop))
+    if (!givesUp(l))
       return;
   p.error.clear();
   p.lines.clear();
@@ -330,10 +331,8 @@ std::vector<PointResult> parseBatchLog(const std::string &logText, const std::st
       owner = i;
       continue;
     }
-    if (line.rfind("NOTCH_RETRY ", 0) == 0 && cur >= 0) {
-      double stop;
-      if (parseNumber(line.substr(12), stop))
-        retried(pts[cur], stop);
+    if (line == "NOTCH_RETRY" && cur >= 0) {
+      retried(pts[cur]);
       continue;
     }
     if (isSimulatorError(line)) {

@@ -109,9 +109,9 @@ private:
 // a point's section makes that point an error; so does such a line before
 // the first section, for every point; what ngspice prints after a point's
 // NOTCH_DONE belongs to that point. A failed measure is a missing value (an
-// error only for a required one). A transient that gave up on its last
-// step, at its stop time, and ran again (NOTCH_RETRY, retryText) is judged by
-// the second run.
+// error only for a required one). A transient that gave up ("timestep too
+// small") and ran again (NOTCH_RETRY, retryText) is judged by the second run;
+// any other error stands.
 // The value of a `.meas` card NAME is read from its echo card NAME_full
 // (deck::echoCards), printed at full precision; a `*@value` from `print`.
 struct BatchLogSpec {
@@ -128,10 +128,11 @@ std::vector<PointResult> parseBatchLog(const std::string &logText, const std::st
 // an analysis it gave up on.
 bool isSimulatorError(const std::string &line);
 
-// After a transient: when it gave up ($sim_status 1), `echo NOTCH_RETRY
-// <stop>` and the same transient to a third of a maximum step later (ngspice
-// gives up when its steps land an ulp short of the stop time; a later stop
-// time misses that). Empty for other analyses.
+// After a transient: when it gave up ($sim_status 1), `echo NOTCH_RETRY` and
+// the same transient with the maximum step 1/64 shorter and the stop time a
+// third of a step later. ngspice gives up when its steps land an ulp short of
+// a breakpoint or of the stop time (it tries a last step of ~1e-24 s); a
+// shifted step grid misses that. Empty for other analyses.
 std::string retryText(const std::string &analysis);
 
 // A point's control commands: alterparam for every parameter, reset, the

@@ -225,32 +225,33 @@ TEST(Runner, FailedMeasuresAreOutcomesOrErrors) {
   EXPECT_NE(r[1].error.find("SPICE-3"), std::string::npos) << r[1].error;
 }
 
-// A transient that gives up is an error; one that gave up on its last step
-// at its stop time and ran again (NOTCH_RETRY) is judged by the second run,
-// and a retry clears nothing else.
-TEST(Runner, TimestepTooSmallAtTheStopIsRetried) {
-  const std::string atStop =
-      "doAnalyses: TRAN:  Timestep too small; time = 4e-09, timestep = 1.25e-24: trouble\n"
+// A transient that gives up is an error; one that gave up and ran again
+// (NOTCH_RETRY) is judged by the second run, and a retry clears no other
+// error.
+TEST(Runner, TimestepTooSmallIsRetried) {
+  const std::string givesUp =
+      "doAnalyses: TRAN:  Timestep too small; time = 2.1e-09, timestep = 1.25e-24: trouble\n"
       "tran simulation(s) aborted\n";
-  const std::string early =
-      "doAnalyses: TRAN:  Timestep too small; time = 3.9e-09, timestep = 1.25e-24: trouble\n"
-      "tran simulation(s) aborted\n";
-  auto r = parse3(point(0, atStop + "NOTCH_RETRY 4.0000000000000001e-09\n") +
-                  point(1, atStop) + point(2, early + "NOTCH_RETRY 4e-09\n"));
+  const std::string other = "Error: no such vector x\n";
+  auto r = parse3(point(0, givesUp + "NOTCH_RETRY\n") + point(1, givesUp) +
+                  point(2, other + givesUp + "NOTCH_RETRY\n"));
   EXPECT_TRUE(r[0].ok) << r[0].error;
   EXPECT_FALSE(r[1].ok);
-  EXPECT_NE(r[1].error.find("4e-09"), std::string::npos) << r[1].error;
+  EXPECT_NE(r[1].error.find("2.1e-09"), std::string::npos) << r[1].error;
   EXPECT_FALSE(r[2].ok);
-  EXPECT_NE(r[2].error.find("3.9e-09"), std::string::npos) << r[2].error;
+  EXPECT_NE(r[2].error.find("no such vector"), std::string::npos) << r[2].error;
   // A retry that gives up again fails.
-  r = parse3(point(0, atStop + "NOTCH_RETRY 4e-09\n" + atStop) + point(1, "") + point(2, ""));
+  r = parse3(point(0, givesUp + "NOTCH_RETRY\n" + givesUp) + point(1, "") + point(2, ""));
   EXPECT_FALSE(r[0].ok);
 }
 
-TEST(Runner, RetryRunsTheTransientAThirdOfAStepLater) {
+TEST(Runner, RetryShiftsTheStepGrid) {
   EXPECT_EQ(spice::retryText("tran 1e-12 4e-09 0 3e-12"),
-            "if $sim_status = 1\necho NOTCH_RETRY 4.0000000000000002e-09\n"
-            "tran 1e-12 4.0010000000000006e-09 0 3e-12\nend\n");
+            "if $sim_status = 1\necho NOTCH_RETRY\n"
+            "tran 1e-12 4.0010000000000006e-09 0 2.9531250000000003e-12\nend\n");
+  EXPECT_EQ(spice::retryText("tran 1p 2e-08"),
+            "if $sim_status = 1\necho NOTCH_RETRY\ntran 1p 2.000002e-08\nend\n");
+  EXPECT_EQ(spice::retryText("tran 1p 20n"), ""); // not a number NOTCH wrote
   EXPECT_EQ(spice::retryText("dc vf0 0 1.8 1m"), "");
   EXPECT_EQ(spice::retryText("ac lin 1 1e6 1e6"), "");
 }

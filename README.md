@@ -147,13 +147,16 @@ param='NAME'`, which ngspice prints with `NGSPICE_MEAS_PRECISION=16` (17
 significant digits; control-mode `meas` keeps 7). A unit test moves an input
 edge by 0.1 fs and sees the measured delay move by 0.1 fs.
 
-*A transient that gives up on its last step:* when ngspice's steps land an
-ulp short of the stop time it tries a last step of ~1e-24 s and aborts
+*A transient that gives up:* when ngspice's steps land an ulp short of a
+breakpoint or of the stop time it tries a step of ~1e-24 s and aborts
 ("timestep too small"), and an aborted analysis evaluates no `.meas` card.
-Each transient is followed by `if $sim_status = 1` -> `echo NOTCH_RETRY
-<stop>` and the same transient to a third of a maximum step later; the first
-run's errors are cleared only if every one of them is that give-up at the
-stop time. The deck file holds the same lines, so a rerun alone agrees.
+Which points do so follows how a deck's breakpoints fall on its step grid
+(CI's sample meets a few; the full constraint grids many). Each transient is
+followed by `if $sim_status = 1` -> `echo NOTCH_RETRY` and the same transient
+with the maximum step 1/64 shorter and the stop time a third of a step later;
+the first run's errors are cleared only if every one of them is that give-up,
+and the second run is judged as any. The deck file holds the same lines, so a
+rerun alone agrees.
 
 Limits are counts: one thread per ngspice (`set num_threads=1`,
 `OMP_NUM_THREADS=1`), Newton iterations pinned (`itl1`, `itl2`, `itl4`), no
@@ -240,11 +243,13 @@ after a number of rounds, ngspice's Newton iterations are pinned by count
 (`itl1`, `itl2`, `itl4`), and wall time is reported, never gated.
 
 Measured on this project's machine (`.ci/run` on a clean clone with an
-empty HOME): 6.7 minutes on 8 cores, 21.2 on 2 (`taskset -c 0,1`, with the
+empty HOME): CI8_MIN minutes on 8 cores, 20.3 on 2 (`taskset -c 0,1`, with the
 full `make` running on the other six); both write the same tables, findings
 and figures, byte for byte. The runner benchmark (`make bench`, 8 workers,
-`reports/bench_runner.txt`): 188 ngspice processes, 1,823 CPU-s, analysis/CPU
-0.389 and 324 s wall with the batch runner; 14 processes, 850 CPU-s,
-analysis/CPU 0.857 and 122 s wall with sessions, every written figure equal.
-The full `make` (3x3 constraint grids, both views side by side) took 23.7
-minutes on 6 cores (`taskset -c 2-7`, beside that 2-core CI); it was 31.0.
+two rounds, `reports/bench_runner.txt`): the batch runner took 188 ngspice
+processes, 991 points and 2,040 / 1,922 CPU-s (analysis/CPU 0.37 / 0.39,
+399 / 350 s wall); sessions took 12 processes, 675 points and 579 / 652 CPU-s
+(analysis/CPU 0.82, 94 / 106 s wall): median session/batch CPU 0.31, wall 0.27.
+The full `make` (3x3 constraint grids, both views side by side, 1,627 points
+a view, 104 of the 3,254 run again after giving up) took 20.7 minutes on 6 cores
+(`taskset -c 2-7`, beside that 2-core CI); it was 31.0.

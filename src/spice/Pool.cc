@@ -67,13 +67,12 @@ std::vector<PoolResult> Pool::run(const PoolDeck &deck, const std::vector<PoolTa
   return std::move(job.results);
 }
 
-bool Pool::pick(const std::vector<Live> &live, Item &item, bool &fresh) {
+bool Pool::pick(const std::vector<Live> &live, Item &item) {
   auto keyOf = [](const Item &i) -> const std::string & { return i.job->deck->key; };
   for (auto q = queue_.begin(); q != queue_.end(); ++q)
     if (std::any_of(live.begin(), live.end(), [&](const Live &l) { return l.key == keyOf(*q); })) {
       item = *q;
       queue_.erase(q);
-      fresh = false;
       return true;
     }
   std::map<std::string, int> waiting;
@@ -83,22 +82,25 @@ bool Pool::pick(const std::vector<Live> &live, Item &item, bool &fresh) {
     const std::string &key = keyOf(*q);
     int allowed = std::max(1, (waiting[key] + opt_.pointsPerLoad - 1) / opt_.pointsPerLoad);
     if (sessions_[key] < allowed) {
-      ++sessions_[key];
+      ++sessions_[key]; // the session execute() starts for it
       item = *q;
       queue_.erase(q);
-      fresh = true;
       return true;
     }
   }
   return false;
 }
 
-void Pool::release(std::vector<Live> &live, std::vector<Live>::iterator it) {
+void Pool::uncount(const std::string &key) {
   {
     std::lock_guard<std::mutex> lk(m_);
-    --sessions_[it->key];
+    --sessions_[key];
   }
-  cv_.notify_all();
+  cv_.notify_all(); // a waiting worker may start one now
+}
+
+void Pool::release(std::vector<Live> &live, std::vector<Live>::iterator it) {
+  uncount(it->key);
   live.erase(it);
 }
 
@@ -109,8 +111,7 @@ void Pool::work(int index) {
     Item item{};
     {
       std::unique_lock<std::mutex> lk(m_);
-      bool fresh = false;
-      while (!pick(live, item, fresh)) {
+      while (!pick(live, item)) {
         if (stop_ && queue_.empty())
           return;
         cv_.wait(lk); // new points, or a session quit elsewhere
@@ -171,11 +172,7 @@ PoolResult Pool::execute(const Item &item, std::vector<Live> &live, int worker,
       live.push_back({deck.key, std::make_unique<Session>(dir, "session.sp", deck.setup,
                                                           opt_.session)});
     } catch (const std::exception &e) {
-      {
-        std::lock_guard<std::mutex> lk(m_);
-        --sessions_[deck.key]; // counted when the point was picked
-      }
-      cv_.notify_all();
+      uncount(deck.key); // counted when the point was picked
       out.result.error = std::string("SPICE-11 worker ") + std::to_string(worker) + " in " +
                          dir + ": " + e.what();
       return out;

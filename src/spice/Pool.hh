@@ -76,9 +76,11 @@ private:
   };
   struct Live;
   void work(int index);
-  // Under m_: the next item this worker may take (sets `fresh` when it
-  // needs a new session, which is then counted), or false.
-  bool pick(const std::vector<Live> &live, Item &item, bool &fresh);
+  // Under m_: the next item this worker may take, or false. A point that
+  // needs a new session counts that session in sessions_ at once.
+  bool pick(const std::vector<Live> &live, Item &item);
+  // One session of `key` fewer in sessions_.
+  void uncount(const std::string &key);
   // Quits one of this worker's sessions and uncounts it.
   void release(std::vector<Live> &live, std::vector<Live>::iterator it);
   PoolResult execute(const Item &item, std::vector<Live> &live, int worker, uint64_t &clock);

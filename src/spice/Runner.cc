@@ -36,10 +36,11 @@ static std::string readAll(const std::string &path) {
   return ss.str();
 }
 
+// A whole token that is a finite number ("1.5e-09"; not "20n", not "failed").
 static bool parseNumber(const std::string &s, double &v) {
   char *end = nullptr;
   v = std::strtod(s.c_str(), &end);
-  return end != s.c_str() && std::isfinite(v);
+  return !s.empty() && end == s.c_str() + s.size() && std::isfinite(v);
 }
 
 static std::string lowerCase(std::string s) {
@@ -96,15 +97,10 @@ std::string retryText(const std::string &analysis) {
   for (std::string t; in >> t;)
     w.push_back(t);
   // Only plain numbers (as NOTCH writes them) are moved: "20n" is left be.
-  auto plain = [](const std::string &t, double &v) {
-    char *end = nullptr;
-    v = std::strtod(t.c_str(), &end);
-    return end == t.c_str() + t.size() && !t.empty() && std::isfinite(v);
-  };
   double stop, step;
-  if (w.size() < 3 || lowerCase(w[0]) != "tran" || !plain(w[2], stop))
+  if (w.size() < 3 || lowerCase(w[0]) != "tran" || !parseNumber(w[2], stop))
     return "";
-  bool hasStep = w.size() >= 5 && plain(w[4], step) && step > 0;
+  bool hasStep = w.size() >= 5 && parseNumber(w[4], step) && step > 0;
   if (hasStep)
     w[4] = deck::paramValue(step * (1 - 1.0 / 64));
   w[2] = deck::paramValue(hasStep ? stop + step / 3 : stop * (1 + 1e-6));
@@ -166,14 +162,13 @@ std::string Runner::singleDeck(const deck::DeckTemplate &deck,
          wrapPoint(0, pointBody(deck, point, "", opt_.saveVectors)) + "quit\n.endc\n.end\n";
 }
 
-std::string Runner::keyFor(const deck::DeckTemplate &deck,
-                           const Point &point) const {
-  std::string key = singleDeck(deck, point);
+std::string Runner::inputsKey(const deck::DeckTemplate &deck) const {
+  std::string key;
   for (auto &f : includedFiles(deck.netlist))
     key += "\n" + f + " " + (fs::exists(f) ? deck::fileHash(f) : "missing");
   for (auto &v : opt_.saveVectors)
     key += "\nsave " + v;
-  return deck::contentHash(key);
+  return key;
 }
 
 bool Runner::loadCached(const std::string &hash, PointResult &r) const {
@@ -233,7 +228,6 @@ bool isSimulatorError(const std::string &line) {
           line.find("simulation(s) aborted") != std::string::npos ||
           line.find("imestep too small") != std::string::npos);
 }
-
 
 namespace {
 
@@ -491,6 +485,9 @@ struct Progress {
   std::string label;
   size_t total = 0, cached = 0, done = 0, failed = 0, sessions = 0;
   size_t nextLine = 0;
+  Progress(const RunnerOptions &opt, size_t points, size_t toRun)
+      : label(opt.label.empty() ? opt.workDir : opt.label), total(toRun),
+        cached(points - toRun) {}
   void point(bool ok, size_t sessionsStarted, const std::string &error) {
     ++done;
     sessions += sessionsStarted;
@@ -529,7 +526,9 @@ std::string Runner::vectorTmp(const std::string &hash) const {
   return opt_.saveVectors.empty() ? "" : opt_.cacheDir + "/" + hash + ".vec.tmp";
 }
 
-void Runner::settle(PointResult &r, const std::string &where) const {
+void Runner::settle(PointResult &r, PointResult got, const std::string &where) const {
+  got.hash = r.hash; // the cache key the lookup made
+  r = std::move(got);
   if (!opt_.saveVectors.empty() && r.ok) {
     std::string tmp = vectorTmp(r.hash);
     r.vectorFile = opt_.cacheDir + "/" + r.hash + ".vec";
@@ -548,6 +547,9 @@ std::vector<PointResult> Runner::run(const deck::DeckTemplate &deck,
                                      const std::vector<Point> &points) {
   std::vector<PointResult> results(points.size());
   std::vector<size_t> todo;
+  // A point's cache key: the hash of its single deck and of what that deck
+  // reads (the included files' contents, the vectors it saves).
+  const std::string inputs = inputsKey(deck);
   for (size_t i = 0; i < points.size(); ++i) {
     std::string bad = undefinedParams(deck, points[i]);
     if (!bad.empty()) {
@@ -555,14 +557,15 @@ std::vector<PointResult> Runner::run(const deck::DeckTemplate &deck,
                          ", which " + deck.path + " does not define with .param";
       continue;
     }
-    std::string h = keyFor(deck, points[i]);
+    std::string text = singleDeck(deck, points[i]);
+    std::string h = deck::contentHash(text + inputs);
     if (loadCached(h, results[i])) {
       ++stats_.pointsCached;
       continue;
     }
     results[i].hash = h;
     // Every point is a deck file of its own, beside its cached result.
-    report::writeFileAtomic(opt_.cacheDir + "/" + h + ".sp", singleDeck(deck, points[i]));
+    report::writeFileAtomic(opt_.cacheDir + "/" + h + ".sp", text);
     todo.push_back(i);
   }
   if (!todo.empty() && !fs::exists(opt_.cacheDir + "/.spiceinit"))
@@ -578,10 +581,7 @@ std::vector<PointResult> Runner::run(const deck::DeckTemplate &deck,
 
 void Runner::runPooled(const deck::DeckTemplate &deck, const std::vector<Point> &points,
                        const std::vector<size_t> &todo, std::vector<PointResult> &results) {
-  Progress prog;
-  prog.label = opt_.label.empty() ? opt_.workDir : opt_.label;
-  prog.total = todo.size();
-  prog.cached = points.size() - todo.size();
+  Progress prog(opt_, points.size(), todo.size());
   if (todo.empty()) {
     prog.line();
     return;
@@ -604,10 +604,7 @@ void Runner::runPooled(const deck::DeckTemplate &deck, const std::vector<Point> 
   // finishes, so an interrupted run loses no finished point.
   Pool::Done done = [&](size_t k, const PoolResult &pr) {
     PointResult &r = results[todo[k]];
-    std::string hash = r.hash;
-    r = pr.result;
-    r.hash = hash;
-    settle(r, deck.path + " point " + std::to_string(todo[k]));
+    settle(r, pr.result, deck.path + " point " + std::to_string(todo[k]));
     prog.point(r.ok, pr.startedSession ? 1 : 0, "point " + std::to_string(todo[k]) + ": " + r.error);
   };
   auto out = opt_.pool->run(pd, tasks, done);
@@ -648,18 +645,12 @@ void Runner::runBatches(const deck::DeckTemplate &deck, const std::vector<Point>
     threads.emplace_back([&b, this] { runBatch(b, opt_); });
   for (auto &t : threads)
     t.join();
-  Progress prog;
-  prog.label = opt_.label.empty() ? opt_.workDir : opt_.label;
-  prog.total = todo.size();
-  prog.cached = points.size() - todo.size();
+  Progress prog(opt_, points.size(), todo.size());
   prog.nextLine = todo.size(); // one line, at the end: a batch reports when it ends
   for (auto &b : batches) {
     for (size_t k = 0; k < b.points.size(); ++k) {
       PointResult &r = results[b.points[k]];
-      std::string hash = r.hash;
-      r = b.parsed[k];
-      r.hash = hash;
-      settle(r, b.dir + "/batch.log");
+      settle(r, b.parsed[k], b.dir + "/batch.log");
       prog.point(r.ok, k == 0 ? 1 : 0, "point " + std::to_string(b.points[k]) + ": " + r.error);
     }
     stats_.analysisSeconds += b.analysis;

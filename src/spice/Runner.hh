@@ -86,16 +86,19 @@ public:
   const RunStats &stats() const { return stats_; }
 
 private:
-  std::string keyFor(const deck::DeckTemplate &deck, const Point &point) const;
+  // What a point's deck reads besides its text: included files' hashes and
+  // the vectors it saves (part of every point's cache key).
+  std::string inputsKey(const deck::DeckTemplate &deck) const;
   bool loadCached(const std::string &hash, PointResult &r) const;
   void storeCached(const PointResult &r) const;
   void runBatches(const deck::DeckTemplate &deck, const std::vector<Point> &points,
                   const std::vector<size_t> &todo, std::vector<PointResult> &results);
   void runPooled(const deck::DeckTemplate &deck, const std::vector<Point> &points,
                  const std::vector<size_t> &todo, std::vector<PointResult> &results);
-  // Vectors moved into the cache and the result stored (unless the failure
-  // says nothing about the point).
-  void settle(PointResult &r, const std::string &where) const;
+  // `got` into its slot `r` (keeping r's cache key), its vectors moved into
+  // the cache and the result stored (unless the failure says nothing about
+  // the point).
+  void settle(PointResult &r, PointResult got, const std::string &where) const;
   std::string vectorTmp(const std::string &hash) const;
   RunnerOptions opt_;
   RunStats stats_;

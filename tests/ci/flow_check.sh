@@ -26,11 +26,10 @@ mkdir -p "$log_dir"
 t0=$(date +%s)
 
 # 1. Models written afresh: one file per cell, corner and kind, then merged.
-#    The two views run side by side (make -j2), each with half the workers.
-view_jobs=$(( jobs > 1 ? jobs / 2 : 1 ))
+#    The two views run side by side (make -j2), each with the Makefile's
+#    JOBS: the cores shared among them.
 check characterize make --no-print-directory -j2 libs CELLS="$SAMPLE_CELLS" \
-  CORNERS="$SAMPLE_CORNERS" CONSTRAINT_GRID=first OUT="$out" RUN="$run" CACHE="$run/cache" \
-  JOBS="$view_jobs"
+  CORNERS="$SAMPLE_CORNERS" CONSTRAINT_GRID=first OUT="$out" RUN="$run" CACHE="$run/cache"
 libs=$(ls "$out"/cells/*.lib "$out"/notch_*.lib 2>/dev/null)
 merged=$(ls "$out"/notch_*.lib 2>/dev/null)
 

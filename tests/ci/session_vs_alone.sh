@@ -2,6 +2,8 @@
 # A point run in a persistent ngspice session must give what its own deck
 # file gives run alone in `ngspice -b`, within 1e-9 relative; the same deck
 # with one parameter (Q's load) moved by one part in a million must not.
+# The comparison is also shown failing just past 1e-9 and passing just
+# inside it, on both sides.
 # Usage: session_vs_alone.sh CACHE_DIR
 # Takes the first capture point of the cache (a result holding tcq), runs its
 # deck <hash>.sp alone, and compares every value of <hash>.meas with the
@@ -45,4 +47,13 @@ compare alone || { echo "FAIL: the deck run alone differs from its session run";
 if compare moved; then
   echo "FAIL: a load moved by 1e-6 is not told apart at 1e-9 (the check cannot fail)"; exit 1
 fi
-echo "session equals alone; a moved parameter is caught"
+# The comparison at its bound, on both sides: every session value scaled by
+# 1 -+ 1.01e-9 must fail, by 1 -+ 0.99e-9 must pass.
+for f in 1.00000000101 0.99999999899 1.00000000099 0.99999999901; do
+  awk -v f=$f '$1 == "value" { printf "%s_full = %.17g\n", $2, $3 * f }' "$meas" > "$work/at_$f.log"
+  case $f in 1.00000000101|0.99999999899) want=fail ;; *) want=pass ;; esac
+  if compare at_$f >/dev/null; then got=pass; else got=fail; fi
+  echo "bound case: values x $f: $got (must $want)"
+  [ $got = $want ] || { echo "FAIL: the 1e-9 comparison is not at its bound"; exit 1; }
+done
+echo "session equals alone; a moved parameter is caught; the bound holds on both sides"

@@ -243,7 +243,7 @@ after a number of rounds, ngspice's Newton iterations are pinned by count
 (`itl1`, `itl2`, `itl4`), and wall time is reported, never gated.
 
 Measured on this project's machine (`.ci/run` on a clean clone with an
-empty HOME): 6.3 minutes on 8 cores, 20.3 on 2 (`taskset -c 0,1`, with the
+empty HOME): 6.0 minutes on 8 cores, 20.3 on 2 (`taskset -c 0,1`, with the
 full `make` running on the other six); both write the same tables, findings
 and figures, byte for byte. The runner benchmark (`make bench`, 8 workers,
 two rounds, `reports/bench_runner.txt`): the batch runner took 188 ngspice

@@ -44,7 +44,7 @@ cellfile = $(OUT)/cells/$(LIBRARY)__$(1)__$(2)__$(3)
 $(OUT)/cells/$(LIBRARY)__%.lib: build
 	@set -e; stem=$*; cell=$${stem%%__*}; rest=$${stem#*__}; corner=$${rest%%__*}; kind=$${rest#*__}; \
 	net=""; if [ "$$kind" = extracted ]; then \
-	  $(MAKE) --no-print-directory $(RUN)/extracted/$(LIBRARY)__$$cell.ext.spice; \
+	  $(MAKE) --no-print-directory $(RUN)/extracted/$(LIBRARY)__$$cell.ext.spice RC_CORNER=$$corner; \
 	  $(MAKE) --no-print-directory lvs-$$cell; \
 	  net="--netlist $(RUN)/extracted/$(LIBRARY)__$$cell.ext.spice"; fi; \
 	$(NOTCH) char --cell $$cell --corner $$corner --kind $$kind $$net --jobs $(JOBS) \

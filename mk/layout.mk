@@ -10,10 +10,15 @@ PDK         ?= sky130A
 EXTRACT_LVS := $(NOTCH_TOP)/scripts/extract_lvs.sh
 LAYOUT_LIB  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 
-# Magic run depends on the kit layout and our scripts.
+# The PVT corner whose RC corner (extraction style, cells/rc_corners.tsv)
+# the extraction takes; empty: the script's default, the first of
+# cells/corners.txt. The style used is recorded beside the netlist.
+RC_CORNER   ?=
+
+# Magic run depends on the kit layout, our scripts and the RC table.
 $(RUN)/extracted/sky130_fd_sc_hd__%.ext.spice: $(LAYOUT_LIB)/mag/sky130_fd_sc_hd__%.mag \
-		$(EXTRACT_LVS) $(NOTCH_TOP)/tcl/extract.tcl
-	$(EXTRACT_LVS) extract $* $(RUN)/extracted
+		$(EXTRACT_LVS) $(NOTCH_TOP)/tcl/extract.tcl $(NOTCH_TOP)/cells/rc_corners.tsv
+	$(EXTRACT_LVS) extract $* $(RUN)/extracted $(RC_CORNER)
 
 # LVS is a check, not a product: always re-run (cheap, < 1 s).
 lvs-%: $(RUN)/extracted/sky130_fd_sc_hd__%.ext.spice

@@ -2,17 +2,20 @@
 # NOTCH: layout -> extracted SPICE (Magic) -> LVS (Netgen) for sky130_fd_sc_hd cells.
 #
 # Usage:
-#   scripts/extract_lvs.sh extract <cell> <outdir>
+#   scripts/extract_lvs.sh extract <cell> <outdir> [<corner>]
 #       Magic batch extraction of $PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/mag/
 #       sky130_fd_sc_hd__<cell>.mag with parasitic caps, writing
-#       <outdir>/sky130_fd_sc_hd__<cell>.ext.spice (ports in the kit's order).
+#       <outdir>/sky130_fd_sc_hd__<cell>.ext.spice (ports in the kit's order),
+#       in the extraction style (RC corner) cells/rc_corners.tsv gives the PVT
+#       <corner> (default: the first of cells/corners.txt); the style Magic
+#       reports back goes to <outdir>/sky130_fd_sc_hd__<cell>.ext.style.tsv.
 #   scripts/extract_lvs.sh lvs <cell> <outdir> [<netlist> [<kind>]]
 #       Netgen LVS of <netlist> (default: the extracted netlist above, made if
 #       missing) against the kit CDL. Prints one line
 #         LVS <cell> <kind>: match                      (exit 0)
 #         LVS <cell> <kind>: MISMATCH (see <report>)    (exit 1)
 #       <kind> defaults to "extracted". Report: <outdir>/lvs/<cell>.<kind>.rpt
-#   scripts/extract_lvs.sh all <cell> <outdir>      extract, then lvs
+#   scripts/extract_lvs.sh all <cell> <outdir> [<corner>]   extract, then lvs
 #
 # <cell> may be given as dfxtp_1 or sky130_fd_sc_hd__dfxtp_1.
 # Needs magic, netgen on PATH; PDK_ROOT and PDK in the environment (sky130A).
@@ -35,6 +38,7 @@ MAGICRC=$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc
 NETGEN_SETUP=$PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl
 KIT_SPICE=$LIBREF/spice/$LIB.spice
 KIT_CDL=$LIBREF/cdl/$LIB.cdl
+RC_TABLE=${NOTCH_RC_TABLE:-$top/cells/rc_corners.tsv}
 
 die() { echo "extract_lvs: $*" >&2; exit 2; }
 
@@ -50,18 +54,28 @@ kit_ports() {
         s=$3; for(i=4;i<=NF;i++) s=s" "$i; print s; exit }' "$KIT_SPICE"
 }
 
+# The extraction style of PVT corner $1: its one row in the RC table.
+rc_style() {
+    awk -F'\t' -v c="$1" '/^#/ || !NF { next } !h { h = 1; next }
+        $1 == c { print $2; n++ } END { exit n == 1 ? 0 : 1 }' "$RC_TABLE"
+}
+
 do_extract() {
-    local mag=$LIBREF/mag/$full.mag
+    local corner=${1:-$(grep -v '^#' "$top/cells/corners.txt" | head -1)}
+    local mag=$LIBREF/mag/$full.mag style
     local net=$out/$full.ext.spice raw=$out/$full.ext.spice.raw log=$out/$full.magic.log
     [ -f "$mag" ] || die "no layout $mag"
-    rm -f "$net" "$raw"
+    style=$(rc_style "$corner") || die "corner '$corner' has not one row in $RC_TABLE"
+    rm -f "$net" "$raw" "$out/$full.ext.style.tsv"
     local t0=$SECONDS
     # Magic writes <cell>.ext and the netlist; run inside <outdir> so that any
     # stray file lands there, never in the kit or the repo.
     ( cd "$out" && NOTCH_MAG=$mag NOTCH_CELL=$full NOTCH_OUT=$out \
+        NOTCH_EXTRACT_STYLE=$style NOTCH_CORNER=$corner \
         magic -dnull -noconsole -rcfile "$MAGICRC" "$top/tcl/extract.tcl" \
         </dev/null >"$log" 2>&1 ) || true
-    if grep -q 'NOTCH extract.tcl ERROR' "$log" || [ ! -s "$out/$full.ext.spice" ]; then
+    if grep -q 'NOTCH extract.tcl ERROR' "$log" || [ ! -s "$out/$full.ext.spice" ] \
+       || [ ! -s "$out/$full.ext.style.tsv" ]; then
         tail -20 "$log" >&2; die "magic extraction of $full failed (log $log)"
     fi
     mv "$out/$full.ext.spice" "$raw"
@@ -90,7 +104,7 @@ do_extract() {
     mv "$net.tmp" "$net"
     local ndev ncap
     ndev=$(grep -c '^X' "$net" || true); ncap=$(grep -c '^C' "$net" || true)
-    echo "EXTRACT $cell: $ndev devices, $ncap caps -> $net ($((SECONDS-t0))s)"
+    echo "EXTRACT $cell: $ndev devices, $ncap caps, style $style for $corner -> $net ($((SECONDS-t0))s)"
 }
 
 # Schematic for LVS: the <full> subckt of the kit CDL with continuation lines
@@ -152,8 +166,8 @@ do_lvs() {
 }
 
 case $mode in
-    extract) do_extract ;;
+    extract) do_extract "${4:-}" ;;
     lvs)     do_lvs "${4:-}" "${5:-extracted}" ;;
-    all)     do_extract; do_lvs ;;
+    all)     do_extract "${4:-}"; do_lvs ;;
     *)       die "unknown mode $mode (extract|lvs|all)" ;;
 esac

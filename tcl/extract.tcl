@@ -4,12 +4,18 @@
 # Inputs (environment): NOTCH_MAG  = path of the kit's .mag file (read in place, not copied)
 #                       NOTCH_CELL = full cell name (sky130_fd_sc_hd__<cell>)
 #                       NOTCH_OUT  = output folder (gets <cell>.ext and the raw <cell>.ext.spice)
+#                       NOTCH_EXTRACT_STYLE = Magic extraction style (the RC corner) of
+#                                    NOTCH_CORNER, from cells/rc_corners.tsv
+# Writes <cell>.ext.style.tsv beside the netlist: the corner and the style
+# Magic reports back after it was set (held to the table by `notch spec rc`).
 # Units: ext2spice lvs turns "scale" off, so W/L are written as plain numbers in
 # microns (w=0.42 l=0.15), AS/AD in um^2, PS/PD in um: exactly what the decks'
 # ".option scale=1e-6" expects. Capacitors carry an explicit unit suffix (0.12f).
 set mag  $::env(NOTCH_MAG)
 set cell $::env(NOTCH_CELL)
 set out  $::env(NOTCH_OUT)
+set style  $::env(NOTCH_EXTRACT_STYLE)
+set corner $::env(NOTCH_CORNER)
 
 if {[catch {
     drc off
@@ -19,6 +25,12 @@ if {[catch {
         error "loaded [cellname list self], expected $cell"
     }
     select top cell
+    # Magic keeps its old style, with no error, on a name it does not know.
+    extract style $style
+    set used [extract list style]
+    if {$used ne $style} {
+        error "extraction style is '$used' after asking for '$style'"
+    }
     extract path $out
     extract all
     ext2spice lvs
@@ -26,6 +38,11 @@ if {[catch {
     ext2spice cthresh 0
     ext2spice format ngspice
     ext2spice -p $out -o [file join $out $cell.ext.spice]
+    set f [open [file join $out $cell.ext.style.tsv] w]
+    puts $f "# NOTCH: the extraction style Magic reported for this netlist"
+    puts $f "corner\textract_style"
+    puts $f "$corner\t$used"
+    close $f
 } err]} {
     puts stderr "NOTCH extract.tcl ERROR: $err"
     quit -noprompt

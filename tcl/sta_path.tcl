@@ -5,9 +5,14 @@
 # Environment:
 #   STA_LIB        the NOTCH Liberty file (flops link to it alone)
 #   STA_NETLIST    gate netlist (tests/cases/rtl/sync2_gates.v); STA_TOP
-#   STA_CLOCK_TRANSITION  clock transition, ns;  STA_OUTPUT_LOAD  pF
+#   STA_SETTINGS   the path settings: clock_period, clock_transition,
+#                  input_transition, output_load with their units (default:
+#                  tests/ci/path_settings.tsv of this checkout)
 # Prints one line per value: "NOTCH-PATH <name> <value>", times in ns,
-# capacitance in pF (set_cmd_units below); exits 1 on a failed step.
+# capacitance in pF (set_cmd_units below), and what OpenSTA holds after the
+# settings are applied, as it reports them back, in seconds and farads:
+# "NOTCH-PATH-SET <setting>[.<rise|fall>.<min|max>] <value> <s|F>" (held to
+# the settings file by `notch spec path`). Exits 1 on a failed step.
 
 proc env_or {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
@@ -15,33 +20,84 @@ proc env_or {name default} {
 }
 proc fail {msg} { puts "NOTCH-PATH-FAIL: $msg"; exit 1 }
 
+# The settings file's rows as {name value-in-ns-or-pF}; every setting the
+# check applies must be there, and nothing else.
+proc read_settings {path} {
+    set scale {fs 1e-6 ps 1e-3 ns 1 us 1e3 ms 1e6 s 1e9 aF 1e-6 fF 1e-3 pF 1 nF 1e3 F 1e12}
+    set dim {fs time ps time ns time us time ms time s time aF cap fF cap pF cap nF cap F cap}
+    set want {clock_period time clock_transition time input_transition time output_load cap}
+    if {[catch {open $path} f]} { fail "cannot read $path" }
+    set n 0; set header 0; set out [dict create]
+    while {[gets $f line] >= 0} {
+        incr n
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        set cols [split $line "\t"]
+        if {!$header} {
+            if {$cols ne {setting value unit}} { fail "$path line $n: header setting value unit expected" }
+            set header 1; continue
+        }
+        lassign $cols name value unit
+        if {[llength $cols] != 3 || ![string is double -strict $value] || ![dict exists $scale $unit]} {
+            fail "$path line $n: <setting> <number> <unit> expected"
+        }
+        if {![dict exists $want $name] || [dict get $want $name] ne [dict get $dim $unit]} {
+            fail "$path line $n: unknown setting $name or wrong unit $unit"
+        }
+        dict set out $name [expr {$value * [dict get $scale $unit]}]
+    }
+    close $f
+    foreach name [dict keys $want] {
+        if {![dict exists $out $name]} { fail "$path: no setting $name" }
+    }
+    return $out
+}
+
+set here    [file dirname [file normalize [info script]]]
 set lib     [env_or STA_LIB ""]
 set netlist [env_or STA_NETLIST ""]
 set top     [env_or STA_TOP sync2_gates]
-set tclk    [env_or STA_CLOCK_TRANSITION ""]
-set load    [env_or STA_OUTPUT_LOAD ""]
-if {$lib eq "" || $netlist eq "" || $tclk eq "" || $load eq ""} {
-    fail "STA_LIB, STA_NETLIST, STA_CLOCK_TRANSITION and STA_OUTPUT_LOAD must be set"
-}
+set sfile   [env_or STA_SETTINGS [file join $here .. tests ci path_settings.tsv]]
+if {$lib eq "" || $netlist eq ""} { fail "STA_LIB and STA_NETLIST must be set" }
+set s [read_settings $sfile]
+puts "NOTCH-PATH-SETTINGS $sfile"
 if {[catch {read_liberty $lib} r] || $r eq "" || $r == 0} { fail "read_liberty $lib: $r" }
 if {[catch {read_verilog $netlist} r]} { fail "read_verilog $netlist: $r" }
 if {[catch {link_design $top} r] || !$r} { fail "link_design $top: $r" }
 set_cmd_units -time ns -capacitance pF
 
-create_clock -name clk -period 10 [get_ports clk]
-set_clock_transition $tclk [get_clocks clk]
+create_clock -name clk -period [dict get $s clock_period] [get_ports clk]
+set_clock_transition [dict get $s clock_transition] [get_clocks clk]
 set_input_delay 0 -clock clk [get_ports async_in]
-set_input_transition $tclk [get_ports async_in]
+set_input_transition [dict get $s input_transition] [get_ports async_in]
 set_output_delay 0 -clock clk [get_ports sync_out]
-set_load $load [get_ports sync_out]
+set_load [dict get $s output_load] [get_ports sync_out]
 
 # Pin arrival properties need the search run first (OpenSTA 3.1 crashes
 # reading them on a graph that was never timed).
 report_checks -path_delay max -format end
+
+# What OpenSTA holds, in its own units (s, F): the clock's period and
+# transitions, the input port's slew as timed, the output port's load.
+set clk [get_clocks clk]
+set in_vertex [lindex [[sta::get_port_pin [get_ports async_in]] vertices] 0]
+set out_port [get_ports sync_out]
+puts "NOTCH-PATH-SET clock_period [$clk period] s"
+foreach rf {rise fall} {
+    foreach mm {min max} {
+        puts "NOTCH-PATH-SET clock_transition.$rf.$mm [$clk slew $rf $mm] s"
+        puts "NOTCH-PATH-SET input_transition.$rf.$mm [$in_vertex slew $rf $mm] s"
+    }
+}
+foreach mm {min max} {
+    set load($mm) [expr {[sta::port_ext_pin_cap $out_port $mm] + [sta::port_ext_wire_cap $out_port $mm]}]
+    puts "NOTCH-PATH-SET output_load.$mm $load($mm) F"
+}
+
 puts "NOTCH-PATH time_unit 1e-9"
 puts "NOTCH-PATH capacitance_unit 1e-12"
-puts "NOTCH-PATH clock_transition $tclk"
-puts "NOTCH-PATH output_load $load"
+# The stimulus notch path gives ngspice: OpenSTA's own, as reported back.
+puts "NOTCH-PATH clock_transition [sta::time_sta_ui [$clk slew rise max]]"
+puts "NOTCH-PATH output_load [sta::capacitance_sta_ui $load(max)]"
 # d_*: FF1 clock-to-Q into FF2's D pin; q_*: FF2 clock-to-Q into the load.
 foreach {tag pin} {d ff2/D q ff2/Q} {
     set p [get_pins $pin]

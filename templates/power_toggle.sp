@@ -45,4 +45,5 @@ VHOLD {{HOLD}} 0 'hold*{{VDD}}'
 .meas tran i_fall integ i(VVPWR) from={tf0} to={tf1}
 .meas tran ileak_hi avg i(VVPWR) from={trq} to={tr1}
 .meas tran ileak_lo avg i(VVPWR) from={tfq} to={tf1}
+.meas tran qrise find v(q) at={tr1}
 .meas tran qend find v(q) at={tf1}

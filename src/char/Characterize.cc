@@ -1,6 +1,11 @@
 #include "char/Characterize.hh"
 
 #include "char/Fault.hh"
+#include "check/Checks.hh"
+#include "check/ConstraintCheck.hh"
+#include "check/Leakage.hh"
+#include "check/PinCap.hh"
+#include "check/PowerCheck.hh"
 #include "char/Kit.hh"
 #include "char/LibertyBuild.hh"
 #include "char/Metastability.hh"
@@ -9,6 +14,7 @@
 #include "qa/Findings.hh"
 #include "report/AtomicFile.hh"
 #include "report/Histogram.hh"
+#include "report/Units.hh"
 #include "spice/Pool.hh"
 
 #include <chrono>
@@ -72,18 +78,6 @@ CellContext makeContext(const CharOptions &opt, const Kit &kit,
 
 namespace {
 
-// SI scale as the library writes it: 1e-9 "s" -> "ns", 1e-12 "J" -> "pJ".
-std::string unitText(double scale, const std::string &base) {
-  static const std::pair<double, const char *> prefix[] = {
-      {1e-15, "f"}, {1e-12, "p"}, {1e-9, "n"}, {1e-6, "u"}, {1e-3, "m"}, {1, ""}};
-  for (auto &[f, p] : prefix)
-    if (std::abs(scale / f - 1) < 1e-9)
-      return p + base;
-  char b[48];
-  std::snprintf(b, sizeof b, "%g%s", scale, base.c_str());
-  return b;
-}
-
 // What every step adds to: errors, run counts, findings against shipped.
 struct Collect {
   std::vector<std::string> errors;
@@ -107,7 +101,7 @@ void nldmStep(const CellContext &ctx, const CharOptions &opt, CellModel &model, 
     p.pin = "Q";
     p.arc = "CLK->Q rising_edge";
     p.table = name;
-    p.unit = unitText(ctx.shipped->units.time, "s");
+    p.unit = report::unitText(ctx.shipped->units.time, "s");
     auto s = cq.tables.find(name);
     auto rows = qa::compareTables(p, t, s == cq.tables.end() ? nullptr : &s->second,
                                   {opt.kind == "extracted" ? 0.10 : 0.25,
@@ -137,7 +131,7 @@ void constraintStep(const CellContext &ctx, const CharOptions &opt, CellModel &m
       p.pin = "D";
       p.arc = arc.timing_type;
       p.table = name;
-      p.unit = unitText(ctx.shipped->units.time, "s");
+      p.unit = report::unitText(ctx.shipped->units.time, "s");
       auto rows = qa::compareTables(p, t, s, {0.25, ctx.toLibTime(c.floors.time)});
       c.findings.insert(c.findings.end(), rows.begin(), rows.end());
     }
@@ -147,6 +141,8 @@ void powerStep(const CellContext &ctx, const CharOptions &opt, CellModel &model,
   spice::progressLine(ctx.cell + " " + opt.kind + ": hidden power");
   model.power = characterizeHiddenPower(ctx, opt.power);
   c.add(model.power.errors, model.power.stats);
+  check::addPinCapFindings(c.findings, c.proto, model.power.pinCaps, *ctx.shipped,
+                           *ctx.shippedCell, opt.kind == "extracted" ? 0.10 : 0.25);
   const double eUnit = ctx.shipped->units.energy();
   for (auto &arc : model.power.arcs) {
     const liberty::LibertyPin *sp = ctx.shippedCell->pin(arc.pin);
@@ -165,7 +161,7 @@ void powerStep(const CellContext &ctx, const CharOptions &opt, CellModel &model,
       p.pin = arc.pin;
       p.arc = "internal_power when " + arc.when;
       p.table = name;
-      p.unit = unitText(eUnit, "J");
+      p.unit = report::unitText(eUnit, "J");
       auto rows = qa::compareTables(p, t, s, {0.40, c.floors.energy / eUnit});
       for (auto &r : rows)
         if (!shippedWhen)
@@ -193,7 +189,7 @@ MetaResult metaStep(const CellContext &ctx, const CharOptions &opt, Collect &c) 
     f.point = "-";
     f.measured = ctx.toLibTime(e.fit.tau);
     f.hasShipped = false;
-    f.unit = unitText(ctx.shipped->units.time, "s");
+    f.unit = report::unitText(ctx.shipped->units.time, "s");
     char b[256];
     std::snprintf(b, sizeof b,
                   "report: tau(fit) %.2f ps vs tau(latch) %.2f ps (%+.1f %%), TW %.3g ps; "
@@ -237,6 +233,57 @@ std::string metaFigures(const MetaResult &meta) {
     f += figureLine("tw_ps." + e.edge, e.tw * 1e12);
   }
   f += figureLine("tau_rc_ps", meta.op.tauRc * 1e12);
+  f += figureLine("tau_kick_ps", meta.kick.fit.ok ? meta.kick.fit.tau * 1e12 : std::nan(""));
+  return f;
+}
+
+// The independent checks, each of the entries a step wrote: run after the
+// Liberty file is written, on the file read back. One line per check.
+const std::vector<check::CheckEntry> kChecks = {
+    {"setup/hold boundary", "constraint", check::checkConstraints},
+    {"internal_power", "power", check::checkInternalPower},
+    {"pin capacitance", "power", check::checkPinCap},
+    {"leakage per state", "power", check::checkLeakage},
+};
+
+// Runs the checks of the steps that ran, side by side on the shared workers
+// (in turn with the batch runner), merged in the list's order.
+check::CheckResult runChecks(const CellContext &ctx, const CharOptions &opt,
+                             const liberty::LibertyCell &written, const CellModel &model) {
+  std::vector<const check::CheckEntry *> todo;
+  for (auto &e : kChecks)
+    if (opt.steps.count(e.step))
+      todo.push_back(&e);
+  std::vector<check::CheckResult> parts(todo.size());
+  std::vector<std::function<void()>> tasks;
+  for (size_t i = 0; i < todo.size(); ++i)
+    tasks.push_back([&, i] {
+      spice::progressLine(ctx.cell + " " + opt.kind + ": check " + todo[i]->name);
+      parts[i] = todo[i]->run(ctx, written, model, opt);
+    });
+  ctx.sideBySide(tasks);
+  check::CheckResult all;
+  for (auto &p : parts) {
+    all.rows.insert(all.rows.end(), p.rows.begin(), p.rows.end());
+    all.findings.insert(all.findings.end(), p.findings.begin(), p.findings.end());
+    all.errors.insert(all.errors.end(), p.errors.begin(), p.errors.end());
+    all.stats += p.stats;
+    all.files.insert(p.files.begin(), p.files.end());
+  }
+  return all;
+}
+
+// Worst ratio of each check class, as figures (the gates recompute them
+// from <stem>.check.tsv).
+std::string checkFigures(const std::vector<check::CheckRow> &rows) {
+  std::map<std::string, std::vector<qa::Deviation>> byClass;
+  for (auto &r : rows)
+    byClass[r.cls].push_back(r.deviation());
+  std::string f;
+  for (auto &[cls, d] : byClass) {
+    f += figureLine("check_worst_ratio." + cls, qa::aggregate(d, qa::Aggregate::max));
+    f += figureLine("check_rows." + cls, (double)d.size());
+  }
   return f;
 }
 
@@ -281,40 +328,45 @@ int characterize(const CharOptions &opt) {
   MetaResult meta;
   bool haveMeta = opt.steps.count("meta") > 0;
   {
-    std::vector<std::future<void>> steps;
     // The batch runner keeps the former order, one step after another.
+    std::vector<std::function<void()>> steps;
     auto launch = [&](const char *name, std::function<void()> f) {
-      if (!opt.steps.count(name))
-        return;
-      if (opt.runner == "session")
-        steps.push_back(std::async(std::launch::async, std::move(f)));
-      else
-        f();
+      if (opt.steps.count(name))
+        steps.push_back(std::move(f));
     };
     launch("nldm", [&] { nldmStep(ctx, opt, model, cn); });
     launch("constraint", [&] { constraintStep(ctx, opt, model, cc); });
     launch("power", [&] { powerStep(ctx, opt, model, cp); });
     launch("meta", [&] { meta = metaStep(ctx, opt, cm); });
-    for (auto &f : steps)
-      f.get();
+    ctx.sideBySide(steps);
   }
   Collect c = proto;
   for (Collect *part : {&cn, &cc, &cp, &cm}) {
     c.add(part->errors, part->stats);
     c.findings.insert(c.findings.end(), part->findings.begin(), part->findings.end());
   }
-  ctx.pool.reset(); // quits every session
-
   std::string stem = outputStem(opt, ctx.cell);
+  plantWriteFault(model, opt.writeFault);
   auto lib = buildLibrary(shipped, libraryName(opt.library, opt.corner, opt.kind), {&model});
   liberty::writeLibertyFile(stem + ".lib", *lib);
+  // Every check reads the tables back from the file as written.
+  liberty::LibertyLibrary written = liberty::readLibertyFile(stem + ".lib");
+  const liberty::LibertyCell *wc = written.cell(ctx.cell);
+  if (!wc)
+    throw std::runtime_error("CHAR-20 " + stem + ".lib: written library has no " + ctx.cell);
+  check::CheckResult checks = runChecks(ctx, opt, *wc, model);
+  ctx.pool.reset(); // quits every session
+  c.add(checks.errors, checks.stats);
+  c.findings.insert(c.findings.end(), checks.findings.begin(), checks.findings.end());
   std::string fig = "figure\tvalue\n";
+  if (!checks.rows.empty()) {
+    report::writeFileAtomic(stem + ".check.tsv",
+                            check::checkRowsText(ctx.cell, opt.corner, opt.kind, checks.rows));
+    fig += checkFigures(checks.rows);
+  }
+  for (auto &[suffix, text] : checks.files)
+    report::writeFileAtomic(stem + "." + suffix, text);
   if (!model.nldm.heldOut.empty()) {
-    // The held-out check reads the tables back from the file as written.
-    liberty::LibertyLibrary written = liberty::readLibertyFile(stem + ".lib");
-    const liberty::LibertyCell *wc = written.cell(ctx.cell);
-    if (!wc)
-      throw std::runtime_error("CHAR-20 " + stem + ".lib: written library has no " + ctx.cell);
     for (auto &e : readHeldOutModel(*wc, model.nldm.heldOut))
       c.errors.push_back(ctx.failure("nldm", e));
     report::writeFileAtomic(stem + ".heldout.tsv",

@@ -3,6 +3,7 @@
 #include "char/Capture.hh"
 #include "search/Bracket.hh"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -11,11 +12,8 @@ namespace notch::chr {
 namespace {
 
 struct Search {
-  size_t arc;
-  std::string table; // rise_constraint / fall_constraint
-  size_t i1, i2;
-  CaptureKind kind;
-  CaptureStimulus stim;
+  size_t arc = 0;
+  ConstraintRun run;
   double target = 0; // s
   double tcqRef = 0;
   double tcqAtGood = 0;
@@ -25,7 +23,79 @@ bool isSetup(CaptureKind k) {
   return k == CaptureKind::SetupRise || k == CaptureKind::SetupFall;
 }
 
+// Constraints are taken at the lightest load of the clock-to-Q grid.
+double constraintLoad(const CellContext &ctx) {
+  double load = 0;
+  const liberty::LibertyPin *q = ctx.shippedCell->pin("Q");
+  for (auto &t : q ? q->timing : std::vector<liberty::TimingArc>())
+    if (t.timing_type == "rising_edge" && t.tables.count("cell_rise"))
+      load = ctx.toFarad(t.tables.at("cell_rise").indices.at(1).at(0));
+  if (load <= 0)
+    throw std::runtime_error("CHAR-5 no clock-to-Q load grid for " + ctx.cell);
+  return load;
+}
+
 } // namespace
+
+std::optional<CaptureKind> constraintKind(const std::string &timingType,
+                                          const std::string &table) {
+  if ((timingType != "setup_rising" && timingType != "hold_rising") ||
+      (table != "rise_constraint" && table != "fall_constraint"))
+    return std::nullopt;
+  bool rise = table == "rise_constraint"; // D rising
+  if (timingType == "setup_rising")
+    return rise ? CaptureKind::SetupRise : CaptureKind::SetupFall;
+  return rise ? CaptureKind::HoldRise : CaptureKind::HoldFall;
+}
+
+std::vector<ConstraintRun> planConstraintRuns(const CellContext &ctx,
+                                              const std::vector<ConstraintGrid> &grids) {
+  double load = constraintLoad(ctx);
+  std::vector<ConstraintRun> runs;
+  for (auto &g : grids) {
+    auto kind = constraintKind(g.timing_type, g.table);
+    if (!kind)
+      throw std::runtime_error("CSTR-1 " + g.timing_type + " " + g.table +
+                               " is not a setup/hold constraint table");
+    const auto &ix = g.grid.indices;
+    if (ix.empty() || ix[0].empty())
+      throw std::runtime_error("CSTR-2 " + g.timing_type + " " + g.table + " at line " +
+                               std::to_string(g.grid.line) + " has no index_1");
+    for (size_t i = 0; i < g.grid.rows(); ++i)
+      for (size_t j = 0; j < g.grid.cols(); ++j) {
+        ConstraintRun r;
+        r.timing_type = g.timing_type;
+        r.table = g.table;
+        r.i1 = i;
+        r.i2 = j;
+        r.kind = *kind;
+        // index_1: related_pin_transition (CLK), index_2: constrained (D)
+        r.stim.clkSlew = ctx.fullRamp(ix[0][i], true);
+        r.stim.dSlew = ctx.fullRamp(ix.size() > 1 ? ix[1][j] : ix[0][i], dPostRises(*kind));
+        r.stim.load = load;
+        runs.push_back(r);
+      }
+  }
+  // One half period for all: the runs share decks per kind.
+  double maxSlew = 0;
+  for (auto &r : runs)
+    maxSlew = std::max({maxSlew, r.stim.clkSlew, r.stim.dSlew});
+  double span = 0.3e-9 + 2 * maxSlew; // far enough from the edge to be clean
+  for (auto &r : runs) {
+    r.stim.halfPeriod = 2 * span + 1e-9;
+    r.farGood = isSetup(r.kind) ? -span : span;
+  }
+  return runs;
+}
+
+double constraintOffset(const CellContext &ctx, CaptureKind kind, double value) {
+  double t = ctx.toSeconds(value);
+  return isSetup(kind) ? -t : t;
+}
+
+double constraintValue(const CellContext &ctx, CaptureKind kind, double toff) {
+  return ctx.toLibTime(isSetup(kind) ? -toff : toff);
+}
 
 ConstraintResult characterizeConstraints(const CellContext &ctx,
                                          const ConstraintOptions &opt) {
@@ -33,18 +103,8 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
   const liberty::LibertyPin *d = ctx.shippedCell->pin("D");
   if (!d)
     throw std::runtime_error("CHAR-4 shipped " + ctx.cell + " has no pin D");
-  // Constraints are taken at the lightest load of the clock-to-Q grid.
-  double load = 0;
-  {
-    const liberty::LibertyPin *q = ctx.shippedCell->pin("Q");
-    for (auto &t : q ? q->timing : std::vector<liberty::TimingArc>())
-      if (t.timing_type == "rising_edge" && t.tables.count("cell_rise"))
-        load = ctx.toFarad(t.tables.at("cell_rise").indices.at(1).at(0));
-  }
-  if (load <= 0)
-    throw std::runtime_error("CHAR-5 no clock-to-Q load grid for " + ctx.cell);
 
-  std::vector<Search> searches;
+  std::vector<ConstraintGrid> grids;
   for (auto &t : d->timing) {
     if (t.timing_type != "setup_rising" && t.timing_type != "hold_rising")
       continue;
@@ -54,49 +114,30 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
     ConstraintArc arc;
     arc.timing_type = t.timing_type;
     arc.degradePct = t.violation_delay_degrade_pct;
-    bool setup = t.timing_type == "setup_rising";
     for (auto &[name, tab] : t.tables) {
-      if (name != "rise_constraint" && name != "fall_constraint")
+      if (!constraintKind(t.timing_type, name))
         continue;
-      bool rise = name == "rise_constraint"; // D rising
-      CaptureKind kind = setup ? (rise ? CaptureKind::SetupRise : CaptureKind::SetupFall)
-                               : (rise ? CaptureKind::HoldRise : CaptureKind::HoldFall);
       liberty::LibertyTable lt;
       lt.template_name = tab.template_name;
       lt.indices = tab.indices;
+      lt.line = tab.line;
       if (opt.firstPointOnly)
         for (auto &ix : lt.indices)
           ix.resize(1);
       arc.tables[name] = lt;
-      size_t n1 = lt.indices.size() > 0 ? lt.indices[0].size() : 1;
-      size_t n2 = lt.indices.size() > 1 ? lt.indices[1].size() : 1;
-      for (size_t i = 0; i < n1; ++i)
-        for (size_t j = 0; j < n2; ++j) {
-          Search s;
-          s.arc = out.arcs.size();
-          s.table = name;
-          s.i1 = i;
-          s.i2 = j;
-          s.kind = kind;
-          // index_1: related_pin_transition (CLK), index_2: constrained (D)
-          s.stim.clkSlew = ctx.fullRamp(lt.indices[0][i], true);
-          s.stim.dSlew = ctx.fullRamp(lt.indices.size() > 1 ? lt.indices[1][j]
-                                                            : lt.indices[0][i],
-                                      rise);
-          s.stim.load = load;
-          searches.push_back(s);
-        }
+      grids.push_back({t.timing_type, name, lt});
     }
     out.arcs.push_back(arc);
   }
-
-  // One half period for all: the searches share decks per kind.
-  double maxSlew = 0;
-  for (auto &s : searches)
-    maxSlew = std::max({maxSlew, s.stim.clkSlew, s.stim.dSlew});
-  double span = 0.3e-9 + 2 * maxSlew; // far enough from the edge to be clean
-  for (auto &s : searches)
-    s.stim.halfPeriod = 2 * span + 1e-9;
+  std::vector<Search> searches;
+  for (auto &r : planConstraintRuns(ctx, grids)) {
+    Search s;
+    s.run = r;
+    for (size_t a = 0; a < out.arcs.size(); ++a)
+      if (out.arcs[a].timing_type == r.timing_type)
+        s.arc = a;
+    searches.push_back(s);
+  }
 
   deck::DeckTemplate deck = captureDeck(ctx);
 
@@ -105,9 +146,9 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
   auto runBatch = [&](const std::vector<std::pair<size_t, double>> &q) {
     std::vector<spice::Point> pts;
     for (auto &[i, toff] : q) {
-      CaptureStimulus st = searches[i].stim;
+      CaptureStimulus st = searches[i].run.stim;
       st.toff = toff;
-      pts.push_back(capturePoint(ctx, searches[i].kind, st));
+      pts.push_back(capturePoint(ctx, searches[i].run.kind, st));
     }
     spice::Runner runner(ctx.runnerOptions("constraint/r" + std::to_string(round)));
     auto res = runner.run(deck, pts);
@@ -120,7 +161,7 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
   std::vector<search::Bracket> brackets(searches.size());
   std::vector<std::pair<size_t, double>> q0;
   for (size_t i = 0; i < searches.size(); ++i) {
-    double good = isSetup(searches[i].kind) ? -span : span;
+    double good = searches[i].run.farGood;
     brackets[i].good = good;
     brackets[i].bad = -good;
     q0.emplace_back(i, good);
@@ -130,7 +171,7 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
   for (size_t i = 0; i < searches.size(); ++i) {
     auto &s = searches[i];
     const auto &g = r0[2 * i], &b = r0[2 * i + 1];
-    if (!g.ok || !captured(ctx, s.kind, g) || !g.values.count("tcq")) {
+    if (!g.ok || !captured(ctx, s.run.kind, g) || !g.values.count("tcq")) {
       brackets[i].open = false;
       brackets[i].error = "reference point does not capture: " + g.error;
       continue;
@@ -138,7 +179,7 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
     s.tcqRef = g.values.at("tcq");
     s.target = s.tcqRef * (1 + out.arcs[s.arc].degradePct / 100.0);
     s.tcqAtGood = s.tcqRef;
-    bool badFails = b.ok && (!captured(ctx, s.kind, b) || !b.values.count("tcq") ||
+    bool badFails = b.ok && (!captured(ctx, s.run.kind, b) || !b.values.count("tcq") ||
                              b.values.at("tcq") > s.target);
     if (!badFails) {
       brackets[i].open = false;
@@ -155,7 +196,7 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
         o.push_back(search::Outcome::Error);
         continue;
       }
-      bool pass = captured(ctx, s.kind, r[n]) && r[n].values.count("tcq") &&
+      bool pass = captured(ctx, s.run.kind, r[n]) && r[n].values.count("tcq") &&
                   r[n].values.at("tcq") <= s.target;
       if (pass) // remember the tcq nearest the boundary (last pass in order)
         s.tcqAtGood = r[n].values.at("tcq");
@@ -174,16 +215,16 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
     auto &s = searches[i];
     auto &b = brackets[i];
     auto &arc = out.arcs[s.arc];
-    auto &tab = arc.tables[s.table];
+    auto &tab = arc.tables[s.run.table];
     ConstraintPoint p;
-    std::string what = arc.timing_type + " " + s.table + " (" +
-                       std::to_string(s.i1) + "," + std::to_string(s.i2) + ")";
+    std::string what = arc.timing_type + " " + s.run.table + " (" +
+                       std::to_string(s.run.i1) + "," + std::to_string(s.run.i2) + ")";
     if (!b.error.empty()) {
       out.errors.push_back(ctx.failure("constraint", "CHAR-7 " + what + ": " + b.error));
       continue;
     }
     double toff = b.good;
-    p.value = ctx.toLibTime(isSetup(s.kind) ? -toff : toff);
+    p.value = constraintValue(ctx, s.run.kind, toff);
     p.tcqRef = s.tcqRef;
     p.tcqAtGood = s.tcqAtGood;
     p.residual = (s.tcqAtGood - s.target) / s.target;
@@ -194,10 +235,10 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
                                        " % at the found offset"));
       continue;
     }
-    arc.points[s.table].push_back(p);
+    arc.points[s.run.table].push_back(p);
     if (tab.values.size() < tab.rows() * tab.cols())
       tab.values.resize(tab.rows() * tab.cols(), std::nan(""));
-    tab.values[s.i1 * tab.cols() + s.i2] = p.value;
+    tab.values[s.run.i1 * tab.cols() + s.run.i2] = p.value;
   }
   return out;
 }

@@ -5,10 +5,12 @@
 // from the edge. The residual at the found point is checked, not assumed.
 #pragma once
 
+#include "char/Capture.hh"
 #include "char/Context.hh"
 #include "liberty/LibertyReader.hh"
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -47,5 +49,39 @@ struct ConstraintOptions {
 // Grids and criterion from the shipped D pin's setup_rising/hold_rising.
 ConstraintResult characterizeConstraints(const CellContext &ctx,
                                          const ConstraintOptions &opt);
+
+// The capture kind of one constraint table (timing_type setup_rising or
+// hold_rising, table rise_constraint or fall_constraint: D rising or
+// falling); none for any other timing_type or table.
+std::optional<CaptureKind> constraintKind(const std::string &timingType,
+                                          const std::string &table);
+
+// One table's grid as the search and its check run it.
+struct ConstraintGrid {
+  std::string timing_type, table;
+  liberty::LibertyTable grid; // indices only are read
+};
+
+// One point of a constraint table: the capture the search brackets and the
+// boundary check re-runs, both with this stimulus.
+struct ConstraintRun {
+  std::string timing_type, table;
+  size_t i1 = 0, i2 = 0;
+  CaptureKind kind = CaptureKind::SetupRise;
+  CaptureStimulus stim; // toff unset
+  double farGood = 0;   // s: D far from the edge on the passing side
+};
+
+// Every point of `grids` (index_1: CLK's transition, index_2: D's; library
+// units): full ramps from the header's conventions, Q at the lightest load
+// of the shipped clock-to-Q grid, one half period for all, and D's far
+// passing offset, set by the slowest ramp of all the grids.
+std::vector<ConstraintRun> planConstraintRuns(const CellContext &ctx,
+                                              const std::vector<ConstraintGrid> &grids);
+
+// A constraint value (library units; setup counts before CLK, hold after)
+// as the capture deck's D-to-CLK offset `toff` (s), and back.
+double constraintOffset(const CellContext &ctx, CaptureKind kind, double value);
+double constraintValue(const CellContext &ctx, CaptureKind kind, double toff);
 
 } // namespace notch::chr

@@ -2,11 +2,13 @@
 
 #include "deck/DeckTemplate.hh"
 #include "report/AtomicFile.hh"
+#include "report/Text.hh"
 
 #include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <filesystem>
+#include <future>
 #include <fstream>
 #include <iostream>
 #include <regex>
@@ -16,19 +18,13 @@ namespace fs = std::filesystem;
 
 namespace notch::chr {
 
-static std::string lower(std::string s) {
-  std::transform(s.begin(), s.end(), s.begin(),
-                 [](unsigned char c) { return std::tolower(c); });
-  return s;
-}
-
 static double spiceNumber(const std::string &text) {
   static const std::map<std::string, double> suffix = {
       {"t", 1e12}, {"g", 1e9}, {"meg", 1e6}, {"k", 1e3}, {"m", 1e-3},
       {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}, {"a", 1e-18}};
   size_t pos = 0;
   double v = std::stod(text, &pos);
-  std::string rest = lower(text.substr(pos));
+  std::string rest = report::lowerCase(text.substr(pos));
   for (auto &[k, f] : suffix)
     if (rest.rfind(k, 0) == 0 && (k != "m" || rest.rfind("meg", 0) != 0))
       return v * f;
@@ -70,7 +66,7 @@ std::map<std::string, std::string> CellContext::baseFill() const {
   f["RELTOL"] = "1e-3";
   std::string ports, ties;
   for (auto &p : dut.ports) {
-    std::string n = lower(p);
+    std::string n = report::lowerCase(p);
     ports += (ports.empty() ? "" : " ") + n;
     static const char *known[] = {"clk", "d", "q", "vpwr", "vgnd", "vpb", "vnb"};
     bool isKnown = std::find(std::begin(known), std::end(known), n) != std::end(known);
@@ -94,6 +90,19 @@ std::string CellContext::failure(const std::string &step, const std::string &cau
   std::string line = cell + " " + corner + " " + netlistKind + " " + step + ": " + cause;
   spice::printLine("error: " + line);
   return line;
+}
+
+void CellContext::sideBySide(const std::vector<std::function<void()>> &tasks) const {
+  if (!pool) {
+    for (auto &t : tasks)
+      t();
+    return;
+  }
+  std::vector<std::future<void>> running;
+  for (auto &t : tasks)
+    running.push_back(std::async(std::launch::async, t));
+  for (auto &f : running)
+    f.get();
 }
 
 spice::RunnerOptions CellContext::runnerOptions(const std::string &step) const {

@@ -7,9 +7,11 @@
 #include "liberty/LibertyReader.hh"
 #include "spice/Runner.hh"
 
+#include <functional>
 #include <map>
 #include <memory>
 #include <string>
+#include <vector>
 
 namespace notch::chr {
 
@@ -38,6 +40,10 @@ struct CellContext {
   // Text for the {{...}} placeholders common to every template.
   std::map<std::string, std::string> baseFill() const;
   spice::RunnerOptions runnerOptions(const std::string &step) const;
+  // Runs the tasks side by side on the shared workers when there is a pool
+  // (session runner), one after another in the given order otherwise (the
+  // batch runner); returns when all are done, rethrowing a task's exception.
+  void sideBySide(const std::vector<std::function<void()>> &tasks) const;
 
   // Stimulus conventions from the shipped header.
   // Full-rail ramp time (s) of a Liberty transition value (library units).

@@ -1,4 +1,5 @@
 #include "char/Kit.hh"
+#include "report/Text.hh"
 
 #include <algorithm>
 #include <cctype>
@@ -48,12 +49,6 @@ std::string Kit::cellName(const std::string &shortName) const {
   return library + "__" + shortName;
 }
 
-static std::string lower(std::string s) {
-  std::transform(s.begin(), s.end(), s.begin(),
-                 [](unsigned char c) { return std::tolower(c); });
-  return s;
-}
-
 Subckt readSubckt(const std::string &path, const std::string &name) {
   std::ifstream in(path);
   if (!in)
@@ -63,14 +58,14 @@ Subckt readSubckt(const std::string &path, const std::string &name) {
   Subckt s;
   bool inside = false, header = false;
   std::ostringstream text;
-  std::string want = lower(name);
+  std::string want = report::lowerCase(name);
   while (std::getline(in, line)) {
     ++n;
     std::istringstream ls(line);
     std::string w0, w1;
     ls >> w0 >> w1;
-    std::string l0 = lower(w0);
-    if (!inside && l0 == ".subckt" && lower(w1) == want) {
+    std::string l0 = report::lowerCase(w0);
+    if (!inside && l0 == ".subckt" && report::lowerCase(w1) == want) {
       inside = true;
       header = true;
       s.name = w1;

@@ -24,7 +24,7 @@ const char *kHeaderAttrs[] = {
     "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
     "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage",
-    "default_operating_conditions", "voltage_map"};
+    "default_operating_conditions", "voltage_map", "default_max_transition"};
 
 std::unique_ptr<LibertyGroup> clone(const LibertyGroup &g) {
   auto c = std::make_unique<LibertyGroup>();
@@ -115,10 +115,16 @@ std::unique_ptr<LibertyGroup> buildLibrary(const liberty::LibertyLibrary &shippe
         pg.setSimple("function", sp.function, true);
       pg.setSimple("related_power_pin", "VPWR", true);
       pg.setSimple("related_ground_pin", "VGND", true);
+      // Design-rule limits are the shipped cell's (checked by check/Header).
+      if (sp.max_transition)
+        pg.setSimple("max_transition", liberty::libNumber(*sp.max_transition));
+      if (sp.max_capacitance)
+        pg.setSimple("max_capacitance", liberty::libNumber(*sp.max_capacitance));
       auto cap = m->power.pinCaps.find(sp.name);
       if (cap != m->power.pinCaps.end()) {
+        // The mean of rise and fall, as the kit writes it.
         pg.setSimple("capacitance",
-                     liberty::libNumber(std::max(cap->second.rise, cap->second.fall)));
+                     liberty::libNumber((cap->second.rise + cap->second.fall) / 2));
         pg.setSimple("rise_capacitance", liberty::libNumber(cap->second.rise));
         pg.setSimple("fall_capacitance", liberty::libNumber(cap->second.fall));
       }

@@ -1,7 +1,9 @@
 // Builds the Liberty tree NOTCH writes for one cell at one corner and
 // netlist kind. Library conventions (units, thresholds, operating
-// conditions, templates, voltage map) are taken from the shipped header so
-// that they match; every table and capacitance comes from NOTCH's runs.
+// conditions, templates, voltage map) are taken from the shipped header, and
+// the pins' max_transition / max_capacitance from the shipped cell, so that
+// they match (check/Header.hh holds them to it); every table and
+// capacitance comes from NOTCH's runs.
 #pragma once
 
 #include "char/Constraint.hh"

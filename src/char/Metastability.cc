@@ -250,6 +250,12 @@ Pass onePass(Bench &b, double maxStep, std::vector<search::Bracket> br, const st
     }
     er.heldOut = fit::predictHeldOut(er.fit, hd, ht, b.opt.heldOutRelTol, b.opt.heldOutAbsTol,
                                      b.opt.shallowDecades);
+    std::vector<double> ad = er.delta, at = er.tcq;
+    ad.insert(ad.end(), hd.begin(), hd.end());
+    at.insert(at.end(), ht.begin(), ht.end());
+    er.slopeDeep = fit::localTau(ad, at, 0, b.opt.sweepMin);
+    if (er.fit.ok)
+      er.slopeShallow = fit::localTau(er.delta, er.tcq, er.fit.dmax / 10, er.fit.dmax);
     if (!er.tcq.empty() && er.fit.ok) {
       er.tRef = er.tcq.back();
       er.tw = fit::metastabilityWindow(er.fit, er.tRef, 1);
@@ -381,6 +387,14 @@ MetaResult characterizeMetastability(const CellContext &ctx, const MetaOptions &
     out.errors.insert(out.errors.end(), er.errors.begin(), er.errors.end());
   out.edges = full.edges;
   operatingPoint(b);
+  if (std::isfinite(out.op.vm0) && std::isfinite(out.op.vm1)) {
+    out.kick = kickLatch(ctx, b.nodes, out.op.vm0, out.op.vm1, b.base.load, opt.kick);
+    out.stats += out.kick.stats;
+    out.errors.insert(out.errors.end(), out.kick.errors.begin(), out.kick.errors.end());
+  } else {
+    out.errors.push_back(ctx.failure("meta kick", "KICK-8 no metastable point from the "
+                                                  "latch_op dc job to hold the latch at"));
+  }
   return out;
 }
 
@@ -402,8 +416,36 @@ std::string resolutionHeader() {
          "\ttau_rc_ps\tfit_vs_latch_pct\tt0_ps\ttw_ps\tt_ref_ps\twindow_lo_s\twindow_hi_s"
          "\tn_fit\trms_resid_ps\tmax_resid_ps\theldout_planned\theldout_missing"
          "\theldout_worst_deep\theldout_worst_inside\theldout_worst_shallow\tdeep_decades"
-         "\ttau_half_step_ps\thalf_step_change_pct";
+         "\ttau_half_step_ps\thalf_step_change_pct\ttau_kick_ps\tkick_decades\tkick_lo_v"
+         "\tkick_hi_v\tkick_spread_pct\tkick_half_step_pct\tkick_half_charge_pct"
+         "\ttau_kick_latch_window_ps\tlatch_vs_kick_pct\tfit_vs_kick_pct\ttcq_slope_deep_ps"
+         "\ttcq_slope_shallow_ps\tout_meta_v\tfit_kick_cause";
 }
+
+namespace {
+// Why the delay-vs-offset fit differs from the kick, in measured numbers:
+// tcq's local slope at both ends, and which value the output sits at while
+// the master is held at its metastable point (the kick's operating point).
+std::string fitKickCause(const CellContext &ctx, const EdgeResolution &e, const KickResult &k) {
+  double rel = (e.fit.tau - k.fit.tau) / k.fit.tau;
+  if (!k.fit.ok || !std::isfinite(rel) || !std::isfinite(k.outMeta))
+    return "nan";
+  bool newHigh = capturesRise(e.edge == "rise" ? CaptureKind::SetupRise : CaptureKind::SetupFall);
+  bool metaNew = (k.outMeta > ctx.vdd / 2) == newHigh;
+  char b[512];
+  std::snprintf(b, sizeof b,
+                "%s %+.1f %%: tcq slope %.2f ps at the deep end and %.2f ps over the window's "
+                "shallow decade against the kick's %.2f ps; the output at the master's metastable "
+                "point is %.3f V, the %s value: %s",
+                std::abs(rel) > 0.05 ? "differs" : "within 5 %", rel * 100, e.slopeDeep * 1e12,
+                e.slopeShallow * 1e12, k.fit.tau * 1e12, k.outMeta,
+                metaNew ? "captured" : "old",
+                metaNew ? "the slave carries the output toward it while the master is stuck, so a "
+                          "longer stay crosses earlier and tcq grows slower than the master"
+                        : "the output holds until the master resolves");
+  return b;
+}
+} // namespace
 
 std::string resolutionRows(const CellContext &ctx, const MetaResult &m) {
   std::ostringstream o;
@@ -417,7 +459,17 @@ std::string resolutionRows(const CellContext &ctx, const MetaResult &m) {
       << '\t' << e.heldOutPlanned << '\t' << e.heldOutMissing() << '\t'
       << g(e.heldOutWorst(fit::Region::deep)) << '\t' << g(e.heldOutWorst(fit::Region::inside))
       << '\t' << g(e.heldOutWorst(fit::Region::shallow)) << '\t' << g(e.deepDecades()) << '\t'
-      << ps(e.tauHalfStep) << '\t' << g(e.halfStepChange * 100) << '\n';
+      << ps(e.tauHalfStep) << '\t' << g(e.halfStepChange * 100);
+    const KickResult &k = m.kick;
+    bool kick = k.fit.ok;
+    double tk = kick ? k.fit.tau : kNoValue; // a segment short of the rule is no tau
+    o << '\t' << ps(tk) << '\t' << g(kick ? k.fit.decades : kNoValue) << '\t'
+      << g(kick ? k.fit.lo : kNoValue) << '\t' << g(kick ? k.fit.hi : kNoValue) << '\t'
+      << g(k.fit.spread * 100) << '\t' << g(k.halfStepChange * 100) << '\t'
+      << g(k.halfChargeChange * 100) << '\t' << ps(k.tauLatchWindow) << '\t'
+      << g((e.latch.tau - tk) / tk * 100) << '\t' << g((e.fit.tau - tk) / tk * 100) << '\t'
+      << ps(e.slopeDeep) << '\t' << ps(e.slopeShallow) << '\t' << g(k.outMeta) << '\t'
+      << fitKickCause(ctx, e, k) << '\n';
   }
   return o.str();
 }

@@ -14,12 +14,15 @@
 //  5. RC/(A-1) from the latch's two-node admittance at its metastable point
 //     (reported only);
 //  6. 1, 2 and 4 again at half the maximum step: accepted only if the fitted
-//     tau moves by less than 1 %.
+//     tau moves by less than 1 %;
+//  7. the master held at that metastable point and kicked (LatchKick.hh):
+//     the fourth tau, against which the latch-node tau is gated.
 // Transient reltol and maximum step are tightened (1e-5, 1 ps). A figure
 // whose step failed is NaN, never a default, and the failure is an error.
 #pragma once
 
 #include "char/Context.hh"
+#include "char/LatchKick.hh"
 #include "fit/TauFit.hh"
 
 #include <limits>
@@ -44,6 +47,10 @@ struct EdgeResolution {
   double tauHalfStep = kNoValue;    // s, fitted tau with half the maximum step
   double halfStepChange = kNoValue; // |tau(h/2) - tau(h)| / tau(h)
   double agreement = kNoValue;      // (tau_fit - tau_latch) / tau_latch
+  // Local slope of tcq against ln|delta| (s): at the deep end (the offsets
+  // held out below the sweep and its first point) and over the fit window's
+  // last decade: what Q's delay does where the fit differs from the kick.
+  double slopeDeep = kNoValue, slopeShallow = kNoValue;
   std::vector<std::string> errors;
 
   // Held-out figures: points whose run failed, the worst ratio of a region
@@ -62,6 +69,7 @@ struct LatchOperatingPoint {
 struct MetaResult {
   std::vector<EdgeResolution> edges;
   LatchOperatingPoint op;
+  KickResult kick; // the fourth estimate, one per view
   std::vector<std::string> errors;
   spice::RunStats stats;
 };
@@ -87,6 +95,7 @@ struct MetaOptions {
   double heldOutRelTol = 0.05, heldOutAbsTol = 2e-12;
   fit::LogBase logBase = fit::LogBase::natural; // log10: planted fault only
   bool halfStep = true; // step 6; off only for a planted-fault run
+  KickOptions kick;     // step 7: the kicked latch (LatchKick.hh)
 };
 
 // Master-latch node names of a cell (cells/latch_nodes.tsv).

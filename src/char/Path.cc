@@ -3,6 +3,7 @@
 #include "char/Capture.hh"
 #include "char/Characterize.hh"
 #include "report/AtomicFile.hh"
+#include "report/Text.hh"
 
 #include <algorithm>
 #include <iostream>
@@ -51,8 +52,7 @@ double need(const std::map<std::string, double> &m, const std::string &k) {
 std::string portsFor(const CellContext &ctx, const std::string &d, const std::string &q) {
   std::string s;
   for (auto p : ctx.dut.ports) {
-    for (auto &c : p)
-      c = (char)std::tolower((unsigned char)c);
+    p = report::lowerCase(p);
     s += (s.empty() ? "" : " ") + (p == "d" ? d : p == "q" ? q : p);
   }
   return s;

@@ -2,7 +2,8 @@
 //   notch char  --cell C --corner K [--kind plain|extracted] [--netlist F]
 //               [--out D] [--run D] [--cache D] [--jobs N]
 //               [--steps nldm,constraint,power,meta] [--constraint-grid full|first]
-//               [--fault log10|energy-unit|double-length] [--runner session|batch]
+//               [--fault log10|energy-unit|double-length|cap-double|setup-low|
+//                        when-swap:PIN|power-swap:PIN] [--runner session|batch]
 //   notch path  --cell C --corner K --sta STA_LOG [--kind K] [--netlist F]
 //               [--out D] [--run D] [--cache D] [--jobs N]
 //   notch merge --out F --name N FILE...
@@ -10,9 +11,13 @@
 //               --corners K,.. [--kinds plain,extracted] [--listing FILE]
 //   notch mtbf  --tau S --tw S --fclk HZ --fdata HZ --period S --setup S
 //               --tcq S [--stages N]
+//   notch spec  header LIB CORNER [CELL] | path SETTINGS STA_LOG |
+//               rc TABLE CORNER RECORD       (src/check/Spec.hh; exit 1 on a mismatch)
 #include "char/Characterize.hh"
+#include "char/Fault.hh"
 #include "char/LibertyBuild.hh"
 #include "char/Path.hh"
+#include "check/Spec.hh"
 #include "liberty/LibertyWriter.hh"
 #include "mtbf/Mtbf.hh"
 #include "gate/Engine.hh"
@@ -131,6 +136,8 @@ int cmdChar(int argc, char **argv) {
     o.metaFault = "log10";
   else if (fault == "double-length")
     o.doubleFeedbackLength = true;
+  else if (chr::isWriteFault(fault))
+    o.writeFault = fault;
   else if (!fault.empty())
     throw std::runtime_error("CLI-7 unknown --fault " + fault);
   return chr::characterize(o);
@@ -190,6 +197,14 @@ int cmdGate(int argc, char **argv) {
   return report.ok() ? 0 : 1;
 }
 
+// The spec a written file or a run's settings read, against the shipped or
+// committed value: each mismatch printed, exit 1 when there is one.
+int cmdSpec(int argc, char **argv) {
+  auto m = check::specMismatches(std::vector<std::string>(argv + 2, argv + argc));
+  std::cout << check::mismatchTsv(m) << "spec: " << m.size() << " mismatches\n";
+  return m.empty() ? 0 : 1;
+}
+
 } // namespace
 
 int main(int argc, char **argv) {
@@ -205,7 +220,9 @@ int main(int argc, char **argv) {
       return cmdGate(argc, argv);
     if (cmd == "mtbf")
       return cmdMtbf(argc, argv);
-    std::cerr << "usage: notch char|path|merge|gate|mtbf [options] (see src/cli/main.cc)\n";
+    if (cmd == "spec")
+      return cmdSpec(argc, argv);
+    std::cerr << "usage: notch char|path|merge|gate|mtbf|spec [options] (see src/cli/main.cc)\n";
     return 2;
   } catch (const std::exception &e) {
     std::cerr << "notch: " << e.what() << "\n";

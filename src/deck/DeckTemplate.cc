@@ -1,4 +1,5 @@
 #include "deck/DeckTemplate.hh"
+#include "report/Text.hh"
 
 #include <algorithm>
 #include <cctype>
@@ -95,9 +96,7 @@ static void parseInto(DeckTemplate &t, const std::string &text) {
       net << line << '\n'; // a card of the netlist, evaluated after each analysis
       continue;
     }
-    std::string low = s;
-    for (auto &c : low)
-      c = (char)std::tolower((unsigned char)c);
+    std::string low = report::lowerCase(s);
     if (low.rfind(".control", 0) == 0 || low.rfind(".endc", 0) == 0 ||
         low == ".end")
       throw DeckError("DECK-4 " + where(t.path, n) +

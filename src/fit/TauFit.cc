@@ -294,6 +294,74 @@ void latchDivergence(const std::vector<double>& tA, const std::vector<double>& y
   }
 }
 
+// ---- kicked latch ----------------------------------------------------------
+
+KickFit tauFromKick(const std::vector<double>& level, const std::vector<double>& time,
+                    const KickRule& rule) {
+  KickFit f;
+  const std::size_t n = std::min(level.size(), time.size());
+  for (std::size_t i = 0; i + 1 < n; ++i) {
+    const double dt = time[i + 1] - time[i];
+    const bool usable = level[i] > 0 && level[i + 1] > level[i] && std::isfinite(dt) && dt > 0;
+    f.segmentTau.push_back(usable ? dt / std::log(level[i + 1] / level[i]) : kNaN);
+  }
+  bool found = false;
+  for (std::size_t a = 0; a + 1 < n; ++a) {
+    double mn = kNaN, mx = kNaN;
+    for (std::size_t b = a + 1; b < n; ++b) {
+      const double s = f.segmentTau[b - 1];
+      if (!std::isfinite(s)) break;
+      mn = b == a + 1 ? s : std::min(mn, s);
+      mx = b == a + 1 ? s : std::max(mx, s);
+      std::vector<double> x, y, res;
+      for (std::size_t k = a; k <= b; ++k) {
+        x.push_back(-std::log(level[k]));  // lsLine fits y = t0 - tau * x
+        y.push_back(time[k]);
+      }
+      double t0 = 0, tau = 0;
+      if (!lsLine(x, y, t0, tau, res) || !(tau > 0)) continue;
+      const double spread = (mx - mn) / tau;
+      if (spread > rule.maxSpread) break;  // a wider window only spreads more
+      const double dec = std::log10(level[b] / level[a]);
+      if (!found || dec > f.decades + 1e-12 ||
+          (std::fabs(dec - f.decades) <= 1e-12 && spread < f.spread)) {
+        found = true;
+        f.tau = tau;
+        f.lo = level[a];
+        f.hi = level[b];
+        f.first = a;
+        f.last = b;
+        f.decades = dec;
+        f.spread = spread;
+      }
+    }
+  }
+  f.ok = found && f.decades >= rule.minDecades - 1e-9;
+  return f;
+}
+
+double tauBetweenLevels(const std::vector<double>& level, const std::vector<double>& time,
+                        double vLo, double vHi) {
+  auto at = [&](double v) {
+    for (std::size_t i = 0; i < std::min(level.size(), time.size()); ++i)
+      if (std::fabs(level[i] / v - 1) <= 1e-9) return time[i];
+    return kNaN;
+  };
+  if (!(vHi > vLo) || !(vLo > 0)) return kNaN;
+  return (at(vHi) - at(vLo)) / std::log(vHi / vLo);
+}
+
+double localTau(const std::vector<double>& delta, const std::vector<double>& tcq, double dLo,
+                double dHi) {
+  std::vector<double> d, t;
+  for (std::size_t i = 0; i < std::min(delta.size(), tcq.size()); ++i)
+    if (std::fabs(delta[i]) >= dLo * (1 - 1e-9) && std::fabs(delta[i]) <= dHi * (1 + 1e-9)) {
+      d.push_back(delta[i]);
+      t.push_back(tcq[i]);
+    }
+  return fitLogLinearAll(d, t).tau;
+}
+
 // ---- operating-point estimates -------------------------------------------
 
 double tauFromOperatingPoint(double C, double G) {

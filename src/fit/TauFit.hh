@@ -176,6 +176,49 @@ void latchDivergence(const std::vector<double>& tA, const std::vector<double>& y
                      const std::vector<double>& tB, const std::vector<double>& yB,
                      std::vector<double>& tOut, std::vector<double>& dOut);
 
+// ---- kicked latch (fourth estimate) -------------------------------------
+
+// The master latch held at its DC metastable point and kicked by +q and -q
+// (two copies): the difference D of the copies' M0-M1 grows as e^{t/tau}
+// once the kick's decaying modes have died, until the large-signal regime.
+// Given the times D crosses increasing levels, the straight segment is the
+// widest run of consecutive levels whose segment taus
+//   tau_i = (t_{i+1} - t_i) / ln(L_{i+1} / L_i)
+// lie within maxSpread of each other ((max - min) / tau <= maxSpread; ties:
+// the smaller spread); tau is the least-squares slope of t against ln L over
+// it. Accepted only if the segment spans at least minDecades of |D|.
+struct KickRule {
+  double maxSpread = 0.005;
+  double minDecades = 3.0;
+};
+
+struct KickFit {
+  bool ok = false;
+  double tau = std::numeric_limits<double>::quiet_NaN();      // s, LS over the segment
+  double lo = 0, hi = 0;                                     // V, levels bounding it
+  double decades = std::numeric_limits<double>::quiet_NaN();  // log10(hi / lo)
+  double spread = std::numeric_limits<double>::quiet_NaN();   // (max - min) / tau
+  std::size_t first = 0, last = 0;  // level indices of the segment's ends
+  std::vector<double> segmentTau;   // s, one per consecutive level pair (NaN if unusable)
+};
+
+// Levels must be positive and increasing; a non-finite or non-increasing
+// time makes the segments touching it unusable.
+KickFit tauFromKick(const std::vector<double>& level, const std::vector<double>& time,
+                    const KickRule& rule = {});
+
+// (t(vHi) - t(vLo)) / ln(vHi / vLo) with vLo and vHi among the levels
+// (relative match 1e-9); NaN otherwise. The kick's tau over another
+// method's window (the latch-node rule's 10 .. 100 mV).
+double tauBetweenLevels(const std::vector<double>& level, const std::vector<double>& time,
+                        double vLo, double vHi);
+
+// Local slope of model (1) over the points with dLo <= |delta| <= dHi (plain
+// least squares, natural log): what tcq's delay-vs-offset curve does at one
+// end of a sweep. NaN with fewer than two points.
+double localTau(const std::vector<double>& delta, const std::vector<double>& tcq,
+                double dLo, double dHi);
+
 // ---- operating-point estimates (reported only) --------------------------
 
 // One node: Y = G + jwC with G < 0  ->  tau = C / (-G).  NaN if G >= 0.

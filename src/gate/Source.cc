@@ -1,6 +1,8 @@
 #include "gate/Source.hh"
 
 #include "char/Nldm.hh"
+#include "check/CheckRows.hh"
+#include "check/Spec.hh"
 #include "liberty/LibertyReader.hh"
 #include "qa/Findings.hh"
 #include "report/Tsv.hh"
@@ -147,7 +149,7 @@ Figure tauMove(const Words &w) {
   auto fault = report::readTsv(arg(w, 2));
   size_t rb = edgeRow(base, arg(w, 3)), rf = edgeRow(fault, arg(w, 3));
   std::vector<qa::Deviation> d;
-  for (const char *c : {"tau_fit_ps", "tau_latch_ps"}) {
+  for (const char *c : {"tau_fit_ps", "tau_latch_ps", "tau_kick_ps"}) {
     double ref = base.num(rb, c);
     d.push_back({fault.num(rf, c), ref, ref / 100});
   }
@@ -162,6 +164,20 @@ Figure count(const Words &w) {
   return counted(std::nan(""));
 }
 
+// The rows of one class of a check table: the worst ratio (max) or the
+// smallest (min, for "must differ by more than the tolerance").
+Figure checkRows(const Words &w) {
+  const std::string &how = arg(w, 3);
+  if (how != "max" && how != "min")
+    throw std::runtime_error("GATE-10 source 'check' aggregates by max or min, not '" + how +
+                             "'");
+  std::vector<qa::Deviation> d;
+  for (auto &r : check::readCheckRows(arg(w, 1)))
+    if (r.cls == arg(w, 2))
+      d.push_back(r.deviation());
+  return deviations(d, how == "max" ? qa::Aggregate::max : qa::Aggregate::min);
+}
+
 } // namespace
 
 Figure evaluate(const std::vector<std::string> &source) {
@@ -171,12 +187,17 @@ Figure evaluate(const std::vector<std::string> &source) {
       {"nldm_offplan", nldmOffPlan},
       {"tau_agreement", [](const Words &w) { return tauPair(w, "tau_fit_ps", "tau_latch_ps"); }},
       {"half_step", [](const Words &w) { return tauPair(w, "tau_half_step_ps", "tau_fit_ps"); }},
+      {"tau_kick", [](const Words &w) { return tauPair(w, "tau_latch_ps", "tau_kick_ps"); }},
       {"meta_heldout", metaHeldOut},
       {"meta_offplan", metaOffPlan},
       {"meta_deep_reach", metaDeepReach},
       {"path", path},
       {"tau_move", tauMove},
-      {"count", count}};
+      {"count", count},
+      {"check", checkRows},
+      {"spec", [](const Words &w) {
+         return counted((double)check::specMismatches({w.begin() + 1, w.end()}).size());
+       }}};
   if (source.empty())
     throw std::runtime_error("GATE-9 empty source");
   auto k = kinds.find(source[0]);

@@ -16,6 +16,7 @@
 //                                  2 (n1 - 1)(n2 - 1) from LIB's grid
 //   tau_agreement RESOLUTION EDGE  |tau(fit) - tau(latch)| / tau(latch), %
 //   half_step RESOLUTION EDGE      |tau(h/2) - tau(h)| / tau(h), %
+//   tau_kick RESOLUTION EDGE       |tau(latch) - tau(kick)| / tau(kick), %
 //   meta_heldout METAHELDOUT EDGE REGION
 //                                  worst |model - tcq| / max(5 %, 2 ps) of the
 //                                  held-out offsets of a region
@@ -26,9 +27,15 @@
 //                                  below the window's deep end
 //   path PATH CLASS                worst |OpenSTA - ngspice| / max(10 %, 2 ps)
 //                                  (CLASS: arrival, transition)
-//   tau_move BASE FAULT EDGE       smaller of the tau(fit) and tau(latch) moves
-//                                  from BASE's resolution table to FAULT's, %
+//   tau_move BASE FAULT EDGE       smallest of the tau(fit), tau(latch) and
+//                                  tau(kick) moves from BASE's resolution table
+//                                  to FAULT's, %
 //   count FIGURES KEY              count: a figure file's KEY (failed points)
+//   check CHECKS CLASS max|min     the ratios |value - reference| / tolerance of
+//                                  a check table's rows of CLASS (check/CheckRows.hh):
+//                                  the worst (max) or the smallest (min)
+//   spec header|path|rc ...        count: mismatches of a written file's spec
+//                                  (check/Spec.hh)
 #pragma once
 
 #include "qa/Deviation.hh"

@@ -285,6 +285,10 @@ LibertyPin readPin(const Ctx &c, const LibertyLibrary &lib,
   p.capacitance = numberOr(c, g, "capacitance", 0);
   p.rise_capacitance = numberOr(c, g, "rise_capacitance", p.capacitance);
   p.fall_capacitance = numberOr(c, g, "fall_capacitance", p.capacitance);
+  if (const LibertyAttr *a = g.attr("max_transition"))
+    p.max_transition = attrNumber(c, *a);
+  if (const LibertyAttr *a = g.attr("max_capacitance"))
+    p.max_capacitance = attrNumber(c, *a);
   for (const LibertyGroup *tg : g.groupsOf("timing")) {
     TimingArc a;
     a.line = tg->line;
@@ -317,6 +321,14 @@ LibertyCell readCell(const Ctx &c, const LibertyLibrary &lib,
   cell.group = &g;
   cell.area = numberOr(c, g, "area", 0);
   cell.cell_leakage_power = numberOr(c, g, "cell_leakage_power", 0);
+  for (const LibertyGroup *lg : g.groupsOf("leakage_power")) {
+    LeakagePower lp;
+    lp.line = lg->line;
+    lp.value = attrNumber(c, required(c, *lg, "value"));
+    lp.when = textOr(c, *lg, "when");
+    lp.related_pg_pin = textOr(c, *lg, "related_pg_pin");
+    cell.leakage_power.push_back(std::move(lp));
+  }
   for (const auto &child : g.groups) {
     if (child->type == "pg_pin") {
       for (const auto &v : child->params)

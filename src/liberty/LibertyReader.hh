@@ -85,8 +85,20 @@ struct LibertyPin {
   std::string function;
   bool clock = false;
   double capacitance = 0, rise_capacitance = 0, fall_capacitance = 0;
+  // Design-rule limits, library units; empty when the pin has none.
+  std::optional<double> max_transition, max_capacitance;
   std::vector<TimingArc> timing;
   std::vector<InternalPower> internal_power;
+  int line = 0;
+};
+
+// A cell's leakage_power group: the leakage (library leakage units) in the
+// state `when` names (empty: any state), drawn from related_pg_pin (empty
+// when the group names none: the cell's whole leakage).
+struct LeakagePower {
+  double value = 0;
+  std::string when;
+  std::string related_pg_pin;
   int line = 0;
 };
 
@@ -94,6 +106,7 @@ struct LibertyCell {
   std::string name;
   double area = 0;
   double cell_leakage_power = 0;
+  std::vector<LeakagePower> leakage_power; // in file order
   std::vector<LibertyPin> pins;
   std::vector<std::string> pg_pins;
   const LibertyGroup *group = nullptr; // the source group (ff, latch, ...)

@@ -18,6 +18,8 @@ std::string errorClass(const std::string &table) {
     return "transition";
   if (has("_constraint"))
     return "constraint";
+  if (table == "leakage_power")
+    return "leakage"; // a state's leakage, not an edge's internal energy
   if (has("_power"))
     return "power";
   return "";

@@ -21,7 +21,8 @@ struct ClassFloors {
 };
 
 // Error class of a Liberty table name: "delay" (cell_rise, cell_fall),
-// "transition", "constraint", "power"; "" for anything else.
+// "transition", "constraint", "power", "leakage" (leakage_power: a state's,
+// not an edge's); "" for anything else.
 std::string errorClass(const std::string &table);
 
 struct Finding {

@@ -4,6 +4,7 @@
 
 #include "deck/Hash.hh"
 #include "report/AtomicFile.hh"
+#include "report/Text.hh"
 
 #include <algorithm>
 #include <cctype>
@@ -41,12 +42,6 @@ static bool parseNumber(const std::string &s, double &v) {
   char *end = nullptr;
   v = std::strtod(s.c_str(), &end);
   return !s.empty() && end == s.c_str() + s.size() && std::isfinite(v);
-}
-
-static std::string lowerCase(std::string s) {
-  std::transform(s.begin(), s.end(), s.begin(),
-                 [](unsigned char c) { return (char)std::tolower(c); });
-  return s;
 }
 
 Runner::Runner(RunnerOptions options) : opt_(std::move(options)) {
@@ -98,7 +93,7 @@ std::string retryText(const std::string &analysis) {
     w.push_back(t);
   // Only plain numbers (as NOTCH writes them) are moved: "20n" is left be.
   double stop, step;
-  if (w.size() < 3 || lowerCase(w[0]) != "tran" || !parseNumber(w[2], stop))
+  if (w.size() < 3 || report::lowerCase(w[0]) != "tran" || !parseNumber(w[2], stop))
     return "";
   bool hasStep = w.size() >= 5 && parseNumber(w[4], step) && step > 0;
   if (hasStep)
@@ -235,7 +230,7 @@ namespace {
 std::string failedMeasure(const std::string &line) {
   static const std::regex re(R"(^\s*Error:\s*measure\s+([A-Za-z_][A-Za-z0-9_]*))");
   std::smatch m;
-  return std::regex_search(line, m, re) ? lowerCase(m[1]) : "";
+  return std::regex_search(line, m, re) ? report::lowerCase(m[1]) : "";
 }
 
 struct PointLog {
@@ -296,7 +291,7 @@ std::vector<PointResult> parseBatchLog(const std::string &logText, const std::st
   std::string outside; // an error before the first point: it owns them all
   std::vector<std::string> measures;
   for (auto &n : spec.names)
-    measures.push_back(lowerCase(n));
+    measures.push_back(report::lowerCase(n));
   std::istringstream in(logText);
   std::string line;
   long cur = -1, owner = -1;
@@ -343,7 +338,7 @@ std::vector<PointResult> parseBatchLog(const std::string &logText, const std::st
       continue;
     }
     if (std::regex_search(line, m, measLine)) {
-      std::string got = lowerCase(m[1]);
+      std::string got = report::lowerCase(m[1]);
       bool echo = got.size() > deck::kFullSuffix.size() &&
                   got.compare(got.size() - deck::kFullSuffix.size(), std::string::npos,
                               deck::kFullSuffix) == 0;
@@ -351,7 +346,7 @@ std::vector<PointResult> parseBatchLog(const std::string &logText, const std::st
         got.resize(got.size() - deck::kFullSuffix.size());
       for (auto &want : spec.names) {
         double v;
-        if (lowerCase(want) != got || !parseNumber(m[2], v) || (!echo && full[cur][want]))
+        if (report::lowerCase(want) != got || !parseNumber(m[2], v) || (!echo && full[cur][want]))
           continue;
         out[cur].values[want] = v;
         full[cur][want] = echo;
@@ -426,7 +421,7 @@ std::string undefinedParams(const deck::DeckTemplate &deck, const Point &point) 
   for (auto &[name, value] : point.params) {
     bool known = false;
     for (auto &p : deck.params)
-      known = known || lowerCase(p) == lowerCase(name);
+      known = known || report::lowerCase(p) == report::lowerCase(name);
     if (!known)
       bad += (bad.empty() ? "" : ", ") + name;
   }

@@ -39,6 +39,18 @@ check session_equals_alone tests/ci/session_vs_alone.sh "$run/cache"
 # 2. Layout -> extracted netlist -> LVS (a broken netlist must mismatch).
 check lvs tests/cases/lvs/run_lvs_tests.sh "$run/lvs_test"
 
+# 2b. The extraction's RC corner: the style Magic reported for each netlist is
+#     cells/rc_corners.tsv's for the corner characterized; a wrong style fails.
+for cell in $SAMPLE_CELLS; do
+  rec=$run/extracted/sky130_fd_sc_hd__$cell.ext.style.tsv
+  for corner in $SAMPLE_CORNERS; do
+    check "rc_corner_${cell}_$corner" "$notch" spec rc cells/rc_corners.tsv "$corner" "$rec"
+  done
+  awk -F'\t' -v OFS='\t' '!/^#/ && NF { if (h++ == 1) $2 = $2 "x" } 1' "$rec" > "$run/rc_past_$cell.tsv"
+  "$notch" spec rc cells/rc_corners.tsv "${SAMPLE_CORNERS%% *}" "$run/rc_past_$cell.tsv" > "$log_dir/rc_corner_past_$cell.log" 2>&1
+  if [ $? -eq 1 ]; then ok "rc_corner_past_$cell"; else bad "rc_corner_past_$cell (a wrong style passed)"; fi
+done
+
 # 3. OpenSTA and Yosys read every Liberty file written, with no warning.
 export PROOF_WORK=$run/proof
 check proof_selftest tests/cases/proof/run_proof_tests.sh
@@ -51,19 +63,30 @@ fi
 
 # 3b. Whole timed paths: OpenSTA's arrivals and transitions on the two-stage
 #     synchronizer (its flops are dfxtp_1) against the same circuit in
-#     ngspice, per merged library.
+#     ngspice, per merged library. The clock period, transitions and load
+#     are tests/ci/path_settings.tsv's: what OpenSTA holds after applying
+#     them is held to that file (notch spec path), and a copy of the file
+#     with its first value moved past the tolerance (1e-6) -- by 1.1 times
+#     it, as OpenSTA's float rounding takes up to 0.06 of it -- must fail.
 path_cell=dfxtp_1
+path_settings=$top/tests/ci/path_settings.tsv
+past_settings=$run/path_settings_past.tsv
+awk -F'\t' -v OFS='\t' '!/^#/ && NF { if (h++ == 1) $2 = sprintf("%.17g", $2 * (1 + 1.1e-6)) } 1' \
+  "$path_settings" > "$past_settings"
 for lib in $merged; do
   b=$(basename "$lib" .lib); kind=${b##*_}
   corner=${b#notch_sky130_fd_sc_hd__}; corner=${corner%_*}
   net=""; [ "$kind" = extracted ] && net="--netlist $run/extracted/sky130_fd_sc_hd__$path_cell.ext.spice"
   slog=$log_dir/sta_path_${corner}_$kind.log
   STA_LIB=$lib STA_NETLIST=$top/tests/cases/rtl/sync2_gates.v STA_TOP=sync2_gates \
-    STA_CLOCK_TRANSITION=0.05 STA_OUTPUT_LOAD=0.005 \
-    sta -no_init -no_splash -exit tcl/sta_path.tcl > "$slog" 2>&1
+    STA_SETTINGS=$path_settings sta -no_init -no_splash -exit tcl/sta_path.tcl > "$slog" 2>&1
   if grep -qE '^(Warning|Error)|NOTCH-PATH-FAIL' "$slog"; then
     bad "sta_path_${corner}_$kind ($(grep -m1 -E '^(Warning|Error)|NOTCH-PATH-FAIL' "$slog"))"
   else
+    check "path_settings_${corner}_$kind" "$notch" spec path "$path_settings" "$slog"
+    "$notch" spec path "$past_settings" "$slog" > "$log_dir/path_settings_past_${corner}_$kind.log" 2>&1
+    if [ $? -eq 1 ]; then ok "path_settings_past_${corner}_$kind"
+    else bad "path_settings_past_${corner}_$kind (a setting just past its tolerance was not caught)"; fi
     check "path_${corner}_$kind" "$notch" path --cell $path_cell --corner "$corner" --kind "$kind" \
       $net --sta "$slog" --jobs "$jobs" --out "$out/path" --run "$run" --cache "$run/cache"
   fi
@@ -96,6 +119,24 @@ for cell in $SAMPLE_CELLS; do
     fault double-length "$log_dir/fault_double_length_$cell.log" --cell "$cell" \
       --corner "$corner" --steps meta --fault double-length --jobs "$jobs" \
       --out "$out/fault_double_length" --run "$run" --cache "$run/cache"
+    # Faults in what is written, each caught by an independent run on its
+    # own arc (the check table of the fault run): pin capacitance x2 and
+    # setup 20 % low on the plain view, D's two `when` groups swapped on the
+    # plain view, CLK's rise_power and fall_power swapped on the extracted
+    # view (where rise and fall differ by more than the tolerance).
+    fault cap-double "$log_dir/fault_cap_double_$cell.log" --cell "$cell" \
+      --corner "$corner" --steps power --fault cap-double --jobs "$jobs" \
+      --out "$out/fault_cap_double" --run "$run" --cache "$run/cache"
+    fault setup-low "$log_dir/fault_setup_low_$cell.log" --cell "$cell" \
+      --corner "$corner" --steps constraint --constraint-grid first --fault setup-low \
+      --jobs "$jobs" --out "$out/fault_setup_low" --run "$run" --cache "$run/cache"
+    fault when-swap "$log_dir/fault_when_swap_$cell.log" --cell "$cell" \
+      --corner "$corner" --steps power --fault when-swap:D --jobs "$jobs" \
+      --out "$out/fault_when_swap" --run "$run" --cache "$run/cache"
+    fault power-swap "$log_dir/fault_power_swap_$cell.log" --cell "$cell" \
+      --corner "$corner" --kind extracted --netlist "$run/extracted/$full.ext.spice" \
+      --steps power --fault power-swap:CLK --jobs "$jobs" --out "$out/fault_power_swap" \
+      --run "$run" --cache "$run/cache"
   done
 done
 

@@ -55,3 +55,69 @@ TEST(Fault, AmbiguousDeviceIsRefusedNamingFileAndLine) {
         << e.what();
   }
 }
+
+namespace {
+chr::CellModel writeFaultModel() {
+  chr::CellModel m;
+  m.cell = "sky130_fd_sc_hd__dfxtp_1";
+  m.kind = "plain";
+  m.power.pinCaps["CLK"] = {0.0015, 0.0016};
+  liberty::LibertyTable t;
+  t.values = {0.05, -0.02};
+  chr::ConstraintArc setup, hold;
+  setup.timing_type = "setup_rising";
+  setup.tables["rise_constraint"] = t;
+  hold.timing_type = "hold_rising";
+  hold.tables["rise_constraint"] = t;
+  m.constraints.arcs = {setup, hold};
+  for (const char *when : {"CLK", "!CLK"}) {
+    chr::PowerArc a;
+    a.pin = "D";
+    a.when = when;
+    liberty::LibertyTable r, f;
+    r.values = {1, 2};
+    f.values = {3, 4};
+    a.tables["rise_power"] = r;
+    a.tables["fall_power"] = f;
+    m.power.arcs.push_back(a);
+  }
+  return m;
+}
+} // namespace
+
+// Each write fault changes exactly what it names, and nothing else.
+TEST(Fault, WriteFaultsTouchOnlyTheirOwnEntries) {
+  auto m = writeFaultModel();
+  chr::plantWriteFault(m, "cap-double");
+  EXPECT_DOUBLE_EQ(m.power.pinCaps["CLK"].rise, 0.003);
+  EXPECT_DOUBLE_EQ(m.power.pinCaps["CLK"].fall, 0.0032);
+
+  m = writeFaultModel();
+  chr::plantWriteFault(m, "setup-low");
+  EXPECT_DOUBLE_EQ(m.constraints.arcs[0].tables["rise_constraint"].values[0], 0.04);
+  EXPECT_DOUBLE_EQ(m.constraints.arcs[0].tables["rise_constraint"].values[1], -0.016);
+  EXPECT_DOUBLE_EQ(m.constraints.arcs[1].tables["rise_constraint"].values[0], 0.05);
+
+  m = writeFaultModel();
+  chr::plantWriteFault(m, "when-swap:D");
+  EXPECT_EQ(m.power.arcs[0].when, "!CLK");
+  EXPECT_EQ(m.power.arcs[1].when, "CLK");
+  EXPECT_EQ(m.power.arcs[0].tables["rise_power"].values[0], 1);
+
+  m = writeFaultModel();
+  chr::plantWriteFault(m, "power-swap:D");
+  EXPECT_EQ(m.power.arcs[0].tables["rise_power"].values[0], 3);
+  EXPECT_EQ(m.power.arcs[0].tables["fall_power"].values[1], 2);
+  EXPECT_EQ(m.power.arcs[0].when, "CLK");
+}
+
+// A fault that finds nothing to change, or an unknown one, is refused.
+TEST(Fault, WriteFaultThatChangesNothingIsRefused) {
+  auto m = writeFaultModel();
+  EXPECT_THROW(chr::plantWriteFault(m, "power-swap:CLK"), std::runtime_error);
+  EXPECT_THROW(chr::plantWriteFault(m, "when-swap:Q"), std::runtime_error);
+  EXPECT_FALSE(chr::isWriteFault("when-swap"));
+  EXPECT_FALSE(chr::isWriteFault("cap-double:D"));
+  EXPECT_TRUE(chr::isWriteFault("power-swap:CLK"));
+  EXPECT_FALSE(chr::isWriteFault("log10"));
+}

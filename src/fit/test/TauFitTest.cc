@@ -450,3 +450,123 @@ TEST(TauFit, ToleranceIsMaxOfFivePercentAndTwoPs) {
   EXPECT_DOUBLE_EQ(p[4].tolerance, 0.05 * mL);  // |tcq|, not tcq
   EXPECT_NEAR(p[4].ratio(), 2.0 / 0.05, 1e-9);
 }
+
+// ---- kicked latch ----------------------------------------------------------
+
+namespace {
+// The last time a kicked pair's difference D(s) = rail * tanh(lin / rail),
+// lin = a e^{s/tau} + c e^{-s/tauDecay}, crosses each level (cross=last):
+// the decaying mode bends the start, the rail the end. Sampled every
+// 0.01 ps, crossings interpolated in ln D.
+std::vector<double> kickTimes(const std::vector<double>& levels, double tau) {
+  const double a = 1e-7, c = 2e-6, tauDecay = 25e-12, rail = 3.6;
+  std::vector<double> t(levels.size(), kNaN);
+  double prevS = 0, prevD = rail * std::tanh((a + c) / rail);
+  for (double s = 1e-14; s < 20 * tau; s += 1e-14) {
+    const double d = rail * std::tanh((a * std::exp(s / tau) + c * std::exp(-s / tauDecay)) / rail);
+    for (std::size_t k = 0; k < levels.size(); ++k)
+      if ((prevD - levels[k]) * (d - levels[k]) <= 0 && prevD != d)
+        t[k] = prevS + (std::log(levels[k]) - std::log(prevD)) /
+                           (std::log(d) - std::log(prevD)) * (s - prevS);
+    prevS = s;
+    prevD = d;
+  }
+  return t;
+}
+
+std::vector<double> halfDecades(double lo, double hi) {
+  std::vector<double> v;
+  for (int k = 0; lo * std::pow(10.0, k / 2.0) <= hi * (1 + 1e-9); ++k)
+    v.push_back(lo * std::pow(10.0, k / 2.0));
+  return v;
+}
+}  // namespace
+
+// Catches a kick tau taken over the bent start or the saturating end, or a
+// slope other than dt / d ln D.
+TEST(TauFit, KickRecoversTauOnTheStraightSegment) {
+  const auto levels = halfDecades(1e-6, 1e-1);
+  const auto t = kickTimes(levels, kTau);
+  const KickFit f = tauFromKick(levels, t);
+  ASSERT_TRUE(f.ok);
+  EXPECT_NEAR(f.tau / kTau, 1.0, 1e-3);
+  EXPECT_GE(f.decades, 3.0);
+  EXPECT_LE(f.spread, 0.005);
+  EXPECT_GT(f.lo, 1e-6);  // the first segment carries the decaying mode
+  ASSERT_EQ(f.segmentTau.size(), levels.size() - 1);
+  EXPECT_GT(f.segmentTau.front() / kTau, 1.01);
+  EXPECT_NEAR(f.segmentTau[f.first + 1] / kTau, 1.0, 1e-3);
+  // The window's own ends: the same levels give the same fit.
+  EXPECT_DOUBLE_EQ(f.lo, levels[f.first]);
+  EXPECT_DOUBLE_EQ(f.hi, levels[f.last]);
+}
+
+// Must fail: a segment whose local tau drifts by c per half decade is
+// curved. Three decades are six segments, spread 5c: c = 0.11 % (0.55 %) is
+// just past the 0.5 % rule and c = 0.09 % (0.45 %) just inside it.
+TEST(TauFit, KickCurvedSegmentFails) {
+  const auto levels = halfDecades(1e-6, 1e-1);
+  auto curved = [&](double c) {
+    std::vector<double> t{0};
+    for (std::size_t i = 1; i < levels.size(); ++i)
+      t.push_back(t.back() + kTau * (1 + c * i) * std::log(levels[i] / levels[i - 1]));
+    return tauFromKick(levels, t);
+  };
+  const KickFit past = curved(0.0011), inside = curved(0.0009), bent = curved(0.01);
+  EXPECT_FALSE(past.ok);
+  EXPECT_NEAR(past.decades, 2.5, 1e-12);
+  EXPECT_TRUE(inside.ok);
+  EXPECT_NEAR(inside.decades, 3.0, 1e-12);
+  EXPECT_LE(inside.spread, 0.005);
+  EXPECT_FALSE(bent.ok);
+  EXPECT_NEAR(bent.decades, 0.5, 1e-12);
+}
+
+// Must fail: a perfect exponential over two decades is too few.
+TEST(TauFit, KickTooFewDecadesFails) {
+  const auto levels = halfDecades(1e-3, 1e-1);
+  std::vector<double> t;
+  for (double l : levels) t.push_back(kTau * std::log(l / 1e-6));
+  const KickFit f = tauFromKick(levels, t);
+  EXPECT_FALSE(f.ok);
+  EXPECT_NEAR(f.decades, 2.0, 1e-12);
+  EXPECT_NEAR(f.tau / kTau, 1.0, 1e-12);
+  // The same levels with a third decade pass.
+  const auto more = halfDecades(1e-4, 1e-1);
+  std::vector<double> u;
+  for (double l : more) u.push_back(kTau * std::log(l / 1e-6));
+  EXPECT_TRUE(tauFromKick(more, u).ok);
+}
+
+// A failed crossing (NaN) or a time out of order splits the segment.
+TEST(TauFit, KickMissingCrossingSplitsTheSegment) {
+  const auto levels = halfDecades(1e-6, 1e-1);
+  std::vector<double> t;
+  for (double l : levels) t.push_back(kTau * std::log(l / 1e-7));
+  ASSERT_TRUE(tauFromKick(levels, t).ok);
+  auto holed = t;
+  holed[5] = kNaN;  // 3.16e-4 V: the segments either side go, 2 decades remain each side
+  const KickFit f = tauFromKick(levels, holed);
+  EXPECT_FALSE(f.ok);
+  EXPECT_NEAR(f.decades, 2.0, 1e-12);
+  auto swapped = t;
+  std::swap(swapped[5], swapped[6]);
+  EXPECT_FALSE(tauFromKick(levels, swapped).ok);
+}
+
+// Catches a window tau read at the wrong levels or in log10.
+TEST(TauFit, KickTauBetweenLevelsAndLocalSlope) {
+  const auto levels = halfDecades(1e-6, 1e-1);
+  std::vector<double> t;
+  for (double l : levels) t.push_back(kTau * std::log(l / 1e-7));
+  t.back() += 1e-12;  // the 0.1 V crossing 1 ps late
+  EXPECT_NEAR(tauBetweenLevels(levels, t, 0.01, 0.1), kTau + 1e-12 / std::log(10.0), 1e-20);
+  EXPECT_TRUE(std::isnan(tauBetweenLevels(levels, t, 0.02, 0.1)));  // not a level
+  // tcq = t0 - tau ln|delta| with tau 40 ps below 1e-15 s and 45 ps above.
+  std::vector<double> d = logspace(1e-18, 1e-13, 21), y;
+  for (double x : d)
+    y.push_back(x < 1e-15 ? -40e-12 * std::log(x / 1e-15) : -45e-12 * std::log(x / 1e-15));
+  EXPECT_NEAR(localTau(d, y, 0, 1e-15), 40e-12, 1e-18);
+  EXPECT_NEAR(localTau(d, y, 1e-15, 1e-13), 45e-12, 1e-18);
+  EXPECT_TRUE(std::isnan(localTau(d, y, 2e-19, 3e-19)));  // no point there
+}

@@ -61,7 +61,10 @@ TEST(GateSource, TauFigures) {
   EXPECT_NEAR(fig({"tau_agreement", cellFile(".resolution.tsv"), "fall"}), 500.0 / 46, 1e-9);
   EXPECT_NEAR(fig({"half_step", cellFile(".resolution.tsv"), "rise"}), 2.2 / 44, 1e-9);
   EXPECT_NEAR(fig({"half_step", cellFile(".resolution.tsv"), "fall"}), 40.0 / 41, 1e-9);
-  // The fault's smaller move: fit 44 -> 66 (50 %), latch 46 -> 70 (52 %).
+  // The latch-node tau against the kick's, over the kick's: 0.5 / 46.5, 1 / 45.
+  EXPECT_NEAR(fig({"tau_kick", cellFile(".resolution.tsv"), "rise"}), 50.0 / 46.5, 1e-9);
+  EXPECT_NEAR(fig({"tau_kick", cellFile(".resolution.tsv"), "fall"}), 100.0 / 45, 1e-9);
+  // The fault's smallest move: fit 44 -> 66 (50 %), latch 46 -> 70 (52 %), kick 46.5 -> 72 (55 %).
   EXPECT_NEAR(fig({"tau_move", cellFile(".resolution.tsv"),
                    run() + "/fault_double_length/" + kStem + ".resolution.tsv", "rise"}),
               50.0, 1e-9);
@@ -92,6 +95,24 @@ TEST(GateSource, PathAndCount) {
 }
 
 // A missing file is an error naming it, never a value.
+// Check tables: the worst ratio of a class, or its smallest for a
+// "must differ" gate; other classes are not mixed in.
+TEST(GateSource, CheckRowsOfOneClass) {
+  EXPECT_NEAR(fig({"check", cellFile(".check.tsv"), "pin_cap", "max"}), 1.0, 1e-9);
+  EXPECT_NEAR(fig({"check", cellFile(".check.tsv"), "setup_rising_unsafe", "min"}), 1.2, 1e-9);
+  EXPECT_TRUE(std::isnan(fig({"check", cellFile(".check.tsv"), "hold_rising_safe", "max"})));
+  EXPECT_THROW(fig({"check", cellFile(".check.tsv"), "pin_cap", "median"}), std::runtime_error);
+}
+
+// A "must differ" gate fails just below its limit and passes just above.
+TEST(GateEngine, CheckMinGateHasCasesOnBothSides) {
+  auto g = made("unsafe", {"check", cellFile(".check.tsv"), "setup_rising_unsafe", "min"}, ">",
+                1);
+  auto o = gate::evaluateGate(g, {});
+  EXPECT_TRUE(o.ok()) << o.error;
+  EXPECT_GE(o.cases.size(), 2u);
+}
+
 TEST(GateSource, MissingFileNamesIt) {
   try {
     fig({"median", run() + "/cells/none.findings.tsv", "delay"});
@@ -114,6 +135,24 @@ TEST(GateEngine, PassingGateHasFourCasesThatBehave) {
   EXPECT_GT(o.cases[0].k, 0);
   EXPECT_LT(o.cases[1].k, 0);
   EXPECT_TRUE(o.ok());
+}
+
+// The kick gate (<= 2 %) on both sides of the kick's tau: fall's 2.22 % fails,
+// and the engine's cases land just past and just inside 2 % of rise's.
+TEST(GateEngine, KickGateFailsJustPastTwoPercent) {
+  auto kick = [&](const char *edge) {
+    return gate::evaluateGate(made("g", {"tau_kick", cellFile(".resolution.tsv"), edge}, "<=", 2),
+                              gaps("gaps_empty.tsv"));
+  };
+  EXPECT_TRUE(kick("fall").result.failed());
+  auto rise = kick("rise");
+  EXPECT_FALSE(rise.result.failed());
+  ASSERT_EQ(rise.cases.size(), 4u);
+  for (auto &c : rise.cases) {
+    EXPECT_TRUE(c.ok()) << c.name;
+    EXPECT_NEAR(c.value, c.expectFail ? 2.002 : 1.998, 1e-6) << c.name;
+  }
+  EXPECT_TRUE(rise.ok());
 }
 
 // A listed gate: its ceiling is the limit, and meeting the target fails too.
@@ -219,10 +258,30 @@ TEST(GateSpec, RepoSpecExpands) {
   EXPECT_EQ(find("plain_half_step_rise_dfxtp_1")->op, "<");
   EXPECT_EQ(find("fault_log10_caught_dfxtp_1")->op, ">");
   EXPECT_FALSE(find("extracted_fault_log10_caught_dfxtp_1"));
+  // Issue 7's independent checks: ratios to their own tolerance, at most 1
+  // (or, for what must differ, over 1); the latch-node tau within 2 % of
+  // the kick's; no header attribute off the shipped file.
+  for (const char *id : {"plain_pin_cap_dfxtp_1", "extracted_internal_power_CLK_dfxtp_1",
+                         "plain_internal_power_D_dfxtp_1", "plain_setup_safe_dfxtp_1",
+                         "extracted_hold_safe_dfxtp_1", "plain_leakage_accounting_dfxtp_1"}) {
+    ASSERT_TRUE(find(id)) << id;
+    EXPECT_EQ(find(id)->op, "<=") << id;
+    EXPECT_EQ(find(id)->bound, 1) << id;
+    EXPECT_EQ(find(id)->source.at(0), "check") << id;
+  }
+  for (const char *id : {"plain_setup_unsafe_dfxtp_1", "extracted_hold_unsafe_dfxtp_1",
+                         "plain_when_complement_D_dfxtp_1"}) {
+    ASSERT_TRUE(find(id)) << id;
+    EXPECT_EQ(find(id)->op, ">") << id;
+    EXPECT_EQ(find(id)->source.at(3), "min") << id;
+  }
+  EXPECT_EQ(find("extracted_tau_kick_fall_dfxtp_1")->bound, 2);
+  EXPECT_EQ(find("plain_spec_header_dfxtp_1")->bound, 0);
   size_t n = 0;
   for (auto &g : gates)
     n += g.id.rfind("fault_", 0) == 0;
-  EXPECT_EQ(n, 3u);
+  // log10, energy unit, double length, when swap, power swap, cap x2, setup low
+  EXPECT_EQ(n, 7u);
 }
 
 // Spec pathologies name the file and line.

@@ -39,6 +39,7 @@ TEST(Findings, ClassFloorsAreTheMissionFigures) {
   EXPECT_EQ(errorClass("fall_transition"), "transition");
   EXPECT_EQ(errorClass("rise_constraint"), "constraint");
   EXPECT_EQ(errorClass("fall_power"), "power");
+  EXPECT_EQ(errorClass("leakage_power"), "leakage");
   EXPECT_EQ(errorClass("tau"), "");
 }
 

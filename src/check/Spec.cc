@@ -1,0 +1,45 @@
+#include "check/Spec.hh"
+
+#include "char/Kit.hh"
+#include "check/Settings.hh"
+
+#include <cstdlib>
+#include <stdexcept>
+
+namespace notch::check {
+
+namespace {
+
+std::string env(const char *n) {
+  const char *v = std::getenv(n);
+  return v ? v : "";
+}
+
+void arity(const std::vector<std::string> &w, size_t lo, size_t hi, const char *usage) {
+  if (w.size() < lo || w.size() > hi)
+    throw std::runtime_error(std::string("SPEC-8 spec ") + usage);
+}
+
+} // namespace
+
+std::vector<Mismatch> specMismatches(const std::vector<std::string> &w) {
+  const std::string what = w.empty() ? "" : w[0];
+  if (what == "header") {
+    arity(w, 3, 4, "header LIB CORNER [CELL]");
+    chr::Kit kit = chr::findKit(env("PDK_ROOT"), env("PDK"));
+    auto written = liberty::readLibertyFile(w[1]);
+    auto shipped = liberty::readLibertyFile(kit.libertyFor(w[2]));
+    return compareLibraries(written, shipped, w.size() > 3 ? kit.cellName(w[3]) : "");
+  }
+  if (what == "path") {
+    arity(w, 3, 3, "path SETTINGS STA_LOG");
+    return comparePathSettings(readPathSettings(w[1]), readReportedSettings(w[2]));
+  }
+  if (what == "rc") {
+    arity(w, 4, 4, "rc TABLE CORNER RECORD");
+    return compareRcCorner(readRcTable(w[1]), w[1], w[2], readExtractRecord(w[3]));
+  }
+  throw std::runtime_error("SPEC-8 spec wants header, path or rc, not '" + what + "'");
+}
+
+} // namespace notch::check

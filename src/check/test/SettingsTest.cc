@@ -1,0 +1,163 @@
+// The settings the path check and the extraction run with, against the
+// committed files (tests/cases/spec/): each reported value just past its
+// tolerance fails and just inside passes; a wrong extraction style fails.
+#include "check/Settings.hh"
+
+#include "report/AtomicFile.hh"
+
+#include <gtest/gtest.h>
+
+#include <cstdio>
+#include <filesystem>
+
+using namespace notch;
+using check::Setting;
+
+namespace {
+
+std::string cases() { return std::string(NOTCH_SOURCE_DIR) + "/tests/cases/spec/"; }
+
+std::string tmp(const std::string &name, const std::string &text) {
+  auto dir = std::filesystem::temp_directory_path() / "notch_spec_settings";
+  std::filesystem::create_directories(dir);
+  std::string p = (dir / name).string();
+  report::writeFileAtomic(p, text);
+  return p;
+}
+
+std::string line(const Setting &r, double si) {
+  char b[200];
+  std::snprintf(b, sizeof b, "NOTCH-PATH-SET %s %.17g %s\n", r.name.c_str(), si, r.unit.c_str());
+  return b;
+}
+
+const Setting &settingFor(const std::vector<Setting> &s, const Setting &r) {
+  for (auto &x : s)
+    if (r.name.rfind(x.name, 0) == 0)
+      return x;
+  throw std::runtime_error("no setting for " + r.name);
+}
+
+} // namespace
+
+TEST(SpecPathSettings, ReportedBackEqualsTheFile) {
+  auto s = check::readPathSettings(cases() + "path_settings.tsv");
+  ASSERT_EQ(s.size(), 4u);
+  EXPECT_DOUBLE_EQ(s[1].si, 50e-12); // 50 ps
+  EXPECT_DOUBLE_EQ(s[3].si, 5e-15);  // 5 fF
+  auto r = check::readReportedSettings(cases() + "sta_reported.log");
+  ASSERT_EQ(r.size(), 5u);
+  auto m = check::comparePathSettings(s, r);
+  EXPECT_TRUE(m.empty()) << check::mismatchTsv(m);
+}
+
+// Every reported value, one at a time, at its setting +- (1 +- 1e-3) times
+// the tolerance.
+TEST(SpecPathSettings, EachValueJustPastFailsJustInsidePasses) {
+  auto s = check::readPathSettings(cases() + "path_settings.tsv");
+  auto r = check::readReportedSettings(cases() + "sta_reported.log");
+  for (size_t i = 0; i < r.size(); ++i)
+    for (double sign : {1.0, -1.0})
+      for (double k : {1 + 1e-3, 1 - 1e-3}) {
+        SCOPED_TRACE(r[i].name + " sign " + std::to_string(sign) + " k " + std::to_string(k));
+        const Setting &set = settingFor(s, r[i]);
+        std::string log;
+        for (size_t j = 0; j < r.size(); ++j)
+          log += line(r[j], j != i ? r[j].si
+                                   : set.si * (1 + sign * k * check::kSettingRelTol));
+        auto m = check::comparePathSettings(s, check::readReportedSettings(tmp("moved.log", log)));
+        if (k > 1) {
+          ASSERT_EQ(m.size(), 1u) << check::mismatchTsv(m);
+          EXPECT_EQ(m[0].attribute, r[i].name);
+          EXPECT_NE(m[0].where.find("moved.log line " + std::to_string(i + 1)),
+                    std::string::npos) << m[0].where;
+          EXPECT_NE(m[0].where.find("path_settings.tsv line " + std::to_string(set.line)),
+                    std::string::npos) << m[0].where;
+        } else {
+          EXPECT_TRUE(m.empty()) << check::mismatchTsv(m);
+        }
+      }
+}
+
+TEST(SpecPathSettings, UnreportedUnknownOrWrongDimensionFails) {
+  auto s = check::readPathSettings(cases() + "path_settings.tsv");
+  auto r = check::readReportedSettings(cases() + "sta_reported.log");
+  auto drop = r;
+  drop.pop_back(); // output_load no longer reported
+  auto m = check::comparePathSettings(s, drop);
+  ASSERT_EQ(m.size(), 1u);
+  EXPECT_EQ(m[0].attribute, "output_load");
+  EXPECT_EQ(m[0].written, "(not reported)");
+  auto extra = r;
+  extra.push_back(r[0]);
+  extra.back().name = "clock_latency";
+  m = check::comparePathSettings(s, extra);
+  ASSERT_EQ(m.size(), 1u);
+  EXPECT_EQ(m[0].attribute, "clock_latency");
+  auto farad = r;
+  farad[0].dimension = farad[0].unit = "F";
+  m = check::comparePathSettings(s, farad);
+  ASSERT_EQ(m.size(), 1u);
+  EXPECT_EQ(m[0].attribute, "clock_period");
+}
+
+TEST(SpecPathSettings, BadInputNamesFileAndLine) {
+  std::string f = tmp("bad.tsv", "setting\tvalue\tunit\nclock_period\t10\tnsec\n");
+  try {
+    check::readPathSettings(f);
+    FAIL() << "unknown unit accepted";
+  } catch (const std::runtime_error &e) {
+    EXPECT_NE(std::string(e.what()).find("SPEC-3 " + f + " line 2"), std::string::npos)
+        << e.what();
+  }
+  f = tmp("bad.log", "x\nNOTCH-PATH-SET clock_period 1e-8\n");
+  try {
+    check::readReportedSettings(f);
+    FAIL() << "a value without its unit accepted";
+  } catch (const std::runtime_error &e) {
+    EXPECT_NE(std::string(e.what()).find("SPEC-4 " + f + " line 2"), std::string::npos)
+        << e.what();
+  }
+  f = tmp("twice.tsv", "setting\tvalue\tunit\nclock_period\t10\tns\nclock_period\t5\tns\n");
+  EXPECT_THROW(check::readPathSettings(f), std::runtime_error);
+}
+
+// The committed settings file is readable and names every setting the STA
+// script applies.
+TEST(SpecPathSettings, CommittedFileReads) {
+  auto s = check::readPathSettings(std::string(NOTCH_SOURCE_DIR) + "/tests/ci/path_settings.tsv");
+  std::vector<std::string> names;
+  for (auto &x : s)
+    names.push_back(x.name);
+  EXPECT_EQ(names, (std::vector<std::string>{"clock_period", "clock_transition",
+                                             "input_transition", "output_load"}));
+}
+
+TEST(SpecRcCorner, StyleUsedEqualsTheTable) {
+  std::string t = cases() + "rc_corners.tsv";
+  auto table = check::readRcTable(t);
+  auto rec = check::readExtractRecord(cases() + "extract_record.tsv");
+  EXPECT_TRUE(check::compareRcCorner(table, t, "tt_025C_1v80", rec).empty());
+  // The same netlist for a corner of another RC corner: a mismatch.
+  auto m = check::compareRcCorner(table, t, "ss_100C_1v60", rec);
+  ASSERT_EQ(m.size(), 1u);
+  EXPECT_EQ(m[0].shipped, "ngspice(hrhc)");
+  // A wrong style, just past: another variant of the same style.
+  rec.style = "ngspice(orig)";
+  m = check::compareRcCorner(table, t, "tt_025C_1v80", rec);
+  ASSERT_EQ(m.size(), 1u) << check::mismatchTsv(m);
+  EXPECT_EQ(m[0].attribute, "extract_style(tt_025C_1v80)");
+  EXPECT_NE(m[0].where.find("rc_corners.tsv line 3"), std::string::npos) << m[0].where;
+  EXPECT_THROW(check::compareRcCorner(table, t, "ff_n40C_1v95", rec), std::runtime_error);
+}
+
+TEST(SpecRcCorner, CommittedTableHasTheNominalStyleForTt) {
+  std::string t = std::string(NOTCH_SOURCE_DIR) + "/cells/rc_corners.tsv";
+  auto table = check::readRcTable(t);
+  ASSERT_TRUE(table.count("tt_025C_1v80"));
+  EXPECT_EQ(table.at("tt_025C_1v80").style, "ngspice()");
+  std::string two = tmp("two.tsv", "corner\textract_style\ntt\ta\ntt\tb\n");
+  EXPECT_THROW(check::readRcTable(two), std::runtime_error);
+  std::string none = tmp("none.tsv", "corner\textract_style\n");
+  EXPECT_THROW(check::readExtractRecord(none), std::runtime_error);
+}

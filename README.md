@@ -10,8 +10,19 @@ which `make` merges:
 * a Liberty file: clock-to-Q NLDM (`cell_rise`, `cell_fall`,
   `rise_transition`, `fall_transition`), `setup_rising`/`hold_rising`
   constraints, `internal_power` on CLK (`when : "D"`/`"!D"`) and on D
-  (`when : "CLK"`/`"!CLK"`) with `related_pg_pin : "VPWR"`, and measured pin
-  capacitances;
+  (`when : "CLK"`/`"!CLK"`) with `related_pg_pin : "VPWR"`, measured pin
+  capacitances (`capacitance` the mean of rise and fall, as the kit writes
+  it), and the shipped cell's pin limits (`max_transition`,
+  `max_capacitance`);
+* a check table (`<stem>.check.tsv`): every entry written, read back from the
+  written file and held to an independent run (below, "Independent
+  checks"), one row per point with its value, reference, tolerance and
+  ratio;
+* a leakage report (`<stem>.leakage.tsv`): per state of the shipped
+  `leakage_power` groups, the settled leakage measured with a small gmin
+  beside the shipped value, and for each power-bench edge ending in that
+  state the leakage energy the bench subtracted against the settled
+  leakage over the same window;
 * a findings report against the shipped Liberty (cell, pin, corner, measured,
   shipped, action), one row per compared point; relative errors are taken
   against max(|shipped|, floor), the floor per class being the mission's own
@@ -20,7 +31,15 @@ which `make` merges:
 * a resolution table per D edge: balance offset, tau from the clock-to-Q
   fit, from the master-latch divergence and RC/(A-1), t0, TW, the fit
   window, residuals, the worst held-out error per region and the half-step
-  acceptance;
+  acceptance; and a fourth tau from an independent run
+  (`templates/latch_kick.sp`): the master held at its DC metastable point
+  (the clock at the closing level its ff group gives, `.op` from a
+  `.nodeset` at the balance voltages), two copies kicked by +q and -q into
+  M0, tau = dt / d ln|D| of their difference over at least three decades
+  (half-decade slopes within 0.5 %, half the step and half the charge each
+  under 1 %), with the latch-node and fit taus against it and, measured,
+  why the fit differs (tcq's local slope at both ends, the output's level
+  at the metastable point);
 * a metastability held-out table: clock-to-Q at offsets the fit never saw --
   the geometric midpoints between sweep points (inside the fit window and
   beyond its shallow end) and 2.25 decades below the sweep, toward balance,
@@ -58,7 +77,7 @@ that ngspice, magic, netgen, sta and yosys are on PATH and that
 `make test` and prints `GAPS.tsv`.
 
 Outputs of `make` go to `out/`: `out/cells/<cell>__<corner>__<kind>.{lib,
-findings.tsv,resolution.tsv,heldout.tsv,hist.txt,figures.tsv}` and the merged
+findings.tsv,resolution.tsv,heldout.tsv,check.tsv,leakage.tsv,hist.txt,figures.tsv}` and the merged
 `out/notch_sky130_fd_sc_hd__<corner>_<kind>.lib` with
 `out/{findings,resolution,heldout}_<corner>_<kind>.tsv` and
 `out/histograms_<corner>_<kind>.txt`.
@@ -73,7 +92,8 @@ Variables: `CELLS`, `CORNERS`, `KINDS`, `JOBS`, `CONSTRAINT_GRID=full|first`.
 | `src/spice` | the runner (below): persistent ngspice sessions kept by a pool of workers, each point also a deck file of its own, cached by the hash of its text, atomically, so an interrupted run resumes; an `Error:` line or an aborted analysis fails the point it belongs to, a point parameter the deck does not define fails before ngspice starts |
 | `src/search` | K-section bracketing, many searches in lock-step (one batch per round, at least as many points as workers) |
 | `src/char` | benches: clock-to-Q NLDM, setup/hold on the 10 % push-out criterion, hidden power; Liberty building and merging |
-| `src/fit` | tau fits (delay vs offset, latch-node divergence, RC/(A-1)) |
+| `src/check` | the independent checks of what was written (pin capacitance, setup/hold, internal power, leakage accounting), each on the Liberty file read back, and the spec checks (`notch spec`: header and pin limits against the shipped file, the OpenSTA path settings, the extraction's RC corner) |
+| `src/fit` | tau fits (delay vs offset, latch-node divergence, kicked metastable latch, RC/(A-1)) |
 | `src/power` | internal energy per edge with settled-state leakage subtracted |
 | `src/mtbf` | entry rate and MTBF of N-stage chains |
 | `src/qa`, `src/report` | findings, deviations and their aggregates, the GAPS verdicts, histograms, TSV reading |
@@ -99,6 +119,53 @@ Each subsystem's unit tests sit beside it in `src/<sub>/test/`.
   not written and the run exits non-zero; no default is ever substituted.
 * Constraint and power benches load Q with the lightest load of the shipped
   clock-to-Q grid.
+* Pin capacitance is the charge the toggling source delivers over the whole
+  settled edge at the sharpest slew of the power grid, over VDD, averaged
+  over both held states of the other input.
+
+## Independent checks
+
+After the Liberty file is written, `notch char` reads it back and holds
+each entry type to runs it never took its value from, side by side on the
+same workers (`src/check`, one function per check, listed in
+`Characterize.cc`). Every point gets a row in `<stem>.check.tsv`; a failed
+run keeps its row with a NaN reference and is an error.
+
+| class | written entry | independent run | tolerance |
+|---|---|---|---|
+| `pin_cap` | `rise_capacitance`, `fall_capacitance`, `capacitance` (against the mean) | a resistor drives the pin and, in the same transient, seven linear capacitors swept around the shipped value (`templates/pin_cap.sp`); the pin's first moment integ(VDD - v) matched to the swept capacitors' (a driver's 50 % delay was measured and rejected: it sees only the charge below mid-rail, 11-24 % less) | 5 % |
+| `setup_rising_safe` / `_unsafe`, `hold_rising_safe` / `_unsafe` | every written constraint point | captures at the written value +- max(1 %, 0.5 ps), against the same stimulus far from the edge: push-out under the criterion on the safe side, over it (or no capture) on the other | the criterion (10 %) |
+| `internal_power.<pin>` | each `when` group's `rise_power`, `fall_power` | the power bench in the group's own state at the geometric midpoints of its index (transitions the table never saw), the table read as a timer reads it | max(5 %, 1 fJ) |
+| `when_complement.<pin>` | the same tables | the run in the complementary state must differ by more than the tolerance; where it does not, a finding says the condition makes no difference | max(5 %, 1 fJ) |
+| `leakage_accounting` | the leakage energy the power bench subtracts per edge | the settled leakage of the after-edge state (`templates/leakage.sp`: gmin 1e-17 S, Gear, a 100 ms hold) over the same window | max(5 %, 1 fJ) |
+| `leakage_settled`, `leakage_gmin` | the settled leakage itself | the hold doubled; gmin divided by 10 | 1 % |
+
+What the leakage bench found on dfxtp_1 (both views): the settled leakage
+is 1.2-2.3x the shipped `leakage_power`, 94-97 % of it drawn from VPB
+(junction leakage into the n-well), and it takes milliseconds to settle
+(one state steps by 5 % between 7 and 15 ms), which is why the bench holds
+each state 100 ms, integrates with Gear (the trapezoidal rule rings by
++-2 uA once the steps reach microseconds) and lowers gmin to 1e-17 S (the
+default 1e-12 S draws more than the cell leaks). The power bench's 2 ns
+"settled quarter" is neither settled nor gmin-free -- it subtracts up to
+10^4 times the settled VPWR leakage -- but over a 2 ns window that is at most
+0.023 fJ per edge (0.24 % of the edge's energy): the leakage accounting
+does not explain the plain view's power error; the missing parasitics do
+(`GAPS.tsv`).
+
+Tau has a fourth estimate besides the fit, the latch-node divergence and
+RC/(A-1) (see the resolution table above): the latch-node tau must agree
+with the kicked latch's within 2 %.
+
+`notch spec header LIB CORNER [CELL]` compares a written file's header
+(units, thresholds, slew derate, operating conditions, voltage_map, nom_*,
+`default_max_transition`) and pin limits with the shipped corner file,
+numbers within max(1e-9 relative, 1e-10 library units) (the writer prints 10
+decimals); `notch spec path SETTINGS STA_LOG` holds what OpenSTA reports
+back after applying `tests/ci/path_settings.tsv` (clock period, clock and
+input transitions, output load) to that file; `notch spec rc TABLE CORNER
+RECORD` holds the Magic extraction style recorded beside the extracted
+netlist to `cells/rc_corners.tsv`.
 
 ## The runner
 
@@ -229,14 +296,28 @@ extracted, first constraint grid point) checks, each a failure on a miss:
   planned held-out offset checked, and offsets checked two decades or more
   below the fit window; the half-step acceptance; whole timed paths --
   OpenSTA's arrivals and transitions on the two-stage synchronizer
-  (`tcl/sta_path.tcl`, clock transition 0.05 ns, output load 5 fF) against
+  (`tcl/sta_path.tcl`, settings from `tests/ci/path_settings.tsv`) against
   the same two flops in ngspice (`notch path`, `templates/path_sync2.sp`),
   within max(10 %, 2 ps);
+* through `notch gate`, the independent checks above (`<stem>.check.tsv`,
+  every class's worst ratio at most 1, `when_complement.D`'s smallest over
+  1) and the kicked-latch tau against the latch-node tau (2 %); the written
+  header and pin limits against the shipped file, for every cell file and
+  merged library (no mismatch);
+* what OpenSTA holds after applying the path settings equals
+  `tests/ci/path_settings.tsv`, and a copy moved just past the tolerance
+  fails; the extraction's style equals `cells/rc_corners.tsv`'s, and a wrong
+  style fails;
 * planted faults, each caught by a value outside its tolerance on its own
   arc: log10 in place of ln in the fit (tau cross-check), hidden energy
-  written in pJ as fJ (energy against shipped, extracted view), and the
-  master feedback inverter's pfet at twice its length (the smaller of the
-  tau moves by the two methods).
+  written in pJ as fJ (energy against shipped, extracted view), the master
+  feedback inverter's pfet at twice its length (the smallest of the tau
+  moves by the fit, the latch divergence and the kick), and four faults in
+  what is written, each caught by an independent check, never by the
+  shipped table: pin capacitances x2 (`pin_cap`), setup 20 % low
+  (`setup_rising_safe`), D's two `when` groups swapped (`internal_power.D`),
+  CLK's `rise_power` and `fall_power` swapped on the extracted view
+  (`internal_power.CLK`).
 
 Nothing in the code, the tests or CI is limited in seconds: searches stop
 after a number of rounds, ngspice's Newton iterations are pinned by count

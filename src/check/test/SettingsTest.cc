@@ -45,7 +45,7 @@ TEST(SpecPathSettings, ReportedBackEqualsTheFile) {
   ASSERT_EQ(s.size(), 4u);
   EXPECT_DOUBLE_EQ(s[1].si, 50e-12); // 50 ps
   EXPECT_DOUBLE_EQ(s[3].si, 5e-15);  // 5 fF
-  auto r = check::readReportedSettings(cases() + "sta_reported.log");
+  auto r = check::readReportedSettings(cases() + "sta_reported.sta.txt");
   ASSERT_EQ(r.size(), 5u);
   auto m = check::comparePathSettings(s, r);
   EXPECT_TRUE(m.empty()) << check::mismatchTsv(m);
@@ -55,7 +55,7 @@ TEST(SpecPathSettings, ReportedBackEqualsTheFile) {
 // the tolerance.
 TEST(SpecPathSettings, EachValueJustPastFailsJustInsidePasses) {
   auto s = check::readPathSettings(cases() + "path_settings.tsv");
-  auto r = check::readReportedSettings(cases() + "sta_reported.log");
+  auto r = check::readReportedSettings(cases() + "sta_reported.sta.txt");
   for (size_t i = 0; i < r.size(); ++i)
     for (double sign : {1.0, -1.0})
       for (double k : {1 + 1e-3, 1 - 1e-3}) {
@@ -81,7 +81,7 @@ TEST(SpecPathSettings, EachValueJustPastFailsJustInsidePasses) {
 
 TEST(SpecPathSettings, UnreportedUnknownOrWrongDimensionFails) {
   auto s = check::readPathSettings(cases() + "path_settings.tsv");
-  auto r = check::readReportedSettings(cases() + "sta_reported.log");
+  auto r = check::readReportedSettings(cases() + "sta_reported.sta.txt");
   auto drop = r;
   drop.pop_back(); // output_load no longer reported
   auto m = check::comparePathSettings(s, drop);

@@ -13,7 +13,7 @@ std::string cases() { return std::string(NOTCH_SOURCE_DIR) + "/tests/cases/spec/
 
 TEST(SpecWords, PathAndRcByWords) {
   EXPECT_TRUE(check::specMismatches({"path", cases() + "path_settings.tsv",
-                                     cases() + "sta_reported.log"})
+                                     cases() + "sta_reported.sta.txt"})
                   .empty());
   EXPECT_TRUE(check::specMismatches({"rc", cases() + "rc_corners.tsv", "tt_025C_1v80",
                                      cases() + "extract_record.tsv"})
@@ -30,7 +30,7 @@ TEST(SpecWords, GateSourceCountsMismatches) {
   EXPECT_TRUE(f.counted);
   EXPECT_EQ(f.value(), 1);
   EXPECT_EQ(f.perturbed(-1), 0); // the engine's case just inside a "<= 0" gate
-  f = gate::evaluate({"spec", "path", cases() + "path_settings.tsv", cases() + "sta_reported.log"});
+  f = gate::evaluate({"spec", "path", cases() + "path_settings.tsv", cases() + "sta_reported.sta.txt"});
   EXPECT_EQ(f.value(), 0);
 }
 

@@ -324,13 +324,13 @@ after a number of rounds, ngspice's Newton iterations are pinned by count
 (`itl1`, `itl2`, `itl4`), and wall time is reported, never gated.
 
 Measured on this project's machine (`.ci/run` on a clean clone with an
-empty HOME): 6.0 minutes on 8 cores, 20.3 on 2 (`taskset -c 0,1`, with the
-full `make` running on the other six); both write the same tables, findings
-and figures, byte for byte. The runner benchmark (`make bench`, 8 workers,
+empty HOME): 5.4 minutes on 8 cores, 14.2 on 2 (`taskset -c 0,1`, with the
+full `make` running on the other six); both write the same Liberty files,
+tables, findings and check tables, byte for byte. The runner benchmark (`make bench`, 8 workers,
 two rounds, `reports/bench_runner.txt`): the batch runner took 188 ngspice
 processes, 991 points and 2,040 / 1,922 CPU-s (analysis/CPU 0.37 / 0.39,
 399 / 350 s wall); sessions took 12 processes, 675 points and 579 / 652 CPU-s
 (analysis/CPU 0.82, 94 / 106 s wall): median session/batch CPU 0.31, wall 0.27.
-The full `make` (3x3 constraint grids, both views side by side, 1,627 points
-a view, 104 of the 3,254 run again after giving up) took 20.7 minutes on 6 cores
-(`taskset -c 2-7`, beside that 2-core CI); it was 31.0.
+The full `make` (3x3 constraint grids, both views side by side, 1,746 points
+a view with the independent checks, none failed) took 15.3 minutes on 6 cores
+(`taskset -c 2-7`, beside that 2-core CI).

@@ -23,18 +23,6 @@ bool isSetup(CaptureKind k) {
   return k == CaptureKind::SetupRise || k == CaptureKind::SetupFall;
 }
 
-// Constraints are taken at the lightest load of the clock-to-Q grid.
-double constraintLoad(const CellContext &ctx) {
-  double load = 0;
-  const liberty::LibertyPin *q = ctx.shippedCell->pin("Q");
-  for (auto &t : q ? q->timing : std::vector<liberty::TimingArc>())
-    if (t.timing_type == "rising_edge" && t.tables.count("cell_rise"))
-      load = ctx.toFarad(t.tables.at("cell_rise").indices.at(1).at(0));
-  if (load <= 0)
-    throw std::runtime_error("CHAR-5 no clock-to-Q load grid for " + ctx.cell);
-  return load;
-}
-
 } // namespace
 
 std::optional<CaptureKind> constraintKind(const std::string &timingType,
@@ -50,7 +38,7 @@ std::optional<CaptureKind> constraintKind(const std::string &timingType,
 
 std::vector<ConstraintRun> planConstraintRuns(const CellContext &ctx,
                                               const std::vector<ConstraintGrid> &grids) {
-  double load = constraintLoad(ctx);
+  double load = ctx.lightestLoad();
   std::vector<ConstraintRun> runs;
   for (auto &g : grids) {
     auto kind = constraintKind(g.timing_type, g.table);

@@ -123,6 +123,17 @@ double CellContext::toSeconds(double libTime) const {
 double CellContext::toLibTime(double seconds) const {
   return seconds / shipped->units.time;
 }
+double CellContext::lightestLoad() const {
+  double load = 0;
+  const liberty::LibertyPin *q = shippedCell->pin("Q");
+  for (auto &t : q ? q->timing : std::vector<liberty::TimingArc>())
+    if (t.timing_type == "rising_edge" && t.tables.count("cell_rise"))
+      load = toFarad(t.tables.at("cell_rise").indices.at(1).at(0));
+  if (load <= 0)
+    throw std::runtime_error("CHAR-5 no clock-to-Q load grid for " + cell);
+  return load;
+}
+
 double CellContext::toFarad(double libCap) const {
   return libCap * shipped->units.capacitance;
 }

@@ -55,6 +55,9 @@ struct CellContext {
   double toSeconds(double libTime) const;
   double toLibTime(double seconds) const;
   double toFarad(double libCap) const;
+  // The lightest load of the shipped clock-to-Q grid (F): the load of the
+  // constraint and power benches. Throws CHAR-5 when the cell has none.
+  double lightestLoad() const;
 };
 
 // `.option scale` the netlist needs: the kit's netlists write w=420000u

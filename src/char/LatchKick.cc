@@ -1,9 +1,10 @@
 #include "char/LatchKick.hh"
 
 #include "deck/DeckTemplate.hh"
+#include "liberty/BoolExpr.hh"
+#include "report/Text.hh"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <sstream>
@@ -11,25 +12,15 @@
 
 namespace notch::chr {
 
-namespace {
+using report::formatNumber;
 
-std::string lower(std::string s) {
-  for (auto &c : s)
-    c = (char)std::tolower((unsigned char)c);
-  return s;
-}
+namespace {
 
 const liberty::LibertyPin *pinNamed(const liberty::LibertyCell &cell, const std::string &net) {
   for (auto &p : cell.pins)
-    if (lower(p.name) == net)
+    if (report::lowerCase(p.name) == net)
       return &p;
   return nullptr;
-}
-
-std::string fmt(const char *f, double v) {
-  char b[64];
-  std::snprintf(b, sizeof b, f, v);
-  return b;
 }
 
 } // namespace
@@ -44,15 +35,17 @@ ClockHold closingLevel(const liberty::LibertyCell &cell) {
   if (!a || a->values.empty())
     throw std::runtime_error("KICK-2 " + where() + ": ff group (line " +
                              std::to_string(ffs[0]->line) + ") has no clocked_on");
-  std::string e;
-  for (char c : a->values[0].text)
-    if (!std::isspace((unsigned char)c) && c != '(' && c != ')')
-      e += c;
   ClockHold h;
   // Rising edge: the master is transparent while the clock is low and
   // closes when it rises; a falling edge the other way round.
-  h.high = e.empty() || e[0] != '!';
-  h.pin = h.high ? e : e.substr(1);
+  try {
+    liberty::PinLevel l = liberty::pinLevel(liberty::BoolExpr::parse(a->values[0].text));
+    h.pin = l.pin;
+    h.high = l.high;
+  } catch (const liberty::BoolExprError &e) {
+    throw std::runtime_error("KICK-2 " + where() + ": clocked_on (line " +
+                             std::to_string(a->line) + "): " + e.what());
+  }
   const liberty::LibertyPin *p = cell.pin(h.pin);
   if (!p || p->direction != "input")
     throw std::runtime_error("KICK-2 " + where() + ": clocked_on \"" + a->values[0].text +
@@ -67,7 +60,7 @@ KickNets kickNets(const Subckt &dut, const liberty::LibertyCell &cell, double vd
   KickNets n;
   std::vector<std::string> outputs;
   for (auto &port : dut.ports) {
-    std::string net = lower(port);
+    std::string net = report::lowerCase(port);
     const liberty::LibertyPin *pin = pinNamed(cell, net);
     bool out = pin && pin->direction == "output";
     n.portsA += (n.portsA.empty() ? "" : " ") + (out ? net + "_a" : net);
@@ -80,7 +73,7 @@ KickNets kickNets(const Subckt &dut, const liberty::LibertyCell &cell, double vd
     }
     if (!pin || pin->direction != "input")
       continue; // supplies and bias
-    bool isClock = lower(clock.pin) == net;
+    bool isClock = report::lowerCase(clock.pin) == net;
     if (!isClock && ties.find(" " + net + " ") != std::string::npos)
       continue; // held by a tie-off
     n.holds += "VHOLD_" + net + " " + net + " 0 " +
@@ -133,9 +126,10 @@ bool kickRun(const spice::PointResult &r, const std::vector<double> &levels,
     times.push_back(r.values.at("kl" + std::to_string(k)));
   f = fit::tauFromKick(levels, times, rule);
   if (!f.ok)
-    why = "no straight segment of " + fmt("%g", rule.minDecades) + " decades: the widest within " +
-          fmt("%g", rule.maxSpread * 100) + " % spans " + fmt("%.2f", f.decades) + " (" +
-          fmt("%.3g", f.lo) + " .. " + fmt("%.3g", f.hi) + " V)";
+    why = "no straight segment of " + formatNumber(rule.minDecades, "%g") +
+          " decades: the widest within " + formatNumber(rule.maxSpread * 100, "%g") +
+          " % spans " + formatNumber(f.decades, "%.2f") + " (" + formatNumber(f.lo, "%.3g") +
+          " .. " + formatNumber(f.hi, "%.3g") + " V)";
   return f.ok;
 }
 
@@ -183,10 +177,10 @@ KickResult kickLatch(const CellContext &ctx, const std::pair<std::string, std::s
     k.outMeta = rr[0].values.at("kvout");
     k.opShift = std::max(std::abs(k.vm0 - vm0), std::abs(k.vm1 - vm1));
     if (!(k.opShift <= o.maxOpShift))
-      fail("KICK-5 the transient starts at M0 " + fmt("%.6f", k.vm0) + " V, M1 " +
-           fmt("%.6f", k.vm1) + " V, not at the metastable point " + fmt("%.6f", vm0) + ", " +
-           fmt("%.6f", vm1) + " V the dc job found (" + fmt("%.3g", o.maxOpShift) +
-           " V allowed)");
+      fail("KICK-5 the transient starts at M0 " + formatNumber(k.vm0, "%.6f") + " V, M1 " +
+           formatNumber(k.vm1, "%.6f") + " V, not at the metastable point " +
+           formatNumber(vm0, "%.6f") + ", " + formatNumber(vm1, "%.6f") +
+           " V the dc job found (" + formatNumber(o.maxOpShift, "%.3g") + " V allowed)");
     fit::DivergenceRule latchRule;
     k.tauLatchWindow = fit::tauBetweenLevels(k.levels, k.times, latchRule.vLo, latchRule.vHi);
   }
@@ -204,9 +198,10 @@ KickResult kickLatch(const CellContext &ctx, const std::pair<std::string, std::s
     *change[j] = std::abs(half.tau - k.fit.tau) / k.fit.tau;
     if (!(*change[j] < o.acceptChange))
       fail(std::string("KICK-7 ") + what[j] + " moves the kick tau by " +
-           fmt("%.3g", *change[j] * 100) + " % (" + fmt("%.4g", k.fit.tau * 1e12) + " -> " +
-           fmt("%.4g", half.tau * 1e12) + " ps), not under " + fmt("%g", o.acceptChange * 100) +
-           " %");
+           formatNumber(*change[j] * 100, "%.3g") + " % (" +
+           formatNumber(k.fit.tau * 1e12, "%.4g") + " -> " +
+           formatNumber(half.tau * 1e12, "%.4g") + " ps), not under " +
+           formatNumber(o.acceptChange * 100, "%g") + " %");
   }
   return k;
 }

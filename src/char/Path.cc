@@ -30,9 +30,8 @@ std::map<std::string, double> readStaPathReport(const std::string &file) {
     std::istringstream ls(line.substr(11));
     std::string name, text, extra;
     ls >> name >> text;
-    char *end = nullptr;
-    double x = text.empty() ? 0 : std::strtod(text.c_str(), &end);
-    if (name.empty() || text.empty() || *end || (ls >> extra) || !std::isfinite(x))
+    double x = 0;
+    if (name.empty() || !report::parseNumber(text, x) || (ls >> extra))
       throw std::runtime_error("PATH-2 " + file + " line " + std::to_string(n) +
                                ": NOTCH-PATH <name> <number> expected");
     v[name] = x;

@@ -4,7 +4,6 @@
 #include "report/Text.hh"
 
 #include <algorithm>
-#include <cctype>
 #include <stdexcept>
 
 namespace notch::chr {
@@ -27,15 +26,6 @@ liberty::LibertyTable shippedGrid(const CellContext &ctx, const std::string &pin
                            " has no internal_power grid");
 }
 
-// The lightest load of the shipped clock-to-Q grid (F).
-double benchLoad(const CellContext &ctx) {
-  if (auto q = ctx.shippedCell->pin("Q"))
-    for (auto &t : q->timing)
-      if (t.timing_type == "rising_edge" && t.tables.count("cell_rise"))
-        return ctx.toFarad(t.tables.at("cell_rise").indices.at(1).at(0));
-  return 0;
-}
-
 // The deck writes every port of the DUT as a node of the same name in lower
 // case (CellContext::baseFill).
 std::string deckNode(const std::string &pin) { return report::lowerCase(pin); }
@@ -49,7 +39,7 @@ std::vector<PowerEnergy> runPowerBench(const CellContext &ctx, const std::string
   auto f = ctx.baseFill();
   f["TOGGLE"] = deckNode(toggle);
   f["HOLD"] = deckNode(hold);
-  f["QLOAD"] = deck::paramValue(benchLoad(ctx));
+  f["QLOAD"] = deck::paramValue(ctx.lightestLoad());
   auto deck = deck::fillTemplate(deck::loadTemplate(ctx.templatesDir + "/power_toggle.sp"), f);
   std::vector<spice::Point> pts;
   std::vector<double> phs;

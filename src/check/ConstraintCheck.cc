@@ -1,4 +1,5 @@
 #include "check/ConstraintCheck.hh"
+#include "report/Text.hh"
 
 #include <algorithm>
 #include <cmath>
@@ -6,6 +7,8 @@
 #include <stdexcept>
 
 namespace notch::check {
+
+using report::formatNumber;
 
 double boundaryDelta(double valueSeconds) {
   return std::max(0.01 * std::abs(valueSeconds), 0.5e-12);
@@ -45,12 +48,6 @@ const liberty::TimingArc &shippedArc(const chr::CellContext &ctx, const std::str
   throw std::runtime_error("CSTR-3 " + file + " line " + std::to_string(w.line) + ": " +
                            w.timing_type + " on " + pin.name + " has no shipped group in " +
                            ctx.cell);
-}
-
-std::string ps(double seconds) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.3f", seconds * 1e12);
-  return b;
 }
 
 std::string where(const BoundaryPoint &p) {
@@ -124,7 +121,7 @@ std::vector<CheckRow> boundaryRows(const chr::CellContext &ctx, const BoundaryPo
   if (!refOk)
     errors.push_back(ctx.failure(
         "check constraint", "CSTR-6 " + where(p) + ": the reference run (toff " +
-                                ps(ref.offset) + " ps) " +
+                                formatNumber(ref.offset * 1e12, "%.3f") + " ps) " +
                                 (ref.ok ? "does not capture" : "failed: " + ref.error)));
   std::vector<CheckRow> rows;
   for (int side = 1; side <= 2; ++side) {
@@ -138,9 +135,10 @@ std::vector<CheckRow> boundaryRows(const chr::CellContext &ctx, const BoundaryPo
     r.point = "(" + std::to_string(p.run.i1) + "," + std::to_string(p.run.i2) + ")";
     r.tolerance = p.criterion;
     r.unit = "%";
-    r.note = "toff " + ps(o.offset) + " ps (written " + ps(ctx.toSeconds(p.value)) +
-             (safe ? " + " : " - ") + ps(ctx.toSeconds(p.delta)) + " ps), tcq_ref " +
-             (refOk ? ps(ref.tcq) : "nan") + " ps";
+    r.note = "toff " + formatNumber(o.offset * 1e12, "%.3f") + " ps (written " +
+             formatNumber(ctx.toSeconds(p.value) * 1e12, "%.3f") + (safe ? " + " : " - ") +
+             formatNumber(ctx.toSeconds(p.delta) * 1e12, "%.3f") + " ps), tcq_ref " +
+             (refOk ? formatNumber(ref.tcq * 1e12, "%.3f") : "nan") + " ps";
     std::string failed;
     if (!o.ok)
       failed = "failed: " + o.error;
@@ -160,7 +158,8 @@ std::vector<CheckRow> boundaryRows(const chr::CellContext &ctx, const BoundaryPo
     double tcq = o.captured ? o.tcq : o.window;
     r.value = (tcq / ref.tcq - 1) * 100;
     r.reference = 0;
-    r.note += o.captured ? ", tcq " + ps(tcq) + " ps" : ", no capture: tcq > " + ps(tcq) + " ps";
+    r.note += (o.captured ? ", tcq " : ", no capture: tcq > ") +
+              formatNumber(tcq * 1e12, "%.3f") + " ps";
     rows.push_back(r);
   }
   return rows;

@@ -6,7 +6,6 @@
 #include "report/Text.hh"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <limits>
@@ -47,7 +46,8 @@ BoolExpr parseAt(const std::string &text, const std::string &where) {
 
 Flop readFlop(const liberty::LibertyCell &cell, const std::vector<std::string> &inputs,
               const std::string &file) {
-  auto groups = cell.group ? cell.group->groupsOf("ff") : std::vector<const liberty::LibertyGroup *>();
+  auto groups = cell.group ? cell.group->groupsOf("ff")
+                           : std::vector<const liberty::LibertyGroup *>();
   if (groups.size() != 1 || groups[0]->params.size() != 2)
     throw std::runtime_error("LEAK-1 " + at(file, cell.line) + ": " + cell.name +
                              " has no single ff group with two state variables; the leakage "
@@ -65,17 +65,17 @@ Flop readFlop(const liberty::LibertyCell &cell, const std::vector<std::string> &
   if (!clocked || !next)
     throw std::runtime_error("LEAK-1 " + at(file, g.line) +
                              ": ff group without clocked_on or next_state");
-  BoolExpr c = parseAt(*clocked, at(file, g.line));
-  if (c.variables().size() != 1 ||
-      std::find(inputs.begin(), inputs.end(), c.variables()[0]) == inputs.end())
+  liberty::PinLevel clock;
+  try {
+    clock = liberty::pinLevel(parseAt(*clocked, at(file, g.line)));
+  } catch (const liberty::BoolExprError &e) {
+    throw std::runtime_error("LEAK-2 " + at(file, g.line) + ": clocked_on: " + e.what());
+  }
+  if (std::find(inputs.begin(), inputs.end(), clock.pin) == inputs.end())
     throw std::runtime_error("LEAK-2 " + at(file, g.line) + ": clocked_on \"" + *clocked +
                              "\" is not the level of one input pin");
-  f.clock = c.variables()[0];
-  bool hi = c.eval({{f.clock, true}}), lo = c.eval({{f.clock, false}});
-  if (hi == lo)
-    throw std::runtime_error("LEAK-2 " + at(file, g.line) + ": clocked_on \"" + *clocked +
-                             "\" does not depend on " + f.clock);
-  f.active = hi;
+  f.clock = clock.pin;
+  f.active = clock.high;
   f.next = parseAt(*next, at(file, g.line));
   if (auto t = attrText("clear"))
     f.clear = parseAt(*t, at(file, g.line));
@@ -128,13 +128,7 @@ std::optional<Values> primeFor(const Flop &f, const std::vector<std::string> &in
   return std::nullopt;
 }
 
-std::string num(double x, const char *fmt = "%.6g") {
-  if (std::isnan(x))
-    return "nan";
-  char b[48];
-  std::snprintf(b, sizeof b, fmt, x);
-  return b;
-}
+std::string num(double x, const char *fmt = "%.6g") { return report::formatNumber(x, fmt); }
 
 } // namespace
 
@@ -383,8 +377,10 @@ LeakageDeck deckText(const chr::CellContext &ctx, const LeakageState &s) {
     d.stimuli += "VIN_" + n + " " + n + " 0 PWL(0 " + lvl(0) + " tedge " + lvl(0) +
                  " 'tedge+tin' " + lvl(1) + " tset " + lvl(1) + " 'tset+tin' " + lvl(2) + ")\n";
   }
-  for (auto &[pin, level] : s.outputs)
-    d.measures += ".meas tran out_" + report::lowerCase(pin) + " find v(" + report::lowerCase(pin) + ") at={th2}\n";
+  for (auto &[pin, level] : s.outputs) {
+    std::string node = report::lowerCase(pin);
+    d.measures += ".meas tran out_" + node + " find v(" + node + ") at={th2}\n";
+  }
   // The tie-offs of pins the bench drives are dropped (baseFill ties every
   // asynchronous control inactive: "VTIE_<node> <node> 0 <V>").
   std::istringstream ties(ctx.baseFill().at("TIEOFFS"));

@@ -6,14 +6,14 @@
 #include "report/Text.hh"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
 #include <cstdio>
-#include <future>
 #include <limits>
 #include <stdexcept>
 
 namespace notch::check {
+
+using report::formatNumber;
 
 namespace {
 
@@ -25,12 +25,6 @@ const double kPhaseTaus = 30;
 // has not settled: the window would miss charge.
 const double kSettled = 1e-3;
 const char *const kTables[] = {"rise_capacitance", "fall_capacitance", "capacitance"};
-
-std::string num(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.5g", v);
-  return b;
-}
 
 // The pin group `pin` of a cell, null when absent.
 const liberty::LibertyGroup *pinGroup(const liberty::LibertyCell &cell, const std::string &pin) {
@@ -124,7 +118,7 @@ std::pair<double, double> pointCaps(const std::map<std::string, double> &m,
     double moment = m.at("pin" + e), rest = m.at("rest" + e);
     if (!(std::abs(rest) <= kSettled * std::abs(moment)))
       throw std::runtime_error("PINCAP-6 the pin's " + std::string(rise ? "rise" : "fall") +
-                               " holds " + num(rest / moment * 100) +
+                               " holds " + formatNumber(rest / moment * 100, "%.5g") +
                                " % of its moment in the phase's last quarter: not settled");
     std::vector<double> refs;
     for (size_t k = 1; k <= caps.size(); ++k)
@@ -144,15 +138,17 @@ double matchCapacitance(const std::vector<double> &caps, const std::vector<doubl
                              " moments: need as many, at least two");
   for (size_t i = 0; i + 1 < caps.size(); ++i)
     if (!(caps[i + 1] > caps[i]) || !(moments[i + 1] > moments[i]))
-      throw std::runtime_error("PINCAP-1 references " + std::to_string(i + 1) + " and " +
-                               std::to_string(i + 2) + " (" + num(caps[i]) + ", " +
-                               num(caps[i + 1]) + "): moment " + num(moments[i]) + " -> " +
-                               num(moments[i + 1]) +
-                               " does not grow with the capacitance");
+      throw std::runtime_error(
+          "PINCAP-1 references " + std::to_string(i + 1) + " and " + std::to_string(i + 2) +
+          " (" + formatNumber(caps[i], "%.5g") + ", " + formatNumber(caps[i + 1], "%.5g") +
+          "): moment " + formatNumber(moments[i], "%.5g") + " -> " +
+          formatNumber(moments[i + 1], "%.5g") + " does not grow with the capacitance");
   if (!(moment >= moments.front() && moment <= moments.back()))
-    throw std::runtime_error("PINCAP-2 moment " + num(moment) + " outside the swept " +
-                             num(moments.front()) + " .. " + num(moments.back()) + " (" +
-                             num(caps.front()) + " .. " + num(caps.back()) + ")");
+    throw std::runtime_error("PINCAP-2 moment " + formatNumber(moment, "%.5g") +
+                             " outside the swept " + formatNumber(moments.front(), "%.5g") +
+                             " .. " + formatNumber(moments.back(), "%.5g") + " (" +
+                             formatNumber(caps.front(), "%.5g") + " .. " +
+                             formatNumber(caps.back(), "%.5g") + ")");
   liberty::LibertyTable t;
   t.indices = {moments};
   t.values = caps;
@@ -198,7 +194,7 @@ CheckResult pinCapRows(const liberty::LibertyCell &written, const std::string &f
     std::string states;
     for (auto &st : run->second)
       states += (states.empty() ? "" : "; ") + st.held + (st.high ? " high " : " low ") +
-                num(st.rise) + "/" + num(st.fall);
+                formatNumber(st.rise, "%.5g") + "/" + formatNumber(st.fall, "%.5g");
     for (const char *table : kTables) {
       CheckRow r;
       r.cls = "pin_cap";
@@ -256,7 +252,7 @@ void addPinCapFindings(std::vector<qa::Finding> &out, const qa::Finding &proto,
         f.action = "ok";
       else
         f.action = std::string("review: ") + (e > 0 ? "larger" : "smaller") +
-                   " than shipped by " + num(std::abs(e) * 100) + " %";
+                   " than shipped by " + formatNumber(std::abs(e) * 100, "%.5g") + " %";
       if (t == "capacitance")
         f.action += "; written as the mean of rise and fall, as the kit writes it";
       out.push_back(f);

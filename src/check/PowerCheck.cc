@@ -1,34 +1,25 @@
 #include "check/PowerCheck.hh"
 
 #include "char/Power.hh"
+#include "liberty/BoolExpr.hh"
 #include "liberty/TableLookup.hh"
 #include "report/Units.hh"
+#include "report/Text.hh"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
 #include <cstdio>
-#include <future>
 #include <limits>
 #include <set>
 #include <stdexcept>
 
 namespace notch::check {
 
+using report::formatNumber;
+
 namespace {
 
 const char *const kTables[] = {"rise_power", "fall_power"};
-
-std::string trim(const std::string &s) {
-  size_t a = s.find_first_not_of(" \t"), b = s.find_last_not_of(" \t");
-  return a == std::string::npos ? "" : s.substr(a, b - a + 1);
-}
-
-std::string slewText(double s) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.6g", s);
-  return b;
-}
 
 std::string groupWhere(const std::string &file, const liberty::InternalPower &ip) {
   return file + " line " + std::to_string(ip.line);
@@ -46,38 +37,29 @@ double energyAt(const DirectRuns &runs, const DirectKey &k, const std::string &t
 
 HeldState heldState(const std::string &when, const std::string &toggle,
                     const liberty::LibertyCell &cell, const std::string &where) {
-  std::string e = trim(when);
-  if (e.size() >= 2 && e.front() == '(' && e.back() == ')')
-    e = trim(e.substr(1, e.size() - 2));
-  HeldState h;
-  if (!e.empty() && e.front() == '!') {
-    h.high = false;
-    e = trim(e.substr(1));
-  } else if (!e.empty() && e.back() == '\'') {
-    h.high = false;
-    e = trim(e.substr(0, e.size() - 1));
+  auto refuse = [&](const std::string &why) {
+    return std::runtime_error("PWRCHK-1 " + where + ": when \"" + when + "\" on pin " + toggle +
+                              ": " + why);
+  };
+  liberty::PinLevel level;
+  try {
+    level = liberty::pinLevel(liberty::BoolExpr::parse(when));
+  } catch (const liberty::BoolExprError &x) {
+    throw refuse(std::string(x.what()) +
+                 "; the power check derives the held pin's level from one pin literal");
   }
-  bool literal = !e.empty() && std::all_of(e.begin(), e.end(), [](unsigned char c) {
-    return std::isalnum(c) || c == '_';
-  });
-  if (!literal)
-    throw std::runtime_error("PWRCHK-1 " + where + ": when \"" + when +
-                             "\" is not one pin literal (\"P\" or \"!P\"); the power check "
-                             "derives the held pin's level from it");
-  const liberty::LibertyPin *p = cell.pin(e);
-  if (e == toggle || !p || p->direction != "input")
-    throw std::runtime_error("PWRCHK-1 " + where + ": when \"" + when + "\" on pin " + toggle +
-                             " must name another input pin of " + cell.name);
-  h.pin = e;
-  return h;
+  const liberty::LibertyPin *p = cell.pin(level.pin);
+  if (level.pin == toggle || !p || p->direction != "input")
+    throw refuse("must name another input pin of " + cell.name);
+  return {level.pin, level.high};
 }
 
 std::vector<double> geometricMidpoints(const std::vector<double> &index) {
   std::vector<double> m;
   for (size_t i = 0; i + 1 < index.size(); ++i) {
     if (!(index[i] > 0) || !(index[i + 1] > index[i]))
-      throw std::runtime_error("PWRCHK-2 index " + slewText(index[i]) + ", " +
-                               slewText(index[i + 1]) +
+      throw std::runtime_error("PWRCHK-2 index " + formatNumber(index[i]) + ", " +
+                               formatNumber(index[i + 1]) +
                                ": breakpoints must be positive and increasing");
     m.push_back(std::sqrt(index[i] * index[i + 1]));
   }
@@ -146,7 +128,7 @@ CheckResult internalPowerRows(const liberty::LibertyCell &cell, const std::strin
           r.pin = p.name;
           r.arc = "internal_power when " + ip.when;
           r.table = name;
-          r.point = slewText(s);
+          r.point = formatNumber(s);
           r.unit = unit;
           r.value = liberty::lookup(t->second, s);
           CheckRow own = r, comp = r;
@@ -227,7 +209,7 @@ CheckResult checkInternalPower(const chr::CellContext &ctx, const liberty::Liber
       if (!e.ok) {
         out.errors.push_back(ctx.failure(j.step, "PWRCHK-5 " + j.hold + " " +
                                                      (pt.holdHigh ? "high" : "low") +
-                                                     ", transition " + slewText(pt.slew) +
+                                                     ", transition " + formatNumber(pt.slew) +
                                                      ": " + e.error));
         continue;
       }

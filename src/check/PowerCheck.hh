@@ -22,10 +22,11 @@
 
 namespace notch::check {
 
-// The held pin and level a `when` names: one pin literal, optionally
-// negated ("D", "!D", "D'", "(!D)"). Throws PWRCHK-1 naming `where` (file
-// and line) for any other expression, for the toggling pin itself, or for
-// a pin that is not an input of `cell`.
+// The held pin and level a `when` names: an expression of one pin
+// (liberty::BoolExpr: "D", "!D", "D'", "(!D)") true at exactly one of its
+// levels. Throws PWRCHK-1 naming `where` (file and line) for a malformed
+// expression, one of more or fewer pins, the toggling pin itself, or a pin
+// that is not an input of `cell`.
 struct HeldState {
   std::string pin;
   bool high = true;

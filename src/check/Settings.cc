@@ -1,6 +1,7 @@
 #include "check/Settings.hh"
 
 #include "report/Tsv.hh"
+#include "report/Text.hh"
 
 #include <cmath>
 #include <cstdlib>
@@ -30,9 +31,8 @@ std::string where(const std::string &file, int line) {
 
 // A finite number spelled in full, or SPEC-2 naming the place.
 double number(const std::string &text, const std::string &at) {
-  char *end = nullptr;
-  double x = std::strtod(text.c_str(), &end);
-  if (text.empty() || *end || !std::isfinite(x))
+  double x = 0;
+  if (!report::parseNumber(text, x))
     throw std::runtime_error("SPEC-2 " + at + ": '" + text + "' is not a number");
   return x;
 }

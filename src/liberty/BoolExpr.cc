@@ -168,4 +168,17 @@ bool BoolExpr::evalNode(int n, const std::map<std::string, bool> &values) const 
   return false;
 }
 
+PinLevel pinLevel(const BoolExpr &e) {
+  if (e.variables().size() != 1)
+    throw BoolExprError("EXPR-4 '" + e.text() + "': reads " +
+                        std::to_string(e.variables().size()) + " pins, not one");
+  PinLevel l;
+  l.pin = e.variables()[0];
+  bool atHigh = e.eval({{l.pin, true}}), atLow = e.eval({{l.pin, false}});
+  if (atHigh == atLow)
+    throw BoolExprError("EXPR-4 '" + e.text() + "': holds at both levels of " + l.pin);
+  l.high = atHigh;
+  return l;
+}
+
 } // namespace notch::liberty

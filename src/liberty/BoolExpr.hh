@@ -49,4 +49,14 @@ private:
   int root_ = -1;
 };
 
+// The one pin an expression reads and the level at which it holds ("CLK"
+// -> CLK high; "!CLK", "(CLK')" -> low): a `clocked_on`, a `when` of one
+// pin. Throws BoolExprError (EXPR-4) when it reads more or fewer pins than
+// one, or holds at both levels of its pin.
+struct PinLevel {
+  std::string pin;
+  bool high = true;
+};
+PinLevel pinLevel(const BoolExpr &e);
+
 } // namespace notch::liberty

@@ -1,6 +1,7 @@
 #include "qa/Gaps.hh"
 
 #include "report/Tsv.hh"
+#include "report/Text.hh"
 
 #include <cmath>
 #include <cstdlib>
@@ -17,15 +18,6 @@ const std::string kPlusMinus = "\xC2\xB1"; // U+00B1 '±' in UTF-8
 [[noreturn]] void rowError(const std::string &id, const std::string &path, int n,
                            const std::string &what) {
   throw std::runtime_error(id + " " + path + " line " + std::to_string(n) + ": " + what);
-}
-
-// Whole-string finite number, nothing before or after it.
-bool parseNumber(const std::string &s, double &out) {
-  if (s.empty() || s[0] == ' ' || s[0] == '\t')
-    return false;
-  char *end = nullptr;
-  out = std::strtod(s.c_str(), &end);
-  return end == s.c_str() + s.size() && std::isfinite(out);
 }
 
 bool knownOp(const std::string &op) {
@@ -63,7 +55,7 @@ void parseTarget(GapRow &g, const std::string &path, int n) {
   if (sp == std::string::npos || !knownOp(g.op))
     rowError("GAPS-8", path, n, "target '" + g.target +
                                     "' must be '<op> <bound>' with op one of <=, >=, <, >");
-  if (!parseNumber(g.target.substr(sp + 1), g.bound))
+  if (!report::parseNumber(g.target.substr(sp + 1), g.bound))
     rowError("GAPS-8", path, n, "target '" + g.target + "': bound is not a finite number");
 }
 
@@ -73,9 +65,9 @@ void parseCeiling(GapRow &g, const std::string &measured, const std::string &pat
   if (pm == std::string::npos)
     rowError("GAPS-9", path, n, "measured '" + measured +
                                     "' must be '<ceiling> " + kPlusMinus + "<allowance>'");
-  if (!parseNumber(measured.substr(0, pm), g.ceiling))
+  if (!report::parseNumber(measured.substr(0, pm), g.ceiling))
     rowError("GAPS-9", path, n, "measured '" + measured + "': ceiling is not a finite number");
-  if (!parseNumber(measured.substr(pm + 1 + kPlusMinus.size()), g.allowance) ||
+  if (!report::parseNumber(measured.substr(pm + 1 + kPlusMinus.size()), g.allowance) ||
       g.allowance < 0)
     rowError("GAPS-9", path, n,
              "measured '" + measured + "': allowance is not a finite number >= 0");

@@ -37,13 +37,6 @@ static std::string readAll(const std::string &path) {
   return ss.str();
 }
 
-// A whole token that is a finite number ("1.5e-09"; not "20n", not "failed").
-static bool parseNumber(const std::string &s, double &v) {
-  char *end = nullptr;
-  v = std::strtod(s.c_str(), &end);
-  return !s.empty() && end == s.c_str() + s.size() && std::isfinite(v);
-}
-
 Runner::Runner(RunnerOptions options) : opt_(std::move(options)) {
   if (opt_.jobs < 1)
     opt_.jobs = 1;
@@ -93,9 +86,9 @@ std::string retryText(const std::string &analysis) {
     w.push_back(t);
   // Only plain numbers (as NOTCH writes them) are moved: "20n" is left be.
   double stop, step;
-  if (w.size() < 3 || report::lowerCase(w[0]) != "tran" || !parseNumber(w[2], stop))
+  if (w.size() < 3 || report::lowerCase(w[0]) != "tran" || !report::parseNumber(w[2], stop))
     return "";
-  bool hasStep = w.size() >= 5 && parseNumber(w[4], step) && step > 0;
+  bool hasStep = w.size() >= 5 && report::parseNumber(w[4], step) && step > 0;
   if (hasStep)
     w[4] = deck::paramValue(step * (1 - 1.0 / 64));
   w[2] = deck::paramValue(hasStep ? stop + step / 3 : stop * (1 + 1e-6));
@@ -333,7 +326,7 @@ std::vector<PointResult> parseBatchLog(const std::string &logText, const std::st
       continue;
     if (analysisSeconds && std::regex_search(line, m, tranTime)) {
       double t;
-      if (parseNumber(m[1], t))
+      if (report::parseNumber(m[1], t))
         *analysisSeconds += t;
       continue;
     }
@@ -346,7 +339,7 @@ std::vector<PointResult> parseBatchLog(const std::string &logText, const std::st
         got.resize(got.size() - deck::kFullSuffix.size());
       for (auto &want : spec.names) {
         double v;
-        if (report::lowerCase(want) != got || !parseNumber(m[2], v) || (!echo && full[cur][want]))
+        if (report::lowerCase(want) != got || !report::parseNumber(m[2], v) || (!echo && full[cur][want]))
           continue;
         out[cur].values[want] = v;
         full[cur][want] = echo;

@@ -73,3 +73,23 @@ TEST(BoolExpr, Errors) {
     EXPECT_STREQ(x.what(), "EXPR-3 'A&Z': no value for Z");
   }
 }
+
+// The pin and level of a one-pin expression (clocked_on, a `when`): the
+// level read the wrong way round, or an expression of two pins or none,
+// must not pass.
+TEST(BoolExpr, PinLevelOfOnePin) {
+  using notch::liberty::BoolExpr;
+  using notch::liberty::pinLevel;
+  auto l = pinLevel(BoolExpr::parse("CLK"));
+  EXPECT_EQ(l.pin, "CLK");
+  EXPECT_TRUE(l.high);
+  EXPECT_FALSE(pinLevel(BoolExpr::parse("(!CLK)")).high);
+  EXPECT_FALSE(pinLevel(BoolExpr::parse("D'")).high);
+  for (const char *bad : {"CLK&EN", "1", "D|!D"})
+    try {
+      pinLevel(BoolExpr::parse(bad));
+      FAIL() << "accepted " << bad;
+    } catch (const notch::liberty::BoolExprError &e) {
+      EXPECT_EQ(std::string(e.what()).rfind("EXPR-4", 0), 0u) << e.what();
+    }
+}

@@ -3,6 +3,8 @@
 #                   default corners (plain and extracted), merge, prove
 #   make test       set up, build, run every test (unit + flow checks)
 #   make bench      the runner benchmark (reports/bench_runner.txt)
+#   make release VERSION=vX.Y   tags a release; refused while GAPS.tsv holds
+#                   any row (figure, excluded or unbuilt)
 # Variables: CELLS, CORNERS, KINDS, JOBS, VIEWS, RUN, OUT, CONSTRAINT_GRID.
 # `make` characterizes VIEWS cell files side by side (default 2: the plain
 # and extracted views of a cell), each with JOBS workers (default: the cores
@@ -22,13 +24,31 @@ RUN         ?= $(TOP)/runs/default
 OUT         ?= $(TOP)/out
 CACHE       ?= $(TOP)/runs/cache
 CONSTRAINT_GRID ?= full
+GAPS_FILE   ?= GAPS.tsv
 BUILD       := $(TOP)/build
+comma       := ,
+space       := $(empty) $(empty)
 NOTCH       := $(BUILD)/notch
 
-.PHONY: all setup build libs proof prove test bench clean
+.PHONY: all setup build libs proof prove admitted test bench release clean
 all: build
 	@$(MAKE) --no-print-directory -j$(VIEWS) libs JOBS=$(JOBS)
 	@$(MAKE) --no-print-directory prove
+	@$(MAKE) --no-print-directory admitted
+
+# The arcs this run left out of its libraries, and the list held to them:
+# every excluded arc must stand on GAPS.tsv with its measured error, and no
+# listed one may now pass (notch gate on the accuracy and figure gates).
+admitted:
+	@echo "make: arcs left out of the written libraries (out/cells/*.excluded.tsv):"
+	@for f in $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(foreach n,$(KINDS),$(call cellfile,$(c),$(k),$(n)).excluded.tsv))); do \
+	  awk -F'\t' 'NR>1 {printf "  %s %s %s %s: %s\n", $$1, $$2, $$3, $$4, $$9}' $$f; done
+	@$(NOTCH) gate --spec spec/gates.tsv --gaps $(GAPS_FILE) --out $(OUT) \
+	  --cells $(subst $(space),$(comma),$(strip $(CELLS))) \
+	  --corners $(subst $(space),$(comma),$(strip $(CORNERS))) \
+	  --kinds $(subst $(space),$(comma),$(strip $(KINDS))) --grid $(CONSTRAINT_GRID) \
+	  --classes accuracy,figure --listing $(OUT)/admission_listing.tsv > $(OUT)/admission.txt; \
+	  rc=$$?; grep -E '^(GATE (FAIL|EXCLUDED|GAP)|gates:)' $(OUT)/admission.txt | cut -c1-240; exit $$rc
 
 setup:
 	@scripts/setup.sh
@@ -53,17 +73,20 @@ $(OUT)/cells/$(LIBRARY)__%.lib: build
 CELL_LIBS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(foreach n,$(KINDS),$(call cellfile,$(c),$(k),$(n)).lib)))
 MERGED    := $(foreach k,$(CORNERS),$(foreach n,$(KINDS),$(OUT)/notch_$(LIBRARY)__$(k)_$(n).lib))
 
-# make merges the per-cell files into one library per corner and kind.
+# make merges the per-cell files into one library per corner and kind, and
+# their tables; a table kind no cell of the corner wrote (the metastability
+# tables of a run without that step) is not merged, and make says so.
 $(OUT)/notch_$(LIBRARY)__%.lib: $(CELL_LIBS)
 	@set -e; ck=$*; kind=$${ck##*_}; corner=$${ck%_*}; \
 	$(NOTCH) merge --name notch_$(LIBRARY)__$$ck --out $@ \
 	  $$(ls $(OUT)/cells/$(LIBRARY)__*__$${corner}__$${kind}.lib); \
 	cat $(OUT)/cells/*__$${corner}__$${kind}.findings.tsv | awk 'NR==1||!/^cell\t/' > $(OUT)/findings_$${ck}.tsv; \
 	cat $(OUT)/cells/*__$${corner}__$${kind}.hist.txt > $(OUT)/histograms_$${ck}.txt; \
-	for t in resolution heldout meta_heldout; do \
+	for t in resolution heldout meta_heldout excluded; do \
 	  if ls $(OUT)/cells/*__$${corner}__$${kind}.$$t.tsv >/dev/null 2>&1; then \
 	    cat $(OUT)/cells/*__$${corner}__$${kind}.$$t.tsv | awk 'NR==1||!/^cell\t/' \
-	      > $(OUT)/$${t}_$${ck}.tsv; fi; done; \
+	      > $(OUT)/$${t}_$${ck}.tsv; \
+	  else echo "make: no $$t table for $$ck: no cell of it ran that step"; fi; done; \
 	echo "make: wrote $@"
 
 libs: $(MERGED)
@@ -78,8 +101,15 @@ prove:
 	@PROOF_WORK=$(RUN)/proof scripts/proof_yosys.sh $(MERGED)
 
 test: build
-	@cd $(BUILD) && ctest --output-on-failure -j 2
+	@cd $(BUILD) && GTEST_OUTPUT=xml:$(BUILD)/unit_tests.xml ctest --output-on-failure -j 2
 	@tests/ci/flow_check.sh
+
+# A release is a git tag, and there is none while the list holds a row.
+release: build
+	@test -n "$(VERSION)" || { echo "release: VERSION=vX.Y is required"; exit 2; }
+	@$(NOTCH) gaps release $(GAPS_FILE)
+	@git tag -a $(VERSION) -m "NOTCH $(VERSION): GAPS.tsv empty"
+	@echo "release: tagged $(VERSION)"
 
 # The runner benchmark (batch vs session runner, same run, same cores); its
 # output on this project's machine is committed as reports/bench_runner.txt.

@@ -8,6 +8,10 @@
 #   STA_CLK       clock port (default clk); STA_PERIOD in ns (default 10)
 #   STA_FROM / STA_TO  launch and capture flop instances (default ff1 / ff2)
 #   STA_FLOP_CELL flop cell name (default sky130_fd_sc_hd__dfxtp_1)
+#   STA_ARCS      the arcs the NOTCH library holds for it (`notch arcs`); a
+#                 setup/hold path is timed only when clock_to_q:Q and
+#                 setup_hold:D are both there, else the script says which is
+#                 missing (left out by admission) and times nothing
 # The wrapper greps this script's output for Warning/Error lines; this
 # script itself exits 1 on any failed assertion.
 
@@ -26,6 +30,7 @@ set period    [env_or STA_PERIOD 10]
 set from_inst [env_or STA_FROM ff1]
 set to_inst   [env_or STA_TO ff2]
 set flop_cell [env_or STA_FLOP_CELL sky130_fd_sc_hd__dfxtp_1]
+set arcs      [env_or STA_ARCS "clock_to_q:Q setup_hold:D"]
 if {$libs eq "" || $netlist eq ""} { fail "STA_LIBS and STA_NETLIST must be set" }
 
 puts "PROOF-STA-PHASE: read_liberty"
@@ -57,6 +62,15 @@ set_input_delay  0.0 -clock clk [delete_from_list [all_inputs] [get_ports $clk_p
 set_output_delay 0.0 -clock clk [all_outputs]
 set_input_transition 0.05 [all_inputs]
 set_load 0.005 [all_outputs]
+
+set missing {}
+foreach need {clock_to_q:Q setup_hold:D} {
+    if {[lsearch -exact $arcs $need] < 0} { lappend missing $need }
+}
+if {[llength $missing] > 0} {
+    puts "PROOF-STA: NOT-TIMED $nflops flops from [file tail $notch_lib] read and linked; setup+hold $from_inst -> $to_inst not timed: the library holds no [join $missing {, }] (left out by admission)"
+    exit 0
+}
 
 puts "PROOF-STA-PHASE: report"
 set fp [get_pins $from_inst/CLK]

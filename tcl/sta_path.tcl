@@ -7,7 +7,7 @@
 #   STA_NETLIST    gate netlist (tests/cases/rtl/sync2_gates.v); STA_TOP
 #   STA_SETTINGS   the path settings: clock_period, clock_transition,
 #                  input_transition, output_load with their units (default:
-#                  tests/ci/path_settings.tsv of this checkout)
+#                  spec/path_settings.tsv of this checkout)
 # Prints one line per value: "NOTCH-PATH <name> <value>", times in ns,
 # capacitance in pF (set_cmd_units below), and what OpenSTA holds after the
 # settings are applied, as it reports them back, in seconds and farads:
@@ -56,7 +56,7 @@ set here    [file dirname [file normalize [info script]]]
 set lib     [env_or STA_LIB ""]
 set netlist [env_or STA_NETLIST ""]
 set top     [env_or STA_TOP sync2_gates]
-set sfile   [env_or STA_SETTINGS [file join $here .. tests ci path_settings.tsv]]
+set sfile   [env_or STA_SETTINGS [file join $here .. spec path_settings.tsv]]
 if {$lib eq "" || $netlist eq ""} { fail "STA_LIB and STA_NETLIST must be set" }
 set s [read_settings $sfile]
 puts "NOTCH-PATH-SETTINGS $sfile"

@@ -1,6 +1,8 @@
 #include "char/Characterize.hh"
 
 #include "char/Fault.hh"
+#include "char/Path.hh"
+#include "gate/Admission.hh"
 #include "check/Checks.hh"
 #include "check/ConstraintCheck.hh"
 #include "check/Leakage.hh"
@@ -287,6 +289,119 @@ std::string checkFigures(const std::vector<check::CheckRow> &rows) {
   return f;
 }
 
+// The tables every run writes beside its Liberty file: the check table, the
+// NLDM held-out points (looked up in the candidate as written), the
+// findings and the histograms; returns their figures.
+std::string writeTables(const CellContext &ctx, const CharOptions &opt, const std::string &stem,
+                        const liberty::LibertyCell &wc, CellModel &model,
+                        const check::CheckResult &checks, Collect &c) {
+  std::string fig;
+  if (!checks.rows.empty()) {
+    report::writeFileAtomic(stem + ".check.tsv",
+                            check::checkRowsText(ctx.cell, opt.corner, opt.kind, checks.rows));
+    fig += checkFigures(checks.rows);
+  }
+  for (auto &[suffix, text] : checks.files)
+    report::writeFileAtomic(stem + "." + suffix, text);
+  if (!model.nldm.heldOut.empty()) {
+    for (auto &e : readHeldOutModel(wc, model.nldm.heldOut))
+      c.errors.push_back(ctx.failure("nldm", e));
+    report::writeFileAtomic(stem + ".heldout.tsv",
+                            heldOutHeader() + "\n" + heldOutRows(ctx, model.nldm.heldOut));
+    for (const char *cls : {"delay", "transition"}) {
+      auto d = heldOutDeviations(model.nldm.heldOut, cls);
+      fig += figureLine(std::string("nldm_heldout_worst_over_tolerance.") + cls,
+                        qa::aggregate(d, qa::Aggregate::max));
+      fig += figureLine(std::string("nldm_heldout_points.") + cls, (double)d.size());
+      fig += figureLine(std::string("nldm_heldout_planned.") + cls,
+                        (double)heldOutPlanned(clockToQArc(*ctx.shippedCell)));
+    }
+  }
+  qa::writeFindings(stem + ".findings.tsv", c.findings);
+  std::string hist;
+  for (const char *cls : {"delay", "transition", "constraint", "power"}) {
+    auto d = qa::classDeviations(c.findings, cls);
+    if (d.empty())
+      continue;
+    std::vector<double> e;
+    for (auto &x : d)
+      e.push_back(x.at());
+    hist += report::renderHistogram(ctx.cell + " " + opt.corner + " " + opt.kind + " " + cls,
+                                    report::histogram(e)) +
+            "\n";
+    fig += figureLine(std::string("median_abs_error_pct.") + cls,
+                      qa::aggregate(d, qa::Aggregate::median));
+    fig += figureLine(std::string("points.") + cls, (double)d.size());
+  }
+  report::writeFileAtomic(stem + ".hist.txt", hist);
+  return fig;
+}
+
+// The gate list for this cell, corner and view (its {lib}: the candidate).
+std::vector<gate::Gate> admissionGates(const CellContext &ctx, const CharOptions &opt) {
+  gate::Sample s;
+  s.library = opt.library;
+  s.cells = {ctx.cell.substr(opt.library.size() + 2)};
+  s.corners = {opt.corner};
+  s.kinds = {opt.kind};
+  s.out = fs::path(opt.outDir).parent_path().string();
+  s.cellDir = opt.outDir;
+  s.grid = opt.constraint.firstPointOnly ? "first" : "full";
+  return gate::expand(gate::readSpec(opt.gatesFile), s);
+}
+
+// Admission: each measured arc is decided on its gates; the Liberty file is
+// the candidate without the arcs that miss, the excluded table names every
+// miss, and the resolution table says which D-edge models stand.
+std::string admit(const CellContext &ctx, const CharOptions &opt, const std::string &stem,
+                  liberty::LibertyGroup &lib,
+                  const liberty::LibertyCell &wc, const MetaResult *meta) {
+  std::set<std::string> measured = gate::libertyArcs(wc);
+  if (meta)
+    for (auto &e : meta->edges)
+      measured.insert(gate::resolutionArc(e.edge));
+  auto gates = admissionGates(ctx, opt);
+  auto decisions =
+      gate::decideArcs(gates, [&](const gate::Gate &g) { return measured.count(g.arc) > 0; });
+  liberty::LibertyGroup *cellGroup = nullptr;
+  for (auto &g : lib.groups)
+    if (g->type == "cell" && g->name() == ctx.cell)
+      cellGroup = g.get();
+  std::map<std::string, std::string> model;
+  std::string fig;
+  size_t excluded = 0;
+  for (auto &d : decisions) {
+    std::string status = "admitted";
+    if (!d.admitted()) {
+      ++excluded;
+      status = "excluded:";
+      for (auto &m : d.causes)
+        status += " " + m.gate;
+      if (gate::isLibertyArc(d.arc))
+        gate::removeArc(*cellGroup, d.arc);
+      std::cerr << "notch: excluded " << ctx.cell << " " << opt.corner << " " << opt.kind << " "
+                << d.arc << ": " << d.causes.front().cause()
+                << (d.causes.size() > 1 ? " (and " + std::to_string(d.causes.size() - 1) +
+                                              " more, see the excluded table)"
+                                        : "")
+                << "\n";
+    }
+    if (!gate::isLibertyArc(d.arc))
+      model[d.arc.substr(d.arc.rfind(':') + 1)] = status;
+    fig += figureLine("arc_admitted." + d.arc, d.admitted() ? 1 : 0);
+  }
+  liberty::writeLibertyFile(stem + ".lib", lib);
+  report::writeFileAtomic(stem + ".excluded.tsv",
+                          gate::excludedHeader() + "\n" + gate::excludedRows(decisions));
+  if (meta)
+    report::writeFileAtomic(stem + ".resolution.tsv",
+                            resolutionHeader() + "\n" + resolutionRows(ctx, *meta, model));
+  spice::progressLine(ctx.cell + " " + opt.kind + ": admitted " +
+                      std::to_string(decisions.size() - excluded) + " of " +
+                      std::to_string(decisions.size()) + " arcs");
+  return fig + figureLine("arcs_excluded", (double)excluded);
+}
+
 } // namespace
 
 void useFormerSearchWidths(CharOptions &opt) {
@@ -348,54 +463,21 @@ int characterize(const CharOptions &opt) {
   std::string stem = outputStem(opt, ctx.cell);
   plantWriteFault(model, opt.writeFault);
   auto lib = buildLibrary(shipped, libraryName(opt.library, opt.corner, opt.kind), {&model});
-  liberty::writeLibertyFile(stem + ".lib", *lib);
-  // Every check reads the tables back from the file as written.
-  liberty::LibertyLibrary written = liberty::readLibertyFile(stem + ".lib");
+  // Every check reads the tables back from the candidate as written.
+  const std::string candidate =
+      opt.outDir + "/candidate/" + fs::path(stem).filename().string() + ".lib";
+  fs::create_directories(opt.outDir + "/candidate");
+  liberty::writeLibertyFile(candidate, *lib);
+  liberty::LibertyLibrary written = liberty::readLibertyFile(candidate);
   const liberty::LibertyCell *wc = written.cell(ctx.cell);
   if (!wc)
-    throw std::runtime_error("CHAR-20 " + stem + ".lib: written library has no " + ctx.cell);
+    throw std::runtime_error("CHAR-20 " + candidate + ": written library has no " + ctx.cell);
   check::CheckResult checks = runChecks(ctx, opt, *wc, model);
   ctx.pool.reset(); // quits every session
   c.add(checks.errors, checks.stats);
   c.findings.insert(c.findings.end(), checks.findings.begin(), checks.findings.end());
   std::string fig = "figure\tvalue\n";
-  if (!checks.rows.empty()) {
-    report::writeFileAtomic(stem + ".check.tsv",
-                            check::checkRowsText(ctx.cell, opt.corner, opt.kind, checks.rows));
-    fig += checkFigures(checks.rows);
-  }
-  for (auto &[suffix, text] : checks.files)
-    report::writeFileAtomic(stem + "." + suffix, text);
-  if (!model.nldm.heldOut.empty()) {
-    for (auto &e : readHeldOutModel(*wc, model.nldm.heldOut))
-      c.errors.push_back(ctx.failure("nldm", e));
-    report::writeFileAtomic(stem + ".heldout.tsv",
-                            heldOutHeader() + "\n" + heldOutRows(ctx, model.nldm.heldOut));
-    for (const char *cls : {"delay", "transition"}) {
-      auto d = heldOutDeviations(model.nldm.heldOut, cls);
-      fig += figureLine(std::string("nldm_heldout_worst_over_tolerance.") + cls,
-                        qa::aggregate(d, qa::Aggregate::max));
-      fig += figureLine(std::string("nldm_heldout_points.") + cls, (double)d.size());
-      fig += figureLine(std::string("nldm_heldout_planned.") + cls,
-                        (double)heldOutPlanned(clockToQArc(*ctx.shippedCell)));
-    }
-  }
-  qa::writeFindings(stem + ".findings.tsv", c.findings);
-  std::string hist;
-  for (const char *cls : {"delay", "transition", "constraint", "power"}) {
-    auto d = qa::classDeviations(c.findings, cls);
-    if (d.empty())
-      continue;
-    std::vector<double> e;
-    for (auto &x : d)
-      e.push_back(x.at());
-    hist += report::renderHistogram(ctx.cell + " " + opt.corner + " " + opt.kind + " " + cls,
-                                    report::histogram(e)) +
-            "\n";
-    fig += figureLine(std::string("median_abs_error_pct.") + cls,
-                      qa::aggregate(d, qa::Aggregate::median));
-    fig += figureLine(std::string("points.") + cls, (double)d.size());
-  }
+  fig += writeTables(ctx, opt, stem, *wc, model, checks, c);
   if (haveMeta) {
     report::writeFileAtomic(stem + ".resolution.tsv",
                             resolutionHeader() + "\n" + resolutionRows(ctx, meta));
@@ -403,6 +485,15 @@ int characterize(const CharOptions &opt) {
                             metaHeldOutHeader() + "\n" + metaHeldOutRows(ctx, meta));
     fig += metaFigures(meta);
   }
+  if (opt.steps.count("nldm")) {
+    chr::StaPathInputs in{candidate, fs::absolute(opt.tclDir + "/sta_path.tcl").string(),
+                          ctx.templatesDir + "/sync2.v",
+                          fs::absolute(opt.pathSettings).string(), ctx.runDir};
+    spice::RunStats ps;
+    auto errors = pathStep(ctx, in, stem, ps);
+    c.add(errors, ps);
+  }
+  fig += admit(ctx, opt, stem, *lib, *wc, haveMeta ? &meta : nullptr);
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
   fig += figureLine("ngspice_processes", c.stats.processes);
   fig += figureLine("points_run", c.stats.pointsRun);
@@ -419,11 +510,11 @@ int characterize(const CharOptions &opt) {
     fig += figureLine("analysis_over_cpu", c.stats.analysisSeconds / cpu);
   fig += figureLine("wall_s", wall);
   fig += figureLine("errors", (double)c.errors.size());
-  report::writeFileAtomic(stem + ".hist.txt", hist);
   report::writeFileAtomic(stem + ".figures.tsv", fig);
   if (!c.errors.empty())
     std::cerr << "notch: " << c.errors.size() << " error(s), each printed above as it happened\n";
-  std::cerr << "notch: wrote " << stem << ".{lib,findings.tsv,hist.txt,figures.tsv}\n";
+  std::cerr << "notch: wrote " << stem
+            << ".{lib,excluded.tsv,findings.tsv,hist.txt,figures.tsv}\n";
   return c.errors.empty() ? 0 : 1;
 }
 

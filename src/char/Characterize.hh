@@ -19,6 +19,11 @@ struct CharOptions {
   std::string pdkRoot, pdk, library = "sky130_fd_sc_hd";
   std::string templatesDir = "templates";
   std::string cellsDir = "cells";
+  // The gate list whose accuracy and figure gates admit each arc into the
+  // written library (gate/Admission.hh), and the path check's inputs.
+  std::string gatesFile = "spec/gates.tsv";
+  std::string pathSettings = "spec/path_settings.tsv";
+  std::string tclDir = "tcl";
   std::string outDir = "out";
   std::string runDir = "runs/default";
   std::string cacheDir = "runs/cache";
@@ -52,8 +57,13 @@ CellContext makeContext(const CharOptions &opt, const Kit &kit,
 // load per round.
 void useFormerSearchWidths(CharOptions &opt);
 
-// Returns 0 when every requested table was written, 1 when some point failed
-// (its error is printed and its table left out), throws on bad input.
+// Measures every requested step into a candidate library (in the run
+// folder), holds it to its independent checks and, for the clock-to-Q arc,
+// to OpenSTA's timing of the two-stage synchronizer against ngspice; then
+// admits each arc by its gates and writes the Liberty file with the admitted
+// arcs only, <stem>.excluded.tsv naming every miss of the others.
+// Returns 0 when every point was measured, 1 when some point failed (its
+// error is printed and its table left out), throws on bad input.
 int characterize(const CharOptions &opt);
 
 // Output file stem: <out>/<cell>__<corner>__<kind>

@@ -419,7 +419,7 @@ std::string resolutionHeader() {
          "\ttau_half_step_ps\thalf_step_change_pct\ttau_kick_ps\tkick_decades\tkick_lo_v"
          "\tkick_hi_v\tkick_spread_pct\tkick_half_step_pct\tkick_half_charge_pct"
          "\ttau_kick_latch_window_ps\tlatch_vs_kick_pct\tfit_vs_kick_pct\ttcq_slope_deep_ps"
-         "\ttcq_slope_shallow_ps\tout_meta_v\tfit_kick_cause";
+         "\ttcq_slope_shallow_ps\tout_meta_v\tfit_kick_cause\tmodel";
 }
 
 namespace {
@@ -447,7 +447,8 @@ std::string fitKickCause(const CellContext &ctx, const EdgeResolution &e, const 
 }
 } // namespace
 
-std::string resolutionRows(const CellContext &ctx, const MetaResult &m) {
+std::string resolutionRows(const CellContext &ctx, const MetaResult &m,
+                           const std::map<std::string, std::string> &model) {
   std::ostringstream o;
   for (auto &e : m.edges) {
     o << ctx.cell << '\t' << ctx.corner << '\t' << ctx.netlistKind << '\t' << e.edge << '\t'
@@ -469,7 +470,8 @@ std::string resolutionRows(const CellContext &ctx, const MetaResult &m) {
       << g(k.halfChargeChange * 100) << '\t' << ps(k.tauLatchWindow) << '\t'
       << g((e.latch.tau - tk) / tk * 100) << '\t' << g((e.fit.tau - tk) / tk * 100) << '\t'
       << ps(e.slopeDeep) << '\t' << ps(e.slopeShallow) << '\t' << g(k.outMeta) << '\t'
-      << fitKickCause(ctx, e, k) << '\n';
+      << fitKickCause(ctx, e, k) << '\t'
+      << (model.count(e.edge) ? model.at(e.edge) : std::string("candidate")) << '\n';
   }
   return o.str();
 }

@@ -26,6 +26,7 @@
 #include "fit/TauFit.hh"
 
 #include <limits>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -109,8 +110,12 @@ std::vector<double> heldOutOffsets(const MetaOptions &opt);
 MetaResult characterizeMetastability(const CellContext &ctx, const MetaOptions &opt);
 
 // Resolution table: one row per D edge.
+// The last column, `model`, says whether the edge's model was admitted
+// (gate/Admission.hh): "admitted", "excluded: <gates>", or "candidate" before
+// admission has run; nothing downstream uses a model that is not admitted.
 std::string resolutionHeader();
-std::string resolutionRows(const CellContext &ctx, const MetaResult &m);
+std::string resolutionRows(const CellContext &ctx, const MetaResult &m,
+                           const std::map<std::string, std::string> &model = {});
 
 // Held-out table: one row per planned held-out offset.
 std::string metaHeldOutHeader();

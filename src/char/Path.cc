@@ -7,6 +7,10 @@
 
 #include <algorithm>
 #include <iostream>
+#include <fcntl.h>
+#include <spawn.h>
+#include <sys/wait.h>
+#include <unistd.h>
 
 #include <cmath>
 #include <cstdio>
@@ -126,6 +130,93 @@ int pathCheck(const CharOptions &opt, const std::string &staReport) {
     std::cerr << "notch: error: " << e << "\n";
   std::cerr << "notch: wrote " << stem << ".{path,path_figures}.tsv\n";
   return r.errors.empty() ? 0 : 1;
+}
+
+namespace {
+// Runs a tool found on PATH with extra environment variables, its stdout and
+// stderr to `log`, stdin from /dev/null; returns its wait status (-1: not
+// started). posix_spawn, as the characterizer runs threads.
+int runTool(const std::vector<std::string> &argv, const std::vector<std::string> &env,
+            const std::string &log) {
+  std::vector<std::string> envText = env;
+  for (char **e = environ; *e; ++e)
+    envText.push_back(*e);
+  std::vector<char *> args, envp;
+  for (auto &a : argv)
+    args.push_back(const_cast<char *>(a.c_str()));
+  args.push_back(nullptr);
+  for (auto &e : envText)
+    envp.push_back(const_cast<char *>(e.c_str()));
+  envp.push_back(nullptr);
+  posix_spawn_file_actions_t fa;
+  posix_spawn_file_actions_init(&fa);
+  posix_spawn_file_actions_addopen(&fa, 1, log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+  posix_spawn_file_actions_adddup2(&fa, 1, 2);
+  posix_spawn_file_actions_addopen(&fa, 0, "/dev/null", O_RDONLY, 0);
+  pid_t pid = -1;
+  int rc = posix_spawnp(&pid, args[0], &fa, nullptr, args.data(), envp.data());
+  posix_spawn_file_actions_destroy(&fa);
+  if (rc != 0)
+    return -1;
+  int status = 0;
+  ::waitpid(pid, &status, 0);
+  return status;
+}
+
+std::string readText(const std::string &path) {
+  std::ifstream in(path);
+  std::stringstream ss;
+  ss << in.rdbuf();
+  return ss.str();
+}
+
+// The first line OpenSTA printed that makes the run fail, or "".
+std::string staComplaint(const std::string &log) {
+  std::istringstream in(readText(log));
+  std::string line;
+  for (int n = 1; std::getline(in, line); ++n)
+    if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0 ||
+        line.rfind("NOTCH-PATH-FAIL", 0) == 0)
+      return "line " + std::to_string(n) + ": " + line;
+  return "";
+}
+} // namespace
+
+std::string runStaPath(const std::string &cell, const StaPathInputs &in) {
+  std::string netlist = readText(in.netlistTemplate);
+  if (netlist.empty())
+    throw std::runtime_error("PATH-6 cannot read " + in.netlistTemplate);
+  for (size_t at; (at = netlist.find("{{CELL}}")) != std::string::npos;)
+    netlist.replace(at, 8, cell);
+  std::string v = in.workDir + "/sync2_gates.v", log = in.workDir + "/sta_path.log";
+  report::writeFileAtomic(v, netlist);
+  int status = runTool({"sta", "-no_init", "-no_splash", "-exit", in.script},
+                       {"STA_LIB=" + in.library, "STA_NETLIST=" + v, "STA_TOP=sync2_gates",
+                        "STA_SETTINGS=" + in.settings},
+                       log);
+  if (status < 0)
+    throw std::runtime_error("PATH-5 could not start sta (is OpenSTA on PATH?)");
+  std::string complaint = staComplaint(log);
+  if (!complaint.empty())
+    throw std::runtime_error("PATH-5 " + log + " " + complaint);
+  if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+    throw std::runtime_error("PATH-5 " + log + ": sta exited with status " +
+                             std::to_string(status));
+  return log;
+}
+
+std::vector<std::string> pathStep(const CellContext &ctx, const StaPathInputs &in,
+                                  const std::string &stem, spice::RunStats &stats) {
+  spice::progressLine(ctx.cell + " " + ctx.netlistKind + ": sync2 path against OpenSTA");
+  PathResult r;
+  try {
+    r = checkSync2Path(ctx, readStaPathReport(runStaPath(ctx.cell, in)));
+  } catch (const std::exception &e) {
+    r.errors.push_back(ctx.failure("path", e.what()));
+  }
+  stats += r.stats;
+  report::writeFileAtomic(stem + ".path.tsv", pathHeader() + "\n" + pathRows(ctx, r));
+  return r.errors;
 }
 
 std::vector<qa::Deviation> pathDeviations(const std::vector<PathValue> &values,

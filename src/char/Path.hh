@@ -47,6 +47,26 @@ PathResult checkSync2Path(const CellContext &ctx, const std::map<std::string, do
 struct CharOptions;
 int pathCheck(const CharOptions &opt, const std::string &staReport);
 
+// What OpenSTA needs to time the two-stage synchronizer of one cell.
+struct StaPathInputs {
+  std::string library;  // the Liberty file OpenSTA reads alone
+  std::string script;   // tcl/sta_path.tcl
+  std::string netlistTemplate; // templates/sync2.v: {{CELL}} -> the cell
+  std::string settings; // spec/path_settings.tsv
+  std::string workDir;  // the netlist and the log go here
+};
+
+// Writes the cell's sync2 netlist, runs OpenSTA on it (`sta -no_init
+// -no_splash -exit SCRIPT`, one process, its output to <workDir>/sta_path.log)
+// and returns the log's path; a failed run, a Warning or Error line, or a
+// NOTCH-PATH-FAIL line is an error naming the log (PATH-5).
+std::string runStaPath(const std::string &cell, const StaPathInputs &in);
+
+// The path check of a cell as the run measured it (on the candidate
+// library), written to <stem>.path.tsv; returns the errors.
+std::vector<std::string> pathStep(const CellContext &ctx, const StaPathInputs &in,
+                                  const std::string &stem, spice::RunStats &stats);
+
 // OpenSTA against ngspice, in units of the tolerance, of one class
 // ("arrival" or "transition"); a figure <= 1 passes.
 std::vector<qa::Deviation> pathDeviations(const std::vector<PathValue> &values,

@@ -1,7 +1,7 @@
 // The settings the checks run with, held to the committed files that state
 // them, as the tools report them back:
 //  - the OpenSTA path check (tcl/sta_path.tcl) reads its clock period,
-//    transitions and load from tests/ci/path_settings.tsv, applies them and
+//    transitions and load from spec/path_settings.tsv, applies them and
 //    prints what OpenSTA then holds ("NOTCH-PATH-SET <name> <value> <unit>",
 //    SI); every reported value must equal its setting within
 //    kSettingRelTol: OpenSTA keeps them as single-precision floats, which

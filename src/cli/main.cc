@@ -7,8 +7,13 @@
 //   notch path  --cell C --corner K --sta STA_LOG [--kind K] [--netlist F]
 //               [--out D] [--run D] [--cache D] [--jobs N]
 //   notch merge --out F --name N FILE...
-//   notch gate  --spec tests/ci/gates.tsv --gaps GAPS.tsv --out D --cells C,..
-//               --corners K,.. [--kinds plain,extracted] [--listing FILE]
+//   notch gate  --spec spec/gates.tsv --gaps GAPS.tsv --out D --cells C,..
+//               --corners K,.. [--kinds plain,extracted] [--grid first|full]
+//               [--classes accuracy,figure,check] [--listing FILE]
+//   notch arcs  LIB CELL               (the Liberty arcs the file holds for the cell)
+//   notch gaps  show|release GAPS.tsv  (the list by kind; release: exit 1 on any row)
+//   notch items --items spec/items.tsv --gaps GAPS.tsv [--gates LISTING]
+//               [--checks FILE] [--tests GTEST_XML]
 //   notch mtbf  --tau S --tw S --fclk HZ --fdata HZ --period S --setup S
 //               --tcq S [--stages N]
 //   notch spec  header LIB CORNER [CELL] | path SETTINGS STA_LOG |
@@ -17,9 +22,11 @@
 #include "char/Fault.hh"
 #include "char/LibertyBuild.hh"
 #include "char/Path.hh"
+#include "check/Items.hh"
 #include "check/Spec.hh"
 #include "liberty/LibertyWriter.hh"
 #include "mtbf/Mtbf.hh"
+#include "gate/Admission.hh"
 #include "gate/Engine.hh"
 #include "qa/Gaps.hh"
 #include "report/AtomicFile.hh"
@@ -101,6 +108,9 @@ chr::CharOptions cellOptions(const Args &a) {
   o.cacheDir = get(a, "cache", "runs/cache");
   o.templatesDir = get(a, "templates", "templates");
   o.cellsDir = get(a, "cells", "cells");
+  o.gatesFile = get(a, "gates", o.gatesFile);
+  o.pathSettings = get(a, "path-settings", o.pathSettings);
+  o.tclDir = get(a, "tcl", o.tclDir);
   o.pdkRoot = get(a, "pdk-root", env("PDK_ROOT"));
   o.pdk = get(a, "pdk", env("PDK"));
   o.jobs = std::stoi(get(a, "jobs", "2"));
@@ -111,7 +121,7 @@ int cmdChar(int argc, char **argv) {
   Args a = parse(argc, argv, 2,
                  {"cell", "corner", "kind", "netlist", "out", "run", "cache", "jobs", "steps",
                   "constraint-grid", "fault", "pdk-root", "pdk", "templates", "cells",
-                  "runner"});
+                  "runner", "gates", "path-settings", "tcl"});
   chr::CharOptions o = cellOptions(a);
   o.runner = get(a, "runner", "session");
   if (o.runner != "session" && o.runner != "batch")
@@ -146,7 +156,7 @@ int cmdChar(int argc, char **argv) {
 int cmdPath(int argc, char **argv) {
   Args a = parse(argc, argv, 2,
                  {"cell", "corner", "kind", "netlist", "out", "run", "cache", "jobs", "sta",
-                  "pdk-root", "pdk", "templates", "cells"});
+                  "pdk-root", "pdk", "templates", "cells", "gates", "path-settings", "tcl"});
   return chr::pathCheck(cellOptions(a), need(a, "sta"));
 }
 
@@ -183,18 +193,76 @@ std::vector<std::string> list(const std::string &s) {
 // Every gate of the spec on the sample's result files, through GAPS.tsv,
 // each with its cases just past and just inside its limit.
 int cmdGate(int argc, char **argv) {
-  Args a = parse(argc, argv, 2, {"spec", "gaps", "out", "cells", "corners", "kinds", "listing"});
+  Args a = parse(argc, argv, 2,
+                 {"spec", "gaps", "out", "cells", "corners", "kinds", "grid", "classes", "listing"});
   gate::Sample s;
   s.cells = list(need(a, "cells"));
   s.corners = list(need(a, "corners"));
   s.kinds = list(get(a, "kinds", "plain,extracted"));
   s.out = need(a, "out");
-  auto gates = gate::expand(gate::readSpec(need(a, "spec")), s);
-  auto report = gate::evaluateAll(gates, qa::readGaps(need(a, "gaps")));
+  s.grid = get(a, "grid", "full");
+  if (s.grid != "first" && s.grid != "full")
+    throw std::runtime_error("CLI-9 --grid is first or full");
+  auto spec = gate::readSpec(need(a, "spec"));
+  std::vector<gate::Gate> gates;
+  auto classes = list(get(a, "classes", "accuracy,figure,check"));
+  for (auto &g : gate::expand(spec, s))
+    for (auto &c : classes)
+      if (qa::gateClass(c) == g.cls)
+        gates.push_back(g);
+  auto report = gate::evaluateAll(gates, qa::readGaps(need(a, "gaps")),
+                                  gate::idsUnderEveryGrid(spec, s));
   std::cout << gate::renderReport(report);
   if (a.opts.count("listing"))
     report::writeFileAtomic(a.opts["listing"], gate::listingTsv(report));
   return report.ok() ? 0 : 1;
+}
+
+// The Liberty arcs a file holds for a cell (gate/Admission.hh names), one a
+// line: what the proofs time and what they say they could not.
+int cmdArcs(int argc, char **argv) {
+  if (argc != 4)
+    throw std::runtime_error("CLI-11 usage: notch arcs LIB CELL");
+  auto lib = liberty::readLibertyFile(argv[2]);
+  const liberty::LibertyCell *c = lib.cell(argv[3]);
+  if (!c)
+    throw std::runtime_error("CLI-12 " + std::string(argv[2]) + ": no cell " + argv[3]);
+  for (auto &arc : gate::libertyArcs(*c))
+    std::cout << arc << "\n";
+  return 0;
+}
+
+// The list by kind (CI prints it); `release` refuses while it holds a row.
+int cmdGaps(int argc, char **argv) {
+  if (argc != 4 || (std::string(argv[2]) != "show" && std::string(argv[2]) != "release"))
+    throw std::runtime_error("CLI-10 usage: notch gaps show|release GAPS.tsv");
+  auto rows = qa::readGaps(argv[3]);
+  std::cout << qa::renderByKind(rows);
+  if (std::string(argv[2]) == "release" && !rows.empty()) {
+    std::cout << "release: refused: " << argv[3] << " holds " << rows.size()
+              << " row(s); a release needs an empty list\n";
+    return 1;
+  }
+  return 0;
+}
+
+// The specification's items against the run's proofs and the list.
+int cmdItems(int argc, char **argv) {
+  Args a = parse(argc, argv, 2, {"items", "gaps", "gates", "checks", "tests"});
+  check::ProofLedger ledger;
+  if (a.opts.count("gates"))
+    ledger.addGateListing(a.opts["gates"]);
+  if (a.opts.count("checks"))
+    ledger.addChecks(a.opts["checks"]);
+  if (a.opts.count("tests"))
+    ledger.addGtestXml(a.opts["tests"]);
+  auto v = check::judgeItems(check::readItems(need(a, "items")),
+                             qa::readGaps(need(a, "gaps")), ledger);
+  std::cout << check::renderItems(v);
+  for (auto &x : v)
+    if (x.state == check::ItemState::failed)
+      return 1;
+  return 0;
 }
 
 // The spec a written file or a run's settings read, against the shipped or
@@ -222,7 +290,13 @@ int main(int argc, char **argv) {
       return cmdMtbf(argc, argv);
     if (cmd == "spec")
       return cmdSpec(argc, argv);
-    std::cerr << "usage: notch char|path|merge|gate|mtbf|spec [options] (see src/cli/main.cc)\n";
+    if (cmd == "arcs")
+      return cmdArcs(argc, argv);
+    if (cmd == "gaps")
+      return cmdGaps(argc, argv);
+    if (cmd == "items")
+      return cmdItems(argc, argv);
+    std::cerr << "usage: notch char|path|merge|gate|arcs|gaps|items|mtbf|spec [options] (see src/cli/main.cc)\n";
     return 2;
   } catch (const std::exception &e) {
     std::cerr << "notch: " << e.what() << "\n";

@@ -7,7 +7,9 @@
 #include "qa/Findings.hh"
 #include "report/Tsv.hh"
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <functional>
 #include <map>
 #include <stdexcept>
@@ -72,6 +74,57 @@ std::vector<chr::NldmHeldOut> nldmRows(const Words &w, liberty::LibertyLibrary &
 Figure median(const Words &w) {
   return deviations(qa::classDeviations(qa::readFindings(arg(w, 1)), arg(w, 2)),
                     qa::Aggregate::median);
+}
+
+// The table of a Liberty cell that a finding row compared: its pin's
+// internal_power group under the row's `when`, or its timing group of the
+// row's timing_type (the arc's last word).
+const liberty::LibertyTable &findingTable(const liberty::LibertyLibrary &lib,
+                                          const liberty::LibertyCell &cell,
+                                          const qa::Finding &f) {
+  const std::string where = lib.file + ": " + cell.name + " pin " + f.pin + " " + f.arc +
+                            " " + f.table;
+  const liberty::LibertyPin *pin = cell.pin(f.pin);
+  const std::string powerPrefix = "internal_power when ";
+  const liberty::LibertyTable *t = nullptr;
+  if (pin && f.arc.rfind(powerPrefix, 0) == 0) {
+    for (auto &ip : pin->internal_power)
+      if (ip.when == f.arc.substr(powerPrefix.size()) && ip.tables.count(f.table))
+        t = &ip.tables.at(f.table);
+  } else if (pin) {
+    std::string type = f.arc.substr(f.arc.rfind(' ') + 1);
+    for (auto &tg : pin->timing)
+      if (tg.timing_type == type && tg.tables.count(f.table))
+        t = &tg.tables.at(f.table);
+  }
+  if (!t)
+    throw std::runtime_error("GATE-12 no table for " + where);
+  unsigned i = 0, j = 0;
+  char close = 0;
+  if (std::sscanf(f.point.c_str(), "(%u,%u%c", &i, &j, &close) != 3 || close != ')' ||
+      i >= t->rows() || j >= t->cols())
+    throw std::runtime_error("GATE-13 " + where + ": finding point '" + f.point +
+                             "' is not on the table's grid");
+  return *t;
+}
+
+// The tables of LIB (as written) against the shipped values of the findings
+// rows of one pin and class: what was written, not what was measured.
+Figure medianLib(const Words &w) {
+  auto lib = liberty::readLibertyFile(arg(w, 1));
+  const liberty::LibertyCell *cell = lib.cell(arg(w, 2));
+  if (!cell)
+    throw std::runtime_error("GATE-7 " + arg(w, 1) + ": no cell " + arg(w, 2));
+  std::vector<qa::Deviation> d;
+  for (auto &f : qa::readFindings(arg(w, 3))) {
+    if (f.pin != arg(w, 4) || !f.hasShipped || qa::errorClass(f.table) != arg(w, 5))
+      continue;
+    const liberty::LibertyTable &t = findingTable(lib, *cell, f);
+    unsigned i = 0, j = 0;
+    std::sscanf(f.point.c_str(), "(%u,%u", &i, &j);
+    d.push_back({t.at(i, j), f.shipped, std::max(std::abs(f.shipped), f.floor) / 100});
+  }
+  return deviations(d, qa::Aggregate::median);
 }
 
 Figure nldmHeldOut(const Words &w) {
@@ -183,6 +236,7 @@ Figure checkRows(const Words &w) {
 Figure evaluate(const std::vector<std::string> &source) {
   static const std::map<std::string, std::function<Figure(const Words &)>> kinds = {
       {"median", median},
+      {"median_lib", medianLib},
       {"nldm_heldout", nldmHeldOut},
       {"nldm_offplan", nldmOffPlan},
       {"tau_agreement", [](const Words &w) { return tauPair(w, "tau_fit_ps", "tau_latch_ps"); }},

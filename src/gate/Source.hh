@@ -6,6 +6,10 @@
 //   median FINDINGS CLASS          median |measured - shipped| over max(|shipped|,
 //                                  class floor), % (CLASS: delay, transition,
 //                                  constraint, power)
+//   median_lib LIB CELL FINDINGS PIN CLASS
+//                                  the same median, of the tables LIB holds for
+//                                  PIN (as written, read back) against the
+//                                  shipped values and floors of the findings
 //   nldm_heldout HELDOUT LIB CELL CLASS
 //                                  worst |table - direct run| / max(5 %, 2 ps) at
 //                                  grid-cell midpoints, the table looked up in

@@ -14,7 +14,7 @@ namespace notch::gate {
 
 std::vector<GateSpec> readSpec(const std::string &path) {
   auto t = report::readTsv(path);
-  for (const char *c : {"id", "kind", "figure", "source", "op", "bound"})
+  for (const char *c : {"id", "kind", "arc", "class", "figure", "source", "op", "bound"})
     t.col(c);
   static const std::set<std::string> ops = {"<=", ">=", "<", ">"};
   std::vector<GateSpec> out;
@@ -22,6 +22,8 @@ std::vector<GateSpec> readSpec(const std::string &path) {
     GateSpec g;
     g.id = t.text(i, "id");
     g.kind = t.text(i, "kind");
+    g.arc = t.text(i, "arc");
+    g.cls = t.text(i, "class");
     g.figure = t.text(i, "figure");
     g.source = t.text(i, "source");
     g.op = t.text(i, "op");
@@ -33,8 +35,19 @@ std::vector<GateSpec> readSpec(const std::string &path) {
     g.bound = t.num(i, "bound");
     if (!std::isfinite(g.bound))
       throw std::runtime_error("GATE-2 " + at + ": the bound must be a number");
-    if (g.id.empty() || g.source.empty())
-      throw std::runtime_error("GATE-3 " + at + ": id and source are required");
+    if (g.id.empty() || g.source.empty() || g.arc.empty())
+      throw std::runtime_error("GATE-3 " + at + ": id, arc (or -) and source are required");
+    try {
+      qa::gateClass(g.cls);
+    } catch (const std::exception &e) {
+      throw std::runtime_error("GATE-12 " + at + ": " + e.what());
+    }
+    if (g.arc == "-" && g.cls != "check")
+      throw std::runtime_error("GATE-13 " + at + ": an " + g.cls +
+                               " gate keeps an arc out of the library, so it names one");
+    if (g.arc == "-" && g.source.find("{lib}") != std::string::npos)
+      throw std::runtime_error("GATE-14 " + at + ": {lib} is the file of the gate's arc, and "
+                               "this gate names none");
     out.push_back(g);
   }
   return out;
@@ -52,8 +65,8 @@ std::string fill(const std::string &text, const std::map<std::string, std::strin
     auto f = v.find((*it)[1]);
     if (f == v.end())
       throw std::runtime_error("GATE-4 " + where + ": placeholder {" + std::string((*it)[1]) +
-                               "} is not one of cell, full, corner, kind, stem, out, edge, "
-                               "region");
+                               "} is not one of cell, full, corner, kind, stem, out, celldir, "
+                               "grid, lib, edge, region");
     out += text.substr(last, it->position() - last) + f->second;
     last = it->position() + it->length();
   }
@@ -68,17 +81,30 @@ std::vector<std::string> words(const std::string &s) {
   return w;
 }
 
+bool mentions(const GateSpec &g, const char *ph) {
+  return (g.id + g.figure + g.source + g.arc).find(ph) != std::string::npos;
+}
+
 } // namespace
+
+std::string stemOf(const Sample &s, const std::string &cell, const std::string &corner,
+                   const std::string &kind) {
+  return s.library + "__" + cell + "__" + corner + "__" + kind;
+}
+
+std::string candidateLibrary(const Sample &s, const std::string &cell,
+                             const std::string &corner, const std::string &kind) {
+  return s.cellFolder() + "/candidate/" + stemOf(s, cell, corner, kind) + ".lib";
+}
 
 std::vector<Gate> expand(const std::vector<GateSpec> &spec, const Sample &s) {
   std::vector<Gate> out;
   for (auto &g : spec) {
     std::string where = g.file + " line " + std::to_string(g.line);
-    std::string all = g.id + g.figure + g.source;
     std::vector<std::string> edges = {""}, regions = {""};
-    if (all.find("{edge}") != std::string::npos)
+    if (mentions(g, "{edge}"))
       edges = {"rise", "fall"};
-    if (all.find("{region}") != std::string::npos)
+    if (mentions(g, "{region}"))
       regions = {"deep", "inside", "shallow"};
     for (auto &cell : s.cells)
       for (auto &corner : s.corners)
@@ -88,20 +114,50 @@ std::vector<Gate> expand(const std::vector<GateSpec> &spec, const Sample &s) {
           for (auto &edge : edges)
             for (auto &region : regions) {
               std::string full = s.library + "__" + cell;
+              std::string stem = stemOf(s, cell, corner, kind);
               std::map<std::string, std::string> v = {
-                  {"cell", cell},     {"full", full}, {"corner", corner},
-                  {"kind", kind},     {"out", s.out}, {"stem", full + "__" + corner + "__" + kind},
-                  {"edge", edge},     {"region", region}};
+                  {"cell", cell}, {"full", full},     {"corner", corner}, {"kind", kind},
+                  {"out", s.out}, {"stem", stem},     {"grid", s.grid},
+                  {"celldir", s.cellFolder()},
+                  {"edge", edge}, {"region", region}};
               if (edge.empty())
                 v.erase("edge");
               if (region.empty())
                 v.erase("region");
-              out.push_back({fill(g.id, v, where), fill(g.figure, v, where), g.op, g.bound,
-                             words(fill(g.source, v, where)), where});
+              Gate x;
+              x.id = fill(g.id, v, where);
+              x.figure = fill(g.figure, v, where);
+              x.op = g.op;
+              x.bound = g.bound;
+              x.cls = qa::gateClass(g.cls);
+              x.arc = g.arc == "-" ? "" : fill(g.arc, v, where);
+              x.cell = full;
+              x.corner = corner;
+              x.kind = kind;
+              x.writtenLib = s.cellFolder() + "/" + stem + ".lib";
+              x.candidateLib = candidateLibrary(s, cell, corner, kind);
+              x.resolution = s.cellFolder() + "/" + stem + ".resolution.tsv";
+              x.excludedTable = s.cellFolder() + "/" + stem + ".excluded.tsv";
+              v["lib"] = x.writtenLib;
+              x.source = words(fill(g.source, v, where));
+              v["lib"] = x.candidateLib;
+              x.candidate = words(fill(g.source, v, where));
+              x.where = where;
+              out.push_back(x);
             }
         }
   }
   return out;
+}
+
+std::vector<std::string> idsUnderEveryGrid(const std::vector<GateSpec> &spec, Sample sample) {
+  std::vector<std::string> ids;
+  for (const char *grid : {"first", "full"}) {
+    sample.grid = grid;
+    for (auto &g : expand(spec, sample))
+      ids.push_back(g.id);
+  }
+  return ids;
 }
 
 } // namespace notch::gate

@@ -13,8 +13,11 @@ jobs=$(nproc)
 notch=$top/build/notch
 pass=0; fail=0
 log_dir=$run/logs
-ok()  { pass=$((pass+1)); echo "CHECK PASS $*"; }
-bad() { fail=$((fail+1)); echo "CHECK FAIL $*"; }
+ledger=$run/checks.tsv # each check's verdict, the items' proofs (notch items)
+ok()  { pass=$((pass+1)); echo "CHECK PASS $*"; printf '%s\tPASS\n' "${1%% *}" >> "$ledger"; }
+bad() { fail=$((fail+1)); echo "CHECK FAIL $*"; printf '%s\tFAIL\n' "${1%% *}" >> "$ledger"; }
+# A check that cannot run, with its reason: neither a pass nor a failure.
+notrun() { echo "CHECK NOT-RUN $*"; }
 check() { # check NAME CMD... : passes when CMD exits 0
   local name=$1; shift
   local log=$log_dir/$name.log
@@ -23,11 +26,14 @@ check() { # check NAME CMD... : passes when CMD exits 0
 
 rm -rf "$out" "$run"
 mkdir -p "$log_dir"
+: > "$ledger"
 t0=$(date +%s)
 
 # 1. Models written afresh: one file per cell, corner and kind, then merged.
 #    The two views run side by side (make -j2), each with the Makefile's
-#    JOBS: the cores shared among them.
+#    JOBS: the cores shared among them. Each arc is admitted by its gates
+#    (spec/gates.tsv); one that misses is left out of both files and named
+#    in <stem>.excluded.tsv.
 check characterize make --no-print-directory -j2 libs CELLS="$SAMPLE_CELLS" \
   CORNERS="$SAMPLE_CORNERS" CONSTRAINT_GRID=first OUT="$out" RUN="$run" CACHE="$run/cache"
 libs=$(ls "$out"/cells/*.lib "$out"/notch_*.lib 2>/dev/null)
@@ -64,12 +70,14 @@ fi
 # 3b. Whole timed paths: OpenSTA's arrivals and transitions on the two-stage
 #     synchronizer (its flops are dfxtp_1) against the same circuit in
 #     ngspice, per merged library. The clock period, transitions and load
-#     are tests/ci/path_settings.tsv's: what OpenSTA holds after applying
+#     are spec/path_settings.tsv's: what OpenSTA holds after applying
 #     them is held to that file (notch spec path), and a copy of the file
 #     with its first value moved past the tolerance (1e-6) -- by 1.1 times
 #     it, as OpenSTA's float rounding takes up to 0.06 of it -- must fail.
+#     A library that holds no clock-to-Q arc for the flop (left out by
+#     admission) has no path to time: that is said, and not counted.
 path_cell=dfxtp_1
-path_settings=$top/tests/ci/path_settings.tsv
+path_settings=$top/spec/path_settings.tsv
 past_settings=$run/path_settings_past.tsv
 awk -F'\t' -v OFS='\t' '!/^#/ && NF { if (h++ == 1) $2 = sprintf("%.17g", $2 * (1 + 1.1e-6)) } 1' \
   "$path_settings" > "$past_settings"
@@ -78,6 +86,11 @@ for lib in $merged; do
   corner=${b#notch_sky130_fd_sc_hd__}; corner=${corner%_*}
   net=""; [ "$kind" = extracted ] && net="--netlist $run/extracted/sky130_fd_sc_hd__$path_cell.ext.spice"
   slog=$log_dir/sta_path_${corner}_$kind.log
+  if ! "$notch" arcs "$lib" "sky130_fd_sc_hd__$path_cell" | grep -qx 'clock_to_q:Q'; then
+    notrun "path_${corner}_$kind: $lib holds no clock_to_q:Q of $path_cell (left out by" \
+      "admission: $out/cells/sky130_fd_sc_hd__${path_cell}__${corner}__$kind.excluded.tsv)"
+    continue
+  fi
   STA_LIB=$lib STA_NETLIST=$top/tests/cases/rtl/sync2_gates.v STA_TOP=sync2_gates \
     STA_SETTINGS=$path_settings sta -no_init -no_splash -exit tcl/sta_path.tcl > "$slog" 2>&1
   if grep -qE '^(Warning|Error)|NOTCH-PATH-FAIL' "$slog"; then
@@ -141,12 +154,31 @@ for cell in $SAMPLE_CELLS; do
 done
 
 # 5. Every figure, recomputed from the files written, gated through
-#    GAPS.tsv, each gate shown able to fail (tests/ci/gates.tsv).
+#    GAPS.tsv, each gate shown able to fail (spec/gates.tsv).
 cells_csv=$(echo $SAMPLE_CELLS | tr ' ' ','); corners_csv=$(echo $SAMPLE_CORNERS | tr ' ' ',')
-check figures "$notch" gate --spec tests/ci/gates.tsv --gaps GAPS.tsv --out "$out" \
-  --cells "$cells_csv" --corners "$corners_csv" --kinds plain,extracted \
+check figures "$notch" gate --spec spec/gates.tsv --gaps GAPS.tsv --out "$out" \
+  --cells "$cells_csv" --corners "$corners_csv" --kinds plain,extracted --grid first \
   --listing "$out/gate_listing.tsv"
 cat "$log_dir/figures.log"
+
+# 6. Every item of the specification (spec/items.tsv) either shown built by
+#    its proofs in this run (gates, the checks above, the unit tests) or on
+#    GAPS.tsv as unbuilt; an unbuilt row whose item is now built fails.
+check items "$notch" items --items spec/items.tsv --gaps GAPS.tsv \
+  --gates "$out/gate_listing.tsv" --checks "$ledger" --tests "$top/build/unit_tests.xml"
+grep -E '^(ITEM FAIL|items:)' "$log_dir/items.log"
+
+# 7. No release while the list holds a row: `make release` on a list with
+#    rows must refuse and tag nothing.
+probe=notch-ci-release-probe
+make --no-print-directory -s release GAPS_FILE=tests/cases/gaps/good.tsv VERSION=$probe \
+  > "$log_dir/release_refused.log" 2>&1
+if [ $? -ne 0 ] && [ -z "$(git tag -l $probe)" ] && grep -q 'release: refused' "$log_dir/release_refused.log"; then
+  ok release_refused
+else
+  bad "release_refused (make release tagged or did not refuse on a list with rows)"
+  git tag -d $probe >/dev/null 2>&1
+fi
 
 # Report: ngspice analysis time over ngspice process CPU time (load cost).
 awk -F'\t' '$1=="ngspice_analysis_s"{a+=$2} $1=="ngspice_cpu_s"{c+=$2}

@@ -125,7 +125,7 @@ TEST(SpecPathSettings, BadInputNamesFileAndLine) {
 // The committed settings file is readable and names every setting the STA
 // script applies.
 TEST(SpecPathSettings, CommittedFileReads) {
-  auto s = check::readPathSettings(std::string(NOTCH_SOURCE_DIR) + "/tests/ci/path_settings.tsv");
+  auto s = check::readPathSettings(std::string(NOTCH_SOURCE_DIR) + "/spec/path_settings.tsv");
   std::vector<std::string> names;
   for (auto &x : s)
     names.push_back(x.name);

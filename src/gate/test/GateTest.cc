@@ -4,6 +4,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 
 using namespace notch;
@@ -18,7 +19,14 @@ double fig(const std::vector<std::string> &source) { return gate::evaluate(sourc
 
 gate::Gate made(const std::string &id, const std::vector<std::string> &source,
                 const std::string &op, double bound) {
-  return {id, "fixture figure", op, bound, source, "GateTest"};
+  gate::Gate g;
+  g.id = id;
+  g.figure = "fixture figure";
+  g.op = op;
+  g.bound = bound;
+  g.source = g.candidate = source;
+  g.where = "GateTest";
+  return g;
 }
 
 std::vector<qa::GapRow> gaps(const std::string &name) { return qa::readGaps(cases() + name); }
@@ -158,7 +166,7 @@ TEST(GateEngine, KickGateFailsJustPastTwoPercent) {
 // A listed gate: its ceiling is the limit, and meeting the target fails too.
 TEST(GateEngine, ListedGateIsACeiling) {
   auto g = made("plain_tau_agreement_fall_dfxtp_1",
-                {"tau_agreement", cellFile(".resolution.tsv"), "fall"}, "<=", 5);
+                {"tau_agreement", cellFile(".resolution.tsv"), "fall"}, "<=", 6);
   auto o = gate::evaluateGate(g, gaps("gaps_listed.tsv"));
   EXPECT_EQ(o.result.verdict, qa::Verdict::Gap);
   ASSERT_EQ(o.cases.size(), 6u);
@@ -237,30 +245,52 @@ TEST(GateEngine, OrphanGapsRowIsAnError) {
   EXPECT_FALSE(r.ok());
 }
 
-// The committed spec expands per kind, edge and region, with the mission's bounds.
+// The committed spec expands per kind, edge, region and grid, with the
+// specification's bounds, each gate on its arc and class.
 TEST(GateSpec, RepoSpecExpands) {
-  gate::Sample s{{"dfxtp_1"}, {"tt_025C_1v80"}, {"plain", "extracted"}, "OUT"};
-  auto gates = gate::expand(gate::readSpec(std::string(NOTCH_SOURCE_DIR) + "/tests/ci/gates.tsv"), s);
+  gate::Sample s;
+  s.cells = {"dfxtp_1"};
+  s.corners = {"tt_025C_1v80"};
+  s.kinds = {"plain", "extracted"};
+  s.out = "OUT";
+  s.grid = "first";
+  auto gates = gate::expand(gate::readSpec(std::string(NOTCH_SOURCE_DIR) + "/spec/gates.tsv"), s);
   auto find = [&](const std::string &id) -> const gate::Gate * {
     for (auto &g : gates)
-      if (g.id == id)
+      if (g.id == id + "_tt_025C_1v80" || g.id == id + "_tt_025C_1v80_first")
         return &g;
     return nullptr;
   };
   ASSERT_TRUE(find("plain_delay_median_dfxtp_1"));
   EXPECT_EQ(find("plain_delay_median_dfxtp_1")->bound, 25);
+  EXPECT_EQ(find("plain_delay_median_dfxtp_1")->arc, "clock_to_q:Q");
+  EXPECT_EQ(find("plain_delay_median_dfxtp_1")->cls, qa::GateClass::accuracy);
+  // {lib}: the written file, or the candidate when the arc is left out.
+  EXPECT_EQ(find("plain_delay_median_dfxtp_1")->source.at(1),
+            "OUT/cells/sky130_fd_sc_hd__dfxtp_1__tt_025C_1v80__plain.lib");
+  EXPECT_EQ(find("plain_delay_median_dfxtp_1")->candidate.at(1),
+            "OUT/cells/candidate/sky130_fd_sc_hd__dfxtp_1__tt_025C_1v80__plain.lib");
   EXPECT_EQ(find("extracted_delay_median_dfxtp_1")->bound, 10);
-  EXPECT_EQ(find("extracted_power_median_dfxtp_1")->bound, 40);
+  EXPECT_EQ(find("extracted_transition_median_dfxtp_1")->bound, 10);
+  EXPECT_EQ(find("plain_transition_median_dfxtp_1")->bound, 25);
+  EXPECT_EQ(find("extracted_constraint_median_dfxtp_1")->bound, 10);
+  EXPECT_EQ(find("plain_constraint_median_dfxtp_1")->arc, "setup_hold:D");
+  EXPECT_EQ(find("extracted_power_median_CLK_dfxtp_1")->bound, 40);
+  EXPECT_EQ(find("plain_power_median_D_dfxtp_1")->arc, "internal_power:D");
+  EXPECT_EQ(find("plain_path_arrival_dfxtp_1")->cls, qa::GateClass::accuracy);
+  EXPECT_EQ(find("plain_path_merged_arrival_dfxtp_1")->cls, qa::GateClass::check);
   ASSERT_TRUE(find("extracted_meta_heldout_deep_fall_dfxtp_1"));
   EXPECT_EQ(find("extracted_meta_heldout_deep_fall_dfxtp_1")->source.at(1),
             "OUT/cells/sky130_fd_sc_hd__dfxtp_1__tt_025C_1v80__extracted.meta_heldout.tsv");
+  EXPECT_EQ(find("extracted_meta_heldout_deep_fall_dfxtp_1")->arc, "resolution:D:fall");
   EXPECT_EQ(find("plain_tau_agreement_rise_dfxtp_1")->bound, 5);
+  EXPECT_EQ(find("plain_tau_agreement_rise_dfxtp_1")->cls, qa::GateClass::figure);
   EXPECT_EQ(find("plain_half_step_rise_dfxtp_1")->op, "<");
   EXPECT_EQ(find("fault_log10_caught_dfxtp_1")->op, ">");
   EXPECT_FALSE(find("extracted_fault_log10_caught_dfxtp_1"));
-  // Issue 7's independent checks: ratios to their own tolerance, at most 1
-  // (or, for what must differ, over 1); the latch-node tau within 2 % of
-  // the kick's; no header attribute off the shipped file.
+  // The independent checks: ratios to their own tolerance, at most 1 (or,
+  // for what must differ, over 1); the latch-node tau within 2 % of the
+  // kick's; no header attribute off the shipped file.
   for (const char *id : {"plain_pin_cap_dfxtp_1", "extracted_internal_power_CLK_dfxtp_1",
                          "plain_internal_power_D_dfxtp_1", "plain_setup_safe_dfxtp_1",
                          "extracted_hold_safe_dfxtp_1", "plain_leakage_accounting_dfxtp_1"}) {
@@ -277,18 +307,36 @@ TEST(GateSpec, RepoSpecExpands) {
   }
   EXPECT_EQ(find("extracted_tau_kick_fall_dfxtp_1")->bound, 2);
   EXPECT_EQ(find("plain_spec_header_dfxtp_1")->bound, 0);
-  size_t n = 0;
-  for (auto &g : gates)
+  size_t n = 0, onArc = 0;
+  for (auto &g : gates) {
     n += g.id.rfind("fault_", 0) == 0;
+    onArc += !g.arc.empty();
+    // Every accuracy and figure gate names its arc.
+    if (g.cls != qa::GateClass::check)
+      EXPECT_FALSE(g.arc.empty()) << g.id;
+  }
   // log10, energy unit, double length, when swap, power swap, cap x2, setup low
   EXPECT_EQ(n, 7u);
+  // Both grids' ids are known, so a row of make's full grids is no orphan.
+  auto ids = gate::idsUnderEveryGrid(gate::readSpec(std::string(NOTCH_SOURCE_DIR) + "/spec/gates.tsv"), s);
+  EXPECT_NE(std::find(ids.begin(), ids.end(), "plain_constraint_median_dfxtp_1_tt_025C_1v80_full"),
+            ids.end());
+  EXPECT_NE(std::find(ids.begin(), ids.end(), "plain_constraint_median_dfxtp_1_tt_025C_1v80_first"),
+            ids.end());
 }
 
 // Spec pathologies name the file and line.
 TEST(GateSpec, BadSpecsNameFileAndLine) {
-  gate::Sample s{{"dfxtp_1"}, {"tt"}, {"plain"}, "OUT"};
+  gate::Sample s;
+  s.cells = {"dfxtp_1"};
+  s.corners = {"tt"};
+  s.kinds = {"plain"};
+  s.out = "OUT";
   for (auto [name, line] : {std::pair<const char *, int>{"spec_unknown_placeholder.tsv", 3},
-                            {"spec_bad_op.tsv", 3}}) {
+                            {"spec_bad_op.tsv", 3},
+                            {"spec_accuracy_no_arc.tsv", 3},
+                            {"spec_bad_class.tsv", 3},
+                            {"spec_lib_no_arc.tsv", 3}}) {
     try {
       gate::expand(gate::readSpec(cases() + name), s);
       FAIL() << name;

@@ -22,8 +22,9 @@ Check check(const std::string &id, double value, const std::string &op, double b
 }
 
 GapRow gapRow(const std::string &id, const std::string &op, double bound, double ceiling,
-              double allowance) {
+              double allowance, RowKind kind = RowKind::figure) {
   GapRow g;
+  g.kind = kind;
   g.id = id;
   g.op = op;
   g.bound = bound;
@@ -42,6 +43,8 @@ bool shouldFail(Verdict v) {
   switch (v) {
   case Verdict::Pass:
   case Verdict::Gap:
+  case Verdict::Excluded:
+  case Verdict::NotRun:
     return false;
   case Verdict::Fail:
   case Verdict::StaleGap:
@@ -222,12 +225,14 @@ TEST(GapsGate, FailingVerdictsReadFail) {
   EXPECT_EQ(std::string(verdictName(Verdict::PastCeiling)).rfind("FAIL", 0), 0u);
 }
 
-// Both rows of the good fixture parse exactly: op, bound, ceiling, allowance, line.
+// The three rows of the good fixture parse exactly: kind, op, bound,
+// ceiling, allowance, line; the unbuilt row has no target.
 TEST(GapsRead, GoodFixtureParsesExactly) {
   const std::string path = fixture("good.tsv");
   auto rows = readGaps(path);
-  ASSERT_EQ(rows.size(), 2u);
+  ASSERT_EQ(rows.size(), 3u);
   EXPECT_EQ(rows[0].id, "low_row");
+  EXPECT_EQ(rows[0].kind, RowKind::figure);
   EXPECT_EQ(rows[0].figure, "a figure that must stay low (%)");
   EXPECT_EQ(rows[0].target, "<= 25");
   EXPECT_EQ(rows[0].op, "<=");
@@ -238,6 +243,7 @@ TEST(GapsRead, GoodFixtureParsesExactly) {
   EXPECT_EQ(rows[0].file, path);
   EXPECT_EQ(rows[0].line, 2);
   EXPECT_EQ(rows[1].id, "high_row");
+  EXPECT_EQ(rows[1].kind, RowKind::excluded);
   EXPECT_EQ(rows[1].target, "> 5");
   EXPECT_EQ(rows[1].op, ">");
   EXPECT_EQ(rows[1].bound, 5.0);
@@ -245,9 +251,27 @@ TEST(GapsRead, GoodFixtureParsesExactly) {
   EXPECT_EQ(rows[1].allowance, 0.125);
   EXPECT_EQ(rows[1].since, "2026-12-17");
   EXPECT_EQ(rows[1].line, 4);
+  EXPECT_EQ(rows[2].id, "some:item");
+  EXPECT_EQ(rows[2].kind, RowKind::unbuilt);
+  EXPECT_EQ(rows[2].target, "-");
+  EXPECT_EQ(rows[2].line, 5);
 }
 
-// A row with three columns is named by file and line.
+// An unknown kind is refused.
+TEST(GapsRead, UnknownKind) { expectBadFile("bad_kind.tsv", 3, "GAPS-5"); }
+
+// A figure row wider than twice its limit is refused (an excluded model),
+// on both sides: past twice an upper limit, under half a lower one; a
+// ceiling exactly at twice the limit is accepted (line 2).
+TEST(GapsRead, FigurePastTwiceItsLimit) {
+  expectBadFile("bad_figure_past_twice.tsv", 3, "GAPS-12");
+  expectBadFile("bad_figure_under_half.tsv", 3, "GAPS-12");
+}
+
+// An unbuilt row carries no target and no measurement.
+TEST(GapsRead, UnbuiltRowWithATarget) { expectBadFile("bad_unbuilt_target.tsv", 3, "GAPS-6"); }
+
+// A row with four columns is named by file and line.
 TEST(GapsRead, WrongColumnCount) { expectBadFile("bad_columns.tsv", 3, "GAPS-3"); }
 
 // "33.6 0.5" (no ±) is not a ceiling with an allowance.
@@ -286,4 +310,122 @@ TEST(GapsRead, RepoListParsesEveryLine) {
     EXPECT_FALSE(r.id.empty()) << "line " << r.line;
     EXPECT_FALSE(r.since.empty()) << "line " << r.line;
   }
+}
+
+namespace {
+Check onArc(const std::string &id, double value, const std::string &op, double bound,
+            GateClass cls, bool written, std::vector<std::string> others = {}) {
+  Check c = check(id, value, op, bound);
+  c.cls = cls;
+  c.arc.arc = "clock_to_q:Q";
+  c.arc.written = written;
+  c.arc.otherCauses = std::move(others);
+  return c;
+}
+} // namespace
+
+// What keeps an arc out: an accuracy gate that misses its target; a figure
+// gate past twice its limit (half of it for a lower limit); never a check.
+TEST(GapsAdmission, ExcludesByClass) {
+  const double up = std::nextafter(25.0, kInf), down = std::nextafter(25.0, -kInf);
+  EXPECT_FALSE(excludes(GateClass::accuracy, "<=", 25, 25));
+  EXPECT_TRUE(excludes(GateClass::accuracy, "<=", 25, up));
+  EXPECT_TRUE(excludes(GateClass::accuracy, "<", 25, 25));
+  EXPECT_FALSE(excludes(GateClass::accuracy, ">=", 25, 25));
+  EXPECT_TRUE(excludes(GateClass::accuracy, ">=", 25, down));
+  EXPECT_TRUE(excludes(GateClass::accuracy, "<=", 25, kNan));
+  EXPECT_FALSE(excludes(GateClass::figure, "<=", 5, 10));
+  EXPECT_TRUE(excludes(GateClass::figure, "<=", 5, std::nextafter(10.0, kInf)));
+  EXPECT_FALSE(excludes(GateClass::figure, "<=", 5, 7)); // a miss within twice: a figure row
+  EXPECT_FALSE(excludes(GateClass::figure, ">=", 36, 18));
+  EXPECT_TRUE(excludes(GateClass::figure, ">=", 36, std::nextafter(18.0, -kInf)));
+  EXPECT_TRUE(excludes(GateClass::figure, "<=", 5, kNan));
+  EXPECT_FALSE(excludes(GateClass::check, "<=", 5, 1e9));
+  EXPECT_FALSE(excludes(GateClass::check, "<=", 5, kNan));
+  EXPECT_EQ(gateClass("accuracy"), GateClass::accuracy);
+  EXPECT_EQ(gateClass("figure"), GateClass::figure);
+  EXPECT_EQ(gateClass("check"), GateClass::check);
+  EXPECT_THROW(gateClass("gap"), std::runtime_error);
+}
+
+// On a written arc an accuracy gate is never a row, and an excluded row
+// naming it fails: the run wrote what the list says it left out.
+TEST(GapsAdmission, WrittenArcRefusesRows) {
+  auto acc = [](double v) { return onArc("g", v, "<=", 25, GateClass::accuracy, true); };
+  expectGate(acc(20), {}, Verdict::Pass);
+  expectGate(acc(std::nextafter(25.0, kInf)), {}, Verdict::Fail);
+  auto r = expectGate(acc(33), {gapRow("g", "<=", 25, 33.6, 0.5)}, Verdict::Fail);
+  EXPECT_TRUE(has(r.note, "accuracy gate is never a row")) << r.note;
+  r = expectGate(acc(20), {gapRow("g", "<=", 25, 33.6, 0.5, RowKind::excluded)}, Verdict::Fail);
+  EXPECT_TRUE(has(r.note, "lists as excluded")) << r.note;
+  // A figure gate on a written arc keeps the figure rules.
+  auto fig = onArc("t", 9.9, "<=", 5, GateClass::figure, true);
+  expectGate(fig, {gapRow("t", "<=", 5, 9.93, 0.2)}, Verdict::Gap);
+}
+
+// On an arc left out by this gate's own miss: an excluded row is needed and
+// holds its ceiling; met, nan, no row or a figure row fail.
+TEST(GapsAdmission, LeftOutByItsOwnMiss) {
+  std::vector<GapRow> row = {gapRow("g", "<=", 25, 33.6, 0.2, RowKind::excluded)};
+  auto c = [](double v) { return onArc("g", v, "<=", 25, GateClass::accuracy, false); };
+  auto r = expectGate(c(33.56), row, Verdict::Excluded);
+  EXPECT_FALSE(has(r.note, "tighten")) << r.note;
+  expectGate(c(std::nextafter(33.6, kInf)), row, Verdict::PastCeiling);
+  r = expectGate(c(30), row, Verdict::Excluded);
+  EXPECT_TRUE(has(r.note, "tighten")) << r.note;
+  r = expectGate(c(25), row, Verdict::StaleGap);
+  EXPECT_TRUE(has(r.note, "now meets every gate")) << r.note;
+  expectGate(c(kNan), row, Verdict::Fail);
+  r = expectGate(c(33.56), {}, Verdict::Fail);
+  EXPECT_TRUE(has(r.note, "does not name it")) << r.note;
+  r = expectGate(c(33.56), {gapRow("g", "<=", 25, 33.6, 0.2)}, Verdict::Fail);
+  EXPECT_TRUE(has(r.note, "an excluded row")) << r.note;
+  // The same row on the arc put back into the written library fails.
+  expectGate(onArc("g", 33.56, "<=", 25, GateClass::accuracy, true), row, Verdict::Fail);
+  // A lower-bound gate in both directions.
+  std::vector<GapRow> low = {gapRow("h", ">", 1, 0.9, 0.05, RowKind::excluded)};
+  auto h = [](double v) { return onArc("h", v, ">", 1, GateClass::accuracy, false); };
+  expectGate(h(0.95), low, Verdict::Excluded);
+  expectGate(h(std::nextafter(0.9, -kInf)), low, Verdict::PastCeiling);
+  expectGate(h(std::nextafter(1.0, kInf)), low, Verdict::StaleGap);
+}
+
+// On an arc another gate left out: not run, neither a pass nor a failure; a
+// row on it is stale; an arc left out with no gate missing fails.
+TEST(GapsAdmission, LeftOutByAnother) {
+  auto c = onArc("g", 3, "<=", 25, GateClass::accuracy, false, {"other_gate"});
+  auto r = expectGate(c, {}, Verdict::NotRun);
+  EXPECT_TRUE(has(r.note, "other_gate")) << r.note;
+  expectGate(c, {gapRow("g", "<=", 25, 33.6, 0.2, RowKind::excluded)}, Verdict::StaleGap);
+  auto chk = onArc("k", kNan, "<=", 1, GateClass::check, false, {"other_gate"});
+  expectGate(chk, {}, Verdict::NotRun);
+  auto alone = onArc("g", 3, "<=", 25, GateClass::accuracy, false);
+  r = expectGate(alone, {}, Verdict::Fail);
+  EXPECT_TRUE(has(r.note, "no gate on it misses")) << r.note;
+  // A figure gate left out by its own miss past twice its limit.
+  auto tau = onArc("t", 10.42, "<=", 5, GateClass::figure, false);
+  expectGate(tau, {gapRow("t", "<=", 5, 10.42, 0.2, RowKind::excluded)}, Verdict::Excluded);
+  // ... and one within twice, left out by another gate: not run.
+  auto near = onArc("t", 9.9, "<=", 5, GateClass::figure, false, {"other_gate"});
+  expectGate(near, {}, Verdict::NotRun);
+}
+
+// An unbuilt row names an item, never a gate that ran.
+TEST(GapsAdmission, UnbuiltRowOnAGateFails) {
+  GapRow u;
+  u.id = "g";
+  u.kind = RowKind::unbuilt;
+  u.file = "GAPS.tsv";
+  u.line = 3;
+  auto r = expectGate(check("g", 1, "<=", 25), {u}, Verdict::Fail);
+  EXPECT_TRUE(has(r.note, "unbuilt")) << r.note;
+}
+
+// The list grouped by kind with a count per kind.
+TEST(GapsRead, RenderByKindCounts) {
+  auto text = renderByKind(readGaps(fixture("good.tsv")));
+  EXPECT_TRUE(has(text, "3 row(s): 1 figure, 1 excluded, 1 unbuilt")) << text;
+  EXPECT_LT(text.find("== figure (1) =="), text.find("== excluded (1) =="));
+  EXPECT_LT(text.find("== excluded (1) =="), text.find("== unbuilt (1) =="));
+  EXPECT_TRUE(has(renderByKind({}), "0 row(s): 0 figure, 0 excluded, 0 unbuilt"));
 }

@@ -7,7 +7,8 @@ decks from templates, runs them with `.measure` in ngspice sessions kept
 alive per worker, and writes one file per cell, corner and netlist kind,
 which `make` merges:
 
-* a Liberty file: clock-to-Q NLDM (`cell_rise`, `cell_fall`,
+* a Liberty file holding only the arcs that meet their accuracy gates
+  ("Admission" below): clock-to-Q NLDM (`cell_rise`, `cell_fall`,
   `rise_transition`, `fall_transition`), `setup_rising`/`hold_rising`
   constraints, `internal_power` on CLK (`when : "D"`/`"!D"`) and on D
   (`when : "CLK"`/`"!CLK"`) with `related_pg_pin : "VPWR"`, measured pin
@@ -64,7 +65,8 @@ cells; none is hard-coded.
 ```
 make        # set-up, build, characterize the default (cells/default.txt at
             # cells/corners.txt: dfxtp_1 at tt_025C_1v80, plain and
-            # extracted), merge, and have OpenSTA and Yosys read the result
+            # extracted), admit each arc by its gates, merge, have OpenSTA
+            # and Yosys read the result, and list the arcs left out
 make test   # set-up, build, unit tests (ctest) and the CI flow check
 ```
 
@@ -74,12 +76,15 @@ Both run `scripts/setup.sh` first, which installs missing system packages
 (`apt-get install -y libgtest-dev libeigen3-dev flex bison cmake`) and checks
 that ngspice, magic, netgen, sta and yosys are on PATH and that
 `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`) exists. `.ci/run` calls
-`make test` and prints `GAPS.tsv`.
+`make test` and prints `GAPS.tsv` grouped by kind. `make release
+VERSION=vX.Y` tags a release, and refuses while `GAPS.tsv` holds a row.
 
 Outputs of `make` go to `out/`: `out/cells/<cell>__<corner>__<kind>.{lib,
-findings.tsv,resolution.tsv,heldout.tsv,check.tsv,leakage.tsv,hist.txt,figures.tsv}` and the merged
+excluded.tsv,findings.tsv,resolution.tsv,heldout.tsv,path.tsv,check.tsv,leakage.tsv,hist.txt,figures.tsv}`,
+the candidate `out/cells/candidate/<cell>__<corner>__<kind>.lib` (every arc
+measured, admitted or not: not for sign-off), and the merged
 `out/notch_sky130_fd_sc_hd__<corner>_<kind>.lib` with
-`out/{findings,resolution,heldout}_<corner>_<kind>.tsv` and
+`out/{findings,resolution,heldout,excluded}_<corner>_<kind>.tsv` and
 `out/histograms_<corner>_<kind>.txt`.
 Variables: `CELLS`, `CORNERS`, `KINDS`, `JOBS`, `CONSTRAINT_GRID=full|first`.
 
@@ -92,12 +97,13 @@ Variables: `CELLS`, `CORNERS`, `KINDS`, `JOBS`, `CONSTRAINT_GRID=full|first`.
 | `src/spice` | the runner (below): persistent ngspice sessions kept by a pool of workers, each point also a deck file of its own, cached by the hash of its text, atomically, so an interrupted run resumes; an `Error:` line or an aborted analysis fails the point it belongs to, a point parameter the deck does not define fails before ngspice starts |
 | `src/search` | K-section bracketing, many searches in lock-step (one batch per round, at least as many points as workers) |
 | `src/char` | benches: clock-to-Q NLDM, setup/hold on the 10 % push-out criterion, hidden power; Liberty building and merging |
-| `src/check` | the independent checks of what was written (pin capacitance, setup/hold, internal power, leakage accounting), each on the Liberty file read back, and the spec checks (`notch spec`: header and pin limits against the shipped file, the OpenSTA path settings, the extraction's RC corner) |
+| `src/check` | the independent checks of what was written (pin capacitance, setup/hold, internal power, leakage accounting), each on the Liberty file read back, the spec checks (`notch spec`: header and pin limits against the shipped file, the OpenSTA path settings, the extraction's RC corner), and the specification's items against a run (`notch items`) |
 | `src/fit` | tau fits (delay vs offset, latch-node divergence, kicked metastable latch, RC/(A-1)) |
 | `src/power` | internal energy per edge with settled-state leakage subtracted |
 | `src/mtbf` | entry rate and MTBF of N-stage chains |
-| `src/qa`, `src/report` | findings, deviations and their aggregates, the GAPS verdicts, histograms, TSV reading |
-| `src/gate` | `notch gate`: the CI gate list (`tests/ci/gates.tsv`) expanded over the sample, every figure recomputed from the files a run wrote, gated through `GAPS.tsv`, and each gate shown able to fail by perturbing its own data |
+| `src/qa`, `src/report` | findings, deviations and their aggregates, the GAPS list and its verdicts, histograms, TSV reading |
+| `src/gate` | `notch gate`: the gate list (`spec/gates.tsv`) expanded over the sample, every figure recomputed from the files a run wrote, gated through `GAPS.tsv`, and each gate shown able to fail by perturbing its own data; admission (`Admission.hh`): which arcs a run writes |
+| `spec/` | the specification's committed tables: `gates.tsv` (every gate, its arc, class and limit), `items.tsv` (every item with its proofs), `path_settings.tsv` (the timed path's clock, transitions and load) |
 | `templates/` | SPICE deck templates (`capture.sp`, `power_toggle.sp`, ...) |
 | `tcl/` | Magic extraction, Netgen LVS, OpenSTA and Yosys proof scripts |
 | `tests/cases/` | inputs NOTCH writes itself (one pathology each); `tests/ci/` the flow check |
@@ -162,7 +168,7 @@ with the kicked latch's within 2 %.
 `default_max_transition`) and pin limits with the shipped corner file,
 numbers within max(1e-9 relative, 1e-10 library units) (the writer prints 10
 decimals); `notch spec path SETTINGS STA_LOG` holds what OpenSTA reports
-back after applying `tests/ci/path_settings.tsv` (clock period, clock and
+back after applying `spec/path_settings.tsv` (clock period, clock and
 input transitions, output load) to that file; `notch spec rc TABLE CORNER
 RECORD` holds the Magic extraction style recorded beside the extracted
 netlist to `cells/rc_corners.tsv`.
@@ -244,68 +250,136 @@ its output on this machine is `reports/bench_runner.txt`.
 The mission names CMake, Eigen, flex, bison and GoogleTest; all are served by
 Debian's registry and used as named (no substitutes).
 
-## Figures and gaps
+## Admission: only models that meet their gates are written
 
-`GAPS.tsv` is the one list of unmet figures: `id`, `figure` (with its
-measured explanation), `target` (`<op> <bound>`, the gate's own), `measured`
-and `since`. A listed row is a ceiling, not a pass: `measured` is the worst
-value CI accepts (the lowest, for a `>`/`>=` figure) with its noise
-allowance, written `33.6 ±0.5`. `notch gate` gives each figure one verdict:
+`notch char` measures every step into a **candidate** library
+(`out/cells/candidate/<stem>.lib`: every arc measured, admitted or not --
+not for sign-off, and not merged), holds it
+to its independent checks, and times the cell's two-stage synchronizer on
+it with OpenSTA against the same flops in ngspice (`<stem>.path.tsv`). Then
+each arc is admitted by the gates on it in `spec/gates.tsv` -- one rule
+over the arcs the gate list names (`src/gate/Admission.hh`):
 
-| figure | not listed | listed |
+| arc | what it holds | gates that admit it |
 |---|---|---|
-| meets the target | PASS | FAIL (met: remove the row) |
-| misses, no worse than the ceiling | FAIL | GAP (better by more than the allowance: a line asks to tighten the row) |
-| worse than the ceiling, or `nan` | FAIL | FAIL |
+| `clock_to_q:Q` | `rising_edge` `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | medians vs shipped (delay and transition: 25 % plain, 10 % extracted), the tables at grid-cell midpoints against direct runs (max(5 %, 2 ps)), every midpoint checked, the two-stage synchronizer's arrivals and transitions (max(10 %, 2 ps)) |
+| `setup_hold:D` | `setup_rising`, `hold_rising` | median vs shipped (25 % / 10 %), each written point at +- max(1 %, 0.5 ps) on both sides of the criterion |
+| `internal_power:<pin>` | the pin's `internal_power` groups | median vs shipped (40 %), the tables at grid midpoints against direct runs in each `when`'s state (max(5 %, 1 fJ)) |
+| `resolution:D:<edge>` | the D edge's resolution row (tau, TW, t0) | held-out offsets per region, every planned offset checked, reach below the window, half-step under 1 %; the tau cross-check (5 %) as a figure |
 
-A row whose target differs from its gate's, or that names no gate of the
-run, fails too.
+An `accuracy` gate must meet its limit; a `figure` gate (the tau
+cross-check) must be within twice its limit -- a miss within that is a
+`figure` row of the list, past it the model is excluded. An arc that misses
+is left out of `<stem>.lib` (and so of the merged library); its values stay
+in the findings, and `<stem>.excluded.tsv` names each miss (cell, corner,
+view, arc, gate, class, limit, measured, cause). A resolution row's `model`
+column says `admitted` or `excluded: <gates>`, and nothing downstream may
+use an excluded one. `notch char` prints every arc it leaves out as it
+does, and `make` ends by listing them and holding the list to them
+(`make admitted`).
 
-The gates are one committed file, `tests/ci/gates.tsv` (the mission's limits,
-with placeholders expanded over cells, corners, netlist kinds, D edges and
-held-out regions). `notch gate` recomputes every figure from the files the
-run wrote -- findings, held-out tables read back through the written Liberty
-file, resolution and path tables -- not from the run's own figures file, and
-then shows that each gate can fail: it perturbs the gate's own data so that
-the figure lands just past its limit (it must fail) and just inside it (it
-must pass), on both sides of the reference (every deviation scaled by +k and
-by -k about it) for error figures, by one row for counts; for a listed gate
-the limit is the ceiling, and meeting the target must fail as well. It prints
-every gate with its cases and writes them to `out/ci/gate_listing.tsv`; a
-gate that no perturbation can move is an error (a check that cannot fail).
-No simulation is repeated for this.
+Liberty stays valid with arcs left out: OpenSTA reads the files and Yosys
+maps onto them; where the flop has no clock-to-Q or no setup/hold arc the
+proof says plainly that it read and linked the library but could not time
+the path (`PROOF-STA PASS ... not timed: the library holds no
+clock_to_q:Q`), and CI's path check on the merged library says `NOT-RUN`
+with the excluded table's name -- never a pass.
+
+## The one list: GAPS.tsv
+
+`GAPS.tsv` (`id`, `kind`, `figure`, `target`, `measured`, `since`) holds
+three kinds of row, and CI prints it grouped by kind with a count per kind
+(`notch gaps show GAPS.tsv`):
+
+* `figure` -- a measured figure that is not an accuracy gate and misses its
+  target, with its measured explanation; `measured` is the ceiling, the
+  worst value CI accepts, with its noise allowance (`9.93 ±0.2`). A ceiling
+  past twice the limit is refused when the list is read (such a model is
+  excluded, not a figure);
+* `excluded` -- an arc left out by admission, by the id of the gate whose
+  miss left it out, with its measured error (as a ceiling) and its cause;
+  a row whose gate id ends in `_full` is what `make`'s full constraint grids
+  leave out where CI's first grid point admits the arc (that is what a user
+  gets);
+* `unbuilt` -- an item of the specification not built yet: the
+  specification's items are one committed table, `spec/items.tsv`, each with
+  the proofs (gates, flow checks, unit tests) that show it built.
+
+`notch gate` gives each gate one verdict:
+
+| gate | no row | `figure` row | `excluded` row |
+|---|---|---|---|
+| on no arc or a written arc, meets its target | PASS | FAIL (met: remove the row) | FAIL (written while listed) |
+| on no arc or a written arc, misses | FAIL | GAP within the ceiling (a line asks to tighten it when better by more than the allowance), FAIL past it or `nan`; an accuracy gate is never a row: FAIL | FAIL |
+| on an arc left out by its own miss | FAIL (the list does not name it) | FAIL | EXCLUDED within the ceiling, FAIL past it, `nan` or met |
+| on an arc left out by another gate | NOT-RUN (said, not counted) | FAIL | FAIL |
+| on an arc left out though no gate misses | FAIL | FAIL | FAIL |
+
+An arc left out must also be named by the run's own excluded table, and one
+the table names must miss on what the run measured. A row whose target
+differs from its gate's, or that names no gate of this run or of the other
+constraint grid's, fails. `notch items` holds `spec/items.tsv` to the run:
+an item whose proofs all held must not have an `unbuilt` row, an item
+without them must, and an `unbuilt` row must name an item. The list is empty
+only when all is built and met, and `make release VERSION=vX.Y` tags a
+release only then (`notch gaps release` refuses while it holds a row).
+
+The gates are one committed file, `spec/gates.tsv` (the specification's
+limits, with placeholders expanded over cells, corners, netlist kinds, the
+constraint grid, D edges and held-out regions). `notch gate` recomputes
+every figure from the files the run wrote -- for an arc the run wrote, from
+the written Liberty file (medians of its tables against the shipped values,
+held-out tables looked up in it), for one it left out from the candidate --
+not from the run's own figures file, and then shows that each gate can
+fail: it perturbs the gate's own data so that the figure lands just past its
+limit (it must fail) and just inside it (it must pass), on both sides of the
+reference (every deviation scaled by +k and by -k about it) for error
+figures, by one row for counts; for a listed gate the limit is the ceiling,
+and meeting the target must fail as well; an arc left out, put back into the
+written library, must fail; and for each cell with two or more written
+arcs, one arc just past its limit while the others stand as measured must
+fail the cell (`ARC-CASE` lines). It prints every gate with its cases and
+writes them to `out/ci/gate_listing.tsv`; a gate that no perturbation can
+move is an error (a check that cannot fail). No simulation is repeated for
+this.
 
 What CI (`tests/ci/flow_check.sh`, on dfxtp_1 at tt_025C_1v80, plain and
 extracted, first constraint grid point) checks, each a failure on a miss:
 
 * the models are written afresh, the plain and extracted views side by side
-  (`make -j2`, half the cores each); a point's deck run alone in `ngspice -b`
-  gives its session's measures within 1e-9 relative, and a deck with one
-  parameter moved by 1e-6 does not;
+  (`make -j2`, half the cores each), each arc admitted by its gates; a
+  point's deck run alone in `ngspice -b` gives its session's measures within
+  1e-9 relative, and a deck with one parameter moved by 1e-6 does not;
 * Magic's extraction LVS-matches the kit CDL in Netgen, and a netlist with one
   gate moved (`tests/cases/lvs/`) is reported as a mismatch;
-* OpenSTA reads every Liberty file written with no error or warning and times
-  a two-stage synchronizer; Yosys maps a two-stage synchronizer feeding a
-  4-bit counter onto every merged library;
-* through `notch gate`: medians against the shipped tables per arc class
-  (delay, transition, constraint, power); points without a value; the written
-  clock-to-Q tables against direct runs at every grid cell's midpoint, and
-  that all 2(n1-1)(n2-1) midpoints of the plan were checked; tau by the
-  clock-to-Q fit against tau by the latch divergence per D edge; the fit's
-  predictions at held-out offsets per region (deep, inside, shallow), every
-  planned held-out offset checked, and offsets checked two decades or more
-  below the fit window; the half-step acceptance; whole timed paths --
-  OpenSTA's arrivals and transitions on the two-stage synchronizer
-  (`tcl/sta_path.tcl`, settings from `tests/ci/path_settings.tsv`) against
-  the same two flops in ngspice (`notch path`, `templates/path_sync2.sp`),
-  within max(10 %, 2 ps);
+* OpenSTA reads every Liberty file written with no error or warning and
+  times a two-stage synchronizer where the library holds the flop's
+  clock-to-Q and setup/hold arcs (else it says which arc was left out); Yosys
+  maps a two-stage synchronizer feeding a 4-bit counter onto every merged
+  library;
+* through `notch gate`, on every arc the run wrote (recomputed from the
+  written file) and every arc it left out (from the candidate, each needing
+  its `excluded` row): medians against the shipped tables per arc (delay,
+  transition, constraint, power per pin); points without a value; the
+  written clock-to-Q tables against direct runs at every grid cell's
+  midpoint, and that all 2(n1-1)(n2-1) midpoints of the plan were checked;
+  tau by the clock-to-Q fit against tau by the latch divergence per D edge;
+  the fit's predictions at held-out offsets per region (deep, inside,
+  shallow), every planned held-out offset checked, and offsets checked two
+  decades or more below the fit window; the half-step acceptance; whole
+  timed paths -- OpenSTA's arrivals and transitions on the two-stage
+  synchronizer (`tcl/sta_path.tcl`, settings from `spec/path_settings.tsv`)
+  against the same two flops in ngspice (`templates/path_sync2.sp`), within
+  max(10 %, 2 ps), on the candidate (admission) and again on the merged
+  library (`notch path`; `NOT-RUN` with its reason when the arc was left
+  out);
 * through `notch gate`, the independent checks above (`<stem>.check.tsv`,
   every class's worst ratio at most 1, `when_complement.D`'s smallest over
   1) and the kicked-latch tau against the latch-node tau (2 %); the written
   header and pin limits against the shipped file, for every cell file and
   merged library (no mismatch);
 * what OpenSTA holds after applying the path settings equals
-  `tests/ci/path_settings.tsv`, and a copy moved just past the tolerance
+  `spec/path_settings.tsv`, and a copy moved just past the tolerance
   fails; the extraction's style equals `cells/rc_corners.tsv`'s, and a wrong
   style fails;
 * planted faults, each caught by a value outside its tolerance on its own
@@ -317,7 +391,13 @@ extracted, first constraint grid point) checks, each a failure on a miss:
   shipped table: pin capacitances x2 (`pin_cap`), setup 20 % low
   (`setup_rising_safe`), D's two `when` groups swapped (`internal_power.D`),
   CLK's `rise_power` and `fall_power` swapped on the extracted view
-  (`internal_power.CLK`).
+  (`internal_power.CLK`);
+* `notch items`: every item of `spec/items.tsv` is built in this run (its
+  gates, flow checks and unit tests held; the unit tests' results come from
+  `build/unit_tests.xml`, which `make test` has ctest write) or stands on the
+  list as `unbuilt`, and no `unbuilt` row names a built item;
+* `make release` on a list with rows refuses and tags nothing;
+* `.ci/run` ends by printing the list grouped by kind (`notch gaps show`).
 
 Nothing in the code, the tests or CI is limited in seconds: searches stop
 after a number of rounds, ngspice's Newton iterations are pinned by count

@@ -69,14 +69,18 @@ do_extract() {
     rm -f "$net" "$raw" "$out/$full.ext.style.tsv"
     local t0=$SECONDS
     # Magic writes <cell>.ext and the netlist; run inside <outdir> so that any
-    # stray file lands there, never in the kit or the repo.
+    # stray file lands there, never in the kit or the repo. Magic exits 0 even
+    # when the script fails (measured: a missing layout ends in "NOTCH
+    # extract.tcl ERROR" and exit 0), so a zero exit proves nothing: the log's
+    # verdict and the files written decide; a non-zero exit (a crash) fails too.
+    local rc=0
     ( cd "$out" && NOTCH_MAG=$mag NOTCH_CELL=$full NOTCH_OUT=$out \
         NOTCH_EXTRACT_STYLE=$style NOTCH_CORNER=$corner \
         magic -dnull -noconsole -rcfile "$MAGICRC" "$top/tcl/extract.tcl" \
-        </dev/null >"$log" 2>&1 ) || true
-    if grep -q 'NOTCH extract.tcl ERROR' "$log" || [ ! -s "$out/$full.ext.spice" ] \
+        </dev/null >"$log" 2>&1 ) || rc=$?
+    if [ $rc -ne 0 ] || grep -q 'NOTCH extract.tcl ERROR' "$log" || [ ! -s "$out/$full.ext.spice" ] \
        || [ ! -s "$out/$full.ext.style.tsv" ]; then
-        tail -20 "$log" >&2; die "magic extraction of $full failed (log $log)"
+        tail -20 "$log" >&2; die "magic extraction of $full failed (exit $rc, log $log)"
     fi
     mv "$out/$full.ext.spice" "$raw"
 

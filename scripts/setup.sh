@@ -8,6 +8,7 @@ dpkg -s libeigen3-dev >/dev/null 2>&1 || need+=(libeigen3-dev)
 command -v flex >/dev/null || need+=(flex)
 command -v bison >/dev/null || need+=(bison)
 command -v cmake >/dev/null || need+=(cmake)
+command -v patch >/dev/null || need+=(patch) # tests/faults/build_faulted.sh
 if [ ${#need[@]} -gt 0 ]; then
   echo "setup: installing ${need[*]}"
   export DEBIAN_FRONTEND=noninteractive

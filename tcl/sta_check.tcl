@@ -30,7 +30,8 @@ set period    [env_or STA_PERIOD 10]
 set from_inst [env_or STA_FROM ff1]
 set to_inst   [env_or STA_TO ff2]
 set flop_cell [env_or STA_FLOP_CELL sky130_fd_sc_hd__dfxtp_1]
-set arcs      [env_or STA_ARCS "clock_to_q:Q setup_hold:D"]
+# STA_ARCS set but empty: the library holds no arc of the flop at all.
+set arcs [expr {[info exists ::env(STA_ARCS)] ? $::env(STA_ARCS) : "clock_to_q:Q setup_hold:D"}]
 if {$libs eq "" || $netlist eq ""} { fail "STA_LIBS and STA_NETLIST must be set" }
 
 puts "PROOF-STA-PHASE: read_liberty"

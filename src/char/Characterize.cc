@@ -1,6 +1,5 @@
 #include "char/Characterize.hh"
 
-#include "char/Fault.hh"
 #include "char/Path.hh"
 #include "gate/Admission.hh"
 #include "check/Checks.hh"
@@ -55,22 +54,13 @@ CellContext makeContext(const CharOptions &opt, const Kit &kit,
                              opt.kind);
   std::string netlist = opt.netlist.empty() ? kit.cellNetlist() : opt.netlist;
   ctx.dut = readSubckt(netlist, ctx.cell);
-  std::string runTag;
-  if (opt.doubleFeedbackLength) {
-    auto nodes = latchNodes(opt.cellsDir + "/latch_nodes.tsv", ctx.cell);
-    std::string dev = doubleFeedbackLength(ctx.dut, nodes.second);
-    std::cerr << "notch: planted fault: " << ctx.cell << " device " << dev
-              << " (master feedback pfet) at twice its length\n";
-    runTag = "__fault_double_length";
-  }
   const auto &oc = shipped.defaultConditions();
   ctx.vdd = oc.voltage;
   ctx.temperature = oc.temperature;
   ctx.templatesDir = fs::absolute(opt.templatesDir).string();
   ctx.cellsDir = fs::absolute(opt.cellsDir).string();
-  ctx.runDir = fs::absolute(opt.runDir + "/" + ctx.cell + "__" + opt.corner + "__" + opt.kind +
-                            runTag)
-                   .string();
+  ctx.runDir =
+      fs::absolute(opt.runDir + "/" + ctx.cell + "__" + opt.corner + "__" + opt.kind).string();
   ctx.cacheDir = fs::absolute(opt.cacheDir).string();
   ctx.jobs = opt.jobs;
   fs::create_directories(opt.outDir);
@@ -141,7 +131,7 @@ void constraintStep(const CellContext &ctx, const CharOptions &opt, CellModel &m
 
 void powerStep(const CellContext &ctx, const CharOptions &opt, CellModel &model, Collect &c) {
   spice::progressLine(ctx.cell + " " + opt.kind + ": hidden power");
-  model.power = characterizeHiddenPower(ctx, opt.power);
+  model.power = characterizeHiddenPower(ctx);
   c.add(model.power.errors, model.power.stats);
   check::addPinCapFindings(c.findings, c.proto, model.power.pinCaps, *ctx.shipped,
                            *ctx.shippedCell, opt.kind == "extracted" ? 0.10 : 0.25);
@@ -176,12 +166,7 @@ void powerStep(const CellContext &ctx, const CharOptions &opt, CellModel &model,
 
 MetaResult metaStep(const CellContext &ctx, const CharOptions &opt, Collect &c) {
   spice::progressLine(ctx.cell + " " + opt.kind + ": metastability");
-  MetaOptions mo = opt.meta;
-  if (opt.metaFault == "log10")
-    mo.logBase = fit::LogBase::ten;
-  // A planted circuit fault only has to move tau; it is not accepted.
-  mo.halfStep = !opt.doubleFeedbackLength;
-  MetaResult meta = characterizeMetastability(ctx, mo);
+  MetaResult meta = characterizeMetastability(ctx, opt.meta);
   c.add(meta.errors, meta.stats);
   for (auto &e : meta.edges) {
     qa::Finding f = c.proto;
@@ -461,7 +446,6 @@ int characterize(const CharOptions &opt) {
     c.findings.insert(c.findings.end(), part->findings.begin(), part->findings.end());
   }
   std::string stem = outputStem(opt, ctx.cell);
-  plantWriteFault(model, opt.writeFault);
   auto lib = buildLibrary(shipped, libraryName(opt.library, opt.corner, opt.kind), {&model});
   // Every check reads the tables back from the candidate as written.
   const std::string candidate =

@@ -33,16 +33,7 @@ struct CharOptions {
   std::string runner = "session";
   std::set<std::string> steps = {"nldm", "constraint", "power", "meta"};
   ConstraintOptions constraint;
-  PowerOptions power;
   MetaOptions meta;
-  std::string metaFault; // planted fault in the tau fit ("log10")
-  // Planted fault in the DUT: the master feedback inverter's pfet at twice
-  // its length (its runs go to a run folder of their own).
-  bool doubleFeedbackLength = false;
-  // Planted fault in what is written (char/Fault.hh plantWriteFault): the
-  // model is altered just before the Liberty file is written, so every
-  // independent check reads the faulted file.
-  std::string writeFault;
 };
 
 // The context of one cell, corner and netlist kind: the kit, the shipped

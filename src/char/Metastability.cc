@@ -233,7 +233,6 @@ Pass onePass(Bench &b, double maxStep, std::vector<search::Bracket> br, const st
       er.tcq.push_back(r.values.at("tcq"));
     }
     fit::WindowRule rule;
-    rule.base = b.opt.logBase;
     er.fit = fit::fitLogLinear(er.delta, er.tcq, rule);
     if (!er.fit.ok)
       er.errors.push_back(b.ctx.failure(step, "META-9 D " + er.edge +
@@ -381,8 +380,7 @@ MetaResult characterizeMetastability(const CellContext &ctx, const MetaOptions &
     br.bad = 100e-12;   // D after CLK: the old value stays
   }
   Pass full = onePass(b, opt.maxStep, start, "h", true);
-  if (opt.halfStep)
-    halfStep(b, full);
+  halfStep(b, full);
   for (auto &er : full.edges)
     out.errors.insert(out.errors.end(), er.errors.begin(), er.errors.end());
   out.edges = full.edges;

@@ -94,8 +94,6 @@ struct MetaOptions {
   double deepDecades = 2.25;
   double shallowDecades = 1;
   double heldOutRelTol = 0.05, heldOutAbsTol = 2e-12;
-  fit::LogBase logBase = fit::LogBase::natural; // log10: planted fault only
-  bool halfStep = true; // step 6; off only for a planted-fault run
   KickOptions kick;     // step 7: the kicked latch (LatchKick.hh)
 };
 

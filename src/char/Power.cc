@@ -80,7 +80,7 @@ std::vector<PowerEnergy> runPowerBench(const CellContext &ctx, const std::string
   return out;
 }
 
-PowerResult characterizeHiddenPower(const CellContext &ctx, const PowerOptions &opt) {
+PowerResult characterizeHiddenPower(const CellContext &ctx) {
   PowerResult out;
   struct Bench {
     std::string toggle, hold;
@@ -117,8 +117,8 @@ PowerResult characterizeHiddenPower(const CellContext &ctx, const PowerOptions &
               ctx.failure(step, "CHAR-10 point " + std::to_string(i) + ": " + e.error));
           continue;
         }
-        rise.values.push_back(e.rise.internal() / eUnit * opt.energyScaleFault);
-        fall.values.push_back(e.fall.internal() / eUnit * opt.energyScaleFault);
+        rise.values.push_back(e.rise.internal() / eUnit);
+        fall.values.push_back(e.fall.internal() / eUnit);
         arc.leakageRise.push_back(e.rise.leakage);
         arc.leakageFall.push_back(e.fall.leakage);
         arc.phase.push_back(e.phase);

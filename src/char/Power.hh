@@ -48,13 +48,7 @@ struct PowerResult {
   spice::RunStats stats;
 };
 
-struct PowerOptions {
-  // Planted fault: write energies as if pJ were fJ (x1000). Tests only.
-  double energyScaleFault = 1.0;
-};
-
-PowerResult characterizeHiddenPower(const CellContext &ctx,
-                                    const PowerOptions &opt = {});
+PowerResult characterizeHiddenPower(const CellContext &ctx);
 
 // One point of a power bench (templates/power_toggle.sp): `toggle` rises,
 // falls, rises and falls again (the last two edges measured) with the full

@@ -1,25 +1,6 @@
 // notch: command line. Arguments are checked here; the work is in src/.
-//   notch char  --cell C --corner K [--kind plain|extracted] [--netlist F]
-//               [--out D] [--run D] [--cache D] [--jobs N]
-//               [--steps nldm,constraint,power,meta] [--constraint-grid full|first]
-//               [--fault log10|energy-unit|double-length|cap-double|setup-low|
-//                        when-swap:PIN|power-swap:PIN] [--runner session|batch]
-//   notch path  --cell C --corner K --sta STA_LOG [--kind K] [--netlist F]
-//               [--out D] [--run D] [--cache D] [--jobs N]
-//   notch merge --out F --name N FILE...
-//   notch gate  --spec spec/gates.tsv --gaps GAPS.tsv --out D --cells C,..
-//               --corners K,.. [--kinds plain,extracted] [--grid first|full]
-//               [--classes accuracy,figure,check] [--listing FILE]
-//   notch arcs  LIB CELL               (the Liberty arcs the file holds for the cell)
-//   notch gaps  show|release GAPS.tsv  (the list by kind; release: exit 1 on any row)
-//   notch items --items spec/items.tsv --gaps GAPS.tsv [--gates LISTING]
-//               [--checks FILE] [--tests GTEST_XML]
-//   notch mtbf  --tau S --tw S --fclk HZ --fdata HZ --period S --setup S
-//               --tcq S [--stages N]
-//   notch spec  header LIB CORNER [CELL] | path SETTINGS STA_LOG |
-//               rc TABLE CORNER RECORD       (src/check/Spec.hh; exit 1 on a mismatch)
+// `notch --help` and `notch <verb> --help` print the usage below.
 #include "char/Characterize.hh"
-#include "char/Fault.hh"
 #include "char/LibertyBuild.hh"
 #include "char/Path.hh"
 #include "check/Items.hh"
@@ -41,6 +22,49 @@
 using namespace notch;
 
 namespace {
+
+// Each verb's options, as `--help` prints them (units: s, Hz; files by path).
+const std::vector<std::pair<std::string, std::string>> kUsage = {
+    {"char", "--cell C --corner K [--kind plain|extracted] [--netlist F]\n"
+             "    [--out D] [--run D] [--cache D] [--jobs N]\n"
+             "    [--steps nldm,constraint,power,meta] [--constraint-grid full|first]\n"
+             "    [--runner session|batch] [--gates spec/gates.tsv]\n"
+             "    [--path-settings spec/path_settings.tsv] [--tcl tcl]\n"
+             "    measures one cell, corner and view, admits each arc by its gates and\n"
+             "    writes <out>/<cell>__<corner>__<kind>.lib with the admitted arcs only"},
+    {"path", "--cell C --corner K --sta STA_LOG [--kind K] [--netlist F]\n"
+             "    [--out D] [--run D] [--cache D] [--jobs N]\n"
+             "    OpenSTA's two-stage synchronizer against the same flops in ngspice"},
+    {"merge", "--out F --name N FILE...   one library from per-cell files"},
+    {"gate", "--spec spec/gates.tsv --gaps GAPS.tsv --out D --cells C,.. --corners K,..\n"
+             "    [--kinds plain,extracted] [--grid first|full]\n"
+             "    [--classes accuracy,figure,check] [--listing FILE]\n"
+             "    every gate recomputed from a run's files, through the list"},
+    {"arcs", "LIB CELL   the Liberty arcs the file holds for the cell"},
+    {"gaps", "show|release GAPS.tsv   the list by kind; release: exit 1 on any row"},
+    {"items", "--items spec/items.tsv --gaps GAPS.tsv [--gates LISTING]\n"
+              "    [--checks FILE] [--tests GTEST_XML]   the specification's items"},
+    {"mtbf", "--tau S --tw S --fclk HZ --fdata HZ --period S --setup S --tcq S\n"
+             "    [--stages N]   entry rate and MTBF of an N-stage chain"},
+    {"spec", "header LIB CORNER [CELL] | path SETTINGS STA_LOG | rc TABLE CORNER RECORD\n"
+             "    exit 1 on a mismatch"},
+};
+
+// The usage of one verb, or of all when `verb` is none of them.
+std::string usage(const std::string &verb) {
+  std::string out;
+  for (auto &[v, text] : kUsage)
+    if (verb == v || verb.empty())
+      out += "notch " + v + " " + text + "\n";
+  return out.empty() ? usage("") : out;
+}
+
+bool asksForHelp(int argc, char **argv) {
+  for (int i = 1; i < argc; ++i)
+    if (std::string(argv[i]) == "--help" || std::string(argv[i]) == "-h")
+      return true;
+  return false;
+}
 
 struct Args {
   std::map<std::string, std::string> opts;
@@ -120,7 +144,7 @@ chr::CharOptions cellOptions(const Args &a) {
 int cmdChar(int argc, char **argv) {
   Args a = parse(argc, argv, 2,
                  {"cell", "corner", "kind", "netlist", "out", "run", "cache", "jobs", "steps",
-                  "constraint-grid", "fault", "pdk-root", "pdk", "templates", "cells",
+                  "constraint-grid", "pdk-root", "pdk", "templates", "cells",
                   "runner", "gates", "path-settings", "tcl"});
   chr::CharOptions o = cellOptions(a);
   o.runner = get(a, "runner", "session");
@@ -139,17 +163,6 @@ int cmdChar(int argc, char **argv) {
   if (grid != "full" && grid != "first")
     throw std::runtime_error("CLI-6 --constraint-grid is full or first");
   o.constraint.firstPointOnly = grid == "first";
-  std::string fault = get(a, "fault", "");
-  if (fault == "energy-unit")
-    o.power.energyScaleFault = 1000.0;
-  else if (fault == "log10")
-    o.metaFault = "log10";
-  else if (fault == "double-length")
-    o.doubleFeedbackLength = true;
-  else if (chr::isWriteFault(fault))
-    o.writeFault = fault;
-  else if (!fault.empty())
-    throw std::runtime_error("CLI-7 unknown --fault " + fault);
   return chr::characterize(o);
 }
 
@@ -277,6 +290,10 @@ int cmdSpec(int argc, char **argv) {
 
 int main(int argc, char **argv) {
   std::string cmd = argc > 1 ? argv[1] : "";
+  if (cmd == "help" || asksForHelp(argc, argv)) {
+    std::cout << usage(cmd == "help" || cmd.rfind("-", 0) == 0 ? "" : cmd);
+    return 0;
+  }
   try {
     if (cmd == "char")
       return cmdChar(argc, argv);
@@ -296,7 +313,7 @@ int main(int argc, char **argv) {
       return cmdGaps(argc, argv);
     if (cmd == "items")
       return cmdItems(argc, argv);
-    std::cerr << "usage: notch char|path|merge|gate|arcs|gaps|items|mtbf|spec [options] (see src/cli/main.cc)\n";
+    std::cerr << usage("");
     return 2;
   } catch (const std::exception &e) {
     std::cerr << "notch: " << e.what() << "\n";

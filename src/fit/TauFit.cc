@@ -36,13 +36,11 @@ struct Pt {
   std::size_t idx;
 };
 
-LogLinearFit fitOver(const std::vector<Pt>& pts, std::size_t lo, std::size_t hi,
-                     LogBase base) {
+LogLinearFit fitOver(const std::vector<Pt>& pts, std::size_t lo, std::size_t hi) {
   LogLinearFit f;
-  f.base = base;
   std::vector<double> x, y;
   for (std::size_t i = lo; i < hi; ++i) {
-    x.push_back(applyLog(base, pts[i].ad));
+    x.push_back(lnOffset(pts[i].ad));
     y.push_back(pts[i].y);
   }
   std::vector<double> res;
@@ -82,29 +80,21 @@ double boundFor(const WindowRule& r, double tau) {
 }
 }  // namespace
 
-double applyLog(LogBase base, double x) {
-  return base == LogBase::natural ? std::log(x) : std::log10(x);
-}
+double lnOffset(double absDelta) { return std::log(absDelta); }
 
-double applyExp(LogBase base, double y) {
-  return base == LogBase::natural ? std::exp(y) : std::pow(10.0, y);
-}
+double offsetOfLn(double y) { return std::exp(y); }
 
 LogLinearFit fitLogLinearAll(const std::vector<double>& delta,
-                             const std::vector<double>& tcq, LogBase base) {
+                             const std::vector<double>& tcq) {
   auto pts = cleanSorted(delta, tcq);
-  if (pts.size() < 2) {
-    LogLinearFit f;
-    f.base = base;
-    return f;
-  }
-  return fitOver(pts, 0, pts.size(), base);
+  if (pts.size() < 2)
+    return LogLinearFit();
+  return fitOver(pts, 0, pts.size());
 }
 
 LogLinearFit fitLogLinear(const std::vector<double>& delta,
                           const std::vector<double>& tcq, const WindowRule& rule) {
   LogLinearFit none;
-  none.base = rule.base;
   auto pts = cleanSorted(delta, tcq);
   const std::size_t m = std::max<std::size_t>(rule.minPoints, 2);
   if (pts.size() < m) return none;
@@ -113,7 +103,7 @@ LogLinearFit fitLogLinear(const std::vector<double>& delta,
   std::size_t lo = 0;
   LogLinearFit best;
   for (; lo + m <= pts.size(); ++lo) {
-    LogLinearFit f = fitOver(pts, lo, lo + m, rule.base);
+    LogLinearFit f = fitOver(pts, lo, lo + m);
     if (f.ok && f.maxAbsResidual <= boundFor(rule, f.tau)) {
       best = f;
       best.bound = boundFor(rule, f.tau);
@@ -125,7 +115,7 @@ LogLinearFit fitLogLinear(const std::vector<double>& delta,
 
   // Grow.
   for (std::size_t hi = lo + m + 1; hi <= pts.size(); ++hi) {
-    LogLinearFit f = fitOver(pts, lo, hi, rule.base);
+    LogLinearFit f = fitOver(pts, lo, hi);
     const double b = boundFor(rule, f.tau);
     if (!f.ok || f.maxAbsResidual > b) break;
     best = f;
@@ -136,7 +126,7 @@ LogLinearFit fitLogLinear(const std::vector<double>& delta,
 }
 
 double predict(const LogLinearFit& fit, double delta) {
-  return fit.t0 - fit.tau * applyLog(fit.base, std::fabs(delta));
+  return fit.t0 - fit.tau * lnOffset(std::fabs(delta));
 }
 
 const char* regionName(Region r) {
@@ -413,7 +403,7 @@ double tauFromPoles(const std::vector<std::complex<double>>& poles, double imagT
 
 double metastabilityWindow(const LogLinearFit& fit, double tRef, int sides) {
   if (!fit.ok || !(fit.tau > 0)) return kNaN;
-  return sides * applyExp(fit.base, (fit.t0 - tRef) / fit.tau);
+  return sides * offsetOfLn((fit.t0 - tRef) / fit.tau);
 }
 
 }  // namespace notch::fit

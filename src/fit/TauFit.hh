@@ -56,13 +56,11 @@
 
 namespace notch::fit {
 
-// Logarithm used in model (1).  Always natural in production; `ten` exists so
-// that tests and fault injection can swap it for log10 (tau then comes out
-// ln(10) = 2.3026 times too large and the latch cross-check must catch it).
-enum class LogBase { natural, ten };
-
-double applyLog(LogBase base, double x);
-double applyExp(LogBase base, double y);  // inverse of applyLog
+// The abscissa of model (1), ln|delta|, and its inverse: the one place the
+// fit, its predictions and TW take the logarithm (a planted log10 here must
+// move tau by ln 10 and be caught by the latch cross-check: tests/faults).
+double lnOffset(double absDelta);
+double offsetOfLn(double y);
 
 // Rule choosing the log-linear region.
 //  - Points with non-finite tcq or delta == 0 are ignored; the rest are sorted
@@ -81,7 +79,6 @@ struct WindowRule {
   std::size_t minPoints = 4;
   double maxResidualFrac = 0.01;  // 1 % of tau
   double maxResidualAbs = 0.0;    // seconds; floor for the bound
-  LogBase base = LogBase::natural;
 };
 
 struct LogLinearFit {
@@ -96,13 +93,11 @@ struct LogLinearFit {
   double rms = std::numeric_limits<double>::quiet_NaN();
   double maxAbsResidual = std::numeric_limits<double>::quiet_NaN();
   double bound = std::numeric_limits<double>::quiet_NaN();
-  LogBase base = LogBase::natural;
 };
 
 // Plain least squares of (1) over the given points (no window search).
 LogLinearFit fitLogLinearAll(const std::vector<double>& delta,
-                             const std::vector<double>& tcq,
-                             LogBase base = LogBase::natural);
+                             const std::vector<double>& tcq);
 
 // Least squares of (1) over the window chosen by `rule`.
 LogLinearFit fitLogLinear(const std::vector<double>& delta,

@@ -106,52 +106,62 @@ for lib in $merged; do
 done
 
 # 4. Planted faults, each to be caught on its own arc by a value past its
-#    tolerance (gated in 5). Their runs may end in errors -- a faulted fit
-#    may fail -- so their exit codes are logged, not judged here: a figure a
-#    fault run could not write is NaN, and NaN fails its gate.
-fault() { # fault NAME LOG notch-char-args...
-  local name=$1 log=$2; shift 2
-  if "$notch" char "$@" > "$log" 2>&1; then echo "FAULT RUN $name: done"
-  else echo "FAULT RUN $name: exit $? (see $log)"; tail -5 "$log" | sed 's/^/    /'; fi
+#    tolerance (gated in 5). A fault in NOTCH's code is a patch
+#    (tests/faults/*.patch, its first line saying what it breaks and which
+#    gate must catch it) applied to a copy of the source, with only the
+#    patched files recompiled against the build tree's objects
+#    (tests/faults/build_faulted.sh); the product has no fault switch. The
+#    circuit fault is an edit of a copy of the netlist made by test code
+#    (notch_fault_netlist). A patch that does not apply or build, or a fault
+#    run that does not measure every point (a crash, a simulator error),
+#    fails here, naming the fault; the runs reuse the cached simulations.
+bin() { echo "$run/faults/$1/notch"; } # the faulted notch a patch built
+fault_run() { # fault_run NAME NOTCH char-args...
+  local name=$1 bin=$2; shift 2
+  local log=$log_dir/fault_run_$name.log
+  if "$bin" char "$@" --jobs "$jobs" --out "$out/fault_$name" --cache "$run/cache" > "$log" 2>&1
+  then ok "fault_run_$name"
+  else bad "fault_run_$name (the faulted run did not measure every point: $log)"
+       tail -5 "$log" | sed 's/^/    /'; fi
 }
+fault_t0=$(date +%s)
+for p in tests/cases/faults/*.patch; do # patches the build must refuse, naming them
+  name=$(basename "$p" .patch)
+  if tests/faults/build_faulted.sh "$p" "$run/faults/refused_$name" > "$log_dir/fault_refused_$name.log" 2>&1
+  then bad "fault_build_refuses_$name (a patch it cannot build from was built)"
+  elif grep -q "FAULT-BUILD FAIL $name.patch" "$log_dir/fault_refused_$name.log"; then ok "fault_build_refuses_$name"
+  else bad "fault_build_refuses_$name (refused without naming the patch)"; fi
+done
+for p in tests/faults/*.patch; do
+  name=$(basename "$p" .patch)
+  check "fault_build_$name" tests/faults/build_faulted.sh "$p" "$run/faults/$name"
+done
+fault_build_s=$(( $(date +%s) - fault_t0 ))
 for cell in $SAMPLE_CELLS; do
   full=sky130_fd_sc_hd__$cell
+  ext="--kind extracted --netlist $run/extracted/$full.ext.spice"
   for corner in $SAMPLE_CORNERS; do
-    # log10 in place of ln in the fit: the tau cross-check on D rise.
-    fault log10 "$log_dir/fault_log10_$cell.log" --cell "$cell" --corner "$corner" \
-      --steps meta --fault log10 --jobs "$jobs" --out "$out/fault_log10" --run "$run" \
-      --cache "$run/cache"
-    # Hidden energy written in pJ as if fJ: the energy comparison on the
-    # extracted view, whose unfaulted median passes (runs from the cache).
-    fault energy-unit "$log_dir/fault_energy_unit_$cell.log" --cell "$cell" \
-      --corner "$corner" --kind extracted --netlist "$run/extracted/$full.ext.spice" \
-      --steps power --fault energy-unit --jobs "$jobs" --out "$out/fault_energy_unit" \
-      --run "$run" --cache "$run/cache"
-    # The master feedback inverter's pfet at twice its length: tau moves,
-    # by both the clock-to-Q fit and the latch divergence.
-    fault double-length "$log_dir/fault_double_length_$cell.log" --cell "$cell" \
-      --corner "$corner" --steps meta --fault double-length --jobs "$jobs" \
-      --out "$out/fault_double_length" --run "$run" --cache "$run/cache"
-    # Faults in what is written, each caught by an independent run on its
-    # own arc (the check table of the fault run): pin capacitance x2 and
-    # setup 20 % low on the plain view, D's two `when` groups swapped on the
-    # plain view, CLK's rise_power and fall_power swapped on the extracted
-    # view (where rise and fall differ by more than the tolerance).
-    fault cap-double "$log_dir/fault_cap_double_$cell.log" --cell "$cell" \
-      --corner "$corner" --steps power --fault cap-double --jobs "$jobs" \
-      --out "$out/fault_cap_double" --run "$run" --cache "$run/cache"
-    fault setup-low "$log_dir/fault_setup_low_$cell.log" --cell "$cell" \
-      --corner "$corner" --steps constraint --constraint-grid first --fault setup-low \
-      --jobs "$jobs" --out "$out/fault_setup_low" --run "$run" --cache "$run/cache"
-    fault when-swap "$log_dir/fault_when_swap_$cell.log" --cell "$cell" \
-      --corner "$corner" --steps power --fault when-swap:D --jobs "$jobs" \
-      --out "$out/fault_when_swap" --run "$run" --cache "$run/cache"
-    fault power-swap "$log_dir/fault_power_swap_$cell.log" --cell "$cell" \
-      --corner "$corner" --kind extracted --netlist "$run/extracted/$full.ext.spice" \
-      --steps power --fault power-swap:CLK --jobs "$jobs" --out "$out/fault_power_swap" \
-      --run "$run" --cache "$run/cache"
+    common="--cell $cell --corner $corner --run $run"
+    fault_run log10 "$(bin log10)" $common --steps meta
+    fault_run energy_unit "$(bin energy_unit)" $common $ext --steps power
+    fault_run cap_double "$(bin cap_double)" $common --steps power
+    fault_run setup_low "$(bin setup_low)" $common --steps constraint --constraint-grid first
+    fault_run when_swap "$(bin when_swap)" $common --steps power
+    fault_run power_swap "$(bin power_swap)" $common $ext --steps power
+    fault_run rise_fall_swap "$(bin rise_fall_swap)" $common $ext --steps nldm
+    # The circuit fault: the master feedback inverter's pfet at twice its
+    # length, in a copy of the kit netlist; tau must move by the fit, the
+    # latch divergence and the kick.
+    faulted_net=$run/faults/double_length/$full.spice
+    mkdir -p "$(dirname "$faulted_net")"
+    check fault_netlist_double_length build/notch_fault_netlist double-length "$full" \
+      "$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
+      cells/latch_nodes.tsv "$faulted_net"
+    fault_run double_length "$notch" --cell "$cell" --corner "$corner" \
+      --netlist "$faulted_net" --run "$run/fault_double_length" --steps meta
   done
 done
+echo "REPORT planted faults: $(ls tests/faults/*.patch | wc -l) patched builds in ${fault_build_s} s, runs in $(( $(date +%s) - fault_t0 - fault_build_s )) s"
 
 # 5. Every figure, recomputed from the files written, gated through
 #    GAPS.tsv, each gate shown able to fail (spec/gates.tsv).

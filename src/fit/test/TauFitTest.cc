@@ -153,19 +153,23 @@ TEST(TauFit, NonFiniteAndZeroOffsetsIgnored) {
   EXPECT_NEAR(f.tau / kTau, 1.0, 1e-10);
 }
 
-// Catches an unfailable latch cross-check: sign/log10 slips in the latch path, and the log10 fault.
-TEST(TauFit, Log10FaultScalesTauByLn10AndFailsCrossCheck) {
+// The abscissa is ln|delta| and its inverse exp: a log10 in the fit (the
+// planted fault tests/faults/log10.patch) would scale tau by ln 10.
+TEST(TauFit, AbscissaIsTheNaturalLog) {
+  EXPECT_NEAR(lnOffset(1e-12), std::log(1e-12), 1e-12);
+  EXPECT_NEAR(offsetOfLn(lnOffset(3.3e-15)), 3.3e-15, 1e-27);
+  EXPECT_NEAR(lnOffset(std::exp(1.0)), 1.0, 1e-15);
+}
+
+// The latch cross-check can fail: two runs resolving apart on their own
+// grids give the latch tau within 1 %, the fit of ln-model data agrees within
+// 5 %, and a tau ln 10 times larger (what log10 in the fit gives) does not.
+TEST(TauFit, LatchCrossCheckOfTwoRunsCatchesALog10Fit) {
   auto d = logspace(1e-16, 1e-12, 17);
   std::vector<double> y;
   for (double x : d) y.push_back(kT0 - kTau * std::log(x));
-  WindowRule good;
-  WindowRule fault;
-  fault.base = LogBase::ten;
-  LogLinearFit a = fitLogLinear(d, y, good);
-  LogLinearFit b = fitLogLinear(d, y, fault);
-  ASSERT_TRUE(a.ok && b.ok);
-  EXPECT_NEAR(b.tau / a.tau, std::log(10.0), 1e-9);
-  // Run A resolves up, run B down; both on their own adaptive-like grids.
+  LogLinearFit a = fitLogLinear(d, y);
+  ASSERT_TRUE(a.ok);
   std::vector<double> tA, yA, tB, yB, t, D;
   masterLatchRun(1.2e-9, 2.2e-9, 0.5e-12, +1.0, tA, yA);
   masterLatchRun(1.2003e-9, 2.25e-9, 0.7e-12, -1.0, tB, yB);
@@ -174,17 +178,8 @@ TEST(TauFit, Log10FaultScalesTauByLn10AndFailsCrossCheck) {
   ASSERT_TRUE(latch.ok);
   EXPECT_NEAR(latch.tau / kTau, 1.0, 0.01);
   EXPECT_NEAR(latch.tauLs / latch.tau, 1.0, 0.01);
-  const double tauLatch = latch.tau;
-  EXPECT_LT(std::fabs(a.tau / tauLatch - 1.0), 0.05);
-  EXPECT_GT(std::fabs(b.tau / tauLatch - 1.0), 0.05);
-  EXPECT_NEAR(b.tau / tauLatch, std::log(10.0), 0.05 * std::log(10.0));
-  // Predictions are base-consistent: the faulty fit still reproduces tcq,
-  // in its window and at a held-out offset below it.
-  for (double x : {1e-14, 3.3e-15, 1e-18}) EXPECT_NEAR(predict(b, x), predict(a, x), 1e-18);
-  const auto ha = predictHeldOut(a, {1e-18}, {kT0 - kTau * std::log(1e-18)}, kRelTol, kAbsTol, 1);
-  const auto hb = predictHeldOut(b, {1e-18}, {kT0 - kTau * std::log(1e-18)}, kRelTol, kAbsTol, 1);
-  EXPECT_NEAR(hb[0].model, ha[0].model, 1e-18);
-  EXPECT_LT(hb[0].ratio(), 1e-6);
+  EXPECT_LT(std::fabs(a.tau / latch.tau - 1.0), 0.05);
+  EXPECT_GT(std::fabs(a.tau * std::log(10.0) / latch.tau - 1.0), 0.05);
 }
 
 // Catches a wrong crossing rule or slope in tauFromLatchDivergence (two-point and LS).
@@ -257,11 +252,6 @@ TEST(TauFit, MetastabilityWindowDefinition) {
   const double rate = FD * FC * tw * std::exp(-(t - tRef) / kTau);
   const double deltaT = std::exp((f.t0 - t) / f.tau);
   EXPECT_NEAR(rate / (FD * FC * deltaT), 1.0, 1e-9);
-  // Same window with the log10 fault: TW is base-consistent.
-  WindowRule r;
-  r.base = LogBase::ten;
-  LogLinearFit b = fitLogLinear(d, y, r);
-  EXPECT_NEAR(metastabilityWindow(b, tRef) / tw, 1.0, 1e-6);
 }
 
 // Catches held-out offsets put in the wrong region, or a model failing below or inside its window.

@@ -312,11 +312,13 @@ TEST(GateSpec, RepoSpecExpands) {
     n += g.id.rfind("fault_", 0) == 0;
     onArc += !g.arc.empty();
     // Every accuracy and figure gate names its arc.
-    if (g.cls != qa::GateClass::check)
+    if (g.cls != qa::GateClass::check) {
       EXPECT_FALSE(g.arc.empty()) << g.id;
+    }
   }
-  // log10, energy unit, double length, when swap, power swap, cap x2, setup low
-  EXPECT_EQ(n, 7u);
+  // log10, energy unit, double length, when swap, power swap, cap x2, setup
+  // low, clock-to-Q rise/fall swap
+  EXPECT_EQ(n, 8u);
   // Both grids' ids are known, so a row of make's full grids is no orphan.
   auto ids = gate::idsUnderEveryGrid(gate::readSpec(std::string(NOTCH_SOURCE_DIR) + "/spec/gates.tsv"), s);
   EXPECT_NE(std::find(ids.begin(), ids.end(), "plain_constraint_median_dfxtp_1_tt_025C_1v80_full"),

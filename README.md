@@ -106,7 +106,7 @@ Variables: `CELLS`, `CORNERS`, `KINDS`, `JOBS`, `CONSTRAINT_GRID=full|first`.
 | `spec/` | the specification's committed tables: `gates.tsv` (every gate, its arc, class and limit), `items.tsv` (every item with its proofs), `path_settings.tsv` (the timed path's clock, transitions and load) |
 | `templates/` | SPICE deck templates (`capture.sp`, `power_toggle.sp`, ...) |
 | `tcl/` | Magic extraction, Netgen LVS, OpenSTA and Yosys proof scripts |
-| `tests/cases/` | inputs NOTCH writes itself (one pathology each); `tests/ci/` the flow check |
+| `tests/cases/` | inputs NOTCH writes itself (one pathology each); `tests/ci/` the flow check; `tests/faults/` the planted faults (patches, the faulted build, the netlist editor) |
 
 Each subsystem's unit tests sit beside it in `src/<sub>/test/`.
 
@@ -383,15 +383,29 @@ extracted, first constraint grid point) checks, each a failure on a miss:
   fails; the extraction's style equals `cells/rc_corners.tsv`'s, and a wrong
   style fails;
 * planted faults, each caught by a value outside its tolerance on its own
-  arc: log10 in place of ln in the fit (tau cross-check), hidden energy
-  written in pJ as fJ (energy against shipped, extracted view), the master
-  feedback inverter's pfet at twice its length (the smallest of the tau
-  moves by the fit, the latch divergence and the kick), and four faults in
-  what is written, each caught by an independent check, never by the
-  shipped table: pin capacitances x2 (`pin_cap`), setup 20 % low
-  (`setup_rising_safe`), D's two `when` groups swapped (`internal_power.D`),
-  CLK's `rise_power` and `fall_power` swapped on the extracted view
-  (`internal_power.CLK`);
+  arc, never by a crash or a simulator error. The product has no fault
+  switch (`notch char --help` names none, which a unit test holds): a fault
+  in NOTCH's code is a patch under `tests/faults/` (its first line says what
+  it breaks and which gate catches it), applied to a copy of the source by
+  `tests/faults/build_faulted.sh`, which recompiles only the patched files
+  against the build tree's objects and links a faulted `notch` that runs on
+  the cached simulations; a patch that no longer applies (patch runs with
+  `--fuzz=0`), touches a header, or does not build fails CI naming it, as
+  does a faulted run that leaves a point unmeasured. The faults: log10 in
+  place of ln in the fit (the tau cross-check, D rise, plain), hidden energy
+  written in pJ as fJ (CLK's energy median against the kit's, extracted),
+  pin capacitances x2 (`pin_cap`), setup 20 % low (`setup_rising_safe`),
+  D's two `when` groups swapped (`internal_power.D`), CLK's `rise_power` and
+  `fall_power` swapped (`internal_power.CLK`, extracted), and clock-to-Q
+  rise and fall swapped in what is written (the NLDM held-out runs, which
+  read `cell_rise` with rising-Q runs only, extracted, where the arc is
+  admitted) -- each caught by an independent check, never by the shipped
+  table, except the energy unit. The circuit fault, the master feedback
+  inverter's pfet at twice its length, is an edit of a copy of the kit
+  netlist by test code (`notch_fault_netlist`, which finds the device by
+  its topology), passed to `notch char --netlist`; the smallest of the tau
+  moves (fit, latch divergence, kick) catches it. A wrong timing sense needs
+  an arc with a unate sense and stands on the list as unbuilt;
 * `notch items`: every item of `spec/items.tsv` is built in this run (its
   gates, flow checks and unit tests held; the unit tests' results come from
   `build/unit_tests.xml`, which `make test` has ctest write) or stands on the

@@ -38,6 +38,10 @@ std::string outputStem(const CharOptions &opt, const std::string &fullCell) {
   return opt.outDir + "/" + fullCell + "__" + opt.corner + "__" + opt.kind;
 }
 
+std::string candidateFile(const CharOptions &opt, const std::string &fullCell) {
+  return opt.outDir + "/candidate/" + fullCell + "__" + opt.corner + "__" + opt.kind + ".lib";
+}
+
 CellContext makeContext(const CharOptions &opt, const Kit &kit,
                         const liberty::LibertyLibrary &shipped) {
   CellContext ctx;
@@ -47,6 +51,12 @@ CellContext makeContext(const CharOptions &opt, const Kit &kit,
   ctx.shippedCell = shipped.cell(ctx.cell);
   if (!ctx.shippedCell)
     throw std::runtime_error("CHAR-16 " + kit.libertyFor(opt.corner) + ": no cell " + ctx.cell);
+  ctx.plan = plan::planCell(*ctx.shippedCell, kit.libertyFor(opt.corner));
+  if (!ctx.plan.flopBenches())
+    throw std::runtime_error("CHAR-21 " + kit.libertyFor(opt.corner) + ": cell " + ctx.cell +
+                             " (" + (ctx.plan.kind.empty() ? "combinational" : ctx.plan.kind) +
+                             ") has no arc a bench measures yet (notch plan --cell " + opt.cell +
+                             ")");
   ctx.corner = opt.corner;
   ctx.netlistKind = opt.kind;
   if (opt.kind != "plain" && opt.kind != "extracted")
@@ -84,14 +94,25 @@ struct Collect {
 };
 
 void nldmStep(const CellContext &ctx, const CharOptions &opt, CellModel &model, Collect &c) {
-  const liberty::TimingArc &cq = clockToQArc(*ctx.shippedCell);
+  const plan::PlannedArc &planned = *ctx.plan.arcsOf(plan::Bench::clock_to_q).at(0);
+  const liberty::TimingArc &cq = clockToQArc(*ctx.shippedCell, ctx.shipped->file);
+  // The bench measures both of the output's edges from one clock edge: what
+  // a non_unate edge arc says. Another sense needs its own bench.
+  if (!cq.timing_sense.empty() && cq.timing_sense != "non_unate")
+    throw std::runtime_error("CHAR-22 " + ctx.shipped->file + " line " + std::to_string(cq.line) +
+                             ": the clock-to-Q bench measures both output edges from one clock "
+                             "edge (non_unate); this arc is " + cq.timing_sense);
   spice::progressLine(ctx.cell + " " + opt.kind + ": clock-to-Q NLDM");
   model.nldm = characterizeClockToQ(ctx, cq);
+  model.nldm.pin = planned.pin;
+  model.nldm.related_pin = cq.related_pin;
+  model.nldm.timing_type = cq.timing_type;
+  model.nldm.timing_sense = cq.timing_sense;
   c.add(model.nldm.errors, model.nldm.stats);
   for (auto &[name, t] : model.nldm.tables) {
     qa::Finding p = c.proto;
-    p.pin = "Q";
-    p.arc = "CLK->Q rising_edge";
+    p.pin = planned.pin;
+    p.arc = planned.relatedPin + "->" + planned.pin + " " + planned.timingType;
     p.table = name;
     p.unit = report::unitText(ctx.shipped->units.time, "s");
     auto s = cq.tables.find(name);
@@ -107,7 +128,8 @@ void constraintStep(const CellContext &ctx, const CharOptions &opt, CellModel &m
   spice::progressLine(ctx.cell + " " + opt.kind + ": setup/hold");
   model.constraints = characterizeConstraints(ctx, opt.constraint);
   c.add(model.constraints.errors, model.constraints.stats);
-  const liberty::LibertyPin *d = ctx.shippedCell->pin("D");
+  const std::string &data = ctx.plan.named(plan::Role::data);
+  const liberty::LibertyPin *d = ctx.shippedCell->pin(data);
   for (auto &arc : model.constraints.arcs)
     for (auto &[name, t] : arc.tables) {
       bool complete = t.values.size() == t.rows() * t.cols();
@@ -120,7 +142,7 @@ void constraintStep(const CellContext &ctx, const CharOptions &opt, CellModel &m
         if (st.timing_type == arc.timing_type && st.tables.count(name))
           s = &st.tables.at(name);
       qa::Finding p = c.proto;
-      p.pin = "D";
+      p.pin = data;
       p.arc = arc.timing_type;
       p.table = name;
       p.unit = report::unitText(ctx.shipped->units.time, "s");
@@ -170,8 +192,8 @@ MetaResult metaStep(const CellContext &ctx, const CharOptions &opt, Collect &c) 
   c.add(meta.errors, meta.stats);
   for (auto &e : meta.edges) {
     qa::Finding f = c.proto;
-    f.pin = "D";
-    f.arc = "metastability D " + e.edge;
+    f.pin = ctx.plan.named(plan::Role::data);
+    f.arc = "metastability " + f.pin + " " + e.edge;
     f.table = "tau";
     f.point = "-";
     f.measured = ctx.toLibTime(e.fit.tau);
@@ -189,6 +211,29 @@ MetaResult metaStep(const CellContext &ctx, const CharOptions &opt, Collect &c) 
     c.findings.push_back(f);
   }
   return meta;
+}
+
+// The plan's arcs no bench measures yet: one finding each, never dropped.
+std::vector<qa::Finding> notYetFindings(const CellContext &ctx, const qa::Finding &proto) {
+  std::vector<qa::Finding> out;
+  for (auto &a : ctx.plan.arcs) {
+    if (a.bench != plan::Bench::none)
+      continue;
+    qa::Finding f = proto;
+    f.pin = a.pin;
+    f.arc = a.group == "timing" ? a.relatedPin + "->" + a.pin + " " + a.timingType
+                                : "internal_power" + (a.relatedPin.empty() ? "" : " related " +
+                                                                                      a.relatedPin);
+    f.table = "-";
+    f.point = "-";
+    f.hasShipped = false;
+    f.measured = std::nan("");
+    f.unit = "-";
+    f.action = "not yet characterized: " + a.reason + " (shipped line " +
+               std::to_string(a.line) + ")";
+    out.push_back(f);
+  }
+  return out;
 }
 
 // A deviation list as a figure: "<key>\t<value>" with NaN kept as nan.
@@ -289,7 +334,7 @@ std::string writeTables(const CellContext &ctx, const CharOptions &opt, const st
   for (auto &[suffix, text] : checks.files)
     report::writeFileAtomic(stem + "." + suffix, text);
   if (!model.nldm.heldOut.empty()) {
-    for (auto &e : readHeldOutModel(wc, model.nldm.heldOut))
+    for (auto &e : readHeldOutModel(wc, ctx.shipped->file, model.nldm.heldOut))
       c.errors.push_back(ctx.failure("nldm", e));
     report::writeFileAtomic(stem + ".heldout.tsv",
                             heldOutHeader() + "\n" + heldOutRows(ctx, model.nldm.heldOut));
@@ -299,7 +344,7 @@ std::string writeTables(const CellContext &ctx, const CharOptions &opt, const st
                         qa::aggregate(d, qa::Aggregate::max));
       fig += figureLine(std::string("nldm_heldout_points.") + cls, (double)d.size());
       fig += figureLine(std::string("nldm_heldout_planned.") + cls,
-                        (double)heldOutPlanned(clockToQArc(*ctx.shippedCell)));
+                        (double)heldOutPlanned(clockToQArc(*ctx.shippedCell, ctx.shipped->file)));
     }
   }
   qa::writeFindings(stem + ".findings.tsv", c.findings);
@@ -441,6 +486,7 @@ int characterize(const CharOptions &opt) {
     ctx.sideBySide(steps);
   }
   Collect c = proto;
+  c.findings = notYetFindings(ctx, proto.proto);
   for (Collect *part : {&cn, &cc, &cp, &cm}) {
     c.add(part->errors, part->stats);
     c.findings.insert(c.findings.end(), part->findings.begin(), part->findings.end());
@@ -448,8 +494,7 @@ int characterize(const CharOptions &opt) {
   std::string stem = outputStem(opt, ctx.cell);
   auto lib = buildLibrary(shipped, libraryName(opt.library, opt.corner, opt.kind), {&model});
   // Every check reads the tables back from the candidate as written.
-  const std::string candidate =
-      opt.outDir + "/candidate/" + fs::path(stem).filename().string() + ".lib";
+  const std::string candidate = candidateFile(opt, ctx.cell);
   fs::create_directories(opt.outDir + "/candidate");
   liberty::writeLibertyFile(candidate, *lib);
   liberty::LibertyLibrary written = liberty::readLibertyFile(candidate);

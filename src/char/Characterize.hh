@@ -59,5 +59,7 @@ int characterize(const CharOptions &opt);
 
 // Output file stem: <out>/<cell>__<corner>__<kind>
 std::string outputStem(const CharOptions &opt, const std::string &fullCell);
+// The candidate library the checks read: <out>/candidate/<cell>__<corner>__<kind>.lib
+std::string candidateFile(const CharOptions &opt, const std::string &fullCell);
 
 } // namespace notch::chr

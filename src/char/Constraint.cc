@@ -88,18 +88,15 @@ double constraintValue(const CellContext &ctx, CaptureKind kind, double toff) {
 ConstraintResult characterizeConstraints(const CellContext &ctx,
                                          const ConstraintOptions &opt) {
   ConstraintResult out;
-  const liberty::LibertyPin *d = ctx.shippedCell->pin("D");
-  if (!d)
-    throw std::runtime_error("CHAR-4 shipped " + ctx.cell + " has no pin D");
-
   std::vector<ConstraintGrid> grids;
-  for (auto &t : d->timing) {
-    if (t.timing_type != "setup_rising" && t.timing_type != "hold_rising")
-      continue;
+  for (const plan::PlannedArc *a : ctx.plan.arcsOf(plan::Bench::setup_hold)) {
+    const liberty::TimingArc &t = plan::timingOf(*ctx.shippedCell, *a, ctx.shipped->file);
     if (t.violation_delay_degrade_pct <= 0)
       throw std::runtime_error("CHAR-6 shipped arc at line " + std::to_string(t.line) +
                                " has no violation_delay_degrade_pct");
     ConstraintArc arc;
+    arc.pin = a->pin;
+    arc.related_pin = t.related_pin;
     arc.timing_type = t.timing_type;
     arc.degradePct = t.violation_delay_degrade_pct;
     for (auto &[name, tab] : t.tables) {

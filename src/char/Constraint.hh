@@ -25,6 +25,7 @@ struct ConstraintPoint {
 };
 
 struct ConstraintArc {
+  std::string pin, related_pin; // the constrained pin and its clock, as shipped
   std::string timing_type; // setup_rising / hold_rising
   double degradePct = 0;
   // rise_constraint / fall_constraint, library units

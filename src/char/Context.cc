@@ -66,24 +66,38 @@ std::map<std::string, std::string> CellContext::baseFill() const {
   f["RELTOL"] = "1e-3";
   std::string ports, ties;
   for (auto &p : dut.ports) {
-    std::string n = report::lowerCase(p);
-    ports += (ports.empty() ? "" : " ") + n;
-    static const char *known[] = {"clk", "d", "q", "vpwr", "vgnd", "vpb", "vnb"};
-    bool isKnown = std::find(std::begin(known), std::end(known), n) != std::end(known);
-    if (isKnown)
+    std::string net = benchNet(p), own = report::lowerCase(p);
+    ports += (ports.empty() ? "" : " ") + (net.empty() ? own : net);
+    if (!net.empty())
       continue;
-    // Active-low asynchronous controls held inactive.
-    if (n == "reset_b" || n == "set_b")
-      ties += "VTIE_" + n + " " + n + " 0 " + deck::paramValue(vdd) + "\n";
-    else if (n == "q_n")
-      ties += "CQN " + n + " 0 1f\n";
+    const plan::PlannedPin *pin = plan.pin(p);
+    if (pin && pin->tie >= 0)
+      ties += "VTIE_" + own + " " + own + " 0 " + deck::paramValue(pin->tie ? vdd : 0.0) + "\n";
+    else if (pin && pin->role == plan::Role::other_output)
+      ties += "CLOAD_" + own + " " + own + " 0 " + deck::paramValue(lightestLoad()) + "\n";
     else
-      throw KitError("KIT-8 " + dut.file + " line " + std::to_string(dut.line) +
-                     ": no stimulus rule for pin " + p + " of " + dut.name);
+      throw KitError("KIT-8 " + dut.file + " line " + std::to_string(dut.line) + ": pin " + p +
+                     " of " + dut.name + " has no role in the cell plan a bench can drive (" +
+                     (pin ? plan::roleName(pin->role) : "not in the shipped cell") + ")");
   }
   f["PORTS"] = ports;
   f["TIEOFFS"] = ties;
   return f;
+}
+
+std::string CellContext::pinNet(const std::string &pin) const {
+  std::string net = benchNet(pin);
+  return net.empty() ? report::lowerCase(pin) : net;
+}
+
+std::string CellContext::benchNet(const std::string &port) const {
+  static const std::map<plan::Role, std::string> nets = {
+      {plan::Role::clock, "clk"},   {plan::Role::data, "d"},     {plan::Role::output, "q"},
+      {plan::Role::power, "vpwr"},  {plan::Role::ground, "vgnd"}, {plan::Role::nwell, "vpb"},
+      {plan::Role::pwell, "vnb"}};
+  const plan::PlannedPin *pin = plan.pin(port);
+  auto n = pin ? nets.find(pin->role) : nets.end();
+  return n == nets.end() ? "" : n->second;
 }
 
 std::string CellContext::failure(const std::string &step, const std::string &cause) const {
@@ -125,7 +139,7 @@ double CellContext::toLibTime(double seconds) const {
 }
 double CellContext::lightestLoad() const {
   double load = 0;
-  const liberty::LibertyPin *q = shippedCell->pin("Q");
+  const liberty::LibertyPin *q = shippedCell->pin(plan.named(plan::Role::output));
   for (auto &t : q ? q->timing : std::vector<liberty::TimingArc>())
     if (t.timing_type == "rising_edge" && t.tables.count("cell_rise"))
       load = toFarad(t.tables.at("cell_rise").indices.at(1).at(0));

@@ -5,6 +5,7 @@
 
 #include "char/Kit.hh"
 #include "liberty/LibertyReader.hh"
+#include "plan/CellPlan.hh"
 #include "spice/Runner.hh"
 
 #include <functional>
@@ -19,6 +20,8 @@ struct CellContext {
   Kit kit;
   const liberty::LibertyLibrary *shipped = nullptr;
   const liberty::LibertyCell *shippedCell = nullptr;
+  // What is characterized and with which pins: read from the shipped cell.
+  plan::CellPlan plan;
   std::string cell;        // full name, e.g. sky130_fd_sc_hd__dfxtp_1
   std::string corner;      // e.g. tt_025C_1v80
   std::string netlistKind; // "plain" or "extracted"
@@ -37,8 +40,18 @@ struct CellContext {
   // (any entry there makes the run exit non-zero).
   std::string failure(const std::string &step, const std::string &cause) const;
 
-  // Text for the {{...}} placeholders common to every template.
+  // Text for the {{...}} placeholders common to every template. The DUT's
+  // ports go on the bench's nets by the plan's roles: the clock on clk, the
+  // data pin on d, the stored-state output on q, the pg pins on vpwr, vgnd,
+  // vpb, vnb; side inputs, clear and preset are tied at their held level,
+  // other outputs loaded (TIEOFFS). A pin no role covers is an error.
   std::map<std::string, std::string> baseFill() const;
+  // The bench net of a port, by the plan's roles ("" for a tied or loaded
+  // pin, which keeps its own net).
+  std::string benchNet(const std::string &port) const;
+  // The deck node a pin stands on: its bench net, else its own name in
+  // lower case (a tied pin a bench drives, a loaded output).
+  std::string pinNet(const std::string &pin) const;
   spice::RunnerOptions runnerOptions(const std::string &step) const;
   // Runs the tasks side by side on the shared workers when there is a pool
   // (session runner), one after another in the given order otherwise (the

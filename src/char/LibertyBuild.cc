@@ -113,8 +113,11 @@ std::unique_ptr<LibertyGroup> buildLibrary(const liberty::LibertyLibrary &shippe
         pg.setSimple("clock", "true", true);
       if (!sp.function.empty())
         pg.setSimple("function", sp.function, true);
-      pg.setSimple("related_power_pin", "VPWR", true);
-      pg.setSimple("related_ground_pin", "VGND", true);
+      // The pin's supplies, as the shipped cell names them.
+      const LibertyGroup *shippedPin = sc->group->find("pin", sp.name);
+      for (const char *rel : {"related_power_pin", "related_ground_pin"})
+        if (const liberty::LibertyAttr *a = shippedPin ? shippedPin->attr(rel) : nullptr)
+          pg.attrs.push_back(*a);
       // Design-rule limits are the shipped cell's (checked by check/Header).
       if (sp.max_transition)
         pg.setSimple("max_transition", liberty::libNumber(*sp.max_transition));
@@ -138,7 +141,7 @@ std::unique_ptr<LibertyGroup> buildLibrary(const liberty::LibertyLibrary &shippe
           addTable(ip, name, t, used);
       }
       for (auto &ca : m->constraints.arcs) {
-        if (sp.name != "D" || ca.tables.empty())
+        if (sp.name != ca.pin || ca.tables.empty())
           continue;
         bool complete = true;
         for (auto &[name, t] : ca.tables)
@@ -149,16 +152,17 @@ std::unique_ptr<LibertyGroup> buildLibrary(const liberty::LibertyLibrary &shippe
         if (!complete)
           continue; // errors are reported; a partial table is not written
         auto &tg = pg.addGroup("timing");
-        tg.setSimple("related_pin", "CLK", true);
+        tg.setSimple("related_pin", ca.related_pin, true);
         tg.setSimple("timing_type", ca.timing_type);
         for (auto &[name, t] : ca.tables)
           addTable(tg, name, t, used);
       }
-      if (sp.name == "Q" && m->nldm.tables.size() == 4) {
+      if (sp.name == m->nldm.pin && m->nldm.tables.size() == 4) {
         auto &tg = pg.addGroup("timing");
-        tg.setSimple("related_pin", "CLK", true);
-        tg.setSimple("timing_type", "rising_edge");
-        tg.setSimple("timing_sense", "non_unate");
+        tg.setSimple("related_pin", m->nldm.related_pin, true);
+        tg.setSimple("timing_type", m->nldm.timing_type);
+        if (!m->nldm.timing_sense.empty())
+          tg.setSimple("timing_sense", m->nldm.timing_sense);
         for (auto &[name, t] : m->nldm.tables)
           addTable(tg, name, t, used);
       }

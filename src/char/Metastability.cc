@@ -1,6 +1,7 @@
 #include "char/Metastability.hh"
 
 #include "char/Capture.hh"
+#include "char/Nldm.hh"
 #include "search/Bracket.hh"
 
 #include <cmath>
@@ -356,13 +357,10 @@ void operatingPoint(Bench &b) {
 MetaResult characterizeMetastability(const CellContext &ctx, const MetaOptions &opt) {
   MetaResult out;
   // Stimulus: the sharpest shipped input transition, the lightest load.
-  const liberty::TimingArc *cq = nullptr;
-  if (auto q = ctx.shippedCell->pin("Q"))
-    for (auto &t : q->timing)
-      if (t.timing_type == "rising_edge" && t.tables.count("cell_rise"))
-        cq = &t;
-  if (!cq)
-    throw std::runtime_error("META-4 no clock-to-Q arc on " + ctx.cell);
+  const liberty::TimingArc *cq = &clockToQArc(*ctx.shippedCell, ctx.shipped->file);
+  if (!cq->tables.count("cell_rise"))
+    throw std::runtime_error("META-4 " + ctx.shipped->file + " line " + std::to_string(cq->line) +
+                             ": the clock-to-Q arc of " + ctx.cell + " has no cell_rise");
   const auto &ix = cq->tables.at("cell_rise").indices;
   Bench b{ctx, opt, latchNodes(ctx.cellsDir + "/latch_nodes.tsv", ctx.cell),
           captureDeck(ctx), CaptureStimulus(), ix.at(0).at(0), out};

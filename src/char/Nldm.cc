@@ -10,18 +10,17 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "plan/CellPlan.hh"
+
 namespace notch::chr {
 
 const liberty::TimingArc &clockToQArc(const liberty::LibertyCell &cell,
-                                      const std::string &outPin) {
-  const liberty::LibertyPin *p = cell.pin(outPin);
-  if (p)
-    for (auto &t : p->timing)
-      if (t.timing_type == "rising_edge")
-        return t;
-  throw std::runtime_error("CHAR-1 shipped cell " + cell.name + " (line " +
-                           std::to_string(cell.line) + ") has no rising_edge arc on " +
-                           outPin);
+                                      const std::string &file) {
+  plan::CellPlan p = plan::planCell(cell, file);
+  for (const plan::PlannedArc *a : p.arcsOf(plan::Bench::clock_to_q))
+    return plan::timingOf(cell, *a, file);
+  throw std::runtime_error("CHAR-1 " + file + " line " + std::to_string(cell.line) + ": cell " +
+                           cell.name + " has no clock-to-Q arc its plan measures");
 }
 
 double NldmHeldOut::ratio() const {
@@ -29,9 +28,10 @@ double NldmHeldOut::ratio() const {
 }
 
 std::vector<std::string> readHeldOutModel(const liberty::LibertyCell &written,
+                                          const std::string &file,
                                           std::vector<NldmHeldOut> &heldOut) {
   std::vector<std::string> errors;
-  const liberty::TimingArc &arc = clockToQArc(written);
+  const liberty::TimingArc &arc = clockToQArc(written, file);
   for (auto &h : heldOut) {
     auto t = arc.tables.find(h.table);
     if (t == arc.tables.end()) {

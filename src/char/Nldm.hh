@@ -34,6 +34,8 @@ struct NldmHeldOutOptions {
 };
 
 struct NldmResult {
+  // The arc, as the shipped cell writes it.
+  std::string pin, related_pin, timing_type, timing_sense;
   // keyed by Liberty table name, values in library time units
   std::map<std::string, liberty::LibertyTable> tables;
   std::vector<std::string> errors; // one per failed point, naming it
@@ -48,6 +50,7 @@ NldmResult characterizeClockToQ(const CellContext &ctx,
 // Fills each point's `model` from the Liberty file as written and read back
 // (so the check covers the writer and its units too); errors name the table.
 std::vector<std::string> readHeldOutModel(const liberty::LibertyCell &written,
+                                          const std::string &file,
                                           std::vector<NldmHeldOut> &heldOut);
 
 // Held-out deviations of one class (delay, transition): model against the
@@ -71,8 +74,10 @@ std::vector<double> midpoints(const std::vector<double> &index);
 std::string heldOutHeader();
 std::string heldOutRows(const CellContext &ctx, const std::vector<NldmHeldOut> &h);
 
-// The shipped rising_edge arc of pin Q related to CLK (grid source).
+// The cell's clock-to-Q arc, as its plan (plan/CellPlan.hh) names it: the
+// stored-state output's edge arc from the clock. `file` is the Liberty file
+// the cell was read from (named in errors).
 const liberty::TimingArc &clockToQArc(const liberty::LibertyCell &cell,
-                                      const std::string &outPin = "Q");
+                                      const std::string &file);
 
 } // namespace notch::chr

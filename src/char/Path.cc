@@ -51,12 +51,15 @@ double need(const std::map<std::string, double> &m, const std::string &k) {
   return f->second;
 }
 
-// The cell's ports with D and Q renamed for one instance.
+// The cell's ports on the bench's nets (CellContext::benchNet), its data and
+// stored-state output renamed for one instance.
 std::string portsFor(const CellContext &ctx, const std::string &d, const std::string &q) {
   std::string s;
-  for (auto p : ctx.dut.ports) {
-    p = report::lowerCase(p);
-    s += (s.empty() ? "" : " ") + (p == "d" ? d : p == "q" ? q : p);
+  for (auto &p : ctx.dut.ports) {
+    std::string net = ctx.benchNet(p);
+    if (net.empty())
+      net = report::lowerCase(p); // tied or loaded on its own net (TIEOFFS)
+    s += (s.empty() ? "" : " ") + (net == "d" ? d : net == "q" ? q : net);
   }
   return s;
 }

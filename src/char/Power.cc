@@ -26,10 +26,6 @@ liberty::LibertyTable shippedGrid(const CellContext &ctx, const std::string &pin
                            " has no internal_power grid");
 }
 
-// The deck writes every port of the DUT as a node of the same name in lower
-// case (CellContext::baseFill).
-std::string deckNode(const std::string &pin) { return report::lowerCase(pin); }
-
 } // namespace
 
 std::vector<PowerEnergy> runPowerBench(const CellContext &ctx, const std::string &toggle,
@@ -37,8 +33,8 @@ std::vector<PowerEnergy> runPowerBench(const CellContext &ctx, const std::string
                                        const std::vector<PowerPoint> &points,
                                        const std::string &step, spice::RunStats &stats) {
   auto f = ctx.baseFill();
-  f["TOGGLE"] = deckNode(toggle);
-  f["HOLD"] = deckNode(hold);
+  f["TOGGLE"] = ctx.pinNet(toggle);
+  f["HOLD"] = ctx.pinNet(hold);
   f["QLOAD"] = deck::paramValue(ctx.lightestLoad());
   auto deck = deck::fillTemplate(deck::loadTemplate(ctx.templatesDir + "/power_toggle.sp"), f);
   std::vector<spice::Point> pts;
@@ -85,7 +81,9 @@ PowerResult characterizeHiddenPower(const CellContext &ctx) {
   struct Bench {
     std::string toggle, hold;
   };
-  const Bench benches[] = {{"CLK", "D"}, {"D", "CLK"}};
+  const std::string &clock = ctx.plan.named(plan::Role::clock);
+  const std::string &data = ctx.plan.named(plan::Role::data);
+  const Bench benches[] = {{clock, data}, {data, clock}};
   const double eUnit = ctx.shipped->units.energy();
   const double cUnit = ctx.shipped->units.capacitance;
   for (auto &b : benches) {
@@ -103,6 +101,7 @@ PowerResult characterizeHiddenPower(const CellContext &ctx) {
       std::string step = "power_" + b.toggle + (high ? "_hi" : "_lo");
       const size_t first = high ? 0 : slews.size();
       PowerArc arc;
+      arc.related_pg_pin = ctx.plan.named(plan::Role::power);
       arc.pin = b.toggle;
       arc.when = high ? b.hold : "!" + b.hold;
       arc.hold = b.hold;

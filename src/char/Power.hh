@@ -16,14 +16,12 @@
 
 namespace notch::chr {
 
-// The supply whose current templates/power_toggle.sp integrates: the
-// related_pg_pin of every internal_power group the bench writes.
-inline constexpr const char *kPowerBenchSupply = "VPWR";
-
 struct PowerArc {
   std::string pin;  // toggling pin
   std::string when; // state of the held pin, Liberty syntax
-  std::string related_pg_pin = kPowerBenchSupply;
+  // The supply whose current templates/power_toggle.sp integrates (its
+  // vpwr net): the plan's primary power pin.
+  std::string related_pg_pin;
   // rise_power / fall_power, library energy units, over `index` transitions
   std::map<std::string, liberty::LibertyTable> tables;
   std::vector<double> leakageRise, leakageFall; // J, subtracted per point

@@ -169,7 +169,7 @@ CheckResult checkConstraints(const chr::CellContext &ctx, const liberty::Liberty
                              const chr::CellModel &, const chr::CharOptions &opt) {
   CheckResult out;
   std::vector<BoundaryPoint> points =
-      boundaryPoints(ctx, written, chr::outputStem(opt, ctx.cell) + ".lib");
+      boundaryPoints(ctx, written, chr::candidateFile(opt, ctx.cell));
   if (points.empty())
     return out;
   // Per point: the far reference, the safe side, the unsafe side.

@@ -252,12 +252,12 @@ std::string accountingText(const std::vector<LeakageEdge> &edges, int state,
     return "no power-bench edge ends in this state";
   return std::to_string(n) + " power-bench edges end in this state, subtracting " +
          num(lo / u.leakage, "%.4g") + ".." + num(hi / u.leakage, "%.4g") + " " +
-         u.leakageName + " (settled VPWR " + num(m.vpwr / u.leakage, "%.4g") +
+         u.leakageName + " (settled " + u.power + " " + num(m.vpwr / u.leakage, "%.4g") +
          "); the difference is at most " + num(worst, "%.3g") + " % of an edge's internal energy";
 }
 
 std::string tsvHeader() {
-  return "row\tstate\tshipped\tmeasured\tmeasured_over_shipped\tmeasured_VPWR\t"
+  return "row\tstate\tshipped\tmeasured\tmeasured_over_shipped\tmeasured_power_pin\t"
          "hold_x2_change_pct\tgmin_div10_change_pct\tpin\twhen\ttable\tslew\t"
          "bench_leakage\twindow_ns\tbench_subtracted_fJ\tsettled_subtracted_fJ\t"
          "internal_fJ\tdifference_pct_of_internal\n";
@@ -273,8 +273,9 @@ CheckResult leakageReport(const std::vector<LeakageState> &states,
                           const qa::Finding &proto) {
   CheckResult out;
   std::ostringstream tsv;
-  tsv << "# leakage per state: supply power (VPWR and VPB; VPWR alone: the supply the power "
-         "bench integrates) averaged over the last quarter of a "
+  tsv << "# leakage per state: supply power (" << u.power << " and " << u.nwell << "; "
+      << u.power << " alone: the supply the power bench integrates) averaged over the last "
+         "quarter of a "
       << num(kLeakageHold * 1e3) << " ms hold, gmin " << num(kLeakageGmin)
       << " S; leakage in " << u.leakageName << ", energies in fJ\n"
       << tsvHeader();
@@ -289,8 +290,9 @@ CheckResult leakageReport(const std::vector<LeakageState> &states,
       const char *name;
       double t1, t2, g10;
     };
-    for (const Supply &p : {Supply{"VPWR+VPB", m.total, m.total2, m.totalG10},
-                            Supply{"VPWR", m.vpwr, m.vpwr2, m.vpwrG10}}) {
+    const std::string both = u.power + "+" + u.nwell;
+    for (const Supply &p : {Supply{both.c_str(), m.total, m.total2, m.totalG10},
+                            Supply{u.power.c_str(), m.vpwr, m.vpwr2, m.vpwrG10}}) {
       CheckRow r;
       r.cls = "leakage_settled";
       r.pin = p.name;
@@ -318,7 +320,7 @@ CheckResult leakageReport(const std::vector<LeakageState> &states,
     f.shipped = st.shipped;
     f.unit = u.leakageName;
     f.action = std::string(std::abs(f.relError()) <= 0.4 ? "report: " : "review: ") +
-               "settled leakage (VPWR and VPB, " + hold + " hold, gmin " +
+               "settled leakage (" + u.power + " and " + u.nwell + ", " + hold + " hold, gmin " +
                num(kLeakageGmin) + " S) is " + num(f.measured / f.shipped, "%.3g") +
                " x shipped; " + accountingText(edges, (int)s, m, u);
     out.findings.push_back(f);
@@ -374,12 +376,12 @@ LeakageDeck deckText(const chr::CellContext &ctx, const LeakageState &s) {
     std::string n = report::lowerCase(in.pin);
     d.stimuli += ".param l0_" + n + "=0 l1_" + n + "=0 l2_" + n + "=0\n";
     auto lvl = [&](int k) { return "'l" + std::to_string(k) + "_" + n + "*" + vdd + "'"; };
-    d.stimuli += "VIN_" + n + " " + n + " 0 PWL(0 " + lvl(0) + " tedge " + lvl(0) +
+    d.stimuli += "VIN_" + n + " " + ctx.pinNet(in.pin) + " 0 PWL(0 " + lvl(0) + " tedge " + lvl(0) +
                  " 'tedge+tin' " + lvl(1) + " tset " + lvl(1) + " 'tset+tin' " + lvl(2) + ")\n";
   }
   for (auto &[pin, level] : s.outputs) {
     std::string node = report::lowerCase(pin);
-    d.measures += ".meas tran out_" + node + " find v(" + node + ") at={th2}\n";
+    d.measures += ".meas tran out_" + node + " find v(" + ctx.pinNet(pin) + ") at={th2}\n";
   }
   // The tie-offs of pins the bench drives are dropped (baseFill ties every
   // asynchronous control inactive: "VTIE_<node> <node> 0 <V>").
@@ -505,6 +507,8 @@ CheckResult checkLeakage(const chr::CellContext &ctx, const liberty::LibertyCell
   u.energyFloor = qa::ClassFloors{}.energy;
   u.leakageName = report::unitText(u.leakage, "W");
   u.energyName = report::unitText(u.energy, "J");
+  u.power = ctx.plan.named(plan::Role::power);
+  u.nwell = ctx.plan.named(plan::Role::nwell);
   qa::Finding proto;
   proto.cell = ctx.cell;
   proto.corner = opt.corner;

@@ -89,6 +89,9 @@ struct LeakageUnits {
   double leakage = 1e-9, energy = 1e-12; // SI per library unit
   double energyFloor = 1e-15;            // J, the class floor
   std::string leakageName = "nW", energyName = "pJ";
+  // The supplies the bench measures (the plan's primary power and n-well
+  // pins), as the report names them.
+  std::string power, nwell;
 };
 
 // Rows, findings and the leakage.tsv text from what was measured (pure: no

@@ -263,7 +263,7 @@ void addPinCapFindings(std::vector<qa::Finding> &out, const qa::Finding &proto,
 CheckResult checkPinCap(const chr::CellContext &ctx, const liberty::LibertyCell &written,
                         const chr::CellModel &, const chr::CharOptions &opt) {
   CheckResult out;
-  const std::string file = chr::outputStem(opt, ctx.cell) + ".lib";
+  const std::string file = chr::candidateFile(opt, ctx.cell);
   std::vector<Job> jobs;
   deck::DeckTemplate tmpl;
   size_t refs = 0;
@@ -283,8 +283,8 @@ CheckResult checkPinCap(const chr::CellContext &ctx, const liberty::LibertyCell 
       try {
         planJob(ctx, refs, j);
         auto f = ctx.baseFill();
-        f["TOGGLE"] = report::lowerCase(j.bench.pin);
-        f["HOLD"] = report::lowerCase(j.bench.held);
+        f["TOGGLE"] = ctx.pinNet(j.bench.pin);
+        f["HOLD"] = ctx.pinNet(j.bench.held);
         spice::Runner runner(ctx.runnerOptions(step));
         j.results = runner.run(deck::fillTemplate(tmpl, f), j.points);
         j.stats = runner.stats();

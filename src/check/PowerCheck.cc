@@ -67,7 +67,8 @@ std::vector<double> geometricMidpoints(const std::vector<double> &index) {
 }
 
 std::map<std::pair<std::string, std::string>, std::vector<std::pair<bool, double>>>
-plannedRuns(const liberty::LibertyCell &cell, const std::string &file) {
+plannedRuns(const liberty::LibertyCell &cell, const std::string &file,
+            const std::string &supply) {
   std::map<std::pair<std::string, std::string>, std::set<std::pair<bool, double>>> need;
   for (auto &p : cell.pins)
     for (auto &ip : p.internal_power) {
@@ -76,10 +77,9 @@ plannedRuns(const liberty::LibertyCell &cell, const std::string &file) {
         throw std::runtime_error("PWRCHK-3 " + where + ": internal_power of " + p.name +
                                  " has related_pin " + ip.related_pin +
                                  "; the power bench runs input pins' own power only");
-      if (ip.related_pg_pin != chr::kPowerBenchSupply)
+      if (ip.related_pg_pin != supply)
         throw std::runtime_error("PWRCHK-3 " + where + ": related_pg_pin \"" +
-                                 ip.related_pg_pin + "\"; the power bench measures " +
-                                 chr::kPowerBenchSupply);
+                                 ip.related_pg_pin + "\"; the power bench measures " + supply);
       HeldState h = heldState(ip.when, p.name, cell, where);
       int tables = 0;
       for (const char *name : kTables) {
@@ -171,11 +171,11 @@ CheckResult internalPowerRows(const liberty::LibertyCell &cell, const std::strin
 CheckResult checkInternalPower(const chr::CellContext &ctx, const liberty::LibertyCell &written,
                                const chr::CellModel &model, const chr::CharOptions &opt) {
   CheckResult out;
-  const std::string file = chr::outputStem(opt, ctx.cell) + ".lib";
+  const std::string file = chr::candidateFile(opt, ctx.cell);
   const double eUnit = ctx.shipped->units.energy();
-  std::map<std::pair<std::string, std::string>, std::vector<std::pair<bool, double>>> plan;
+  std::map<std::pair<std::string, std::string>, std::vector<std::pair<bool, double>>> needed;
   try {
-    plan = plannedRuns(written, file);
+    needed = plannedRuns(written, file, ctx.plan.named(plan::Role::power));
   } catch (const std::exception &e) {
     out.errors.push_back(ctx.failure("check_power", e.what()));
     return out;
@@ -188,7 +188,7 @@ CheckResult checkInternalPower(const chr::CellContext &ctx, const liberty::Liber
     spice::RunStats stats;
   };
   std::vector<Job> jobs;
-  for (auto &[pins, pts] : plan) {
+  for (auto &[pins, pts] : needed) {
     Job j{pins.first, pins.second, "check_power_" + pins.first, {}, {}, {}};
     for (auto &[high, s] : pts)
       j.points.push_back({s, high});

@@ -48,10 +48,13 @@ using DirectKey = std::tuple<std::string, std::string, bool, double>;
 using DirectRuns = std::map<DirectKey, DirectEnergy>;
 
 // What has to run: every (toggle, held pin, level, midpoint) the groups of
-// `cell` need, both levels for each. Throws PWRCHK-1..4 naming `file` and
+// `cell` need, both levels for each. `supply` is the pin whose current the
+// bench integrates (the plan's primary power pin): a group related to
+// another is one the bench cannot run. Throws PWRCHK-1..4 naming `file` and
 // the group's line for a group the bench cannot run.
 std::map<std::pair<std::string, std::string>, std::vector<std::pair<bool, double>>>
-plannedRuns(const liberty::LibertyCell &cell, const std::string &file);
+plannedRuns(const liberty::LibertyCell &cell, const std::string &file,
+            const std::string &supply);
 
 // The rows and findings of `cell` against `runs` (pure: no simulator).
 // floor: the energy floor in library units; unit: their name.

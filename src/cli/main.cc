@@ -4,6 +4,8 @@
 #include "char/LibertyBuild.hh"
 #include "char/Path.hh"
 #include "check/Items.hh"
+#include "char/Kit.hh"
+#include "plan/CellPlan.hh"
 #include "check/Spec.hh"
 #include "liberty/LibertyWriter.hh"
 #include "mtbf/Mtbf.hh"
@@ -13,6 +15,7 @@
 #include "report/AtomicFile.hh"
 
 #include <cstdlib>
+#include <fstream>
 #include <iostream>
 #include <map>
 #include <sstream>
@@ -32,6 +35,10 @@ const std::vector<std::pair<std::string, std::string>> kUsage = {
              "    [--path-settings spec/path_settings.tsv] [--tcl tcl]\n"
              "    measures one cell, corner and view, admits each arc by its gates and\n"
              "    writes <out>/<cell>__<corner>__<kind>.lib with the admitted arcs only"},
+    {"plan", "--cell C [--corner K] [--cells cells]\n"
+             "    the cell plan from the shipped Liberty: pins and roles, one line per\n"
+             "    shipped timing and internal_power group with its bench or why not yet\n"
+             "    (K: the first corner of cells/corners.txt unless given)"},
     {"path", "--cell C --corner K --sta STA_LOG [--kind K] [--netlist F]\n"
              "    [--out D] [--run D] [--cache D] [--jobs N]\n"
              "    OpenSTA's two-stage synchronizer against the same flops in ngspice"},
@@ -231,6 +238,31 @@ int cmdGate(int argc, char **argv) {
   return report.ok() ? 0 : 1;
 }
 
+// The first corner of cells/corners.txt: what `notch plan` reads by default.
+std::string firstCorner(const std::string &cellsDir) {
+  std::string path = cellsDir + "/corners.txt";
+  std::ifstream in(path);
+  for (std::string line; std::getline(in, line);)
+    if (!line.empty() && line[0] != '#')
+      return line;
+  throw std::runtime_error("CLI-13 " + path + ": no corner");
+}
+
+// The cell plan, as characterize() reads it from the shipped Liberty.
+int cmdPlan(int argc, char **argv) {
+  Args a = parse(argc, argv, 2, {"cell", "corner", "cells", "pdk-root", "pdk"});
+  chr::Kit kit = chr::findKit(get(a, "pdk-root", env("PDK_ROOT")), get(a, "pdk", env("PDK")));
+  std::string corner = get(a, "corner", firstCorner(get(a, "cells", "cells")));
+  std::string file = kit.libertyFor(corner);
+  auto shipped = liberty::readLibertyFile(file);
+  std::string cell = kit.cellName(need(a, "cell"));
+  const liberty::LibertyCell *c = shipped.cell(cell);
+  if (!c)
+    throw std::runtime_error("CLI-14 " + file + ": no cell " + cell);
+  std::cout << plan::planText(plan::planCell(*c, file));
+  return 0;
+}
+
 // The Liberty arcs a file holds for a cell (gate/Admission.hh names), one a
 // line: what the proofs time and what they say they could not.
 int cmdArcs(int argc, char **argv) {
@@ -307,6 +339,8 @@ int main(int argc, char **argv) {
       return cmdMtbf(argc, argv);
     if (cmd == "spec")
       return cmdSpec(argc, argv);
+    if (cmd == "plan")
+      return cmdPlan(argc, argv);
     if (cmd == "arcs")
       return cmdArcs(argc, argv);
     if (cmd == "gaps")

@@ -65,7 +65,7 @@ std::vector<chr::NldmHeldOut> nldmRows(const Words &w, liberty::LibertyLibrary &
     throw std::runtime_error("GATE-7 " + arg(w, 2) + ": no cell " + arg(w, 3));
   for (auto &r : rows)
     r.model = std::nan("");
-  auto errors = chr::readHeldOutModel(*cell, rows);
+  auto errors = chr::readHeldOutModel(*cell, lib.file, rows);
   if (!errors.empty())
     throw std::runtime_error("GATE-8 " + errors.front());
   return rows;
@@ -142,7 +142,7 @@ Figure nldmOffPlan(const Words &w) {
   for (auto &d : chr::heldOutDeviations(rows, arg(w, 4)))
     checked += std::isfinite(d.at());
   // No cell_rise grid: no plan to hold the run to, which is no pass.
-  double planned = (double)chr::heldOutPlanned(chr::clockToQArc(*cell));
+  double planned = (double)chr::heldOutPlanned(chr::clockToQArc(*cell, lib.file));
   return counted(planned > 0 ? std::abs(planned - checked) : std::nan(""));
 }
 

@@ -21,6 +21,7 @@ chr::CellModel hiddenPowerModel() {
   chr::PowerArc a;
   a.pin = "CLK";
   a.when = "D";
+  a.related_pg_pin = "VPWR";
   liberty::LibertyTable t;
   t.template_name = "power_inputs_1";
   t.indices = {{0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.5}};

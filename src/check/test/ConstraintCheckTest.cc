@@ -29,6 +29,7 @@ protected:
     ctx.cell = kCell;
     ctx.corner = "tt_025C_1v80";
     ctx.netlistKind = "plain";
+    ctx.plan = plan::planCell(*ctx.shippedCell, lib_->file);
     return ctx;
   }
   // The shipped cell stands for a written one: same groups, same grids.

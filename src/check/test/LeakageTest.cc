@@ -11,6 +11,13 @@ using namespace notch;
 using namespace notch::check;
 
 namespace {
+// The units of the fixtures, with the supplies named as the kit's cells name them.
+LeakageUnits units() {
+  LeakageUnits u;
+  u.power = "VPWR";
+  u.nwell = "VPB";
+  return u;
+}
 
 std::string kitLib() {
   const char *root = std::getenv("PDK_ROOT");
@@ -151,7 +158,7 @@ TEST(Leakage, ReportRowsAndTable) {
   auto edges = leakageEdges({arc("CLK", "D", true, 1.8, 1.8)}, s, "Q", 1.8);
   qa::Finding proto;
   proto.cell = "c";
-  CheckResult r = leakageReport(s, {m0, failed}, edges, LeakageUnits{}, proto);
+  CheckResult r = leakageReport(s, {m0, failed}, edges, units(), proto);
   // Per state: settled and gmin rows for both supplies; per edge one row.
   ASSERT_EQ(r.rows.size(), 2u * 4 + 2);
   const CheckRow &settled = r.rows[0];

@@ -124,7 +124,7 @@ TEST(PowerCheck, GeometricMidpoints) {
 }
 
 TEST(PowerCheck, PlanRunsBothLevelsAtEveryMidpointOnce) {
-  auto plan = plannedRuns(cell(), "nokit.lib");
+  auto plan = plannedRuns(cell(), "nokit.lib", "VPWR");
   ASSERT_EQ(plan.size(), 2u);
   auto &clk = plan.at({"CLK", "D"});
   // 2 midpoints x 2 levels, though two groups and two tables ask for them.
@@ -138,7 +138,7 @@ TEST(PowerCheck, PlanRefusesWhatTheBenchCannotRun) {
   auto c = cell();
   c.pins[0].internal_power[1].related_pg_pin = "VPB";
   try {
-    plannedRuns(c, "nokit.lib");
+    plannedRuns(c, "nokit.lib", "VPWR");
     FAIL() << "related_pg_pin VPB accepted";
   } catch (const std::runtime_error &e) {
     EXPECT_NE(std::string(e.what()).find("PWRCHK-3 nokit.lib line 20"), std::string::npos)
@@ -146,7 +146,7 @@ TEST(PowerCheck, PlanRefusesWhatTheBenchCannotRun) {
   }
   c = cell();
   c.pins[1].internal_power[0].tables["rise_power"].indices.push_back({1, 2});
-  EXPECT_THROW(plannedRuns(c, "nokit.lib"), std::runtime_error);
+  EXPECT_THROW(plannedRuns(c, "nokit.lib", "VPWR"), std::runtime_error);
 }
 
 TEST(PowerCheck, CleanTablesPassAndEachStateDiffers) {

@@ -1,6 +1,7 @@
 #include "char/Metastability.hh"
 
 #include "char/Capture.hh"
+#include "char/LatchNodes.hh"
 #include "search/Bracket.hh"
 
 #include <cmath>
@@ -11,26 +12,9 @@
 
 namespace notch::chr {
 
-std::pair<std::string, std::string> latchNodes(const std::string &table,
-                                               const std::string &cell) {
-  std::ifstream in(table);
-  if (!in)
-    throw std::runtime_error("META-1 cannot read " + table);
-  std::string line;
-  int n = 0;
-  while (std::getline(in, line)) {
-    ++n;
-    if (line.empty() || line[0] == '#' || line.rfind("cell\t", 0) == 0)
-      continue;
-    std::istringstream ls(line);
-    std::string c, m0, m1;
-    if (!(ls >> c >> m0 >> m1))
-      throw std::runtime_error("META-2 " + table + " line " + std::to_string(n) +
-                               ": cell, m0, m1 expected");
-    if (c == cell)
-      return {m0, m1};
-  }
-  throw std::runtime_error("META-3 " + table + ": no master-latch nodes for " + cell);
+std::pair<std::string, std::string> latchNodes(const std::string &table, const Subckt &dut) {
+  LatchNodes n = readLatchNodes(table, dut);
+  return {n.m0, n.m1};
 }
 
 std::vector<double> sweepOffsets(const MetaOptions &opt) {
@@ -364,7 +348,7 @@ MetaResult characterizeMetastability(const CellContext &ctx, const MetaOptions &
   if (!cq)
     throw std::runtime_error("META-4 no clock-to-Q arc on " + ctx.cell);
   const auto &ix = cq->tables.at("cell_rise").indices;
-  Bench b{ctx, opt, latchNodes(ctx.cellsDir + "/latch_nodes.tsv", ctx.cell),
+  Bench b{ctx, opt, latchNodes(ctx.cellsDir + "/latch_nodes.tsv", ctx.dut),
           captureDeck(ctx), CaptureStimulus(), ix.at(0).at(0), out};
   b.base.reltol = std::stod(opt.reltol);
   b.base.clkSlew = ctx.fullRamp(ix.at(0).at(0), true);

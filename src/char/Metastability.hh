@@ -97,9 +97,10 @@ struct MetaOptions {
   KickOptions kick;     // step 7: the kicked latch (LatchKick.hh)
 };
 
-// Master-latch node names of a cell (cells/latch_nodes.tsv).
-std::pair<std::string, std::string> latchNodes(const std::string &table,
-                                               const std::string &cell);
+// Master-latch node names (M0, M1) of the subckt `dut` from its row in
+// `table` (cells/latch_nodes.tsv), the row checked against `dut`: the pair
+// of readLatchNodes (LatchNodes.hh), whose errors it throws.
+std::pair<std::string, std::string> latchNodes(const std::string &table, const Subckt &dut);
 
 // The fit sweep and the held-out offsets (|delta|, s) of a plan.
 std::vector<double> sweepOffsets(const MetaOptions &opt);

@@ -3,7 +3,8 @@
 // `notch char --netlist COPY`. Test code: not part of notch.
 //   notch_fault_netlist double-length CELL NETLIST LATCH_TABLE OUT
 // CELL is the full subckt name; LATCH_TABLE is cells/latch_nodes.tsv, which
-// names the master node the forward inverter drives.
+// names the master node the forward inverter drives (its row checked against
+// NETLIST before the copy is made: LatchNodes.hh).
 #include "NetlistFault.hh"
 
 #include "char/Metastability.hh"
@@ -18,7 +19,7 @@ int main(int argc, char **argv) {
   }
   try {
     auto dut = notch::chr::readSubckt(argv[3], argv[2]);
-    auto nodes = notch::chr::latchNodes(argv[4], argv[2]);
+    auto nodes = notch::chr::latchNodes(argv[4], dut);
     std::string dev = notch::fault::doubleFeedbackLength(dut, nodes.second);
     notch::report::writeFileAtomic(argv[5], dut.text);
     std::cout << "planted: " << argv[2] << " device " << dev

@@ -1,0 +1,254 @@
+#include "char/LatchNodes.hh"
+
+#include "report/Text.hh"
+
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <vector>
+
+namespace notch::chr {
+
+namespace {
+
+const char *const kPower = "vpwr";
+const char *const kGround = "vgnd";
+const char *const kData = "d";
+const char *const kClockPorts[] = {"clk", "clk_n", "gate", "gate_n"};
+
+using Nets = std::set<std::string>;
+
+// A transistor of the subckt, names in lower case.
+struct Mos {
+  std::string name, drain, gate, source;
+  bool p = false; // p-channel
+};
+
+// The subckt's text with every `+` line joined to the line before.
+std::vector<std::string> logicalLines(const std::string &text) {
+  std::vector<std::string> out;
+  std::istringstream in(text);
+  for (std::string line; std::getline(in, line);) {
+    size_t at = line.find_first_not_of(" \t");
+    if (at != std::string::npos && line[at] == '+' && !out.empty())
+      out.back() += " " + line.substr(at + 1);
+    else
+      out.push_back(line);
+  }
+  return out;
+}
+
+// `Xname d g s b model ...` (or M...) whose model is a pfet or an nfet.
+bool parseMos(const std::string &line, Mos &m) {
+  std::istringstream ls(report::lowerCase(line));
+  std::vector<std::string> w;
+  for (std::string s; ls >> s;)
+    w.push_back(s);
+  if (w.size() < 6 || (w[0][0] != 'x' && w[0][0] != 'm'))
+    return false;
+  for (size_t k = 1; k < 6; ++k)
+    if (w[k].find('=') != std::string::npos)
+      return false;
+  m.p = w[5].find("pfet") != std::string::npos;
+  if (!m.p && w[5].find("nfet") == std::string::npos)
+    return false;
+  m.name = w[0];
+  m.drain = w[1];
+  m.gate = w[2];
+  m.source = w[3];
+  return true;
+}
+
+std::vector<Mos> transistors(const Subckt &dut) {
+  std::vector<Mos> out;
+  Mos m;
+  for (auto &line : logicalLines(dut.text))
+    if (parseMos(line, m))
+      out.push_back(m);
+  return out;
+}
+
+bool isRail(const std::string &net) { return net == kPower || net == kGround; }
+
+// The channel terminal across from `net`; "" when `net` is not on the channel.
+std::string across(const Mos &m, const std::string &net) {
+  return m.drain == net ? m.source : m.source == net ? m.drain : std::string();
+}
+
+bool joins(const Mos &m, const std::string &a, const std::string &b) {
+  return !a.empty() && across(m, a) == b;
+}
+
+// A pfet with gate `in` from VPWR to `out` and an nfet with gate `in` from
+// VGND to `out`.
+bool staticInverter(const std::vector<Mos> &devs, const std::string &in, const std::string &out) {
+  bool up = false, down = false;
+  for (auto &m : devs)
+    if (m.gate == in) {
+      up = up || (m.p && joins(m, kPower, out));
+      down = down || (!m.p && joins(m, kGround, out));
+    }
+  return up && down;
+}
+
+// The clock ports and, repeatedly, the outputs of static inverters they drive.
+Nets clockNets(const Subckt &dut, const std::vector<Mos> &devs) {
+  Nets clocks;
+  for (auto &p : dut.ports)
+    for (auto c : kClockPorts)
+      if (report::lowerCase(p) == c)
+        clocks.insert(c);
+  for (size_t before = 0; before != clocks.size();) {
+    before = clocks.size();
+    for (auto &m : devs) {
+      std::string out = m.p ? across(m, kPower) : std::string();
+      if (clocks.count(m.gate) && !out.empty() && staticInverter(devs, m.gate, out))
+        clocks.insert(out);
+    }
+  }
+  return clocks;
+}
+
+// Whether a device with gate M1 and the rail's channel type joins `rail` to
+// M0, directly or in series with one clocked device on either side.
+bool feedback(const std::vector<Mos> &devs, const Nets &clocks, const std::string &m0,
+              const std::string &m1, const std::string &rail) {
+  const bool p = rail == kPower;
+  // A clocked device from `a` to the series node `x` (neither a rail nor M1).
+  auto clockedJoin = [&](const std::string &a, const std::string &x) {
+    for (auto &c : devs)
+      if (clocks.count(c.gate) && !isRail(x) && x != m1 && joins(c, a, x))
+        return true;
+    return false;
+  };
+  for (auto &m : devs) {
+    if (m.gate != m1 || m.p != p)
+      continue;
+    std::string fromRail = across(m, rail), fromM0 = across(m, m0);
+    if (fromRail == m0 || (!fromRail.empty() && clockedJoin(m0, fromRail)) ||
+        (!fromM0.empty() && clockedJoin(rail, fromM0)))
+      return true;
+  }
+  return false;
+}
+
+// The port D and what it reaches before a clocked device (LatchNodes.hh).
+Nets dataCone(const std::vector<Mos> &devs, const Nets &clocks) {
+  Nets cone = {kData};
+  for (size_t before = 0; before != cone.size();) {
+    before = cone.size();
+    for (auto &m : devs) {
+      bool touched = cone.count(m.gate) || cone.count(m.drain) || cone.count(m.source);
+      if (clocks.count(m.gate) || !touched)
+        continue;
+      for (auto &t : {m.drain, m.source})
+        if (!isRail(t))
+          cone.insert(t);
+    }
+  }
+  return cone;
+}
+
+bool dataEntersAt(const std::vector<Mos> &devs, const Nets &clocks, const std::string &m0) {
+  Nets cone = dataCone(devs, clocks);
+  if (cone.count(m0))
+    return false;
+  for (auto &m : devs)
+    if (clocks.count(m.gate) && cone.count(across(m, m0)))
+      return true;
+  return false;
+}
+
+bool hasNet(const Subckt &dut, const std::vector<Mos> &devs, const std::string &net) {
+  for (auto &p : dut.ports)
+    if (report::lowerCase(p) == net)
+      return true;
+  for (auto &m : devs)
+    if (m.drain == net || m.gate == net || m.source == net)
+      return true;
+  return false;
+}
+
+// The row's fields, tab-separated, a trailing carriage return dropped.
+std::vector<std::string> fields(std::string line) {
+  if (!line.empty() && line.back() == '\r')
+    line.pop_back();
+  std::vector<std::string> f;
+  std::istringstream ls(line);
+  for (std::string s; std::getline(ls, s, '\t');)
+    f.push_back(s);
+  return f;
+}
+
+bool blank(const std::string &line) {
+  size_t at = line.find_first_not_of(" \t\r");
+  return at == std::string::npos || line[at] == '#' || line.rfind("cell\t", 0) == 0;
+}
+
+// The cell's one row; its format (and every other row's) checked.
+LatchNodes findRow(const std::string &table, const std::string &cell) {
+  std::ifstream in(table);
+  if (!in)
+    throw std::runtime_error("LATCH-1 cannot read " + table);
+  LatchNodes row;
+  int n = 0;
+  for (std::string line; std::getline(in, line);) {
+    ++n;
+    if (blank(line))
+      continue;
+    auto f = fields(line);
+    if (f.size() != 3 || f[0].empty() || f[1].empty() || f[2].empty() ||
+        line.find(' ') != std::string::npos)
+      throw std::runtime_error("LATCH-2 " + table + " line " + std::to_string(n) +
+                               ": cell, m0, m1 expected, tab-separated");
+    if (report::lowerCase(f[0]) != report::lowerCase(cell))
+      continue;
+    if (row.line)
+      throw std::runtime_error("LATCH-3 " + table + " line " + std::to_string(n) +
+                               ": a second row for " + cell + " (the first on line " +
+                               std::to_string(row.line) + ")");
+    row = {f[1], f[2], n};
+  }
+  if (!row.line)
+    throw std::runtime_error("LATCH-8 " + table + ": no row for " + cell);
+  return row;
+}
+
+// The first check the row fails ("" when it passes), as "LATCH-<n> <why>".
+std::string topologyFault(const Subckt &dut, const LatchNodes &row) {
+  const auto devs = transistors(dut);
+  const std::string m0 = report::lowerCase(row.m0), m1 = report::lowerCase(row.m1);
+  for (auto &net : {row.m0, row.m1})
+    if (!hasNet(dut, devs, report::lowerCase(net)))
+      return "LATCH-4 no net " + net;
+  if (!staticInverter(devs, m0, m1))
+    return "LATCH-5 M1 " + row.m1 + " is not the output of a static inverter whose input is M0 " +
+           row.m0 + " (a pfet from VPWR and an nfet from VGND, gates on M0)";
+  const Nets clocks = clockNets(dut, devs);
+  for (auto rail : {kPower, kGround})
+    if (!feedback(devs, clocks, m0, m1, rail))
+      return std::string("LATCH-6 no ") + (rail == kPower ? "pull-up" : "pull-down") +
+             " from M1 " + row.m1 + " back to M0 " + row.m0 + " (a " +
+             (rail == kPower ? "pfet" : "nfet") + " with gate M1 whose channel joins " +
+             (rail == kPower ? "VPWR" : "VGND") + " to M0, at most one clocked device in series)";
+  if (!dataEntersAt(devs, clocks, m0))
+    return "LATCH-7 M0 " + row.m0 + " is not the node D enters through a clocked device";
+  return "";
+}
+
+} // namespace
+
+LatchNodes readLatchNodes(const std::string &table, const Subckt &dut) {
+  LatchNodes row = findRow(table, dut.name);
+  std::string fault = topologyFault(dut, row);
+  if (fault.empty())
+    return row;
+  size_t sp = fault.find(' ');
+  throw std::runtime_error(fault.substr(0, sp) + " " + table + " line " +
+                           std::to_string(row.line) + ": " + fault.substr(sp + 1) +
+                           " in subckt " + dut.name + " (" + dut.file + " line " +
+                           std::to_string(dut.line) + ")");
+}
+
+} // namespace notch::chr

@@ -96,7 +96,7 @@ Variables: `CELLS`, `CORNERS`, `KINDS`, `JOBS`, `CONSTRAINT_GRID=full|first`.
 | `src/deck` | deck templates: named sections, `{{JOB}}` and `[[POINT]]` placeholders, content hash |
 | `src/spice` | the runner (below): persistent ngspice sessions kept by a pool of workers, each point also a deck file of its own, cached by the hash of its text, atomically, so an interrupted run resumes; an `Error:` line or an aborted analysis fails the point it belongs to, a point parameter the deck does not define fails before ngspice starts |
 | `src/search` | K-section bracketing, many searches in lock-step (one batch per round, at least as many points as workers) |
-| `src/char` | benches: clock-to-Q NLDM, setup/hold on the 10 % push-out criterion, hidden power; Liberty building and merging |
+| `src/char` | benches: clock-to-Q NLDM, setup/hold on the 10 % push-out criterion, hidden power; Liberty building and merging; the master-latch row of `cells/latch_nodes.tsv` checked against the simulated netlist's topology each time it is read (`LatchNodes.hh`) |
 | `src/check` | the independent checks of what was written (pin capacitance, setup/hold, internal power, leakage accounting), each on the Liberty file read back, the spec checks (`notch spec`: header and pin limits against the shipped file, the OpenSTA path settings, the extraction's RC corner), and the specification's items against a run (`notch items`) |
 | `src/fit` | tau fits (delay vs offset, latch-node divergence, kicked metastable latch, RC/(A-1)) |
 | `src/power` | internal energy per edge with settled-state leakage subtracted |

@@ -17,6 +17,7 @@ enum LibertyReaderErrorId {
   kLibErrTemplate = 16,     // table names an unknown template
   kLibErrList = 17,         // malformed index_N / values list
   kLibErrAttrShape = 18,    // attribute has the wrong number of values
+  kLibErrVariables = 19,    // indices and template variables disagree
 };
 
 namespace {
@@ -220,10 +221,25 @@ LibertyThresholds readThresholds(const Ctx &c, const LibertyGroup &lib) {
   return t;
 }
 
+// Binds the table's axes to its template's variables: one variable per
+// index, in the template's order (a table's own index_N keeps variable_N).
+void bindVariables(const Ctx &c, const LibertyGroup &g,
+                   const TableTemplate *tmpl, LibertyTable &t) {
+  if (!tmpl || tmpl->variables.empty())
+    return;
+  if (tmpl->variables.size() != t.indices.size())
+    fail(c, kLibErrVariables, g.line,
+         g.type + " has " + std::to_string(t.indices.size()) +
+             " indices but template '" + tmpl->name + "' names " +
+             std::to_string(tmpl->variables.size()) + " variables");
+  t.variables = tmpl->variables;
+}
+
 LibertyTable readTable(const Ctx &c, const LibertyLibrary &lib,
                        const LibertyGroup &g) {
   LibertyTable t;
   t.template_name = g.name();
+  t.file = c.file;
   t.line = g.line;
   std::vector<bool> present;
   auto own = groupIndices(c, g, present);
@@ -247,6 +263,7 @@ LibertyTable readTable(const Ctx &c, const LibertyLibrary &lib,
       fail(c, kLibErrTemplate, g.line,
            g.type + " has no index_" + std::to_string(i + 1));
   }
+  bindVariables(c, g, tmpl, t);
   const LibertyAttr *vals = g.attr("values");
   if (!vals)
     fail(c, kLibErrTableSize, g.line, g.type + " has no values");
@@ -263,6 +280,41 @@ LibertyTable readTable(const Ctx &c, const LibertyLibrary &lib,
              " values but its indices (" + (shape.empty() ? "scalar" : shape) +
              ") need " + std::to_string(expect));
   }
+  return t;
+}
+
+// variable_1 .. in order; a name given twice would leave an axis unnamed.
+std::vector<std::string> templateVariables(const Ctx &c,
+                                           const LibertyGroup &g) {
+  std::vector<std::string> vars;
+  for (int i = 1;; i++) {
+    const LibertyAttr *v = g.attr("variable_" + std::to_string(i));
+    if (!v)
+      return vars;
+    std::string name = attrText(c, *v);
+    for (const auto &seen : vars)
+      if (seen == name)
+        fail(c, kLibErrVariables, v->line,
+             "template '" + g.name() + "' names variable '" + name +
+                 "' twice");
+    vars.push_back(name);
+  }
+}
+
+// A lu_table_template or power_lut_template group: its variables and the
+// indices a table falls back on.
+TableTemplate readTemplate(const Ctx &c, const LibertyGroup &g) {
+  TableTemplate t;
+  t.name = g.name();
+  t.kind = g.type;
+  t.line = g.line;
+  t.variables = templateVariables(c, g);
+  std::vector<bool> present;
+  t.indices = groupIndices(c, g, present);
+  for (size_t i = 0; i < present.size(); i++)
+    if (!present[i])
+      fail(c, kLibErrTemplate, g.line,
+           "template '" + t.name + "' lacks index_" + std::to_string(i + 1));
   return t;
 }
 
@@ -430,28 +482,12 @@ LibertyLibrary readLiberty(std::unique_ptr<LibertyGroup> root,
     lib.voltage_map[a.values[0].text] = v;
   }
 
-  for (const auto &child : g.groups) {
-    if (child->type != "lu_table_template" &&
-        child->type != "power_lut_template")
-      continue;
-    TableTemplate t;
-    t.name = child->name();
-    t.kind = child->type;
-    t.line = child->line;
-    for (int i = 1;; i++) {
-      const LibertyAttr *v = child->attr("variable_" + std::to_string(i));
-      if (!v)
-        break;
-      t.variables.push_back(attrText(c, *v));
+  for (const auto &child : g.groups)
+    if (child->type == "lu_table_template" ||
+        child->type == "power_lut_template") {
+      TableTemplate t = readTemplate(c, *child);
+      lib.templates[t.name] = std::move(t);
     }
-    std::vector<bool> present;
-    t.indices = groupIndices(c, *child, present);
-    for (size_t i = 0; i < present.size(); i++)
-      if (!present[i])
-        fail(c, kLibErrTemplate, child->line,
-             "template '" + t.name + "' lacks index_" + std::to_string(i + 1));
-    lib.templates[t.name] = std::move(t);
-  }
 
   for (const LibertyGroup *cg : g.groupsOf("cell"))
     lib.cells[cg->name()] = readCell(c, lib, *cg);

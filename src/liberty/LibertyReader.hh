@@ -48,11 +48,18 @@ struct TableTemplate {
 };
 
 // A lookup table as it stands in the file: indices (own or the template's)
-// and values row-major, index_1 major: values[i1 * n2 + i2].
+// and values row-major, index_1 major: values[i1 * n2 + i2]. variables[k]
+// names what indices[k] holds: the template's variable_<k+1>, kept when the
+// table gives its own index_<k+1>. A scalar table, or one built without a
+// template, has none. Read by name with liberty/TableLookup.hh (axis,
+// lookup, transposedTo), never by position: a template may list its
+// variables in either order.
 struct LibertyTable {
   std::string template_name;
+  std::vector<std::string> variables;
   std::vector<std::vector<double>> indices;
   std::vector<double> values;
+  std::string file; // the file it was read from; empty when built in code
   int line = 0;
   size_t rows() const { return indices.empty() ? 1 : indices[0].size(); }
   size_t cols() const { return indices.size() < 2 ? 1 : indices[1].size(); }
@@ -133,7 +140,9 @@ struct LibertyLibrary {
 
 // Reads a file completely. Throws LibertyError naming file and line when a
 // required header attribute (units, thresholds, operating conditions) is
-// missing or malformed, or a table's size does not match its indices.
+// missing or malformed, a table's size does not match its indices, or a
+// table's indices do not match its template's variables (LIB-19, also for
+// a template naming one variable twice).
 LibertyLibrary readLibertyFile(const std::string &path);
 LibertyLibrary readLiberty(std::unique_ptr<LibertyGroup> root,
                            const std::string &fileName);

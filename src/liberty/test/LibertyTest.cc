@@ -376,7 +376,9 @@ INSTANTIATE_TEST_SUITE_P(
                       Pathology{"missing_operating_conditions.lib", 2, 14},
                       Pathology{"unknown_unit.lib", 6, 12},
                       Pathology{"table_size_mismatch.lib", 74, 15},
-                      Pathology{"unknown_template.lib", 74, 16}),
+                      Pathology{"unknown_template.lib", 74, 16},
+                      Pathology{"duplicate_variable.lib", 34, 19},
+                      Pathology{"template_variable_count.lib", 74, 19}),
     [](const ::testing::TestParamInfo<Pathology> &info) {
       std::string n = info.param.file;
       return n.substr(0, n.find('.'));

@@ -4,7 +4,7 @@
 # Run:  sta -no_init -no_splash -exit tcl/sta_path.tcl
 # Environment:
 #   STA_LIB        the NOTCH Liberty file (flops link to it alone)
-#   STA_NETLIST    gate netlist (tests/cases/rtl/sync2_gates.v); STA_TOP
+#   STA_NETLIST    gate netlist (templates/sync2.v filled with a cell); STA_TOP
 #   STA_SETTINGS   the path settings: clock_period, clock_transition,
 #                  input_transition, output_load with their units (default:
 #                  spec/path_settings.tsv of this checkout)

@@ -1,5 +1,5 @@
-* NOTCH deck: the two-stage synchronizer OpenSTA times (tests/cases/rtl/
-* sync2_gates.v), at transistor level: FF1's Q drives FF2's D pin and nothing
+* NOTCH deck: the two-stage synchronizer OpenSTA times (templates/sync2.v),
+* at transistor level: FF1's Q drives FF2's D pin and nothing
 * else; FF2's Q drives the output load STA was given. CLK rises at t1, t1+P,
 * t1+2P, t1+3P with the clock transition STA was given; D rises between the
 * first two edges and falls between the next two, so FF1's Q (s1) rises at

@@ -1,4 +1,5 @@
 #include "char/Constraint.hh"
+#include "liberty/TableLookup.hh"
 
 #include "char/Capture.hh"
 #include "search/Bracket.hh"
@@ -57,7 +58,7 @@ std::vector<ConstraintRun> planConstraintRuns(const CellContext &ctx,
         r.i1 = i;
         r.i2 = j;
         r.kind = *kind;
-        // index_1: related_pin_transition (CLK), index_2: constrained (D)
+        // kConstraintAxes: the clock's transition, then the constrained pin's
         r.stim.clkSlew = ctx.fullRamp(ix[0][i], true);
         r.stim.dSlew = ctx.fullRamp(ix.size() > 1 ? ix[1][j] : ix[0][i], dPostRises(*kind));
         r.stim.load = load;
@@ -102,9 +103,13 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
     for (auto &[name, tab] : t.tables) {
       if (!constraintKind(t.timing_type, name))
         continue;
+      // NOTCH's order (the clock's transition, then D's), whatever the
+      // template's; a one-index template is the same slew for both.
+      const liberty::LibertyTable ordered = liberty::inOrder(tab, kConstraintAxes);
       liberty::LibertyTable lt;
       lt.template_name = tab.template_name;
-      lt.indices = tab.indices;
+      lt.indices = ordered.indices;
+      lt.variables = ordered.variables;
       lt.line = tab.line;
       if (opt.firstPointOnly)
         for (auto &ix : lt.indices)

@@ -24,6 +24,10 @@ struct ConstraintPoint {
   double width = 0;     // s, final bracket width
 };
 
+// NOTCH's order of a constraint table's axes (Liberty's variable names).
+inline const std::vector<std::string> kConstraintAxes = {"related_pin_transition",
+                                                         "constrained_pin_transition"};
+
 struct ConstraintArc {
   std::string pin, related_pin; // the constrained pin and its clock, as shipped
   std::string timing_type; // setup_rising / hold_rising

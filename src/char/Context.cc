@@ -1,4 +1,5 @@
 #include "char/Context.hh"
+#include "liberty/TableLookup.hh"
 
 #include "deck/DeckTemplate.hh"
 #include "report/AtomicFile.hh"
@@ -139,10 +140,11 @@ double CellContext::toLibTime(double seconds) const {
 }
 double CellContext::lightestLoad() const {
   double load = 0;
-  const liberty::LibertyPin *q = shippedCell->pin(plan.named(plan::Role::output));
-  for (auto &t : q ? q->timing : std::vector<liberty::TimingArc>())
-    if (t.timing_type == "rising_edge" && t.tables.count("cell_rise"))
-      load = toFarad(t.tables.at("cell_rise").indices.at(1).at(0));
+  for (const plan::PlannedArc *a : plan.arcsOf(plan::Bench::clock_to_q)) {
+    const liberty::TimingArc &t = plan::timingOf(*shippedCell, *a, shipped->file);
+    if (t.tables.count("cell_rise"))
+      load = toFarad(liberty::axis(t.tables.at("cell_rise"), "total_output_net_capacitance").at(0));
+  }
   if (load <= 0)
     throw std::runtime_error("CHAR-5 no clock-to-Q load grid for " + cell);
   return load;

@@ -12,12 +12,20 @@ namespace notch::chr {
 
 namespace {
 
-const char *const kPower = "vpwr";
-const char *const kGround = "vgnd";
-const char *const kData = "d";
-const char *const kClockPorts[] = {"clk", "clk_n", "gate", "gate_n"};
-
 using Nets = std::set<std::string>;
+
+// The plan's pins, as the netlist's nets (lower case).
+struct Ports {
+  std::string power, ground, data;
+  Nets clocks;
+  explicit Ports(const LatchPorts &p)
+      : power(report::lowerCase(p.power)), ground(report::lowerCase(p.ground)),
+        data(report::lowerCase(p.data)) {
+    for (auto &c : p.clocks)
+      clocks.insert(report::lowerCase(c));
+  }
+  bool isRail(const std::string &net) const { return net == power || net == ground; }
+};
 
 // A transistor of the subckt, names in lower case.
 struct Mos {
@@ -69,8 +77,6 @@ std::vector<Mos> transistors(const Subckt &dut) {
   return out;
 }
 
-bool isRail(const std::string &net) { return net == kPower || net == kGround; }
-
 // The channel terminal across from `net`; "" when `net` is not on the channel.
 std::string across(const Mos &m, const std::string &net) {
   return m.drain == net ? m.source : m.source == net ? m.drain : std::string();
@@ -80,30 +86,30 @@ bool joins(const Mos &m, const std::string &a, const std::string &b) {
   return !a.empty() && across(m, a) == b;
 }
 
-// A pfet with gate `in` from VPWR to `out` and an nfet with gate `in` from
-// VGND to `out`.
-bool staticInverter(const std::vector<Mos> &devs, const std::string &in, const std::string &out) {
+// A pfet with gate `in` from the power rail to `out` and an nfet with gate
+// `in` from the ground rail to `out`.
+bool staticInverter(const std::vector<Mos> &devs, const Ports &ports, const std::string &in,
+                    const std::string &out) {
   bool up = false, down = false;
   for (auto &m : devs)
     if (m.gate == in) {
-      up = up || (m.p && joins(m, kPower, out));
-      down = down || (!m.p && joins(m, kGround, out));
+      up = up || (m.p && joins(m, ports.power, out));
+      down = down || (!m.p && joins(m, ports.ground, out));
     }
   return up && down;
 }
 
 // The clock ports and, repeatedly, the outputs of static inverters they drive.
-Nets clockNets(const Subckt &dut, const std::vector<Mos> &devs) {
+Nets clockNets(const Subckt &dut, const std::vector<Mos> &devs, const Ports &ports) {
   Nets clocks;
   for (auto &p : dut.ports)
-    for (auto c : kClockPorts)
-      if (report::lowerCase(p) == c)
-        clocks.insert(c);
+    if (ports.clocks.count(report::lowerCase(p)))
+      clocks.insert(report::lowerCase(p));
   for (size_t before = 0; before != clocks.size();) {
     before = clocks.size();
     for (auto &m : devs) {
-      std::string out = m.p ? across(m, kPower) : std::string();
-      if (clocks.count(m.gate) && !out.empty() && staticInverter(devs, m.gate, out))
+      std::string out = m.p ? across(m, ports.power) : std::string();
+      if (clocks.count(m.gate) && !out.empty() && staticInverter(devs, ports, m.gate, out))
         clocks.insert(out);
     }
   }
@@ -112,13 +118,13 @@ Nets clockNets(const Subckt &dut, const std::vector<Mos> &devs) {
 
 // Whether a device with gate M1 and the rail's channel type joins `rail` to
 // M0, directly or in series with one clocked device on either side.
-bool feedback(const std::vector<Mos> &devs, const Nets &clocks, const std::string &m0,
-              const std::string &m1, const std::string &rail) {
-  const bool p = rail == kPower;
+bool feedback(const std::vector<Mos> &devs, const Ports &ports, const Nets &clocks,
+              const std::string &m0, const std::string &m1, const std::string &rail) {
+  const bool p = rail == ports.power;
   // A clocked device from `a` to the series node `x` (neither a rail nor M1).
   auto clockedJoin = [&](const std::string &a, const std::string &x) {
     for (auto &c : devs)
-      if (clocks.count(c.gate) && !isRail(x) && x != m1 && joins(c, a, x))
+      if (clocks.count(c.gate) && !ports.isRail(x) && x != m1 && joins(c, a, x))
         return true;
     return false;
   };
@@ -133,9 +139,9 @@ bool feedback(const std::vector<Mos> &devs, const Nets &clocks, const std::strin
   return false;
 }
 
-// The port D and what it reaches before a clocked device (LatchNodes.hh).
-Nets dataCone(const std::vector<Mos> &devs, const Nets &clocks) {
-  Nets cone = {kData};
+// The data port and what it reaches before a clocked device (LatchNodes.hh).
+Nets dataCone(const std::vector<Mos> &devs, const Ports &ports, const Nets &clocks) {
+  Nets cone = {ports.data};
   for (size_t before = 0; before != cone.size();) {
     before = cone.size();
     for (auto &m : devs) {
@@ -143,15 +149,16 @@ Nets dataCone(const std::vector<Mos> &devs, const Nets &clocks) {
       if (clocks.count(m.gate) || !touched)
         continue;
       for (auto &t : {m.drain, m.source})
-        if (!isRail(t))
+        if (!ports.isRail(t))
           cone.insert(t);
     }
   }
   return cone;
 }
 
-bool dataEntersAt(const std::vector<Mos> &devs, const Nets &clocks, const std::string &m0) {
-  Nets cone = dataCone(devs, clocks);
+bool dataEntersAt(const std::vector<Mos> &devs, const Ports &ports, const Nets &clocks,
+                  const std::string &m0) {
+  Nets cone = dataCone(devs, ports, clocks);
   if (cone.count(m0))
     return false;
   for (auto &m : devs)
@@ -216,32 +223,45 @@ LatchNodes findRow(const std::string &table, const std::string &cell) {
 }
 
 // The first check the row fails ("" when it passes), as "LATCH-<n> <why>".
-std::string topologyFault(const Subckt &dut, const LatchNodes &row) {
+std::string topologyFault(const Subckt &dut, const LatchNodes &row, const Ports &ports) {
   const auto devs = transistors(dut);
   const std::string m0 = report::lowerCase(row.m0), m1 = report::lowerCase(row.m1);
   for (auto &net : {row.m0, row.m1})
     if (!hasNet(dut, devs, report::lowerCase(net)))
       return "LATCH-4 no net " + net;
-  if (!staticInverter(devs, m0, m1))
+  if (!staticInverter(devs, ports, m0, m1))
     return "LATCH-5 M1 " + row.m1 + " is not the output of a static inverter whose input is M0 " +
-           row.m0 + " (a pfet from VPWR and an nfet from VGND, gates on M0)";
-  const Nets clocks = clockNets(dut, devs);
-  for (auto rail : {kPower, kGround})
-    if (!feedback(devs, clocks, m0, m1, rail))
-      return std::string("LATCH-6 no ") + (rail == kPower ? "pull-up" : "pull-down") +
-             " from M1 " + row.m1 + " back to M0 " + row.m0 + " (a " +
-             (rail == kPower ? "pfet" : "nfet") + " with gate M1 whose channel joins " +
-             (rail == kPower ? "VPWR" : "VGND") + " to M0, at most one clocked device in series)";
-  if (!dataEntersAt(devs, clocks, m0))
-    return "LATCH-7 M0 " + row.m0 + " is not the node D enters through a clocked device";
+           row.m0 + " (a pfet from " + ports.power + " and an nfet from " + ports.ground +
+           ", gates on M0)";
+  const Nets clocks = clockNets(dut, devs, ports);
+  for (const std::string &rail : {ports.power, ports.ground})
+    if (!feedback(devs, ports, clocks, m0, m1, rail)) {
+      bool up = rail == ports.power;
+      return std::string("LATCH-6 no ") + (up ? "pull-up" : "pull-down") + " from M1 " +
+             row.m1 + " back to M0 " + row.m0 + " (a " + (up ? "pfet" : "nfet") +
+             " with gate M1 whose channel joins " + rail +
+             " to M0, at most one clocked device in series)";
+    }
+  if (!dataEntersAt(devs, ports, clocks, m0))
+    return "LATCH-7 M0 " + row.m0 + " is not the node the data pin " + ports.data +
+           " enters through a clocked device";
   return "";
 }
 
 } // namespace
 
-LatchNodes readLatchNodes(const std::string &table, const Subckt &dut) {
+LatchPorts latchPorts(const plan::CellPlan &p) {
+  LatchPorts ports{p.named(plan::Role::power), p.named(plan::Role::ground),
+                   p.named(plan::Role::data), {}};
+  for (auto &pin : p.pins)
+    if (pin.role == plan::Role::clock || pin.role == plan::Role::enable)
+      ports.clocks.push_back(pin.name);
+  return ports;
+}
+
+LatchNodes readLatchNodes(const std::string &table, const Subckt &dut, const LatchPorts &ports) {
   LatchNodes row = findRow(table, dut.name);
-  std::string fault = topologyFault(dut, row);
+  std::string fault = topologyFault(dut, row, Ports(ports));
   if (fault.empty())
     return row;
   size_t sp = fault.find(' ');

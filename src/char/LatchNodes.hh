@@ -10,24 +10,24 @@
 // "pfet" (p-channel) or "nfet" (n-channel, the kit's special_nfet too).
 // Drain and source are one channel, in either order (Magic writes them the
 // other way round from the kit). Names compare as SPICE does, without case.
-// The rails are VPWR (power) and VGND (ground). The clock nets are the
-// ports CLK, CLK_N, GATE, GATE_N and, repeatedly, the output of a static
+// The rails are the plan's primary power and ground pins. The clock nets are
+// the plan's clock (or enable) ports and, repeatedly, the output of a static
 // inverter (below) whose input is a clock net. A device is clocked when its
-// gate is a clock net.
+// gate is a clock net. (LatchPorts: the names, from the cell plan.)
 //
 // A row (m0, m1) is accepted only if, in this order:
 //  LATCH-4  m0 and m1 are nets of the subckt: a port or a transistor's
 //           terminal.
 //  LATCH-5  M1 is the output of a static inverter whose input is M0: a
-//           p-channel device with gate M0 and channel VPWR-M1, and an
-//           n-channel device with gate M0 and channel VGND-M1.
+//           p-channel device with gate M0 and channel power-M1, and an
+//           n-channel device with gate M0 and channel ground-M1.
 //  LATCH-6  M0 is driven back from M1 both ways: a pull-up, a p-channel
-//           device with gate M1 whose channel joins VPWR to M0, directly or
+//           device with gate M1 whose channel joins power to M0, directly or
 //           through one clocked device in series (on either side of it), and
-//           a pull-down, the same with an n-channel device and VGND.
-//  LATCH-7  M0 is the node D enters through a clocked device: M0 is not in
-//           D's cone, and a clocked device's channel joins M0 to a net in it.
-//           D's cone: the port D and, repeatedly, the non-rail channel
+//           a pull-down, the same with an n-channel device and ground.
+//  LATCH-7  M0 is the node the data pin enters through a clocked device: M0
+//           is not in its cone, and a clocked device's channel joins M0 to a
+//           net in it. The cone: the data port and, repeatedly, the non-rail channel
 //           terminals of every device that is not clocked and whose gate or
 //           a channel terminal is in the cone. (The slave latch is a
 //           cross-coupled pair too: this is what tells the master from it.)
@@ -36,8 +36,10 @@
 #pragma once
 
 #include "char/Kit.hh"
+#include "plan/CellPlan.hh"
 
 #include <string>
+#include <vector>
 
 namespace notch::chr {
 
@@ -46,12 +48,21 @@ struct LatchNodes {
   int line = 0;       // the row's line in the table
 };
 
+// The pins the check reads the netlist with.
+struct LatchPorts {
+  std::string power, ground, data;
+  std::vector<std::string> clocks; // clock or enable pins
+};
+// The plan's: its primary power and ground, its data pin, its clock and
+// enable pins.
+LatchPorts latchPorts(const plan::CellPlan &p);
+
 // The row of the subckt `dut` (its name is the table's cell) in `table`,
 // checked as above against `dut`. Throws std::runtime_error: "LATCH-<n>
 // <table> line <N>: ..." for a row that is malformed (LATCH-2), repeated
 // for the cell (LATCH-3) or fails a check (LATCH-4 to 7, naming the subckt's
 // file and line); "LATCH-1 cannot read <table>"; "LATCH-8 <table>: no row
 // for <cell>".
-LatchNodes readLatchNodes(const std::string &table, const Subckt &dut);
+LatchNodes readLatchNodes(const std::string &table, const Subckt &dut, const LatchPorts &ports);
 
 } // namespace notch::chr

@@ -1,6 +1,7 @@
 #include "char/LibertyBuild.hh"
 
 #include "liberty/LibertyWriter.hh"
+#include "liberty/TableLookup.hh"
 
 #include <algorithm>
 #include <cmath>
@@ -43,8 +44,14 @@ void addClone(LibertyGroup &parent, const LibertyGroup &g) {
 
 LibertyValue q(const std::string &s) { return LibertyValue{s, true}; }
 
-void addTable(LibertyGroup &parent, const std::string &name, const LibertyTable &t,
-              std::set<std::string> &templatesUsed) {
+void addTable(LibertyGroup &parent, const std::string &name, const LibertyTable &measured,
+              std::set<std::string> &templatesUsed, const liberty::LibertyLibrary &shipped) {
+  // Written in the shipped template's order of variables (NOTCH holds
+  // clock-to-Q and constraint tables transition-first whatever it is).
+  auto tmpl = shipped.templates.find(measured.template_name);
+  const LibertyTable t = measured.variables.empty() || tmpl == shipped.templates.end()
+                             ? measured
+                             : liberty::transposedToTemplate(measured, tmpl->second);
   for (double v : t.values)
     if (!std::isfinite(v))
       throw std::runtime_error("CHAR-11 table " + name + " has a point without a value");
@@ -138,7 +145,7 @@ std::unique_ptr<LibertyGroup> buildLibrary(const liberty::LibertyLibrary &shippe
         ip.setSimple("when", arc.when, true);
         ip.setSimple("related_pg_pin", arc.related_pg_pin, true);
         for (auto &[name, t] : arc.tables)
-          addTable(ip, name, t, used);
+          addTable(ip, name, t, used, shipped);
       }
       for (auto &ca : m->constraints.arcs) {
         if (sp.name != ca.pin || ca.tables.empty())
@@ -155,7 +162,7 @@ std::unique_ptr<LibertyGroup> buildLibrary(const liberty::LibertyLibrary &shippe
         tg.setSimple("related_pin", ca.related_pin, true);
         tg.setSimple("timing_type", ca.timing_type);
         for (auto &[name, t] : ca.tables)
-          addTable(tg, name, t, used);
+          addTable(tg, name, t, used, shipped);
       }
       if (sp.name == m->nldm.pin && m->nldm.tables.size() == 4) {
         auto &tg = pg.addGroup("timing");
@@ -164,7 +171,7 @@ std::unique_ptr<LibertyGroup> buildLibrary(const liberty::LibertyLibrary &shippe
         if (!m->nldm.timing_sense.empty())
           tg.setSimple("timing_sense", m->nldm.timing_sense);
         for (auto &[name, t] : m->nldm.tables)
-          addTable(tg, name, t, used);
+          addTable(tg, name, t, used, shipped);
       }
     }
     cellGroups.push_back(std::move(cg));

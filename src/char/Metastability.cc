@@ -3,6 +3,7 @@
 #include "char/Capture.hh"
 #include "char/LatchNodes.hh"
 #include "char/Nldm.hh"
+#include "liberty/TableLookup.hh"
 #include "search/Bracket.hh"
 
 #include <cmath>
@@ -12,11 +13,6 @@
 #include <stdexcept>
 
 namespace notch::chr {
-
-std::pair<std::string, std::string> latchNodes(const std::string &table, const Subckt &dut) {
-  LatchNodes n = readLatchNodes(table, dut);
-  return {n.m0, n.m1};
-}
 
 std::vector<double> sweepOffsets(const MetaOptions &opt) {
   std::vector<double> d;
@@ -283,17 +279,16 @@ void halfStep(Bench &b, Pass &full) {
 
 // Third estimate, reported only: RC/(A-1) from the two-node admittance.
 void operatingPoint(Bench &b) {
+  const double fac = 1e6;
   auto f = b.ctx.baseFill();
   f["NODE_M0"] = b.nodes.first;
   f["NODE_M1"] = b.nodes.second;
   f["QLOAD"] = deck::paramValue(b.base.load);
-  auto tmpl = deck::loadTemplate(b.ctx.templatesDir + "/latch_op.sp");
-  f["ANALYSIS"] = "dc vf0 0 " + deck::paramValue(b.ctx.vdd) + " 1m";
-  // The current the forcing source supplies, -i(VF0), falls through zero:
-  // i(VF0) rises through it.
-  f["MEASURES"] = ".meas dc vm0x when i(VF0)=0 rise=1\n"
-                  ".meas dc vm1x find v(xdut." + b.nodes.second + ") when i(VF0)=0 rise=1";
-  auto dcDeck = deck::fillTemplate(tmpl, f);
+  f["FAC"] = deck::paramValue(fac);
+  f["CLK_CLOSED"] = deck::paramValue(b.ctx.plan.pin(b.ctx.plan.named(plan::Role::clock))->high
+                                         ? b.ctx.vdd
+                                         : 0.0);
+  auto dcDeck = deck::fillTemplate(deck::loadTemplate(b.ctx.templatesDir + "/latch_op_dc.sp"), f);
   spice::Runner r1(b.ctx.runnerOptions("meta_op/dc"));
   auto rd = r1.run(dcDeck, {spice::Point()});
   b.out.stats += r1.stats();
@@ -304,12 +299,7 @@ void operatingPoint(Bench &b) {
   }
   op.vm0 = rd[0].values.at("vm0x");
   op.vm1 = rd[0].values.at("vm1x");
-  const double fac = 1e6;
-  f["ANALYSIS"] = "ac lin 1 " + deck::paramValue(fac) + " " + deck::paramValue(fac);
-  f["MEASURES"] = "let y0r = real(-i(VF0))\nlet y0i = imag(-i(VF0))\n"
-                  "let y1r = real(-i(VF1))\nlet y1i = imag(-i(VF1))\n"
-                  "*@value y0r\n*@value y0i\n*@value y1r\n*@value y1i";
-  auto acDeck = deck::fillTemplate(tmpl, f);
+  auto acDeck = deck::fillTemplate(deck::loadTemplate(b.ctx.templatesDir + "/latch_op_ac.sp"), f);
   std::vector<spice::Point> pts(2);
   for (int j = 0; j < 2; ++j)
     pts[j].params = {{"rf0", 1e-3}, {"rf1", 1e-3}, {"vm0", op.vm0}, {"vm1", op.vm1},
@@ -338,6 +328,35 @@ void operatingPoint(Bench &b) {
 
 } // namespace
 
+std::string latchFollows(const CellContext &ctx, const LatchNodes &row, double slew, double load,
+                         spice::RunStats &stats) {
+  auto f = ctx.baseFill();
+  f["NODE_M0"] = row.m0;
+  f["NODE_M1"] = row.m1;
+  f["QLOAD"] = deck::paramValue(load);
+  f["CLK_OPEN"] = deck::paramValue(ctx.plan.pin(ctx.plan.named(plan::Role::clock))->high
+                                       ? 0.0
+                                       : ctx.vdd);
+  spice::Point p;
+  p.params = {{"tr", slew}};
+  spice::Runner runner(ctx.runnerOptions("meta_latch_follow"));
+  auto r = runner.run(
+      deck::fillTemplate(deck::loadTemplate(ctx.templatesDir + "/latch_follow.sp"), f), {p})[0];
+  stats += runner.stats();
+  if (!r.ok)
+    return "the follow run failed: " + r.error;
+  const double v = ctx.vdd, m0lo = r.values.at("m0lo"), m0hi = r.values.at("m0hi");
+  const double m1lo = r.values.at("m1lo"), m1hi = r.values.at("m1hi");
+  char b[256];
+  std::snprintf(b, sizeof b, "M0 %.3f V with D low, %.3f V with D high; M1 %.3f V, %.3f V", m0lo,
+                m0hi, m1lo, m1hi);
+  if (!(std::abs(m0hi - m0lo) > 0.9 * v))
+    return "M0 " + row.m0 + " does not follow D while the master is open (" + b + ")";
+  if (!(std::abs(m0lo + m1lo - v) < 0.1 * v && std::abs(m0hi + m1hi - v) < 0.1 * v))
+    return "M1 " + row.m1 + " does not stand opposite M0 while the master is open (" + b + ")";
+  return "";
+}
+
 MetaResult characterizeMetastability(const CellContext &ctx, const MetaOptions &opt) {
   MetaResult out;
   // Stimulus: the sharpest shipped input transition, the lightest load.
@@ -345,9 +364,16 @@ MetaResult characterizeMetastability(const CellContext &ctx, const MetaOptions &
   if (!cq->tables.count("cell_rise"))
     throw std::runtime_error("META-4 " + ctx.shipped->file + " line " + std::to_string(cq->line) +
                              ": the clock-to-Q arc of " + ctx.cell + " has no cell_rise");
-  const auto &ix = cq->tables.at("cell_rise").indices;
-  Bench b{ctx, opt, latchNodes(ctx.cellsDir + "/latch_nodes.tsv", ctx.dut),
-          captureDeck(ctx), CaptureStimulus(), ix.at(0).at(0), out};
+  const liberty::LibertyTable grid = liberty::inOrder(cq->tables.at("cell_rise"), kDelayAxes);
+  const auto &ix = grid.indices;
+  const std::string table = ctx.cellsDir + "/latch_nodes.tsv";
+  LatchNodes row = readLatchNodes(table, ctx.dut, latchPorts(ctx.plan));
+  if (std::string why = latchFollows(ctx, row, ctx.fullRamp(ix.at(0).at(0), true),
+                                     ctx.toFarad(ix.at(1).at(0)), out.stats);
+      !why.empty())
+    throw std::runtime_error("LATCH-9 " + table + " line " + std::to_string(row.line) + ": " +
+                             why);
+  Bench b{ctx, opt, {row.m0, row.m1}, captureDeck(ctx), CaptureStimulus(), ix.at(0).at(0), out};
   b.base.reltol = std::stod(opt.reltol);
   b.base.clkSlew = ctx.fullRamp(ix.at(0).at(0), true);
   b.base.load = ctx.toFarad(ix.at(1).at(0));

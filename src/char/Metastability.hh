@@ -22,6 +22,7 @@
 #pragma once
 
 #include "char/Context.hh"
+#include "char/LatchNodes.hh"
 #include "char/LatchKick.hh"
 #include "fit/TauFit.hh"
 
@@ -97,10 +98,12 @@ struct MetaOptions {
   KickOptions kick;     // step 7: the kicked latch (LatchKick.hh)
 };
 
-// Master-latch node names (M0, M1) of the subckt `dut` from its row in
-// `table` (cells/latch_nodes.tsv), the row checked against `dut`: the pair
-// of readLatchNodes (LatchNodes.hh), whose errors it throws.
-std::pair<std::string, std::string> latchNodes(const std::string &table, const Subckt &dut);
+// The master-latch row's dynamic check (its topology: LatchNodes.hh): with the clock holding the master open, D rising
+// and falling at `slew` (full ramp, s), M0 must swing rail to rail with D and
+// M1 stand opposite it (templates/latch_follow.sp). "" when it does, else
+// why not, in measured volts (the caller names the row: LATCH-9).
+std::string latchFollows(const CellContext &ctx, const LatchNodes &row, double slew, double load,
+                         spice::RunStats &stats);
 
 // The fit sweep and the held-out offsets (|delta|, s) of a plan.
 std::vector<double> sweepOffsets(const MetaOptions &opt);

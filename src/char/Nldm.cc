@@ -39,7 +39,9 @@ std::vector<std::string> readHeldOutModel(const liberty::LibertyCell &written,
                        std::to_string(written.line) + ") has no " + h.table);
       continue;
     }
-    h.model = liberty::lookup(t->second, h.slew, h.load);
+    h.model = t->second.variables.empty()
+                  ? liberty::lookup(t->second, h.slew, h.load)
+                  : liberty::lookup(t->second, {{kDelayAxes[0], h.slew}, {kDelayAxes[1], h.load}});
   }
   return errors;
 }
@@ -57,7 +59,8 @@ size_t heldOutPlanned(const liberty::TimingArc &arc) {
   auto t = arc.tables.find("cell_rise");
   if (t == arc.tables.end() || t->second.indices.size() != 2)
     return 0;
-  return 2 * midpoints(t->second.indices[0]).size() * midpoints(t->second.indices[1]).size();
+  const liberty::LibertyTable g = liberty::inOrder(t->second, kDelayAxes);
+  return 2 * midpoints(g.indices[0]).size() * midpoints(g.indices[1]).size();
 }
 
 std::vector<NldmHeldOut> readHeldOut(const std::string &path) {
@@ -82,7 +85,9 @@ NldmResult characterizeClockToQ(const CellContext &ctx, const liberty::TimingArc
   if (grid == arc.tables.end() || grid->second.indices.size() != 2)
     throw std::runtime_error("CHAR-2 shipped arc at line " + std::to_string(arc.line) +
                              " has no two-index cell_rise to take the grid from");
-  const auto &idx = grid->second.indices;
+  // The grid in NOTCH's order (transition, load) whatever the template's.
+  const liberty::LibertyTable shippedGrid = liberty::inOrder(grid->second, kDelayAxes);
+  const auto &idx = shippedGrid.indices;
   NldmResult out;
   for (bool rise : {true, false}) {
     CaptureKind kind = rise ? CaptureKind::RiseSettled : CaptureKind::FallSettled;
@@ -111,6 +116,7 @@ NldmResult characterizeClockToQ(const CellContext &ctx, const liberty::TimingArc
     liberty::LibertyTable delay, trans;
     delay.template_name = trans.template_name = grid->second.template_name;
     delay.indices = trans.indices = idx;
+    delay.variables = trans.variables = shippedGrid.variables;
     bool complete = true;
     for (size_t i = 0; i < res.size(); ++i) {
       const auto &r = res[i];

@@ -16,6 +16,11 @@
 
 namespace notch::chr {
 
+// NOTCH's order of a clock-to-Q table's axes (Liberty's variable names); a
+// shipped template in another order is read by name (liberty::inOrder).
+inline const std::vector<std::string> kDelayAxes = {"input_net_transition",
+                                                    "total_output_net_capacitance"};
+
 // One direct run at an off-grid point against the table's value there.
 struct NldmHeldOut {
   std::string table;  // cell_rise, rise_transition, ...

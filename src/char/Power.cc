@@ -1,6 +1,7 @@
 #include "char/Power.hh"
 
 #include "char/Capture.hh"
+#include "liberty/TableLookup.hh"
 #include "report/Text.hh"
 
 #include <algorithm>
@@ -19,7 +20,9 @@ liberty::LibertyTable shippedGrid(const CellContext &ctx, const std::string &pin
         if (!t.indices.empty()) {
           liberty::LibertyTable g;
           g.template_name = t.template_name;
-          g.indices = {t.indices[0]};
+          g.indices = {t.variables.empty() ? t.indices[0]
+                                           : liberty::axis(t, "input_transition_time")};
+          g.variables = {"input_transition_time"};
           return g;
         }
   throw std::runtime_error("CHAR-9 shipped " + ctx.cell + " pin " + pin +

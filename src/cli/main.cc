@@ -43,13 +43,14 @@ const std::vector<std::pair<std::string, std::string>> kUsage = {
              "    [--out D] [--run D] [--cache D] [--jobs N]\n"
              "    OpenSTA's two-stage synchronizer against the same flops in ngspice"},
     {"merge", "--out F --name N FILE...   one library from per-cell files"},
-    {"gate", "--spec spec/gates.tsv --gaps GAPS.tsv --out D --cells C,.. --corners K,..\n"
+    {"gate", "--spec FILE[@C+C],.. --gaps GAPS.tsv --out D --cells C,.. --corners K,..\n"
              "    [--kinds plain,extracted] [--grid first|full]\n"
              "    [--classes accuracy,figure,check] [--listing FILE]\n"
              "    every gate recomputed from a run's files, through the list"},
     {"arcs", "LIB CELL   the Liberty arcs the file holds for the cell"},
+    {"cells", "LIB   the file's cells the flop benches measure (the cells a proof times)"},
     {"gaps", "show|release GAPS.tsv   the list by kind; release: exit 1 on any row"},
-    {"items", "--items spec/items.tsv --gaps GAPS.tsv [--gates LISTING]\n"
+    {"items", "--items spec/items.tsv --gaps GAPS.tsv [--gates LISTING,..]\n"
               "    [--checks FILE] [--tests GTEST_XML]   the specification's items"},
     {"mtbf", "--tau S --tw S --fclk HZ --fdata HZ --period S --setup S --tcq S\n"
              "    [--stages N]   entry rate and MTBF of an N-stage chain"},
@@ -223,15 +224,29 @@ int cmdGate(int argc, char **argv) {
   s.grid = get(a, "grid", "full");
   if (s.grid != "first" && s.grid != "full")
     throw std::runtime_error("CLI-9 --grid is first or full");
-  auto spec = gate::readSpec(need(a, "spec"));
+  // --spec FILE[@CELL+CELL],...: a list may hold to some of the cells only
+  // (the planted faults' to the cell they are planted on).
   std::vector<gate::Gate> gates;
+  std::vector<std::string> otherRuns;
   auto classes = list(get(a, "classes", "accuracy,figure,check"));
-  for (auto &g : gate::expand(spec, s))
-    for (auto &c : classes)
-      if (qa::gateClass(c) == g.cls)
-        gates.push_back(g);
-  auto report = gate::evaluateAll(gates, qa::readGaps(need(a, "gaps")),
-                                  gate::idsUnderEveryGrid(spec, s));
+  for (auto &entry : list(need(a, "spec"))) {
+    gate::Sample part = s;
+    auto at = entry.find('@');
+    if (at != std::string::npos) {
+      part.cells.clear();
+      std::stringstream cells(entry.substr(at + 1));
+      for (std::string c; std::getline(cells, c, '+');)
+        part.cells.push_back(c);
+    }
+    auto spec = gate::readSpec(entry.substr(0, at));
+    for (auto &g : gate::expand(spec, part))
+      for (auto &c : classes)
+        if (qa::gateClass(c) == g.cls)
+          gates.push_back(g);
+    for (auto &id : gate::idsUnderEveryGrid(spec, part))
+      otherRuns.push_back(id);
+  }
+  auto report = gate::evaluateAll(gates, qa::readGaps(need(a, "gaps")), otherRuns);
   std::cout << gate::renderReport(report);
   if (a.opts.count("listing"))
     report::writeFileAtomic(a.opts["listing"], gate::listingTsv(report));
@@ -260,6 +275,18 @@ int cmdPlan(int argc, char **argv) {
   if (!c)
     throw std::runtime_error("CLI-14 " + file + ": no cell " + cell);
   std::cout << plan::planText(plan::planCell(*c, file));
+  return 0;
+}
+
+// The cells of a Liberty file whose plan the flop benches measure, one a
+// line: the cells a proof times.
+int cmdCells(int argc, char **argv) {
+  if (argc != 3)
+    throw std::runtime_error("CLI-15 usage: notch cells LIB");
+  auto lib = liberty::readLibertyFile(argv[2]);
+  for (auto &[name, cell] : lib.cells)
+    if (plan::planCell(cell, argv[2]).flopBenches())
+      std::cout << name << "\n";
   return 0;
 }
 
@@ -295,8 +322,8 @@ int cmdGaps(int argc, char **argv) {
 int cmdItems(int argc, char **argv) {
   Args a = parse(argc, argv, 2, {"items", "gaps", "gates", "checks", "tests"});
   check::ProofLedger ledger;
-  if (a.opts.count("gates"))
-    ledger.addGateListing(a.opts["gates"]);
+  for (auto &listing : list(get(a, "gates", "")))
+    ledger.addGateListing(listing);
   if (a.opts.count("checks"))
     ledger.addChecks(a.opts["checks"]);
   if (a.opts.count("tests"))
@@ -341,6 +368,8 @@ int main(int argc, char **argv) {
       return cmdSpec(argc, argv);
     if (cmd == "plan")
       return cmdPlan(argc, argv);
+    if (cmd == "cells")
+      return cmdCells(argc, argv);
     if (cmd == "arcs")
       return cmdArcs(argc, argv);
     if (cmd == "gaps")

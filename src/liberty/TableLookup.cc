@@ -169,4 +169,17 @@ LibertyTable transposedToTemplate(const LibertyTable &t,
   return out;
 }
 
+LibertyTable inOrder(const LibertyTable &table, const std::vector<std::string> &preferred) {
+  if (table.variables.empty())
+    return table;
+  std::vector<std::string> order;
+  for (auto &v : preferred)
+    if (hasAxis(table, v))
+      order.push_back(v);
+  for (auto &v : table.variables)
+    if (std::find(order.begin(), order.end(), v) == order.end())
+      order.push_back(v);
+  return transposedTo(table, order);
+}
+
 } // namespace notch::liberty

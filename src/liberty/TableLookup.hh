@@ -64,4 +64,12 @@ LibertyTable transposedTo(const LibertyTable &table,
 LibertyTable transposedToTemplate(const LibertyTable &table,
                                   const TableTemplate &tmpl);
 
+// The table in the order of `preferred` (those of its variables that are
+// named there, in that order, then any others in its own order): how NOTCH
+// holds a shipped grid whatever its template's order (clock-to-Q:
+// input_net_transition, total_output_net_capacitance; constraints:
+// related_pin_transition, constrained_pin_transition). A table built in
+// code, without variables, is returned as it is.
+LibertyTable inOrder(const LibertyTable &table, const std::vector<std::string> &preferred);
+
 } // namespace notch::liberty

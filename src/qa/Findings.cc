@@ -1,4 +1,5 @@
 #include "qa/Findings.hh"
+#include "liberty/TableLookup.hh"
 #include "report/AtomicFile.hh"
 #include "report/Tsv.hh"
 
@@ -57,6 +58,13 @@ std::vector<Finding> compareTables(const Finding &proto,
       out.push_back(f);
     }
     return out;
+  }
+  // The shipped table in the measured one's order of variables: a template
+  // may list them in another order.
+  liberty::LibertyTable ordered;
+  if (!m.variables.empty() && !s->variables.empty() && m.variables != s->variables) {
+    ordered = liberty::transposedTo(*s, m.variables);
+    s = &ordered;
   }
   for (size_t i = 0; i < m.rows(); ++i)
     for (size_t j = 0; j < m.cols(); ++j) {

@@ -5,7 +5,8 @@
 set -u
 top=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$top"
-SAMPLE_CELLS=${SAMPLE_CELLS:-dfxtp_1}
+SAMPLE_CELLS=${SAMPLE_CELLS:-dfxtp_1 dfxtp_4}
+fault_cell=${SAMPLE_CELLS%% *} # the faults are planted on the first
 SAMPLE_CORNERS=${SAMPLE_CORNERS:-tt_025C_1v80}
 out=$top/out/ci
 run=$top/runs/ci
@@ -67,16 +68,15 @@ else
   bad "no Liberty file was written"
 fi
 
-# 3b. Whole timed paths: OpenSTA's arrivals and transitions on the two-stage
-#     synchronizer (its flops are dfxtp_1) against the same circuit in
-#     ngspice, per merged library. The clock period, transitions and load
-#     are spec/path_settings.tsv's: what OpenSTA holds after applying
-#     them is held to that file (notch spec path), and a copy of the file
-#     with its first value moved past the tolerance (1e-6) -- by 1.1 times
-#     it, as OpenSTA's float rounding takes up to 0.06 of it -- must fail.
-#     A library that holds no clock-to-Q arc for the flop (left out by
+# 3b. Whole timed paths: OpenSTA's arrivals and transitions on each sample
+#     cell's two-stage synchronizer (templates/sync2.v) against the same
+#     circuit in ngspice, per merged library. The clock period, transitions
+#     and load are spec/path_settings.tsv's: what OpenSTA holds after
+#     applying them is held to that file (notch spec path), and a copy of the
+#     file with its first value moved past the tolerance (1e-6) -- by 1.1
+#     times it, as OpenSTA's float rounding takes up to 0.06 of it -- must
+#     fail. A library that holds no clock-to-Q arc for the flop (left out by
 #     admission) has no path to time: that is said, and not counted.
-path_cell=dfxtp_1
 path_settings=$top/spec/path_settings.tsv
 past_settings=$run/path_settings_past.tsv
 awk -F'\t' -v OFS='\t' '!/^#/ && NF { if (h++ == 1) $2 = sprintf("%.17g", $2 * (1 + 1.1e-6)) } 1' \
@@ -84,25 +84,29 @@ awk -F'\t' -v OFS='\t' '!/^#/ && NF { if (h++ == 1) $2 = sprintf("%.17g", $2 * (
 for lib in $merged; do
   b=$(basename "$lib" .lib); kind=${b##*_}
   corner=${b#notch_sky130_fd_sc_hd__}; corner=${corner%_*}
-  net=""; [ "$kind" = extracted ] && net="--netlist $run/extracted/sky130_fd_sc_hd__$path_cell.ext.spice"
-  slog=$log_dir/sta_path_${corner}_$kind.log
-  if ! "$notch" arcs "$lib" "sky130_fd_sc_hd__$path_cell" | grep -qx 'clock_to_q:Q'; then
-    notrun "path_${corner}_$kind: $lib holds no clock_to_q:Q of $path_cell (left out by" \
-      "admission: $out/cells/sky130_fd_sc_hd__${path_cell}__${corner}__$kind.excluded.tsv)"
-    continue
-  fi
-  STA_LIB=$lib STA_NETLIST=$top/tests/cases/rtl/sync2_gates.v STA_TOP=sync2_gates \
-    STA_SETTINGS=$path_settings sta -no_init -no_splash -exit tcl/sta_path.tcl > "$slog" 2>&1
-  if grep -qE '^(Warning|Error)|NOTCH-PATH-FAIL' "$slog"; then
-    bad "sta_path_${corner}_$kind ($(grep -m1 -E '^(Warning|Error)|NOTCH-PATH-FAIL' "$slog"))"
-  else
-    check "path_settings_${corner}_$kind" "$notch" spec path "$path_settings" "$slog"
-    "$notch" spec path "$past_settings" "$slog" > "$log_dir/path_settings_past_${corner}_$kind.log" 2>&1
-    if [ $? -eq 1 ]; then ok "path_settings_past_${corner}_$kind"
-    else bad "path_settings_past_${corner}_$kind (a setting just past its tolerance was not caught)"; fi
-    check "path_${corner}_$kind" "$notch" path --cell $path_cell --corner "$corner" --kind "$kind" \
+  for cell in $SAMPLE_CELLS; do
+    full=sky130_fd_sc_hd__$cell; tag=${cell}_${corner}_$kind
+    net=""; [ "$kind" = extracted ] && net="--netlist $run/extracted/$full.ext.spice"
+    slog=$log_dir/sta_path_$tag.log
+    if ! "$notch" arcs "$lib" "$full" | grep -qx 'clock_to_q:Q'; then
+      notrun "path_$tag: $lib holds no clock_to_q:Q of $cell (left out by admission:" \
+        "$out/cells/${full}__${corner}__$kind.excluded.tsv)"
+      continue
+    fi
+    sed "s/{{CELL}}/$full/g" templates/sync2.v > "$run/sync2_$cell.v"
+    STA_LIB=$lib STA_NETLIST=$run/sync2_$cell.v STA_TOP=sync2_gates \
+      STA_SETTINGS=$path_settings sta -no_init -no_splash -exit tcl/sta_path.tcl > "$slog" 2>&1
+    if grep -qE '^(Warning|Error)|NOTCH-PATH-FAIL' "$slog"; then
+      bad "sta_path_$tag ($(grep -m1 -E '^(Warning|Error)|NOTCH-PATH-FAIL' "$slog"))"
+      continue
+    fi
+    check "path_settings_$tag" "$notch" spec path "$path_settings" "$slog"
+    "$notch" spec path "$past_settings" "$slog" > "$log_dir/path_settings_past_$tag.log" 2>&1
+    if [ $? -eq 1 ]; then ok "path_settings_past_$tag"
+    else bad "path_settings_past_$tag (a setting just past its tolerance was not caught)"; fi
+    check "path_$tag" "$notch" path --cell "$cell" --corner "$corner" --kind "$kind" \
       $net --sta "$slog" --jobs "$jobs" --out "$out/path" --run "$run" --cache "$run/cache"
-  fi
+  done
 done
 
 # 4. Planted faults, each to be caught on its own arc by a value past its
@@ -137,7 +141,7 @@ for p in tests/faults/*.patch; do
   check "fault_build_$name" tests/faults/build_faulted.sh "$p" "$run/faults/$name"
 done
 fault_build_s=$(( $(date +%s) - fault_t0 ))
-for cell in $SAMPLE_CELLS; do
+for cell in $fault_cell; do
   full=sky130_fd_sc_hd__$cell
   ext="--kind extracted --netlist $run/extracted/$full.ext.spice"
   for corner in $SAMPLE_CORNERS; do
@@ -166,16 +170,19 @@ echo "REPORT planted faults: $(ls tests/faults/*.patch | wc -l) patched builds i
 # 5. Every figure, recomputed from the files written, gated through
 #    GAPS.tsv, each gate shown able to fail (spec/gates.tsv).
 cells_csv=$(echo $SAMPLE_CELLS | tr ' ' ','); corners_csv=$(echo $SAMPLE_CORNERS | tr ' ' ',')
-check figures "$notch" gate --spec spec/gates.tsv --gaps GAPS.tsv --out "$out" \
-  --cells "$cells_csv" --corners "$corners_csv" --kinds plain,extracted --grid first \
-  --listing "$out/gate_listing.tsv"
+#    The planted faults' gates (spec/fault_gates.tsv) hold to the cell they
+#    are planted on.
+check figures "$notch" gate --spec "spec/gates.tsv,spec/fault_gates.tsv@$fault_cell" \
+  --gaps GAPS.tsv --out "$out" --cells "$cells_csv" --corners "$corners_csv" \
+  --kinds plain,extracted --grid first --listing "$out/gate_listing.tsv"
 cat "$log_dir/figures.log"
 
 # 6. Every item of the specification (spec/items.tsv) either shown built by
 #    its proofs in this run (gates, the checks above, the unit tests) or on
 #    GAPS.tsv as unbuilt; an unbuilt row whose item is now built fails.
 check items "$notch" items --items spec/items.tsv --gaps GAPS.tsv \
-  --gates "$out/gate_listing.tsv" --checks "$ledger" --tests "$top/build/unit_tests.xml"
+  --gates "$out/gate_listing.tsv" --checks "$ledger" \
+  --tests "$top/build/unit_tests.xml"
 grep -E '^(ITEM FAIL|items:)' "$log_dir/items.log"
 
 # 7. No release while the list holds a row: `make release` on a list with

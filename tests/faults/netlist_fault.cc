@@ -19,8 +19,9 @@ int main(int argc, char **argv) {
   }
   try {
     auto dut = notch::chr::readSubckt(argv[3], argv[2]);
-    auto nodes = notch::chr::latchNodes(argv[4], dut);
-    std::string dev = notch::fault::doubleFeedbackLength(dut, nodes.second);
+    // The kit's flop pins: test code may name them.
+    auto row = notch::chr::readLatchNodes(argv[4], dut, {"VPWR", "VGND", "D", {"CLK"}});
+    std::string dev = notch::fault::doubleFeedbackLength(dut, row.m1);
     notch::report::writeFileAtomic(argv[5], dut.text);
     std::cout << "planted: " << argv[2] << " device " << dev
               << " (master feedback pfet) at twice its length -> " << argv[5] << "\n";

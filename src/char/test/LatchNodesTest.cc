@@ -33,29 +33,31 @@ std::string tableOf(const std::string &name, const std::string &rows) {
   return p.string();
 }
 
+// The pins the kit's flops read with (what their cell plans give), and the
+// inline latches' GATE as a clock too.
+chr::LatchPorts ports() { return {"VPWR", "VGND", "D", {"CLK", "GATE"}}; }
+
 std::string row(const std::string &cell, const std::string &m0, const std::string &m1) {
   return cell + "\t" + m0 + "\t" + m1 + "\n";
 }
 
 // The message of a row that must fail, read for its id and the table's line.
 std::string failure(const std::string &table, const chr::Subckt &dut) {
-  return test::thrownMessage([&] { chr::readLatchNodes(table, dut); });
+  return test::thrownMessage([&] { chr::readLatchNodes(table, dut, ports()); });
 }
 } // namespace
 
 // Catches a shipped row that does not fit the kit's netlist, or a check that
 // refuses the kit's own master latch.
 TEST(LatchNodes, KitDfxtp1RowPasses) {
-  auto n = chr::readLatchNodes(shippedTable(), kitCell(kDfxtp1));
+  auto n = chr::readLatchNodes(shippedTable(), kitCell(kDfxtp1), ports());
   EXPECT_EQ(n.m0, "a_466_413#");
   EXPECT_EQ(n.m1, "a_634_159#");
   EXPECT_EQ(n.line, 10);
-  EXPECT_EQ(chr::latchNodes(shippedTable(), kitCell(kDfxtp1)),
-            std::make_pair(std::string("a_466_413#"), std::string("a_634_159#")));
 }
 
 TEST(LatchNodes, KitDfxtp4RowPasses) {
-  auto n = chr::readLatchNodes(shippedTable(), kitCell(kDfxtp4));
+  auto n = chr::readLatchNodes(shippedTable(), kitCell(kDfxtp4), ports());
   EXPECT_EQ(n.m0, "a_475_413#");
   EXPECT_EQ(n.m1, "a_634_183#");
   EXPECT_EQ(n.line, 11);
@@ -67,7 +69,7 @@ TEST(LatchNodes, KitDfxtp4RowPasses) {
 TEST(LatchNodes, MagicExtractionOfDfxtp1Passes) {
   auto dut = chr::readSubckt(
       std::string(NOTCH_SOURCE_DIR) + "/tests/cases/lvs/dfxtp_1.broken_gate.spice", kDfxtp1);
-  auto n = chr::readLatchNodes(shippedTable(), dut);
+  auto n = chr::readLatchNodes(shippedTable(), dut, ports());
   EXPECT_EQ(n.m0, "a_466_413#");
 }
 
@@ -77,10 +79,10 @@ TEST(LatchNodes, MagicExtractionOfDfxtp1Passes) {
 TEST(LatchNodes, KitCdlNamesAgree) {
   auto dut = chr::readSubckt(test::kitPath("libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"),
                              kDfxtp1);
-  EXPECT_EQ(chr::readLatchNodes(tableOf("cdl_master", row(kDfxtp1, "M0", "M1")), dut).line, 3);
+  EXPECT_EQ(chr::readLatchNodes(tableOf("cdl_master", row(kDfxtp1, "M0", "M1")), dut, ports()).line, 3);
   std::string t = tableOf("cdl_slave", row(kDfxtp1, "S0", "S1"));
   std::string e = failure(t, dut);
-  EXPECT_NE(e.find("LATCH-7 " + t + " line 3: M0 S0 is not the node D enters"),
+  EXPECT_NE(e.find("LATCH-7 " + t + " line 3: M0 S0 is not the node the data pin d enters"),
             std::string::npos)
       << e;
 }
@@ -166,7 +168,7 @@ TEST(LatchNodes, FeedbackNeedsBothRailsThroughClockedDevices) {
             std::string::npos)
       << e;
   t = tableOf("rail_side", row("lat", "M0", "M1"));
-  EXPECT_EQ(chr::readLatchNodes(t, railSideLatch("GATE")).line, 3);
+  EXPECT_EQ(chr::readLatchNodes(t, railSideLatch("GATE"), ports()).line, 3);
   e = failure(t, railSideLatch("D"));
   EXPECT_NE(e.find("LATCH-6 " + t + " line 3: no pull-up from M1 M1"), std::string::npos) << e;
   EXPECT_NE(e.find("(inline line 1)"), std::string::npos) << e;

@@ -286,8 +286,6 @@ TEST(GateSpec, RepoSpecExpands) {
   EXPECT_EQ(find("plain_tau_agreement_rise_dfxtp_1")->bound, 5);
   EXPECT_EQ(find("plain_tau_agreement_rise_dfxtp_1")->cls, qa::GateClass::figure);
   EXPECT_EQ(find("plain_half_step_rise_dfxtp_1")->op, "<");
-  EXPECT_EQ(find("fault_log10_caught_dfxtp_1")->op, ">");
-  EXPECT_FALSE(find("extracted_fault_log10_caught_dfxtp_1"));
   // The independent checks: ratios to their own tolerance, at most 1 (or,
   // for what must differ, over 1); the latch-node tau within 2 % of the
   // kick's; no header attribute off the shipped file.
@@ -308,8 +306,11 @@ TEST(GateSpec, RepoSpecExpands) {
   EXPECT_EQ(find("extracted_tau_kick_fall_dfxtp_1")->bound, 2);
   EXPECT_EQ(find("plain_spec_header_dfxtp_1")->bound, 0);
   size_t n = 0, onArc = 0;
+  for (auto &g : gate::expand(gate::readSpec(std::string(NOTCH_SOURCE_DIR) +
+                                             "/spec/fault_gates.tsv"), s))
+    n += g.id.rfind("fault_", 0) == 0 && g.arc.empty() && g.cls == qa::GateClass::check;
   for (auto &g : gates) {
-    n += g.id.rfind("fault_", 0) == 0;
+    EXPECT_NE(g.id.rfind("fault_", 0), 0u) << g.id << " belongs in spec/fault_gates.tsv";
     onArc += !g.arc.empty();
     // Every accuracy and figure gate names its arc.
     if (g.cls != qa::GateClass::check) {

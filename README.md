@@ -64,7 +64,7 @@ cells; none is hard-coded.
 
 ```
 make        # set-up, build, characterize the default (cells/default.txt at
-            # cells/corners.txt: dfxtp_1 at tt_025C_1v80, plain and
+            # cells/corners.txt: dfxtp_1 and dfxtp_4 at tt_025C_1v80, plain and
             # extracted), admit each arc by its gates, merge, have OpenSTA
             # and Yosys read the result, and list the arcs left out
 make test   # set-up, build, unit tests (ctest) and the CI flow check
@@ -96,14 +96,15 @@ Variables: `CELLS`, `CORNERS`, `KINDS`, `JOBS`, `CONSTRAINT_GRID=full|first`.
 | `src/deck` | deck templates: named sections, `{{JOB}}` and `[[POINT]]` placeholders, content hash |
 | `src/spice` | the runner (below): persistent ngspice sessions kept by a pool of workers, each point also a deck file of its own, cached by the hash of its text, atomically, so an interrupted run resumes; an `Error:` line or an aborted analysis fails the point it belongs to, a point parameter the deck does not define fails before ngspice starts |
 | `src/search` | K-section bracketing, many searches in lock-step (one batch per round, at least as many points as workers) |
-| `src/char` | benches: clock-to-Q NLDM, setup/hold on the 10 % push-out criterion, hidden power; Liberty building and merging; the master-latch row of `cells/latch_nodes.tsv` checked against the simulated netlist's topology each time it is read (`LatchNodes.hh`) |
+| `src/plan` | the cell plan (`notch plan --cell X`): read from the shipped Liberty cell alone -- pins by role (clock or enable with its active level, data, side inputs held where next_state passes the data, clear and preset held inactive, the stored-state output, other outputs loaded, pg pins by pg_type), one planned arc per shipped `timing` and `internal_power` group, each mapped to the bench that measures it and its admission arc, or "not yet characterized" with the reason (also a findings row) |
+| `src/char` | benches: clock-to-Q NLDM, setup/hold on the 10 % push-out criterion, hidden power; Liberty building and merging; the master-latch row of `cells/latch_nodes.tsv` checked against the simulated netlist's topology each time it is read (`LatchNodes.hh`: both nodes exist, a static inverter from M0 to M1, feedback from M1 to M0 on both rails, the data pin entering at M0 through a clocked device) and in ngspice (`templates/latch_follow.sp`: with the master open, M0 swings rail to rail with D and M1 stands opposite; LATCH-9 names the row otherwise) |
 | `src/check` | the independent checks of what was written (pin capacitance, setup/hold, internal power, leakage accounting), each on the Liberty file read back, the spec checks (`notch spec`: header and pin limits against the shipped file, the OpenSTA path settings, the extraction's RC corner), and the specification's items against a run (`notch items`) |
 | `src/fit` | tau fits (delay vs offset, latch-node divergence, kicked metastable latch, RC/(A-1)) |
 | `src/power` | internal energy per edge with settled-state leakage subtracted |
 | `src/mtbf` | entry rate and MTBF of N-stage chains |
 | `src/qa`, `src/report` | findings, deviations and their aggregates, the GAPS list and its verdicts, histograms, TSV reading |
 | `src/gate` | `notch gate`: the gate list (`spec/gates.tsv`) expanded over the sample, every figure recomputed from the files a run wrote, gated through `GAPS.tsv`, and each gate shown able to fail by perturbing its own data; admission (`Admission.hh`): which arcs a run writes |
-| `spec/` | the specification's committed tables: `gates.tsv` (every gate, its arc, class and limit), `items.tsv` (every item with its proofs), `path_settings.tsv` (the timed path's clock, transitions and load) |
+| `spec/` | the specification's committed tables: `gates.tsv` (every gate, its arc, class and limit), `fault_gates.tsv` (the planted faults' gates, run on the cell the faults are planted on), `items.tsv` (every item with its proofs), `path_settings.tsv` (the timed path's clock, transitions and load) |
 | `templates/` | SPICE deck templates (`capture.sp`, `power_toggle.sp`, ...) |
 | `tcl/` | Magic extraction, Netgen LVS, OpenSTA and Yosys proof scripts |
 | `tests/cases/` | inputs NOTCH writes itself (one pathology each); `tests/ci/` the flow check; `tests/faults/` the planted faults (patches, the faulted build, the netlist editor) |
@@ -111,6 +112,23 @@ Variables: `CELLS`, `CORNERS`, `KINDS`, `JOBS`, `CONSTRAINT_GRID=full|first`.
 Each subsystem's unit tests sit beside it in `src/<sub>/test/`.
 
 ## Conventions worth knowing
+
+* Nothing about a particular cell is in C++: the plan says which pin is the
+  clock, the data, the output and each supply, and the benches put the
+  cell's ports on their nets by role (clk, d, q, vpwr, vgnd, vpb, vnb), hold
+  side inputs and asynchronous controls at the plan's levels and load other
+  outputs. What Liberty cannot say is in `cells/*.tsv` (the master-latch
+  nodes, each row checked against the netlist's topology when used).
+  `notch plan --cell X` prints the plan of any cell; of the starting set,
+  dfxtp_1 and dfxtp_4 have 5 of their 7 shipped groups measured, dfrtp_2 5
+  of 13, dfstp_1 5 of 13, dfbbp_1 5 of 29, sdfxtp_1 5 of 13, edfxtp_1 5 of
+  10, dlxtp_1 and dlclkp_2 none yet (no latch or clock-gate bench).
+* Table axes are bound to their template's variables, not their position
+  (`liberty::axis`, the named `lookup`): NOTCH holds a clock-to-Q grid
+  transition-first and a constraint grid clock-first whatever the shipped
+  template's order, compares with the shipped tables by variable, and writes
+  each table in its shipped template's order
+  (`tests/cases/liberty/transposed_template.lib`).
 
 * Input ramps are linear and full-rail; a Liberty transition value `s` maps to
   a ramp of `s * slew_derate / ((upper - lower) / 100)` seconds (derate and
@@ -343,8 +361,9 @@ writes them to `out/ci/gate_listing.tsv`; a gate that no perturbation can
 move is an error (a check that cannot fail). No simulation is repeated for
 this.
 
-What CI (`tests/ci/flow_check.sh`, on dfxtp_1 at tt_025C_1v80, plain and
-extracted, first constraint grid point) checks, each a failure on a miss:
+What CI (`tests/ci/flow_check.sh`, on dfxtp_1 and dfxtp_4 at tt_025C_1v80,
+plain and extracted, first constraint grid point; the planted faults on
+dfxtp_1) checks, each a failure on a miss:
 
 * the models are written afresh, the plain and extracted views side by side
   (`make -j2`, half the cores each), each arc admitted by its gates; a

@@ -95,6 +95,10 @@ KickNets kickNets(const Subckt &dut, const liberty::LibertyCell &cell, double vd
   return n;
 }
 
+double opShift(double m0, double m1, double vm0, double vm1) {
+  return std::max(std::abs(m0 - vm0), std::abs(m1 - vm1));
+}
+
 std::vector<double> kickLevels(const KickOptions &o) {
   std::vector<double> v;
   int n = (int)std::lround(std::log10(o.levelHi / o.levelLo) * o.levelsPerDecade);
@@ -175,7 +179,7 @@ KickResult kickLatch(const CellContext &ctx, const std::pair<std::string, std::s
     k.vm0 = rr[0].values.at("kvm0");
     k.vm1 = rr[0].values.at("kvm1");
     k.outMeta = rr[0].values.at("kvout");
-    k.opShift = std::max(std::abs(k.vm0 - vm0), std::abs(k.vm1 - vm1));
+    k.opShift = opShift(k.vm0, k.vm1, vm0, vm1);
     if (!(k.opShift <= o.maxOpShift))
       fail("KICK-5 the transient starts at M0 " + formatNumber(k.vm0, "%.6f") + " V, M1 " +
            formatNumber(k.vm1, "%.6f") + " V, not at the metastable point " +

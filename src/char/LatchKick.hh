@@ -65,6 +65,10 @@ struct KickNets {
 KickNets kickNets(const Subckt &dut, const liberty::LibertyCell &cell, double vdd, double load,
                   const std::string &ties);
 
+// How far the transient starts from the dc job's metastable point: the
+// larger of M0's and M1's moves (V).
+double opShift(double m0, double m1, double vm0, double vm1);
+
 std::vector<double> kickLevels(const KickOptions &o);
 // `.meas tran kl<k> when v(kd)=<level k> cross=last`, one per level.
 std::string kickMeasures(const std::vector<double> &levels);

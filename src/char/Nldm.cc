@@ -153,10 +153,10 @@ NldmResult characterizeClockToQ(const CellContext &ctx, const liberty::TimingArc
         }
         double d = ctx.toLibTime(r.values.at("tcq"));
         double tr = ctx.toLibTime(r.values.at("tq")) / ctx.shipped->thresholds.slew_derate;
-        out.heldOut.push_back({dName, slew, load, d, std::nan(""),
-                               std::max(hopt.relTol * std::abs(d), absTol)});
-        out.heldOut.push_back({tName, slew, load, tr, std::nan(""),
-                               std::max(hopt.relTol * std::abs(tr), absTol)});
+        out.heldOut.push_back(
+            {dName, slew, load, d, std::nan(""), qa::tolerance(d, hopt.relTol, absTol)});
+        out.heldOut.push_back(
+            {tName, slew, load, tr, std::nan(""), qa::tolerance(tr, hopt.relTol, absTol)});
       }
     }
     out.stats += runner.stats();

@@ -106,7 +106,7 @@ PathResult checkSync2Path(const CellContext &ctx, const std::map<std::string, do
       v.transition = tr;
       v.sta = need(sta, k) * tu;
       v.spice = r[0].values.at(k) / (tr ? ctx.shipped->thresholds.slew_derate : 1.0);
-      v.tolerance = std::max(opt.relTol * std::abs(v.spice), opt.absTol);
+      v.tolerance = qa::tolerance(v.spice, opt.relTol, 0);
       out.values.push_back(v);
     }
   return out;

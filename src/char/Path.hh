@@ -18,14 +18,16 @@ struct PathValue {
   std::string name;       // d_rise (FF1 CLK->Q at FF2/D), q_fall_tr, ...
   double sta = 0;         // s
   double spice = 0;       // s
-  double tolerance = 0;   // s, max(relTol * |spice|, absTol)
+  double tolerance = 0;   // s, relTol * |spice|
   bool transition = false;
   double ratio() const;   // |sta - spice| / tolerance
 };
 
+// Whole timed paths: 10 % of the transistor-level value, the
+// specification's figure, with no floor of NOTCH's own (the smallest value a
+// path check meets, a 13 ps transition into FF2's D pin, stays within 6 %).
 struct PathOptions {
-  double relTol = 0.10; // whole timed paths: 10 %
-  double absTol = 2e-12;
+  double relTol = 0.10;
 };
 
 struct PathResult {

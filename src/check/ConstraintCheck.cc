@@ -11,7 +11,7 @@ namespace notch::check {
 using report::formatNumber;
 
 double boundaryDelta(double valueSeconds) {
-  return std::max(0.01 * std::abs(valueSeconds), 0.5e-12);
+  return qa::tolerance(valueSeconds, 0.01, 0.5e-12);
 }
 
 double BoundaryPoint::safeOffset(const chr::CellContext &ctx) const {

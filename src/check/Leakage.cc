@@ -1,4 +1,5 @@
 #include "check/Leakage.hh"
+#include "liberty/TableLookup.hh"
 
 #include "char/Capture.hh"
 #include "liberty/BoolExpr.hh"
@@ -233,7 +234,17 @@ std::vector<LeakageEdge> leakageEdges(const std::vector<chr::PowerArc> &arcs,
 
 namespace {
 
-// One state's subtraction, as a few words for its finding.
+std::string tsvHeader() {
+  return "row\tstate\tshipped\tmeasured\tmeasured_over_shipped\tmeasured_power_pin\t"
+         "hold_x2_change_pct\tgmin_div10_change_pct\tpin\twhen\ttable\tslew\t"
+         "bench_leakage\twindow_ns\tbench_subtracted_fJ\tsettled_subtracted_fJ\t"
+         "internal_fJ\tdifference_pct_of_internal\n";
+}
+
+double changePct(double a, double b) { return (b - a) / a * 100; }
+
+} // namespace
+
 std::string accountingText(const std::vector<LeakageEdge> &edges, int state,
                            const LeakageMeasured &m, const LeakageUnits &u) {
   double lo = INFINITY, hi = -INFINITY, worst = 0;
@@ -255,17 +266,6 @@ std::string accountingText(const std::vector<LeakageEdge> &edges, int state,
          u.leakageName + " (settled " + u.power + " " + num(m.vpwr / u.leakage, "%.4g") +
          "); the difference is at most " + num(worst, "%.3g") + " % of an edge's internal energy";
 }
-
-std::string tsvHeader() {
-  return "row\tstate\tshipped\tmeasured\tmeasured_over_shipped\tmeasured_power_pin\t"
-         "hold_x2_change_pct\tgmin_div10_change_pct\tpin\twhen\ttable\tslew\t"
-         "bench_leakage\twindow_ns\tbench_subtracted_fJ\tsettled_subtracted_fJ\t"
-         "internal_fJ\tdifference_pct_of_internal\n";
-}
-
-double changePct(double a, double b) { return (b - a) / a * 100; }
-
-} // namespace
 
 CheckResult leakageReport(const std::vector<LeakageState> &states,
                           const std::vector<LeakageMeasured> &measured,
@@ -351,7 +351,7 @@ CheckResult leakageReport(const std::vector<LeakageState> &states,
     r.value = e.subtracted / u.energy;
     const bool known = e.state >= 0 && measured.at(e.state).ok;
     r.reference = known ? measured.at(e.state).vpwr * e.window / u.energy : kNaN;
-    r.tolerance = std::max(0.05 * std::abs(e.internal), u.energyFloor / u.energy);
+    r.tolerance = qa::tolerance(e.internal, 0.05, u.energyFloor / u.energy);
     r.unit = u.energyName;
     r.note = e.state >= 0 ? "after-edge state " + states[e.state].when + ", window " +
                                 num(e.window * 1e9) + " ns"
@@ -399,13 +399,10 @@ LeakageDeck deckText(const chr::CellContext &ctx, const LeakageState &s) {
 
 // The full ramp of the clock pin's sharpest shipped power transition.
 double benchRamp(const chr::CellContext &ctx, const LeakageState &s) {
-  double fastest = INFINITY;
+  std::vector<std::string> pins;
   for (auto &in : s.inputs)
-    if (auto p = ctx.shippedCell->pin(in.pin))
-      for (auto &ip : p->internal_power)
-        for (auto &[name, t] : ip.tables)
-          if (!t.indices.empty() && !t.indices[0].empty())
-            fastest = std::min(fastest, t.indices[0][0]);
+    pins.push_back(in.pin);
+  double fastest = liberty::sharpestPowerTransition(*ctx.shippedCell, pins);
   if (!std::isfinite(fastest))
     throw std::runtime_error("LEAK-6 shipped " + ctx.cell +
                              ": no input pin has an internal_power transition grid");

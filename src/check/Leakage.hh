@@ -94,6 +94,13 @@ struct LeakageUnits {
   std::string power, nwell;
 };
 
+// One state's accounting, as a few words for its finding: the least and the
+// greatest leakage the power bench subtracted on the edges ending in
+// `state`, against the settled leakage, and the worst difference as a share
+// of an edge's internal energy.
+std::string accountingText(const std::vector<LeakageEdge> &edges, int state,
+                           const LeakageMeasured &m, const LeakageUnits &u);
+
 // Rows, findings and the leakage.tsv text from what was measured (pure: no
 // simulator). measured[i] belongs to states[i]; a failed state is NaN.
 CheckResult leakageReport(const std::vector<LeakageState> &states,

@@ -79,12 +79,7 @@ void planJob(const chr::CellContext &ctx, size_t refs, Job &job) {
   const std::string &pin = job.bench.pin;
   const liberty::LibertyPin *sp = ctx.shippedCell->pin(pin);
   double cship = sp ? ctx.toFarad(sp->capacitance) : 0;
-  double smin = kNaN;
-  if (sp)
-    for (auto &ip : sp->internal_power)
-      for (auto &[name, t] : ip.tables)
-        if (!t.indices.empty() && !t.indices[0].empty())
-          smin = std::isnan(smin) ? t.indices[0].front() : std::min(smin, t.indices[0].front());
+  double smin = liberty::sharpestPowerTransition(*ctx.shippedCell, {pin});
   if (!(cship > 0) || !(smin > 0))
     throw std::runtime_error("PINCAP-5 shipped " + ctx.cell + " pin " + pin +
                              " has no capacitance or no internal_power transition to scale "
@@ -215,7 +210,7 @@ CheckResult pinCapRows(const liberty::LibertyCell &written, const std::string &f
       r.reference = t == "rise_capacitance" ? rise
                     : t == "fall_capacitance" ? fall
                                               : (rise + fall) / 2;
-      r.tolerance = 0.05 * std::abs(r.reference);
+      r.tolerance = qa::tolerance(r.reference, 0.05, 0);
       r.note = t == "capacitance" ? "mean of rise and fall" : "rise/fall by held state: " + states;
       out.rows.push_back(r);
     }

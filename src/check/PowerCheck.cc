@@ -114,7 +114,7 @@ CheckResult internalPowerRows(const liberty::LibertyCell &cell, const std::strin
                               const DirectRuns &runs, double floor, const std::string &unit,
                               const qa::Finding &proto) {
   CheckResult out;
-  auto tolerance = [&](double ref) { return std::max(0.05 * std::abs(ref), floor); };
+  auto tolerance = [&](double ref) { return qa::tolerance(ref, 0.05, floor); };
   for (auto &p : cell.pins)
     for (auto &ip : p.internal_power) {
       HeldState h = heldState(ip.when, p.name, cell, groupWhere(file, ip));

@@ -1,4 +1,5 @@
 #include "fit/TauFit.hh"
+#include "qa/Deviation.hh"
 
 #include <algorithm>
 #include <cmath>
@@ -164,7 +165,7 @@ std::vector<HeldOutPoint> predictHeldOut(const LogLinearFit& fit,
     p.delta = delta[i];
     p.tcq = tcq[i];
     p.model = fit.ok ? predict(fit, delta[i]) : kNaN;
-    p.tolerance = std::isfinite(tcq[i]) ? std::max(relTol * std::fabs(tcq[i]), absTol) : kNaN;
+    p.tolerance = std::isfinite(tcq[i]) ? qa::tolerance(tcq[i], relTol, absTol) : kNaN;
     p.region = fit.ok ? regionOf(fit, delta[i], shallowDecades) : Region::beyond;
     out.push_back(p);
   }

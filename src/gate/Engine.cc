@@ -101,6 +101,40 @@ qa::Check checkOf(const Outcome &o, double value) {
   return {o.gate.id, o.gate.figure, value, o.gate.op, o.gate.bound, o.gate.cls, o.arc};
 }
 
+// For a figure over several items (the worst or the least of them): one item
+// placed just past the limit, on either side of its reference, while every
+// other item stays as measured (inside it: the gate holds), must fail; the
+// same item just inside must pass. The item moved is the one farthest from
+// failing: the least deviating for a worst-of, the most for a least-of.
+void singleItemCases(Outcome &o, const Figure &f, const std::vector<qa::GapRow> &gaps) {
+  if (f.counted || f.how == qa::Aggregate::median || f.deviations.size() < 2)
+    return;
+  const Gate &g = o.gate;
+  size_t pick = 0;
+  for (size_t i = 1; i < f.deviations.size(); ++i) {
+    double a = std::abs(f.deviations[i].at()), b = std::abs(f.deviations[pick].at());
+    if (f.how == qa::Aggregate::max ? a < b : a > b)
+      pick = i;
+  }
+  for (auto &lim : limitsOf(g, listedRow(g.id, gaps))) {
+    if (lim.prefix == "met")
+      continue;
+    double target = caseTarget(g.op, lim.value, lim.past, false);
+    for (double side : {1.0, -1.0}) {
+      Figure moved = f;
+      qa::Deviation &d = moved.deviations[pick];
+      d.value = d.reference + side * target * d.scale;
+      Case c;
+      c.name = "one-" + lim.prefix + (side > 0 ? "+" : "-");
+      c.k = 1;
+      c.value = moved.value();
+      c.result = qa::gate(checkOf(o, c.value), gaps);
+      c.expectFail = lim.expectFail;
+      o.cases.push_back(c);
+    }
+  }
+}
+
 std::string casesFor(Outcome &o, const Figure &f, const std::vector<qa::GapRow> &gaps) {
   const Gate &g = o.gate;
   const qa::GapRow *row = listedRow(g.id, gaps);
@@ -127,6 +161,7 @@ std::string casesFor(Outcome &o, const Figure &f, const std::vector<qa::GapRow> 
       o.cases.push_back(c);
     }
   }
+  singleItemCases(o, f, gaps);
   // An excluded arc put back into the written library must fail.
   if (!o.arc.arc.empty() && !o.arc.written) {
     Outcome back = o;

@@ -29,7 +29,7 @@
 //   meta_deep_reach METAHELDOUT RESOLUTION EDGE DECADES
 //                                  count: checked offsets at least DECADES
 //                                  below the window's deep end
-//   path PATH CLASS                worst |OpenSTA - ngspice| / max(10 %, 2 ps)
+//   path PATH CLASS                worst |OpenSTA - ngspice| / 10 %
 //                                  (CLASS: arrival, transition)
 //   tau_move BASE FAULT EDGE       smallest of the tau(fit), tau(latch) and
 //                                  tau(kick) moves from BASE's resolution table

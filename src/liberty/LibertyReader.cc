@@ -18,6 +18,7 @@ enum LibertyReaderErrorId {
   kLibErrList = 17,         // malformed index_N / values list
   kLibErrAttrShape = 18,    // attribute has the wrong number of values
   kLibErrVariables = 19,    // indices and template variables disagree
+  kLibErrOrder = 21,        // an index does not ascend
 };
 
 namespace {
@@ -263,6 +264,13 @@ LibertyTable readTable(const Ctx &c, const LibertyLibrary &lib,
       fail(c, kLibErrTemplate, g.line,
            g.type + " has no index_" + std::to_string(i + 1));
   }
+  for (size_t i = 0; i < t.indices.size(); i++)
+    for (size_t k = 1; k < t.indices[i].size(); k++)
+      if (!(t.indices[i][k] > t.indices[i][k - 1]))
+        fail(c, kLibErrOrder, g.line,
+             g.type + " index_" + std::to_string(i + 1) + " does not ascend at breakpoint " +
+                 std::to_string(k + 1) + " (the lightest load and the sharpest transition "
+                 "are its first)");
   bindVariables(c, g, tmpl, t);
   const LibertyAttr *vals = g.attr("values");
   if (!vals)

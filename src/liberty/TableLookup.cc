@@ -1,6 +1,8 @@
 #include "liberty/TableLookup.hh"
 
 #include <algorithm>
+#include <cmath>
+#include <limits>
 #include <stdexcept>
 
 namespace notch::liberty {
@@ -167,6 +169,21 @@ LibertyTable transposedToTemplate(const LibertyTable &t,
   LibertyTable out = transposedTo(t, tmpl.variables);
   out.template_name = tmpl.name;
   return out;
+}
+
+double sharpestPowerTransition(const LibertyCell &cell, const std::vector<std::string> &pins) {
+  double fastest = std::numeric_limits<double>::quiet_NaN();
+  for (auto &name : pins)
+    if (const LibertyPin *p = cell.pin(name))
+      for (auto &ip : p->internal_power)
+        for (auto &[table, t] : ip.tables) {
+          if (t.indices.empty() || t.indices[0].empty())
+            continue;
+          double s = t.variables.empty() ? t.indices[0].front()
+                                         : axis(t, "input_transition_time").front();
+          fastest = std::isnan(fastest) ? s : std::min(fastest, s);
+        }
+  return fastest;
 }
 
 LibertyTable inOrder(const LibertyTable &table, const std::vector<std::string> &preferred) {

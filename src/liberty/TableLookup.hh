@@ -64,6 +64,11 @@ LibertyTable transposedTo(const LibertyTable &table,
 LibertyTable transposedToTemplate(const LibertyTable &table,
                                   const TableTemplate &tmpl);
 
+// The sharpest (least) input_transition_time of the `pins`' internal_power
+// tables in `cell` (library units); NaN when none has one. The power, pin
+// capacitance and leakage benches drive with it.
+double sharpestPowerTransition(const LibertyCell &cell, const std::vector<std::string> &pins);
+
 // The table in the order of `preferred` (those of its variables that are
 // named there, in that order, then any others in its own order): how NOTCH
 // holds a shipped grid whatever its template's order (clock-to-Q:

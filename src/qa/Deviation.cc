@@ -29,4 +29,8 @@ double aggregate(const std::vector<Deviation> &d, Aggregate a, double k) {
   return std::nan("");
 }
 
+double tolerance(double reference, double rel, double abs) {
+  return std::max(rel * std::abs(reference), abs);
+}
+
 } // namespace notch::qa

@@ -27,4 +27,9 @@ enum class Aggregate { median, max, min };
 // Of |d_i(k)|; NaN when the list is empty or any deviation is NaN.
 double aggregate(const std::vector<Deviation> &d, Aggregate a, double k = 1);
 
+// The specification's tolerance of a value against its reference: the
+// larger of `rel` times |reference| and the floor `abs` (5 % or 2 ps, 5 % or
+// 1 fJ, 10 % ...), in the reference's unit.
+double tolerance(double reference, double rel, double abs);
+
 } // namespace notch::qa

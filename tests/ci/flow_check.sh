@@ -167,6 +167,12 @@ for cell in $fault_cell; do
 done
 echo "REPORT planted faults: $(ls tests/faults/*.patch | wc -l) patched builds in ${fault_build_s} s, runs in $(( $(date +%s) - fault_t0 - fault_build_s )) s"
 
+# 4b. Mutations: every worst, least or greatest value NOTCH judges and every
+#     interpolation, each mutated in a copy of the source (tests/mutations),
+#     must be caught by the unit test its patch names.
+check mutations tests/mutations/run_mutations.sh "$run/mutations"
+grep -E '^(MUTATION|mutations:)' "$log_dir/mutations.log"
+
 # 5. Every figure, recomputed from the files written, gated through
 #    GAPS.tsv, each gate shown able to fail (spec/gates.tsv).
 cells_csv=$(echo $SAMPLE_CELLS | tr ' ' ','); corners_csv=$(echo $SAMPLE_CORNERS | tr ' ' ',')

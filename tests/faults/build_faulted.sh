@@ -1,22 +1,26 @@
 #!/usr/bin/env bash
-# Builds notch with one planted fault: the patch is applied to a copy of the
-# source (every tracked file), each .cc file it touches is compiled with the
-# build tree's own flags, and the faulted binary is linked from the build
-# tree's objects with those few replaced -- so only the patched files
+# Builds a binary with one planted fault or mutation: the patch is applied to
+# a copy of the source (every tracked file), each .cc file it touches is
+# compiled with the build tree's own flags, and the binary is linked from the
+# build tree's objects with those few replaced -- so only the patched files
 # recompile. The product itself has no fault switch; this is the only way a
 # fault enters a binary.
-# Usage: tests/faults/build_faulted.sh PATCH WORKDIR   -> WORKDIR/notch
+# Usage: tests/faults/build_faulted.sh [--unit-tests] PATCH WORKDIR
+#   -> WORKDIR/notch, or with --unit-tests WORKDIR/notch_unit_tests (a
+#      mutation of the product under its own unit tests: tests/mutations)
 # Exit 1, naming the patch, when it does not apply, touches no source file,
-# touches a header (whose dependents this build cannot know), or does not
-# compile or link.
+# touches a header (whose dependents this build cannot know) or a test, or
+# does not compile or link.
 set -u
+target=notch
+[ "${1:-}" = --unit-tests ] && { target=notch_unit_tests; shift; }
 patch_file=$(readlink -f "$1"); work=$2
 top=$(cd "$(dirname "$0")/../.." && pwd)
 build=$top/build
 name=$(basename "$patch_file")
 die() { echo "FAULT-BUILD FAIL $name: $*" >&2; exit 1; }
 [ -r "$patch_file" ] || die "cannot read the patch"
-[ -x "$build/notch" ] || die "no build tree at $build (make build first)"
+[ -x "$build/$target" ] || die "no $target in the build tree at $build (make build first)"
 rm -rf "$work"; mkdir -p "$work/src" "$work/obj"
 (cd "$top" && git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t "$work/src") || die "cannot copy the source"
 (cd "$work/src" && patch -p1 --fuzz=0 --dry-run --quiet < "$patch_file" > "$work/patch.log" 2>&1) \
@@ -36,18 +40,25 @@ compile_one() { # compile_one SOURCE(relative) TARGETDIR -> object path
 declare -A replace
 for f in $changed; do
   case "$f" in
-    src/cli/main.cc) replace[CMakeFiles/notch.dir/$f.o]=$(compile_one "$f" notch.dir) || exit 1 ;;
-    src/*/test/*) die "touches a unit test ($f): a planted fault is in the product's code" ;;
+    src/cli/main.cc)
+      [ $target = notch ] || die "touches main.cc, which the unit tests do not link"
+      replace[CMakeFiles/notch.dir/$f.o]=$(compile_one "$f" notch.dir) || exit 1 ;;
+    src/*/test/*|tests/*) die "touches a test ($f): a planted fault is in the product's code" ;;
     src/*.cc) replace[CMakeFiles/notchlib.dir/$f.o]=$(compile_one "$f" notchlib.dir) || exit 1 ;;
     *.hh|*.h) die "touches a header ($f); plant the fault in a .cc file" ;;
-    *) die "touches $f, which is not compiled into notch" ;;
+    *) die "touches $f, which is not compiled into $target" ;;
   esac
 done
+# The objects the build links (its link lines name them: never a stale
+# object of a source since removed), those the patch touched replaced.
 objects=()
-while IFS= read -r o; do
-  rel=${o#"$build"/}
-  objects+=("${replace[$rel]:-$o}")
-done < <(find "$build/CMakeFiles/notchlib.dir" "$build/CMakeFiles/notch.dir" -name '*.o' | sort)
-c++ -O3 -DNDEBUG "${objects[@]}" -o "$work/notch" -pthread > "$work/link.log" 2>&1 \
+for o in $(tr ' ' '\n' < "$build/CMakeFiles/notchlib.dir/link.txt" | grep '\.o$') \
+         $(tr ' ' '\n' < "$build/CMakeFiles/$target.dir/link.txt" | grep '\.o$'); do
+  objects+=("${replace[$o]:-$build/$o}")
+done
+# The archives the target links beside its objects (gtest for the unit tests).
+libs=$(tr ' ' '\n' < "$build/CMakeFiles/$target.dir/link.txt" | grep '\.a$' | grep -v libnotchlib.a)
+# shellcheck disable=SC2086
+c++ -O3 -DNDEBUG "${objects[@]}" $libs -o "$work/$target" -pthread > "$work/link.log" 2>&1 \
   || die "does not link: $(head -3 "$work/link.log" | tr '\n' ' ')"
-echo "FAULT-BUILD OK $name: $(echo "$changed" | tr '\n' ' ')-> $work/notch (${#replace[@]} file(s) recompiled)"
+echo "FAULT-BUILD OK $name: $(echo "$changed" | tr '\n' ' ')-> $work/$target (${#replace[@]} file(s) recompiled)"

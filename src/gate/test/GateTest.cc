@@ -6,6 +6,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <fstream>
+#include <filesystem>
 
 using namespace notch;
 
@@ -205,10 +207,38 @@ TEST(GateEngine, FaultGateFailsJustBelowItsTolerance) {
                  run() + "/fault_double_length/" + kStem + ".resolution.tsv", "rise"},
            ">", 5),
       gaps("gaps_empty.tsv"));
-  ASSERT_EQ(o.cases.size(), 4u);
+  // Every move scaled (past+-, inside+-), then the one method that moved
+  // most placed alone just under and just over the tolerance, on each side.
+  ASSERT_EQ(o.cases.size(), 8u);
   EXPECT_NEAR(o.cases[0].value, 4.995, 1e-6);
   EXPECT_TRUE(o.cases[0].result.failed());
   EXPECT_NEAR(o.cases[2].value, 5.005, 1e-6);
+  for (size_t i = 4; i < 8; ++i) {
+    EXPECT_EQ(o.cases[i].name.rfind("one-", 0), 0u) << o.cases[i].name;
+    EXPECT_NEAR(o.cases[i].value, i < 6 ? 4.995 : 5.005, 1e-6) << o.cases[i].name;
+    EXPECT_TRUE(o.cases[i].ok()) << o.cases[i].name;
+  }
+  EXPECT_TRUE(o.ok());
+}
+
+// One row of a worst-of check just past its limit, the others as measured,
+// fails on either side of its reference; just inside it passes.
+TEST(GateEngine, OneRowPastItsLimitFailsTheCheck) {
+  auto o = gate::evaluateGate(made("g", {"check", cellFile(".check.tsv"), "pin_cap", "max"}, "<=",
+                                   1.5),
+                              gaps("gaps_empty.tsv"));
+  size_t one = 0;
+  for (auto &c : o.cases) {
+    if (c.name.rfind("one-", 0) != 0)
+      continue;
+    ++one;
+    EXPECT_TRUE(c.ok()) << c.name;
+    EXPECT_EQ(c.result.failed(), c.name.find("past") != std::string::npos) << c.name;
+    // The least deviating row (0.5) moved; the other (1) stays inside.
+    EXPECT_NEAR(c.value, c.name.find("past") != std::string::npos ? 1.5015 : 1.4985, 1e-9)
+        << c.name;
+  }
+  EXPECT_EQ(one, 4u);
   EXPECT_TRUE(o.ok());
 }
 
@@ -349,4 +379,48 @@ TEST(GateSpec, BadSpecsNameFileAndLine) {
           << e.what();
     }
   }
+}
+
+namespace {
+// A copy of a result table with its rows in the reverse order (the header
+// and comments first): a gate must not read one row by position.
+std::string reversedRows(const std::string &path) {
+  std::ifstream in(path);
+  std::vector<std::string> head, rows;
+  for (std::string line; std::getline(in, line);)
+    (line.empty() || line[0] == '#' || head.empty() ? head : rows).push_back(line);
+  std::string out = (std::filesystem::path(::testing::TempDir()) /
+                     ("reversed_" + std::filesystem::path(path).filename().string()))
+                        .string();
+  std::ofstream o(out);
+  for (auto &l : head)
+    o << l << "\n";
+  for (auto it = rows.rbegin(); it != rows.rend(); ++it)
+    o << *it << "\n";
+  return out;
+}
+} // namespace
+
+// Every figure over several rows takes the worst (or least, or median) of
+// all of them, wherever the worst row stands: the same figure with the rows
+// reversed.
+TEST(GateSource, FiguresDoNotDependOnRowOrder) {
+  auto same = [](std::vector<std::string> src, size_t file) {
+    double a = fig(src);
+    src[file] = reversedRows(src[file]);
+    EXPECT_NEAR(fig(src), a, 1e-12) << src[0];
+    return a;
+  };
+  same({"check", cellFile(".check.tsv"), "pin_cap", "max"}, 1);
+  same({"check", cellFile(".check.tsv"), "setup_rising_unsafe", "min"}, 1);
+  same({"path", run() + "/path/" + kStem + ".path.tsv", "arrival"}, 1);
+  same({"path", run() + "/path/" + kStem + ".path.tsv", "transition"}, 1);
+  same({"meta_heldout", cellFile(".meta_heldout.tsv"), "rise", "deep"}, 1);
+  same({"median", cellFile(".findings.tsv"), "delay"}, 1);
+  same({"nldm_heldout", cellFile(".heldout.tsv"), cellFile(".lib"), "sky130_fd_sc_hd__dfxtp_1",
+        "delay"},
+       1);
+  // The check fixture's two pin_cap rows differ (1 and 0.5): max and min
+  // read different rows.
+  EXPECT_NEAR(fig({"check", cellFile(".check.tsv"), "pin_cap", "min"}), 0.5, 1e-9);
 }

@@ -378,7 +378,8 @@ INSTANTIATE_TEST_SUITE_P(
                       Pathology{"table_size_mismatch.lib", 74, 15},
                       Pathology{"unknown_template.lib", 74, 16},
                       Pathology{"duplicate_variable.lib", 34, 19},
-                      Pathology{"template_variable_count.lib", 74, 19}),
+                      Pathology{"template_variable_count.lib", 74, 19},
+                      Pathology{"index_not_ascending.lib", 74, 21}),
     [](const ::testing::TestParamInfo<Pathology> &info) {
       std::string n = info.param.file;
       return n.substr(0, n.find('.'));

@@ -280,7 +280,7 @@ over the arcs the gate list names (`src/gate/Admission.hh`):
 
 | arc | what it holds | gates that admit it |
 |---|---|---|
-| `clock_to_q:Q` | `rising_edge` `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | medians vs shipped (delay and transition: 25 % plain, 10 % extracted), the tables at grid-cell midpoints against direct runs (max(5 %, 2 ps)), every midpoint checked, the two-stage synchronizer's arrivals and transitions (max(10 %, 2 ps)) |
+| `clock_to_q:Q` | `rising_edge` `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | medians vs shipped (delay and transition: 25 % plain, 10 % extracted), the tables at grid-cell midpoints against direct runs (max(5 %, 2 ps)), every midpoint checked, the two-stage synchronizer's arrivals and transitions (10 %) |
 | `setup_hold:D` | `setup_rising`, `hold_rising` | median vs shipped (25 % / 10 %), each written point at +- max(1 %, 0.5 ps) on both sides of the criterion |
 | `internal_power:<pin>` | the pin's `internal_power` groups | median vs shipped (40 %), the tables at grid midpoints against direct runs in each `when`'s state (max(5 %, 1 fJ)) |
 | `resolution:D:<edge>` | the D edge's resolution row (tau, TW, t0) | held-out offsets per region, every planned offset checked, reach below the window, half-step under 1 %; the tau cross-check (5 %) as a figure |
@@ -389,7 +389,7 @@ dfxtp_1) checks, each a failure on a miss:
   timed paths -- OpenSTA's arrivals and transitions on the two-stage
   synchronizer (`tcl/sta_path.tcl`, settings from `spec/path_settings.tsv`)
   against the same two flops in ngspice (`templates/path_sync2.sp`), within
-  max(10 %, 2 ps), on the candidate (admission) and again on the merged
+  10 %, on the candidate (admission) and again on the merged
   library (`notch path`; `NOT-RUN` with its reason when the arc was left
   out);
 * through `notch gate`, the independent checks above (`<stem>.check.tsv`,

@@ -89,27 +89,37 @@ struct Limit {
   bool expectFail;
 };
 
+// The limits a gate's cases stand at: its target without a row; with one,
+// the row's ceiling (past it fails, inside it holds), the target (met: the
+// row must go) and just past the target, where the row holds the figure (a
+// Gap, or an Excluded arc) -- save for a figure gate's excluded row, which
+// just past its limit no longer excludes the arc: stale, it fails.
 std::vector<Limit> limitsOf(const Gate &g, const qa::GapRow *row) {
   if (!row || row->kind == qa::RowKind::unbuilt)
     return {{"past", g.bound, true, true}, {"inside", g.bound, false, false}};
+  bool stale = row->kind == qa::RowKind::excluded && g.cls == qa::GateClass::figure;
   return {{"past", row->ceiling, true, true},
           {"inside", row->ceiling, false, false},
-          {"met", g.bound, false, true}};
+          {"met", g.bound, false, true},
+          {"limit-past", g.bound, true, stale}};
 }
 
 qa::Check checkOf(const Outcome &o, double value) {
   return {o.gate.id, o.gate.figure, value, o.gate.op, o.gate.bound, o.gate.cls, o.arc};
 }
 
-// For a figure over several items (the worst or the least of them): one item
-// placed just past the limit, on either side of its reference, while every
-// other item stays as measured (inside it: the gate holds), must fail; the
-// same item just inside must pass. The item moved is the one farthest from
-// failing: the least deviating for a worst-of, the most for a least-of.
+// For a check over several items where any one item past the limit fails
+// it (the worst must stay under, or the least over): one item placed just
+// past the limit, on either side of its reference, while every other item
+// stays as measured (inside it: the gate holds), must fail; the same item
+// just inside must pass. The item moved is the one farthest from failing:
+// the least deviating for a worst-of, the most for a least-of.
 void singleItemCases(Outcome &o, const Figure &f, const std::vector<qa::GapRow> &gaps) {
-  if (f.counted || f.how == qa::Aggregate::median || f.deviations.size() < 2)
-    return;
   const Gate &g = o.gate;
+  bool anyItemFails = (f.how == qa::Aggregate::max && upper(g.op)) ||
+                      (f.how == qa::Aggregate::min && !upper(g.op));
+  if (f.counted || !anyItemFails || f.deviations.size() < 2)
+    return;
   size_t pick = 0;
   for (size_t i = 1; i < f.deviations.size(); ++i) {
     double a = std::abs(f.deviations[i].at()), b = std::abs(f.deviations[pick].at());
@@ -117,7 +127,7 @@ void singleItemCases(Outcome &o, const Figure &f, const std::vector<qa::GapRow> 
       pick = i;
   }
   for (auto &lim : limitsOf(g, listedRow(g.id, gaps))) {
-    if (lim.prefix == "met")
+    if (lim.prefix == "met" || lim.prefix == "limit-past")
       continue;
     double target = caseTarget(g.op, lim.value, lim.past, false);
     for (double side : {1.0, -1.0}) {

@@ -171,12 +171,16 @@ TEST(GateEngine, ListedGateIsACeiling) {
                 {"tau_agreement", cellFile(".resolution.tsv"), "fall"}, "<=", 6);
   auto o = gate::evaluateGate(g, gaps("gaps_listed.tsv"));
   EXPECT_EQ(o.result.verdict, qa::Verdict::Gap);
-  ASSERT_EQ(o.cases.size(), 6u);
+  // past, inside (the ceiling), met (the target) and limit-past (just past
+  // the target: the row holds it), each on both sides.
+  ASSERT_EQ(o.cases.size(), 8u);
   for (auto &c : o.cases)
     EXPECT_TRUE(c.ok()) << c.name << " " << c.value << " " << qa::verdictName(c.result.verdict);
   EXPECT_EQ(o.cases[0].result.verdict, qa::Verdict::PastCeiling);
   EXPECT_EQ(o.cases[2].result.verdict, qa::Verdict::Gap);
   EXPECT_EQ(o.cases[4].result.verdict, qa::Verdict::StaleGap);
+  EXPECT_EQ(o.cases[6].result.verdict, qa::Verdict::Gap);
+  EXPECT_NEAR(o.cases[6].value, 6.006, 1e-9);
   EXPECT_TRUE(o.ok());
 }
 

@@ -24,5 +24,14 @@ done
 expect proof_sta.sh 1 warn_when_unknown_port.lib
 # a missing file is a failure too
 expect proof_sta.sh 1 does_not_exist.lib
+# one library failing among passing ones fails the proof, whichever comes first
+for w in proof_yosys.sh proof_sta.sh; do
+  for pair in "good_dfxtp_1.lib no_flop.lib" "no_flop.lib good_dfxtp_1.lib"; do
+    set -- $pair
+    out=$("$root/scripts/$w" "$d/$1" "$d/$2" 2>&1); rc=$?
+    if [ "$rc" -eq 1 ]; then echo "ok   $w $pair -> rc 1"
+    else echo "BAD  $w $pair -> rc $rc, wanted 1"; echo "$out" | sed 's/^/     /'; bad=$((bad+1)); fi
+  done
+done
 if [ $bad -eq 0 ]; then echo "PROOF-SELFTEST VERDICT: PASS"; exit 0; fi
 echo "PROOF-SELFTEST VERDICT: FAIL ($bad unexpected results)"; exit 1

@@ -65,12 +65,12 @@ std::vector<ConstraintRun> planConstraintRuns(const CellContext &ctx,
         runs.push_back(r);
       }
   }
-  // One half period for all: the runs share decks per kind.
-  double maxSlew = 0;
-  for (auto &r : runs)
-    maxSlew = std::max({maxSlew, r.stim.clkSlew, r.stim.dSlew});
-  double span = 0.3e-9 + 2 * maxSlew; // far enough from the edge to be clean
+  // Each run's half period and far-good offset from its own slower ramp,
+  // never from the other points planned with it: a point's stimulus, and so
+  // its written value, is the same whichever grid it is searched in (CI's
+  // first point alone, make's full grid).
   for (auto &r : runs) {
+    double span = 0.3e-9 + 2 * std::max(r.stim.clkSlew, r.stim.dSlew); // clear of the edge
     r.stim.halfPeriod = 2 * span + 1e-9;
     r.farGood = isSetup(r.kind) ? -span : span;
   }

@@ -45,7 +45,10 @@ double netlistScale(const Subckt &s) {
 std::string stageNetlist(const CellContext &ctx) {
   fs::create_directories(ctx.runDir);
   std::string path = ctx.runDir + "/" + ctx.dut.name + "." + ctx.netlistKind + ".sp";
-  std::string text = "* " + ctx.dut.name + " from " + ctx.dut.file + " line " +
+  // The source named by its file name only: the staged text (and so every
+  // point's cache key) is the same from any checkout.
+  std::string text = "* " + ctx.dut.name + " from " +
+                     fs::path(ctx.dut.file).filename().string() + " line " +
                      std::to_string(ctx.dut.line) + "\n" + ctx.dut.text;
   std::ifstream old(path);
   std::stringstream cur;

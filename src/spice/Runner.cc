@@ -150,13 +150,25 @@ std::string Runner::singleDeck(const deck::DeckTemplate &deck,
          wrapPoint(0, pointBody(deck, point, "", opt_.saveVectors)) + "quit\n.endc\n.end\n";
 }
 
-std::string Runner::inputsKey(const deck::DeckTemplate &deck) const {
-  std::string key;
+std::vector<std::pair<std::string, std::string>>
+Runner::includedHashes(const deck::DeckTemplate &deck) const {
+  std::vector<std::pair<std::string, std::string>> files;
   for (auto &f : includedFiles(deck.netlist))
-    key += "\n" + f + " " + (fs::exists(f) ? deck::fileHash(f) : "missing");
+    files.emplace_back(f, fs::exists(f) ? deck::fileHash(f) : "missing");
+  return files;
+}
+
+std::string Runner::cacheKey(std::string text,
+                             const std::vector<std::pair<std::string, std::string>> &files) const {
+  // Content only: each included file's path in the text stands for its
+  // content's hash, so a second checkout in another folder (its own paths)
+  // finds the first one's results, and a changed file only its own points'.
+  for (auto &[path, hash] : files)
+    for (size_t at = 0; (at = text.find(path, at)) != std::string::npos; at += hash.size() + 1)
+      text.replace(at, path.size(), "@" + hash);
   for (auto &v : opt_.saveVectors)
-    key += "\nsave " + v;
-  return key;
+    text += "\nsave " + v;
+  return deck::contentHash(text);
 }
 
 bool Runner::loadCached(const std::string &hash, PointResult &r) const {
@@ -537,7 +549,7 @@ std::vector<PointResult> Runner::run(const deck::DeckTemplate &deck,
   std::vector<size_t> todo;
   // A point's cache key: the hash of its single deck and of what that deck
   // reads (the included files' contents, the vectors it saves).
-  const std::string inputs = inputsKey(deck);
+  const auto inputs = includedHashes(deck);
   for (size_t i = 0; i < points.size(); ++i) {
     std::string bad = undefinedParams(deck, points[i]);
     if (!bad.empty()) {
@@ -546,7 +558,7 @@ std::vector<PointResult> Runner::run(const deck::DeckTemplate &deck,
       continue;
     }
     std::string text = singleDeck(deck, points[i]);
-    std::string h = deck::contentHash(text + inputs);
+    std::string h = cacheKey(text, inputs);
     if (loadCached(h, results[i])) {
       ++stats_.pointsCached;
       continue;

@@ -80,15 +80,20 @@ public:
   explicit Runner(RunnerOptions options);
   std::vector<PointResult> run(const deck::DeckTemplate &deck,
                                const std::vector<Point> &points);
-  // The deck text of one point run alone; its hash is the cache key.
+  // The deck text of one point run alone (its cache key: cacheKey).
   std::string singleDeck(const deck::DeckTemplate &deck,
                          const Point &point) const;
   const RunStats &stats() const { return stats_; }
 
 private:
-  // What a point's deck reads besides its text: included files' hashes and
-  // the vectors it saves (part of every point's cache key).
-  std::string inputsKey(const deck::DeckTemplate &deck) const;
+  // The files a deck includes, each with its content's hash.
+  std::vector<std::pair<std::string, std::string>>
+  includedHashes(const deck::DeckTemplate &deck) const;
+  // A point's cache key: the hash of its deck's text with every included
+  // file's path standing for its content's hash (content only, never a
+  // path), and of the vectors it saves.
+  std::string cacheKey(std::string text,
+                       const std::vector<std::pair<std::string, std::string>> &files) const;
   bool loadCached(const std::string &hash, PointResult &r) const;
   void storeCached(const PointResult &r) const;
   void runBatches(const deck::DeckTemplate &deck, const std::vector<Point> &points,

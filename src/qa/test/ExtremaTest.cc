@@ -110,9 +110,10 @@ TEST(Extrema, SharpestPowerTransitionOfSeveralPins) {
   EXPECT_TRUE(std::isnan(liberty::sharpestPowerTransition(c, {"C"})));
 }
 
-// One half period for all constraint runs, from the slowest ramp of any
-// grid, whichever grid comes first.
-TEST(Extrema, ConstraintHalfPeriodFromTheSlowestRamp) {
+// Each constraint run's half period from its own slower ramp (CLK's or
+// D's, whichever is slower), and a point's stimulus the same whichever grid
+// plans it: alone (CI's first point) or among slower points (make's grid).
+TEST(Extrema, ConstraintHalfPeriodFromTheSlowerRamp) {
   auto lib = liberty::readLibertyFile(
       test::kitPath("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"));
   chr::CellContext ctx;
@@ -120,15 +121,22 @@ TEST(Extrema, ConstraintHalfPeriodFromTheSlowestRamp) {
   ctx.cell = "sky130_fd_sc_hd__dfxtp_1";
   ctx.shippedCell = lib.cell(ctx.cell);
   ctx.plan = plan::planCell(*ctx.shippedCell, lib.file);
-  liberty::LibertyTable fastGrid, slowGrid;
-  fastGrid.indices = {{0.01}, {0.01}};
-  slowGrid.indices = {{0.5}, {0.01}};
-  chr::ConstraintGrid f{"setup_rising", "rise_constraint", fastGrid};
-  chr::ConstraintGrid s{"hold_rising", "rise_constraint", slowGrid};
-  const double slowest = ctx.fullRamp(0.5, true);
-  for (auto grids : {std::vector<chr::ConstraintGrid>{f, s}, std::vector<chr::ConstraintGrid>{s, f}})
-    for (auto &r : chr::planConstraintRuns(ctx, grids))
-      EXPECT_NEAR(r.stim.halfPeriod, 2 * (0.3e-9 + 2 * slowest) + 1e-9, 1e-18);
+  liberty::LibertyTable slowD, slowClk, alone;
+  slowD.indices = {{0.01}, {0.5}};
+  slowClk.indices = {{0.5}, {0.01}};
+  alone.indices = {{0.01}, {0.01}};
+  auto half = [&](double slower) { return 2 * (0.3e-9 + 2 * slower) + 1e-9; };
+  for (auto &g : {slowD, slowClk}) {
+    auto r = chr::planConstraintRuns(ctx, {{"setup_rising", "rise_constraint", g}});
+    ASSERT_EQ(r.size(), 1u);
+    EXPECT_NEAR(r[0].stim.halfPeriod, half(std::max(r[0].stim.clkSlew, r[0].stim.dSlew)), 1e-18);
+    EXPECT_GT(r[0].stim.halfPeriod, half(ctx.fullRamp(0.01, true)) + 1e-9);
+  }
+  auto a = chr::planConstraintRuns(ctx, {{"hold_rising", "fall_constraint", alone}});
+  auto b = chr::planConstraintRuns(ctx, {{"hold_rising", "fall_constraint", alone},
+                                         {"hold_rising", "rise_constraint", slowClk}});
+  EXPECT_EQ(a[0].stim.halfPeriod, b[0].stim.halfPeriod);
+  EXPECT_EQ(a[0].farGood, b[0].farGood);
 }
 
 // The latch-node tau reads the crossing times between samples (in ln|D|):

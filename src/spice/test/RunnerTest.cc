@@ -493,3 +493,36 @@ TEST(Runner, SessionErrorLineFailsThePointAndRestarts) {
   }
   EXPECT_EQ(r.stats().processes, 2);
 }
+
+// The cache is keyed by content, never by a path: the same deck reading an
+// included file of the same content from another folder (a second checkout)
+// runs nothing; a changed file runs its points again.
+TEST(Runner, CacheKeyedByContentNotPath) {
+  std::string d = scratch("content_key");
+  auto deckReading = [&](const std::string &folder, const std::string &r) {
+    fs::create_directories(d + "/" + folder);
+    std::ofstream(d + "/" + folder + "/rc.inc") << "R1 in out " << r << "\n";
+    std::string text = "* RC from an included file\n.include \"" + d + "/" + folder +
+                       "/rc.inc\"\n.param c=1p\nC1 out 0 {c}\n"
+                       "VIN in 0 PWL(0 0 1n 0 '1n+10p' 1.8)\n"
+                       "*@analysis tran 10p 20n\n"
+                       ".meas tran vend find v(out) at=19n\n";
+    std::ofstream(d + "/" + folder + "/deck.sp") << text;
+    return deck::loadTemplate(d + "/" + folder + "/deck.sp");
+  };
+  spice::Point p;
+  p.params = {{"c", 1e-12}};
+  spice::Runner first(options(d, 1));
+  auto a = first.run(deckReading("checkout_a", "1k"), {p});
+  ASSERT_TRUE(a[0].ok) << a[0].error;
+  EXPECT_EQ(first.stats().pointsRun, 1);
+  spice::Runner second(options(d, 1));
+  auto b = second.run(deckReading("checkout_b", "1k"), {p});
+  EXPECT_EQ(second.stats().pointsCached, 1);
+  EXPECT_EQ(second.stats().processes, 0);
+  EXPECT_EQ(b[0].hash, a[0].hash);
+  spice::Runner third(options(d, 1));
+  auto c = third.run(deckReading("checkout_b", "2k"), {p});
+  EXPECT_EQ(third.stats().pointsCached, 0);
+  EXPECT_NE(c[0].hash, a[0].hash);
+}

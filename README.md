@@ -94,7 +94,7 @@ Variables: `CELLS`, `CORNERS`, `KINDS`, `JOBS`, `CONSTRAINT_GRID=full|first`.
 |---|---|
 | `src/liberty` | flex/bison Liberty parser (group/attribute tree, a line on every node), reader (units, thresholds, templates, cells), writer (fixed precision, stable order) |
 | `src/deck` | deck templates: named sections, `{{JOB}}` and `[[POINT]]` placeholders, content hash |
-| `src/spice` | the runner (below): persistent ngspice sessions kept by a pool of workers, each point also a deck file of its own, cached by the hash of its text, atomically, so an interrupted run resumes; an `Error:` line or an aborted analysis fails the point it belongs to, a point parameter the deck does not define fails before ngspice starts |
+| `src/spice` | the runner (below): persistent ngspice sessions kept by a pool of workers, each point also a deck file of its own, cached by the hash of its content (its text with every included file's path standing for that file's content hash: never a path), atomically, so an interrupted run resumes; an `Error:` line or an aborted analysis fails the point it belongs to, a point parameter the deck does not define fails before ngspice starts |
 | `src/search` | K-section bracketing, many searches in lock-step (one batch per round, at least as many points as workers) |
 | `src/plan` | the cell plan (`notch plan --cell X`): read from the shipped Liberty cell alone -- pins by role (clock or enable with its active level, data, side inputs held where next_state passes the data, clear and preset held inactive, the stored-state output, other outputs loaded, pg pins by pg_type), one planned arc per shipped `timing` and `internal_power` group, each mapped to the bench that measures it and its admission arc, or "not yet characterized" with the reason (also a findings row) |
 | `src/char` | benches: clock-to-Q NLDM, setup/hold on the 10 % push-out criterion, hidden power; Liberty building and merging; the master-latch row of `cells/latch_nodes.tsv` checked against the simulated netlist's topology each time it is read (`LatchNodes.hh`: both nodes exist, a static inverter from M0 to M1, feedback from M1 to M0 on both rails, the data pin entering at M0 through a clocked device) and in ngspice (`templates/latch_follow.sp`: with the master open, M0 swings rail to rail with D and M1 stands opposite; LATCH-9 names the row otherwise) |
@@ -138,7 +138,12 @@ Each subsystem's unit tests sit beside it in `src/<sub>/test/`.
   bracket is 0.1 ps wide; the criterion is the shipped
   `violation_delay_degrade_pct` (10 %) push-out of clock-to-Q over its value
   with D far from the edge, and a failed capture counts as a violation. The
-  residual at the found offset is checked (|residual| <= 1 %).
+  residual at the found offset is checked (|residual| <= 1 %). Each point's
+  stimulus (its half period and far-good offset) follows from its own ramps,
+  never from the other points planned with it: a written value is the same
+  whether CI searches that point alone or `make` searches the full grid
+  (they differed by 0.57 ps on dfxtp_1's plain hold fall at (0,0) when one
+  half period served every point).
 * A missing measurement is an error for that point: the table holding it is
   not written and the run exits non-zero; no default is ever substituted.
 * Constraint and power benches load Q with the lightest load of the shipped
@@ -225,7 +230,10 @@ that printed it (markers `NOTCH_POINT k` / `NOTCH_DONE k`). A point that
 printed an error also gets its worker a fresh session.
 
 *Every point is a deck file:* `<cache>/<hash>.sp`, the point's netlist and a
-`.control` block with its `alterparam`s, named by the hash of its text, beside
+`.control` block with its `alterparam`s, named by the hash of its content
+(each included file's path replaced by its content's hash, so a second
+checkout in another folder finds the first one's results and a changed
+netlist runs only its own points; `Runner.CacheKeyedByContentNotPath`), beside
 its result `<hash>.meas`; `cd <cache>; NGSPICE_MEAS_PRECISION=16 ngspice -b
 <hash>.sp` reruns it. CI runs one alone and compares every value with the
 session's within 1e-9 relative, and shows that the same deck with one

@@ -437,7 +437,6 @@ std::string admit(const CellContext &ctx, const CharOptions &opt, const std::str
 void useFormerSearchWidths(CharOptions &opt) {
   opt.meta.pointsPerRound = 15;
   opt.meta.maxRounds = 12;
-  opt.constraint.pointsPerRound = 6;
 }
 
 int characterize(const CharOptions &opt) {

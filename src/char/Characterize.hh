@@ -37,15 +37,14 @@ struct CharOptions {
 };
 
 // The context of one cell, corner and netlist kind: the kit, the shipped
-// library (which must outlive it), the DUT (with a planted fault if asked)
+// library (which must outlive it), the DUT (the kit's netlist or --netlist's)
 // staged in its run folder.
 CellContext makeContext(const CharOptions &opt, const Kit &kit,
                         const liberty::LibertyLibrary &shipped);
 
 // The batch runner is the benchmark's reference, the former runner as it
-// was: with it the searches place the points per round they placed then
-// (15 per D edge, 6 per setup/hold search), widths chosen to pay a model
-// load per round.
+// was: with it the balance search places the points per round it placed
+// then (15 per D edge), a width chosen to pay a model load per round.
 void useFormerSearchWidths(CharOptions &opt);
 
 // Measures every requested step into a candidate library (in the run

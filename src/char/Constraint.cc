@@ -2,10 +2,12 @@
 #include "liberty/TableLookup.hh"
 
 #include "char/Capture.hh"
-#include "search/Bracket.hh"
+#include "report/AtomicFile.hh"
+#include "search/Root.hh"
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <stdexcept>
 
 namespace notch::chr {
@@ -17,8 +19,79 @@ struct Search {
   ConstraintRun run;
   double target = 0; // s
   double tcqRef = 0;
-  double tcqAtGood = 0;
+  std::map<double, double> tcqAt; // s: clock-to-Q at each offset run
 };
+
+// One run of a search as the root finder reads it: passing where Q
+// captured within the push-out target; its value ln(push-out / target
+// push-out), which grows nearly in step with the offset as D nears the
+// boundary (the push-out grows about exponentially there). No value where
+// Q did not capture or the push-out is under 1 % of the target's (noise, or
+// a speed-up: clock-to-Q can dip below its far value before it rises).
+search::Sample pushOutSample(const CellContext &ctx, const Search &s,
+                             const spice::PointResult &r) {
+  search::Sample out;
+  if (!r.ok)
+    return out; // Outcome::Error
+  bool has = captured(ctx, s.run.kind, r) && r.values.count("tcq");
+  double tcq = has ? r.values.at("tcq") : std::nan("");
+  out.outcome = has && tcq <= s.target ? search::Outcome::Pass : search::Outcome::Fail;
+  double pushOut = tcq - s.tcqRef, targetPushOut = s.target - s.tcqRef;
+  if (has && pushOut >= 0.01 * targetPushOut)
+    out.f = std::log(pushOut / targetPushOut);
+  return out;
+}
+
+// Warm starts: the searches run in waves over the clock's transition
+// (index_1). A search of wave k > 0 first runs a pair of offsets around its
+// neighbour's answer at k - 1, extrapolated through k - 2's where there is
+// one, a quarter of that step either side (at least 2 ps; 20 ps when no
+// step is known yet). Wave 0 starts cold, so a first-point-only run (CI's)
+// and a full grid (make's) search (0,0) alike.
+void searchInWaves(const std::vector<Search> &searches,
+                   std::vector<search::RootBracket> &brackets, const search::SampleEval &eval,
+                   const search::RootOptions &ro) {
+  size_t waves = 0;
+  for (auto &s : searches)
+    waves = std::max(waves, s.run.i1 + 1);
+  auto key = [](const ConstraintRun &r, size_t i1) {
+    return r.timing_type + "/" + r.table + "/" + std::to_string(i1) + "/" + std::to_string(r.i2);
+  };
+  std::map<std::string, double> answer; // offset found, s
+  for (size_t w = 0; w < waves; ++w) {
+    std::vector<size_t> idx;
+    std::vector<search::RootBracket> sub;
+    for (size_t i = 0; i < searches.size(); ++i) {
+      const ConstraintRun &r = searches[i].run;
+      if (r.i1 != w || !brackets[i].open)
+        continue;
+      search::RootBracket b = brackets[i];
+      auto near = w > 0 ? answer.find(key(r, w - 1)) : answer.end();
+      if (near != answer.end()) {
+        auto before = w > 1 ? answer.find(key(r, w - 2)) : answer.end();
+        double step = before != answer.end() ? near->second - before->second : 0;
+        double centre = near->second + step;
+        double half = before != answer.end() ? std::max(2e-12, 0.25 * std::abs(step)) : 20e-12;
+        double dir = b.bad > b.good ? 1 : -1;
+        b.hints = {centre - dir * half, centre + dir * half};
+      }
+      idx.push_back(i);
+      sub.push_back(b);
+    }
+    search::SampleEval subEval = [&](const std::vector<std::pair<size_t, double>> &q) {
+      std::vector<std::pair<size_t, double>> mapped;
+      for (auto &[k, x] : q)
+        mapped.emplace_back(idx[k], x);
+      return eval(mapped);
+    };
+    search::rootSection(sub, subEval, ro);
+    for (size_t k = 0; k < idx.size(); ++k) {
+      brackets[idx[k]] = sub[k];
+      if (sub[k].error.empty())
+        answer[key(searches[idx[k]].run, w)] = sub[k].good;
+    }
+  }
+}
 
 bool isSetup(CaptureKind k) {
   return k == CaptureKind::SetupRise || k == CaptureKind::SetupFall;
@@ -147,20 +220,19 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
     return res;
   };
 
-  // Round 0: the far-good reference and the far-bad end of every search.
-  std::vector<search::Bracket> brackets(searches.size());
+  // Round 0: the far-good reference of every search. Its far-bad end is not
+  // run: a search whose bracket never leaves it found no violation (CHAR-7).
+  std::vector<search::RootBracket> brackets(searches.size());
   std::vector<std::pair<size_t, double>> q0;
   for (size_t i = 0; i < searches.size(); ++i) {
-    double good = searches[i].run.farGood;
-    brackets[i].good = good;
-    brackets[i].bad = -good;
-    q0.emplace_back(i, good);
-    q0.emplace_back(i, -good);
+    brackets[i].good = searches[i].run.farGood;
+    brackets[i].bad = -searches[i].run.farGood;
+    q0.emplace_back(i, brackets[i].good);
   }
   auto r0 = runBatch(q0);
   for (size_t i = 0; i < searches.size(); ++i) {
     auto &s = searches[i];
-    const auto &g = r0[2 * i], &b = r0[2 * i + 1];
+    const auto &g = r0[i];
     if (!g.ok || !captured(ctx, s.run.kind, g) || !g.values.count("tcq")) {
       brackets[i].open = false;
       brackets[i].error = "reference point does not capture: " + g.error;
@@ -168,38 +240,47 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
     }
     s.tcqRef = g.values.at("tcq");
     s.target = s.tcqRef * (1 + out.arcs[s.arc].degradePct / 100.0);
-    s.tcqAtGood = s.tcqRef;
-    bool badFails = b.ok && (!captured(ctx, s.run.kind, b) || !b.values.count("tcq") ||
-                             b.values.at("tcq") > s.target);
-    if (!badFails) {
-      brackets[i].open = false;
-      brackets[i].error = "far end does not violate: " + b.error;
-    }
+    s.tcqAt[brackets[i].good] = s.tcqRef;
   }
 
-  search::BatchEval eval = [&](const std::vector<std::pair<size_t, double>> &q) {
+  // Each search step, logged: <run>/constraint_search.tsv.
+  std::string steps = "timing_type\ttable\tpoint\tround\ttoff_ps\ttcq_ps\tf\toutcome\n";
+  auto logStep = [&](size_t i, double toff, const spice::PointResult &r,
+                     const search::Sample &smp) {
+    const auto &s = searches[i];
+    char line[256];
+    double tcq = r.values.count("tcq") ? r.values.at("tcq") * 1e12 : std::nan("");
+    std::snprintf(line, sizeof line, "%s\t%s\t(%zu,%zu)\t%d\t%.4f\t%.4f\t%.6g\t%s\n",
+                  s.run.timing_type.c_str(), s.run.table.c_str(), s.run.i1, s.run.i2,
+                  round - 1, toff * 1e12, tcq, smp.f,
+                  smp.outcome == search::Outcome::Pass   ? "pass"
+                  : smp.outcome == search::Outcome::Fail ? "fail"
+                                                         : "error");
+    steps += line;
+  };
+  for (size_t i = 0; i < searches.size(); ++i) {
+    search::Sample ref;
+    ref.outcome = search::Outcome::Pass;
+    logStep(i, brackets[i].good, r0[i], ref);
+  }
+
+  search::SampleEval eval = [&](const std::vector<std::pair<size_t, double>> &q) {
     auto r = runBatch(q);
-    std::vector<search::Outcome> o;
+    std::vector<search::Sample> o;
     for (size_t n = 0; n < q.size(); ++n) {
       auto &s = searches[q[n].first];
-      if (!r[n].ok) {
-        o.push_back(search::Outcome::Error);
-        continue;
-      }
-      bool pass = captured(ctx, s.run.kind, r[n]) && r[n].values.count("tcq") &&
-                  r[n].values.at("tcq") <= s.target;
-      if (pass) // remember the tcq nearest the boundary (last pass in order)
-        s.tcqAtGood = r[n].values.at("tcq");
-      o.push_back(pass ? search::Outcome::Pass : search::Outcome::Fail);
+      o.push_back(pushOutSample(ctx, s, r[n]));
+      logStep(q[n].first, q[n].second, r[n], o.back());
+      if (r[n].ok && r[n].values.count("tcq"))
+        s.tcqAt[q[n].second] = r[n].values.at("tcq");
     }
     return o;
   };
-  search::KSectionOptions ko;
-  ko.pointsPerRound = opt.pointsPerRound;
-  ko.workers = ctx.jobs;
-  ko.resolution = opt.resolution;
-  ko.maxRounds = opt.maxRounds;
-  search::kSection(brackets, eval, ko);
+  search::RootOptions ro;
+  ro.resolution = opt.resolution;
+  ro.maxRounds = opt.maxRounds;
+  searchInWaves(searches, brackets, eval, ro);
+  report::writeFileAtomic(ctx.runDir + "/constraint_search.tsv", steps);
 
   for (size_t i = 0; i < searches.size(); ++i) {
     auto &s = searches[i];
@@ -209,6 +290,8 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
     ConstraintPoint p;
     std::string what = arc.timing_type + " " + s.run.table + " (" +
                        std::to_string(s.run.i1) + "," + std::to_string(s.run.i2) + ")";
+    if (b.error.empty() && b.bad == -s.run.farGood)
+      b.error = "no offset up to the far end violates";
     if (!b.error.empty()) {
       out.errors.push_back(ctx.failure("constraint", "CHAR-7 " + what + ": " + b.error));
       continue;
@@ -216,8 +299,8 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
     double toff = b.good;
     p.value = constraintValue(ctx, s.run.kind, toff);
     p.tcqRef = s.tcqRef;
-    p.tcqAtGood = s.tcqAtGood;
-    p.residual = (s.tcqAtGood - s.target) / s.target;
+    p.tcqAtGood = s.tcqAt.at(toff);
+    p.residual = (p.tcqAtGood - s.target) / s.target;
     p.width = b.width();
     if (std::abs(p.residual) > opt.maxResidual) {
       out.errors.push_back(ctx.failure("constraint", "CHAR-8 " + what + ": residual " +

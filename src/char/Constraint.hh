@@ -46,8 +46,7 @@ struct ConstraintResult {
 struct ConstraintOptions {
   bool firstPointOnly = false; // only (0,0) of each table
   double resolution = 0.1e-12; // s
-  int pointsPerRound = 3; // a round costs no model load: few points, more rounds
-  int maxRounds = 12;     // 0.66 ns to 0.1 ps takes 7
+  int maxRounds = 30; // bisection alone takes 14 from 1.4 ns to 0.1 ps
   double maxResidual = 0.01;   // |residual| allowed at the found point
 };
 

@@ -95,7 +95,7 @@ Variables: `CELLS`, `CORNERS`, `KINDS`, `JOBS`, `CONSTRAINT_GRID=full|first`.
 | `src/liberty` | flex/bison Liberty parser (group/attribute tree, a line on every node), reader (units, thresholds, templates, cells), writer (fixed precision, stable order) |
 | `src/deck` | deck templates: named sections, `{{JOB}}` and `[[POINT]]` placeholders, content hash |
 | `src/spice` | the runner (below): persistent ngspice sessions kept by a pool of workers, each point also a deck file of its own, cached by the hash of its content (its text with every included file's path standing for that file's content hash: never a path), atomically, so an interrupted run resumes; an `Error:` line or an aborted analysis fails the point it belongs to, a point parameter the deck does not define fails before ngspice starts |
-| `src/search` | K-section bracketing, many searches in lock-step (one batch per round, at least as many points as workers) |
+| `src/search` | bracketed root finding, many searches in lock-step (one batch per round): on a measured criterion (`Root.hh`: the passing side's secant, Illinois regula falsi, a straddling pair near the root, warm-start offsets, bisection as the fallback) and on pass/fail alone (`Bracket.hh`: K-section, the balance search's) |
 | `src/plan` | the cell plan (`notch plan --cell X`): read from the shipped Liberty cell alone -- pins by role (clock or enable with its active level, data, side inputs held where next_state passes the data, clear and preset held inactive, the stored-state output, other outputs loaded, pg pins by pg_type), one planned arc per shipped `timing` and `internal_power` group, each mapped to the bench that measures it and its admission arc, or "not yet characterized" with the reason (also a findings row) |
 | `src/char` | benches: clock-to-Q NLDM, setup/hold on the 10 % push-out criterion, hidden power; Liberty building and merging; the master-latch row of `cells/latch_nodes.tsv` checked against the simulated netlist's topology each time it is read (`LatchNodes.hh`: both nodes exist, a static inverter from M0 to M1, feedback from M1 to M0 on both rails, the data pin entering at M0 through a clocked device) and in ngspice (`templates/latch_follow.sp`: with the master open, M0 swings rail to rail with D and M1 stands opposite; LATCH-9 names the row otherwise) |
 | `src/check` | the independent checks of what was written (pin capacitance, setup/hold, internal power, leakage accounting), each on the Liberty file read back, the spec checks (`notch spec`: header and pin limits against the shipped file, the OpenSTA path settings, the extraction's RC corner), and the specification's items against a run (`notch items`) |
@@ -138,7 +138,21 @@ Each subsystem's unit tests sit beside it in `src/<sub>/test/`.
   bracket is 0.1 ps wide; the criterion is the shipped
   `violation_delay_degrade_pct` (10 %) push-out of clock-to-Q over its value
   with D far from the edge, and a failed capture counts as a violation. The
-  residual at the found offset is checked (|residual| <= 1 %). Each point's
+  residual at the found offset is checked (|residual| <= 1 %). The search
+  reads the push-out each run measures: ln(push-out / target push-out)
+  grows nearly in step with the offset near the boundary (dfxtp_1, plain:
+  from 0.085 to 62 ps of push-out, its slope stays within 0.13-0.17 per ps),
+  so a secant through the two latest passing runs places the next offset,
+  and a pair 0.09 ps apart straddles it once the runs are within 10 % of the
+  target (`src/search/Root.hh`). The grid is searched in waves over the
+  clock's transition: a point of wave k starts from a pair around its
+  neighbour's answer at k - 1 (extrapolated through k - 2); wave 0, and so
+  CI's first point, starts cold from the far ends. Each step is logged in
+  the run folder (`constraint_search.tsv`: offset, clock-to-Q, value,
+  verdict). On dfxtp_1's plain 3x3 grids this takes 427 runs where the
+  K-section took 1,044, and every written value moved by at most 0.061 ps
+  (the cold secant: 0.067 ps), inside the 0.1 ps resolution: two search
+  paths, one answer. Each point's
   stimulus (its half period and far-good offset) follows from its own ramps,
   never from the other points planned with it: a written value is the same
   whether CI searches that point alone or `make` searches the full grid
@@ -210,13 +224,11 @@ analysis, after which ngspice evaluates the deck's `.meas` cards. A worker
 takes the oldest waiting point whose netlist it has loaded; else the oldest
 point whose netlist may have one more session -- one per sixteen of its
 points waiting, at least one, since a ~5 s model load costs what about ten
-capture points do; else it waits for work. A bisection round places at least its
-points-per-round in each open bracket, and as many as the workers shared
-among the open brackets. As a round no longer costs a model load, few points
-per bracket reach the resolution in the fewest runs: the balance search
-places 4 per D edge (it was 15) and setup/hold 3 per search (it was 6), which
-cut CI's reduced form of one view from 991 points to 675. (`--runner batch`
-keeps the former widths, as it keeps the former runner.)
+capture points do; else it waits for work. As a round no longer costs a
+model load, few points per bracket reach the resolution in the fewest runs:
+the balance search's bisection places 4 per D edge (it was 15), and the
+setup/hold search places one or two (below). (`--runner batch` keeps the
+balance search's former width, as it keeps the former runner.)
 
 *Why a persistent `ngspice -p` fed through a pipe, not libngspice in forked
 workers:* it is the very binary that runs a deck alone (`ngspice -b`), so a

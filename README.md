@@ -457,13 +457,23 @@ after a number of rounds, ngspice's Newton iterations are pinned by count
 (`itl1`, `itl2`, `itl4`), and wall time is reported, never gated.
 
 Measured on this project's machine (`.ci/run` on a clean clone with an
-empty HOME): 5.4 minutes on 8 cores, 14.2 on 2 (`taskset -c 0,1`, with the
+empty HOME): 16.3 minutes on 8 cores, 41.9 on 2 (`taskset -c 0,1`, with the
 full `make` running on the other six); both write the same Liberty files,
 tables, findings and check tables, byte for byte. The runner benchmark (`make bench`, 8 workers,
 two rounds, `reports/bench_runner.txt`): the batch runner took 188 ngspice
 processes, 991 points and 2,040 / 1,922 CPU-s (analysis/CPU 0.37 / 0.39,
 399 / 350 s wall); sessions took 12 processes, 675 points and 579 / 652 CPU-s
 (analysis/CPU 0.82, 94 / 106 s wall): median session/batch CPU 0.31, wall 0.27.
-The full `make` (3x3 constraint grids, both views side by side, 1,746 points
-a view with the independent checks, none failed) took 15.3 minutes on 6 cores
-(`taskset -c 2-7`, beside that 2-core CI).
+(That benchmark predates the setup/hold root finder; it compares runners.)
+
+*What `make` costs.* The full `make` (default cells dfxtp_1 and dfxtp_4 at
+tt_025C_1v80, 3x3 constraint grids, both views side by side, the
+independent checks, prove, admitted; fresh cache) took 23.0 minutes on 6
+cores (`taskset -c 2-7`, beside that 2-core CI) and 127.6 CPU-minutes
+(it took 180.7 before the setup/hold root finder). One cell·corner·view
+runs 1,105-1,131 points (1,746 with the K-section) and 1,676-2,219 s of
+ngspice CPU (dfxtp_1 plain 1,676, extracted 1,767; dfxtp_4 plain 2,142,
+extracted 2,219): about 32 CPU-minutes with NOTCH's own share. `make
+CORNERS=all` of the default cells would be 2 cells x 16 corners x 2 views
+= 64 cell·corner·views, about 34 CPU-hours (4.3 hours on 8 cores) at that
+rate; the other corners are not yet characterized (GAPS.tsv).

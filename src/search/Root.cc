@@ -96,7 +96,7 @@ void update(RootBracket &b, const std::vector<std::pair<double, Sample>> &round)
   // rounding) counts toward the bisection that follows two of them.
   double before = b.width(), after = std::abs(good - bad);
   b.slowRounds = after > 0.5 * (1 + 1e-9) * before ? b.slowRounds + 1 : 0;
-  if (!b.hints.empty() && b.hints.size() >= 2)
+  if (b.hints.size() >= 2)
     b.expand = 2 * std::abs(b.hints.back() - b.hints.front());
   else if (finite(b.expand))
     b.expand *= 2;

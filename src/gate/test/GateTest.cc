@@ -1,6 +1,7 @@
 // The gate engine on a tiny run's files (tests/cases/gate/run), every
 // figure worked out by hand from the fixture numbers.
 #include "gate/Engine.hh"
+#include "gate/test/RepoSpec.hh"
 
 #include <gtest/gtest.h>
 
@@ -282,13 +283,7 @@ TEST(GateEngine, OrphanGapsRowIsAnError) {
 // The committed spec expands per kind, edge, region and grid, with the
 // specification's bounds, each gate on its arc and class.
 TEST(GateSpec, RepoSpecExpands) {
-  gate::Sample s;
-  s.cells = {"dfxtp_1"};
-  s.corners = {"tt_025C_1v80"};
-  s.kinds = {"plain", "extracted"};
-  s.out = "OUT";
-  s.grid = "first";
-  auto gates = gate::expand(gate::readSpec(std::string(NOTCH_SOURCE_DIR) + "/spec/gates.tsv"), s);
+  auto gates = gate::test::repoGates();
   auto find = [&](const std::string &id) -> const gate::Gate * {
     for (auto &g : gates)
       if (g.id == id + "_tt_025C_1v80" || g.id == id + "_tt_025C_1v80_first")
@@ -340,8 +335,7 @@ TEST(GateSpec, RepoSpecExpands) {
   EXPECT_EQ(find("extracted_tau_kick_fall_dfxtp_1")->bound, 2);
   EXPECT_EQ(find("plain_spec_header_dfxtp_1")->bound, 0);
   size_t n = 0, onArc = 0;
-  for (auto &g : gate::expand(gate::readSpec(std::string(NOTCH_SOURCE_DIR) +
-                                             "/spec/fault_gates.tsv"), s))
+  for (auto &g : gate::test::repoGates("fault_gates.tsv"))
     n += g.id.rfind("fault_", 0) == 0 && g.arc.empty() && g.cls == qa::GateClass::check;
   for (auto &g : gates) {
     EXPECT_NE(g.id.rfind("fault_", 0), 0u) << g.id << " belongs in spec/fault_gates.tsv";
@@ -355,7 +349,7 @@ TEST(GateSpec, RepoSpecExpands) {
   // low, clock-to-Q rise/fall swap
   EXPECT_EQ(n, 8u);
   // Both grids' ids are known, so a row of make's full grids is no orphan.
-  auto ids = gate::idsUnderEveryGrid(gate::readSpec(std::string(NOTCH_SOURCE_DIR) + "/spec/gates.tsv"), s);
+  auto ids = gate::idsUnderEveryGrid(gate::readSpec(std::string(NOTCH_SOURCE_DIR) + "/spec/gates.tsv"), gate::test::repoSample());
   EXPECT_NE(std::find(ids.begin(), ids.end(), "plain_constraint_median_dfxtp_1_tt_025C_1v80_full"),
             ids.end());
   EXPECT_NE(std::find(ids.begin(), ids.end(), "plain_constraint_median_dfxtp_1_tt_025C_1v80_first"),

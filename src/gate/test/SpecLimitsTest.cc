@@ -8,6 +8,7 @@
 #include "check/ConstraintCheck.hh"
 #include "check/Settings.hh"
 #include "gate/Spec.hh"
+#include "gate/test/RepoSpec.hh"
 #include "qa/Findings.hh"
 
 #include <gtest/gtest.h>
@@ -47,15 +48,6 @@ const std::map<std::string, Expected> &expected() {
   return e;
 }
 
-std::vector<gate::Gate> repoGates() {
-  gate::Sample s;
-  s.cells = {"dfxtp_1"};
-  s.corners = {"tt_025C_1v80"};
-  s.kinds = {"plain", "extracted"};
-  s.out = "OUT";
-  s.grid = "first";
-  return gate::expand(gate::readSpec(std::string(NOTCH_SOURCE_DIR) + "/spec/gates.tsv"), s);
-}
 
 // The gates whose limit differs from the expected one (or that are missing).
 std::vector<std::string> mismatches(const std::vector<gate::Gate> &gates) {
@@ -79,7 +71,7 @@ std::vector<std::string> mismatches(const std::vector<gate::Gate> &gates) {
 // The committed gates hold the specification's limits; any one bound moved
 // by one part in 1e9, or its operator loosened, is caught.
 TEST(SpecLimits, GatesHoldTheSpecificationsLimits) {
-  auto gates = repoGates();
+  auto gates = gate::test::repoGates();
   EXPECT_TRUE(mismatches(gates).empty()) << mismatches(gates).front();
   for (size_t i = 0; i < gates.size(); ++i) {
     bool pinned = false;

@@ -3,6 +3,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <functional>
 
 using namespace notch::search;
 
@@ -39,6 +40,16 @@ struct PushOut {
   }
 };
 
+// A batch evaluation running one (search, x) -> Sample function per query.
+SampleEval each(std::function<Sample(size_t, double)> f) {
+  return [f](const std::vector<std::pair<size_t, double>> &q) {
+    std::vector<Sample> s;
+    for (auto &[i, x] : q)
+      s.push_back(f(i, x));
+    return s;
+  };
+}
+
 RootBracket coldBracket(const PushOut &m, double good, double bad) {
   RootBracket b;
   b.good = good, b.bad = bad;
@@ -56,12 +67,7 @@ TEST(RootSection, FindsThePushOutRootWithinTheResolution) {
   std::vector<RootBracket> b;
   for (auto &p : m)
     b.push_back(coldBracket(p, -700e-12, 700e-12));
-  SampleEval eval = [&](const std::vector<std::pair<size_t, double>> &q) {
-    std::vector<Sample> s;
-    for (auto &[i, x] : q)
-      s.push_back(m[i](x));
-    return s;
-  };
+  SampleEval eval = each([&](size_t i, double x) { return m[i](x); });
   rootSection(b, eval, {0.1e-12, 30});
   int points = 0;
   for (size_t i = 0; i < b.size(); ++i) {
@@ -82,12 +88,7 @@ TEST(RootSection, FindsThePushOutRootWithinTheResolution) {
 // resolution, whichever end is the passing one.
 TEST(RootSection, TwoStartingBracketsAgree) {
   PushOut m{-183e-12};
-  SampleEval eval = [&](const std::vector<std::pair<size_t, double>> &q) {
-    std::vector<Sample> s;
-    for (auto &qq : q)
-      s.push_back(m(qq.second));
-    return s;
-  };
+  SampleEval eval = each([&](size_t, double x) { return m(x); });
   std::vector<RootBracket> b = {coldBracket(m, -700e-12, 700e-12),
                                 coldBracket(m, -260e-12, -150e-12)};
   rootSection(b, eval, {0.1e-12, 30});
@@ -108,12 +109,7 @@ TEST(RootSection, TwoStartingBracketsAgree) {
 
   // Mirrored (a hold search: the passing end is the larger offset).
   auto mirrored = [&](double x) { return m(-x); };
-  SampleEval evalM = [&](const std::vector<std::pair<size_t, double>> &q) {
-    std::vector<Sample> s;
-    for (auto &qq : q)
-      s.push_back(mirrored(qq.second));
-    return s;
-  };
+  SampleEval evalM = each([&](size_t, double x) { return mirrored(x); });
   RootBracket r;
   r.good = 700e-12, r.bad = -700e-12;
   r.fGood = mirrored(r.good).f;
@@ -128,12 +124,9 @@ TEST(RootSection, TwoStartingBracketsAgree) {
 TEST(RootSection, BisectsWithoutValues) {
   std::vector<RootBracket> b(1);
   b[0].good = 0, b[0].bad = 1;
-  SampleEval eval = [](const std::vector<std::pair<size_t, double>> &q) {
-    std::vector<Sample> s;
-    for (auto &qq : q)
-      s.push_back({qq.second < 0.3 ? Outcome::Pass : Outcome::Fail, std::nan("")});
-    return s;
-  };
+  SampleEval eval = each([](size_t, double x) {
+    return Sample{x < 0.3 ? Outcome::Pass : Outcome::Fail, std::nan("")};
+  });
   rootSection(b, eval, {1e-3, 30});
   ASSERT_TRUE(b[0].error.empty());
   EXPECT_NEAR(b[0].good, 0.3, 1e-3);
@@ -144,12 +137,9 @@ TEST(RootSection, ErrorAndRoundLimitAreReported) {
   std::vector<RootBracket> b(2);
   b[0].good = 0, b[0].bad = 1;
   b[1].good = 0, b[1].bad = 1;
-  SampleEval eval = [](const std::vector<std::pair<size_t, double>> &q) {
-    std::vector<Sample> s;
-    for (auto &qq : q)
-      s.push_back({qq.first == 0 ? Outcome::Error : Outcome::Pass, -1});
-    return s;
-  };
+  SampleEval eval = each([](size_t i, double) {
+    return Sample{i == 0 ? Outcome::Error : Outcome::Pass, -1};
+  });
   rootSection(b, eval, {1e-9, 3});
   EXPECT_NE(b[0].error.find("failed"), std::string::npos);
   EXPECT_NE(b[1].error.find("round limit"), std::string::npos);
@@ -162,12 +152,9 @@ TEST(RootSection, ConvexCriterionStillHalves) {
   b[0].good = 0, b[0].bad = 1;
   auto f = [](double x) { return std::pow(x, 8) - 0.5; };
   b[0].fGood = f(0), b[0].fBad = f(1);
-  SampleEval eval = [&](const std::vector<std::pair<size_t, double>> &q) {
-    std::vector<Sample> s;
-    for (auto &qq : q)
-      s.push_back({f(qq.second) <= 0 ? Outcome::Pass : Outcome::Fail, f(qq.second)});
-    return s;
-  };
+  SampleEval eval = each([&](size_t, double x) {
+    return Sample{f(x) <= 0 ? Outcome::Pass : Outcome::Fail, f(x)};
+  });
   rootSection(b, eval, {1e-9, 40});
   ASSERT_TRUE(b[0].error.empty()) << b[0].error;
   EXPECT_NEAR(b[0].good, std::pow(0.5, 1.0 / 8), 1e-9);

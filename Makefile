@@ -2,7 +2,8 @@
 #   make            set up, build, characterize the default cells at the
 #                   default corners (plain and extracted), merge, prove
 #   make test       set up, build, run every test (unit + flow checks)
-#   make bench      the runner benchmark (reports/bench_runner.txt)
+#   make bench      the search benchmark (reports/bench_search.txt);
+#                   make bench-runner, the runner's (reports/bench_runner.txt)
 #   make release VERSION=vX.Y   tags a release; refused while GAPS.tsv holds
 #                   any row (figure, excluded or unbuilt)
 # Variables: CELLS, CORNERS, KINDS, JOBS, VIEWS, RUN, OUT, CONSTRAINT_GRID.
@@ -30,7 +31,7 @@ comma       := ,
 space       := $(empty) $(empty)
 NOTCH       := $(BUILD)/notch
 
-.PHONY: all setup build libs proof prove admitted test bench release clean
+.PHONY: all setup build libs proof prove admitted test bench bench-runner release clean
 all: build
 	@$(MAKE) --no-print-directory -j$(VIEWS) libs JOBS=$(JOBS)
 	@$(MAKE) --no-print-directory prove
@@ -111,9 +112,15 @@ release: build
 	@git tag -a $(VERSION) -m "NOTCH $(VERSION): GAPS.tsv empty"
 	@echo "release: tagged $(VERSION)"
 
+# The search benchmark (this tree's searches against the former ones, step
+# by step on one view's full grids, alternating, twice); its output on this
+# project's machine is committed as reports/bench_search.txt.
+bench: build
+	@scripts/bench_search.sh $(TOP)/runs/bench_search | tee $(TOP)/reports/bench_search.txt
+
 # The runner benchmark (batch vs session runner, same run, same cores); its
 # output on this project's machine is committed as reports/bench_runner.txt.
-bench: build
+bench-runner: build
 	@scripts/bench_runner.sh $(TOP)/runs/bench | tee $(TOP)/reports/bench_runner.txt
 
 clean:

@@ -57,7 +57,12 @@ spice::Point capturePoint(const CellContext &ctx, CaptureKind kind,
   double t2 = t1 + 2 * s.clkSlew + 2 * ph;
   double tpre = t1 + s.clkSlew + 0.25 * ph;
   double maxStep = s.maxStep > 0 ? s.maxStep : stepFor(std::min(s.clkSlew, s.dSlew));
-  double tail = s.tail > 0 ? s.tail : std::max(ph, std::abs(s.toff) + s.dSlew + settle);
+  // The transient ends when what it measures is over: a fixed tail (the
+  // metastability bench's), the measured window after the later of the
+  // clock's and D's edges, or else the bound from the slews and load.
+  double tail = s.tail > 0     ? s.tail
+                : s.window > 0 ? std::max(s.toff, 0.0) + s.dSlew + s.window
+                               : std::max(ph, std::abs(s.toff) + s.dSlew + settle);
   double tstop = t2 + s.clkSlew + tail;
   auto lv = ctx.slewLevels(qRise);
   spice::Point p;

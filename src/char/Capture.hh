@@ -35,6 +35,10 @@ struct CaptureStimulus {
   double maxStep = 0; // s, 0: choose from the slews
   double halfPeriod = 0; // s, 0: choose from slews and load
   double tail = 0;       // s after the second edge to simulate, 0: from ph
+  // s after the capturing CLK edge (and after D's late edge, if later) that
+  // the measures need: Q's crossings and its settling for `qend`. 0: the
+  // bound from the slews and load, before anything was measured.
+  double window = 0;
   double reltol = 1e-3;  // the transient's, set per point (`option reltol`)
 };
 

@@ -42,39 +42,49 @@ search::Sample pushOutSample(const CellContext &ctx, const Search &s,
   return out;
 }
 
-// Warm starts: the searches run in waves over the clock's transition
-// (index_1). A search of wave k > 0 first runs a pair of offsets around its
-// neighbour's answer at k - 1, extrapolated through k - 2's where there is
-// one, a quarter of that step either side (at least 2 ps; 20 ps when no
-// step is known yet). Wave 0 starts cold, so a first-point-only run (CI's)
-// and a full grid (make's) search (0,0) alike.
+// Warm starts: the searches run in waves over the grid's diagonals (wave
+// k holds the points with i1 + i2 = k). A search of wave k > 0 first runs a
+// pair of offsets around a neighbour's answer -- the point before it along
+// the clock's transition (index_1), else along the pin's (index_2) --
+// extrapolated through the one before that where there is one, a quarter of
+// that step either side (at least 2 ps; 20 ps when no step is known yet).
+// Wave 0 is the (0,0) point alone and starts cold, so a first-point-only
+// run (CI's) and a full grid (make's) search it alike.
 void searchInWaves(const std::vector<Search> &searches,
                    std::vector<search::RootBracket> &brackets, const search::SampleEval &eval,
                    const search::RootOptions &ro) {
   size_t waves = 0;
   for (auto &s : searches)
-    waves = std::max(waves, s.run.i1 + 1);
-  auto key = [](const ConstraintRun &r, size_t i1) {
-    return r.timing_type + "/" + r.table + "/" + std::to_string(i1) + "/" + std::to_string(r.i2);
+    waves = std::max(waves, s.run.i1 + s.run.i2 + 1);
+  auto key = [](const ConstraintRun &r, long i1, long i2) {
+    return r.timing_type + "/" + r.table + "/" + std::to_string(i1) + "/" + std::to_string(i2);
   };
   std::map<std::string, double> answer; // offset found, s
+  // The hint pair of a search from its neighbours' answers, if any.
+  auto hintsFor = [&](const search::RootBracket &b, const ConstraintRun &r) {
+    const long i1 = (long)r.i1, i2 = (long)r.i2;
+    for (auto [d1, d2] : {std::pair<long, long>{1, 0}, std::pair<long, long>{0, 1}}) {
+      auto near = answer.find(key(r, i1 - d1, i2 - d2));
+      if (near == answer.end())
+        continue;
+      auto before = answer.find(key(r, i1 - 2 * d1, i2 - 2 * d2));
+      double step = before != answer.end() ? near->second - before->second : 0;
+      double centre = near->second + step;
+      double half = before != answer.end() ? std::max(2e-12, 0.25 * std::abs(step)) : 20e-12;
+      double dir = b.bad > b.good ? 1 : -1;
+      return std::vector<double>{centre - dir * half, centre + dir * half};
+    }
+    return std::vector<double>();
+  };
   for (size_t w = 0; w < waves; ++w) {
     std::vector<size_t> idx;
     std::vector<search::RootBracket> sub;
     for (size_t i = 0; i < searches.size(); ++i) {
       const ConstraintRun &r = searches[i].run;
-      if (r.i1 != w || !brackets[i].open)
+      if (r.i1 + r.i2 != w || !brackets[i].open)
         continue;
       search::RootBracket b = brackets[i];
-      auto near = w > 0 ? answer.find(key(r, w - 1)) : answer.end();
-      if (near != answer.end()) {
-        auto before = w > 1 ? answer.find(key(r, w - 2)) : answer.end();
-        double step = before != answer.end() ? near->second - before->second : 0;
-        double centre = near->second + step;
-        double half = before != answer.end() ? std::max(2e-12, 0.25 * std::abs(step)) : 20e-12;
-        double dir = b.bad > b.good ? 1 : -1;
-        b.hints = {centre - dir * half, centre + dir * half};
-      }
+      b.hints = hintsFor(b, r);
       idx.push_back(i);
       sub.push_back(b);
     }
@@ -88,7 +98,8 @@ void searchInWaves(const std::vector<Search> &searches,
     for (size_t k = 0; k < idx.size(); ++k) {
       brackets[idx[k]] = sub[k];
       if (sub[k].error.empty())
-        answer[key(searches[idx[k]].run, w)] = sub[k].good;
+        answer[key(searches[idx[k]].run, (long)searches[idx[k]].run.i1,
+                   (long)searches[idx[k]].run.i2)] = sub[k].good;
     }
   }
 }
@@ -240,6 +251,13 @@ ConstraintResult characterizeConstraints(const CellContext &ctx,
     }
     s.tcqRef = g.values.at("tcq");
     s.target = s.tcqRef * (1 + out.arcs[s.arc].degradePct / 100.0);
+    // The search's runs end when their measures are over, from the
+    // reference's own: Q crossing with a push-out up to the reference
+    // clock-to-Q itself (ten times the kit's 10 % criterion), then two of
+    // its transitions to settle. A later capture reads as none: failing,
+    // as its push-out fails the criterion anyway.
+    double tq = g.values.count("tq") ? std::abs(g.values.at("tq")) : s.tcqRef;
+    s.run.stim.window = 2 * s.tcqRef + 2 * tq;
     s.tcqAt[brackets[i].good] = s.tcqRef;
   }
 

@@ -4,7 +4,8 @@
 #include "char/LatchNodes.hh"
 #include "char/Nldm.hh"
 #include "liberty/TableLookup.hh"
-#include "search/Bracket.hh"
+#include "search/Balance.hh"
+#include "report/AtomicFile.hh"
 
 #include <cmath>
 #include <cstdio>
@@ -83,6 +84,7 @@ struct Bench {
   double baseSlew = 0; // library units, the sharpest shipped transition
   MetaResult &out;
   int round = 0;
+  std::string balanceLog; // each balance-search run: the step log's rows
 
   CaptureStimulus stim(size_t e, double toff, double maxStep) const {
     CaptureStimulus s = base;
@@ -111,34 +113,58 @@ struct Bench {
   }
 };
 
-// Both ends of every bracket must be what they claim, then K-section.
+// Both ends of every bracket must be what they claim; then the balance,
+// placed by the resolution model (search/Balance.hh): from the capturing
+// runs alone, or from `model` (the first pass's fit) when known. Each
+// step is logged.
 void findBalance(Bench &b, std::vector<search::Bracket> &br, double maxStep,
-                 const std::string &tag) {
+                 const std::string &tag, const std::vector<search::LogModel> &model) {
   std::vector<Query> q0;
   for (size_t e = 0; e < 2; ++e) {
     q0.emplace_back(e, br[e].good);
     q0.emplace_back(e, br[e].bad);
   }
   auto r0 = b.run(q0, maxStep, "meta_" + tag + "/ends", false);
+  std::vector<search::BalanceSearch> s(2);
   for (size_t e = 0; e < 2; ++e) {
-    bool goodOk = r0[2 * e].ok && captured(b.ctx, kKinds[e], r0[2 * e]);
+    bool goodOk = b.captures(e, r0[2 * e]);
     bool badOk = r0[2 * e + 1].ok && !captured(b.ctx, kKinds[e], r0[2 * e + 1]);
     if (br[e].open && (!goodOk || !badOk)) {
       br[e].open = false;
       br[e].error = "balance bracket ends do not straddle the flip";
     }
+    s[e].bracket = br[e];
+    s[e].model = model[e];
+    if (goodOk)
+      s[e].seen.emplace_back(br[e].good, r0[2 * e].values.at("tcq"));
   }
-  search::BatchEval eval = [&](const std::vector<Query> &q) {
+  search::DelayEval eval = [&](const std::vector<Query> &q) {
     auto r = b.run(q, maxStep, "meta_" + tag + "/r" + std::to_string(b.round++), false);
-    std::vector<search::Outcome> o;
-    for (size_t n = 0; n < q.size(); ++n)
-      o.push_back(!r[n].ok ? search::Outcome::Error
-                  : captured(b.ctx, kKinds[q[n].first], r[n]) ? search::Outcome::Pass
-                                                              : search::Outcome::Fail);
+    std::vector<search::DelaySample> o(q.size());
+    for (size_t n = 0; n < q.size(); ++n) {
+      size_t e = q[n].first;
+      o[n].outcome = !r[n].ok                ? search::Outcome::Error
+                     : b.captures(e, r[n])   ? search::Outcome::Pass
+                                             : search::Outcome::Fail;
+      if (o[n].outcome == search::Outcome::Pass)
+        o[n].delay = r[n].values.at("tcq");
+    }
     return o;
   };
-  search::kSection(br, eval,
-                   {b.opt.pointsPerRound, b.ctx.jobs, b.opt.resolution, b.opt.maxRounds});
+  auto steps = search::logSection(
+      s, eval, {{b.opt.pointsPerRound, b.ctx.jobs, b.opt.resolution, b.opt.maxRounds}, 0.1});
+  for (auto &st : steps) {
+    char line[256];
+    std::snprintf(line, sizeof line, "%s\t%s\t%d\t%.9f\t%.6f\t%s\t%.9f\t%s\n", tag.c_str(),
+                  kEdges[st.search], st.round, st.x * 1e12, st.sample.delay * 1e12,
+                  st.sample.outcome == search::Outcome::Pass   ? "capture"
+                  : st.sample.outcome == search::Outcome::Fail ? "no capture"
+                                                               : "error",
+                  st.predicted * 1e12, st.placement);
+    b.balanceLog += line;
+  }
+  for (size_t e = 0; e < 2; ++e)
+    br[e] = s[e].bracket;
 }
 
 // tau from the master-latch divergence of the tightest pair.
@@ -167,11 +193,11 @@ struct Pass {
 
 // Balance, sweep (with the held-out offsets when asked), fit, latch tau.
 Pass onePass(Bench &b, double maxStep, std::vector<search::Bracket> br, const std::string &tag,
-             bool withHeldOut) {
+             bool withHeldOut, const std::vector<search::LogModel> &model) {
   const std::string step = tag == "h" ? "meta" : "meta half-step";
   Pass p;
   p.edges.resize(2);
-  findBalance(b, br, maxStep, tag);
+  findBalance(b, br, maxStep, tag, model);
   const auto sweep = sweepOffsets(b.opt);
   const auto held = withHeldOut ? heldOutOffsets(b.opt) : std::vector<double>();
   std::vector<Query> q, pair;
@@ -254,8 +280,11 @@ Pass onePass(Bench &b, double maxStep, std::vector<search::Bracket> br, const st
 // moves by fs, so it searches again from +-1 ps around the first one.
 void halfStep(Bench &b, Pass &full) {
   std::vector<search::Bracket> near(2);
+  std::vector<search::LogModel> model(2);
   for (size_t e = 0; e < 2; ++e) {
     const auto &br = full.brackets[e];
+    if (full.edges[e].fit.ok)
+      model[e] = {full.edges[e].fit.t0, full.edges[e].fit.tau};
     double c = full.edges[e].balance;
     double sgn = br.good < br.bad ? -1 : 1;
     near[e].good = c + sgn * 1e-12;
@@ -265,7 +294,7 @@ void halfStep(Bench &b, Pass &full) {
       near[e].error = br.error.empty() ? "no balance at the full step" : br.error;
     }
   }
-  Pass half = onePass(b, b.opt.maxStep / 2, near, "h2", false);
+  Pass half = onePass(b, b.opt.maxStep / 2, near, "h2", false, model);
   for (size_t e = 0; e < 2; ++e) {
     auto &er = full.edges[e];
     er.tauHalfStep = half.edges[e].fit.tau;
@@ -387,8 +416,11 @@ MetaResult characterizeMetastability(const CellContext &ctx, const MetaOptions &
     br.good = -400e-12; // D long before CLK: captured
     br.bad = 100e-12;   // D after CLK: the old value stays
   }
-  Pass full = onePass(b, opt.maxStep, start, "h", true);
+  Pass full = onePass(b, opt.maxStep, start, "h", true, std::vector<search::LogModel>(2));
   halfStep(b, full);
+  report::writeFileAtomic(ctx.runDir + "/meta_balance.tsv",
+                          "pass\td_edge\tround\toffset_ps\ttcq_ps\toutcome\tpredicted_ps\t"
+                          "placement\n" + b.balanceLog);
   for (auto &er : full.edges)
     out.errors.insert(out.errors.end(), er.errors.begin(), er.errors.end());
   out.edges = full.edges;

@@ -41,4 +41,20 @@ struct KSectionOptions {
 void kSection(std::vector<Bracket> &brackets, const BatchEval &eval,
               const KSectionOptions &opt);
 
+// The points a K-section round places in this bracket: k, evenly.
+std::vector<double> evenPoints(const Bracket &b, int k);
+
+// Points each open bracket gets in a round: opt.pointsPerRound, or the
+// workers shared among the open brackets if more.
+int pointsPerBracket(const KSectionOptions &opt, int open);
+
+// One round's outcomes applied to a bracket: xs ordered from its good end
+// to its bad end; the last passing point before the first failing one and
+// that failing one become its ends; an error closes it with the message.
+void narrow(Bracket &b, const std::vector<double> &xs, const std::vector<Outcome> &out);
+
+// Closes brackets at the resolution; the round limit's message on those
+// still wider. Returns the number still open.
+int closeNarrow(std::vector<Bracket *> &brackets, double resolution);
+
 } // namespace notch::search

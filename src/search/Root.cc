@@ -24,8 +24,9 @@ bool estimate(const RootBracket &b, double &x, bool &between) {
     if (along(b, x) > 0 && along(b, x) < 1)
       return true;
   }
-  if (finite(b.fGood) && finite(b.fBad) && b.fBad > b.fGood) {
-    x = b.good - b.fGood * (b.bad - b.good) / (b.fBad - b.fGood);
+  const double fg = b.fGood * b.goodWeight;
+  if (finite(fg) && finite(b.fBad) && b.fBad > fg) {
+    x = b.good - fg * (b.bad - b.good) / (b.fBad - fg);
     between = true;
     return true;
   }
@@ -101,12 +102,16 @@ void update(RootBracket &b, const std::vector<std::pair<double, Sample>> &round)
   else if (finite(b.expand))
     b.expand *= 2;
   b.hints.clear();
+  if (goodMoved)
+    b.goodWeight = 1;
   if (goodMoved && !badMoved) {
     if (b.keptSide == -1)
       fBad *= 0.5; // Illinois: the failing end kept twice
     b.keptSide = -1;
   } else if (badMoved && !goodMoved) {
-    b.keptSide = +1; // the passing end's value stays as measured (its secant)
+    if (b.keptSide == +1)
+      b.goodWeight *= 0.5; // the passing end kept twice (its value stays for the secant)
+    b.keptSide = +1;
   } else {
     b.keptSide = 0;
   }

@@ -6,8 +6,9 @@
 //   * two passing points with values: their secant, extrapolated toward the
 //     failing end (the passing side is the smooth one);
 //   * else, both ends with a value: regula falsi with the Illinois
-//     correction (the failing end, kept twice in a row, has its value
-//     halved);
+//     correction (an end kept twice in a row has its value halved; the
+//     passing end's only within regula falsi, its measured value staying
+//     for the secant);
 //   * an estimate from ends whose values are near the criterion gets a pair
 //     of points 0.45 * resolution either side of it, so a good estimate
 //     closes the bracket in one round; any other, one point;
@@ -42,6 +43,7 @@ struct RootBracket {
   int rounds = 0;
   int points = 0;    // runs placed in this bracket
   int keptSide = 0;  // +1 good end kept last round, -1 bad end, 0 none (Illinois)
+  double goodWeight = 1; // the passing end's Illinois factor in regula falsi
   int slowRounds = 0; // rounds in a row that did not halve the bracket
   // Offsets the first round runs instead of its own (a warm start: around
   // the answer of a neighbouring search); those outside the bracket are

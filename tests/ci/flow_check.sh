@@ -43,6 +43,10 @@ merged=$(ls "$out"/notch_*.lib 2>/dev/null)
 # 1b. A point run in a persistent session gives what its deck gives alone.
 check session_equals_alone tests/ci/session_vs_alone.sh "$run/cache"
 
+# 1c. A search's capture ends at its measured stop and gives what a longer
+#     transient gives (clock-to-Q and Q's transition within 1e-6).
+check stop_equals_longer tests/ci/stop_vs_longer.sh "$run/cache"
+
 # 2. Layout -> extracted netlist -> LVS (a broken netlist must mismatch).
 check lvs tests/cases/lvs/run_lvs_tests.sh "$run/lvs_test"
 

@@ -23,25 +23,10 @@ for d in alone moved; do
   (cd "$work" && NGSPICE_MEAS_PRECISION=16 OMP_NUM_THREADS=1 ngspice -b -o $d.log $d.sp \
      > $d.stdout 2>&1)
 done
-# compare LOG: every cached value against the log's NAME_full line; prints
-# the worst relative difference and exits 0 when it is within 1e-9.
-compare() {
-  awk -v lg="$1" '
-    FNR == NR && $1 == "value" { want[$2] = $3; next }
-    FNR != NR && $2 == "=" && $1 ~ /_full$/ { n = $1; sub(/_full$/, "", n); got[n] = $3 }
-    END {
-      worst = 0
-      for (k in want) {
-        if (!(k in got)) { print "  " k ": missing in " lg; bad = 1; continue }
-        d = want[k] - got[k]; if (d < 0) d = -d
-        r = (want[k] != 0) ? d / (want[k] < 0 ? -want[k] : want[k]) : d
-        if (r > worst) worst = r
-        printf "  %s: session %.17g, %s %.17g\n", k, want[k], lg, got[k]
-      }
-      printf "  worst relative difference %.3g\n", worst
-      exit (bad || worst > 1e-9) ? 1 : 0
-    }' "$meas" "$work/$1.log"
-}
+. "$(dirname "$0")/compare_values.sh"
+# compare LOG: every cached value against the log's NAME_full line, 1e-9.
+compare() { compare_values "$meas" "$work/$1.log" 1e-9; }
+at_bound() { compare_values "$meas" "$1" 1e-9; }
 echo "point $hash"
 compare alone || { echo "FAIL: the deck run alone differs from its session run"; exit 1; }
 if compare moved; then
@@ -49,11 +34,5 @@ if compare moved; then
 fi
 # The comparison at its bound, on both sides: every session value scaled by
 # 1 -+ 1.01e-9 must fail, by 1 -+ 0.99e-9 must pass.
-for f in 1.00000000101 0.99999999899 1.00000000099 0.99999999901; do
-  awk -v f=$f '$1 == "value" { printf "%s_full = %.17g\n", $2, $3 * f }' "$meas" > "$work/at_$f.log"
-  case $f in 1.00000000101|0.99999999899) want=fail ;; *) want=pass ;; esac
-  if compare at_$f >/dev/null; then got=pass; else got=fail; fi
-  echo "bound case: values x $f: $got (must $want)"
-  [ $got = $want ] || { echo "FAIL: the 1e-9 comparison is not at its bound"; exit 1; }
-done
+bound_cases "$meas" 1e-9 at_bound || { echo "FAIL: the 1e-9 comparison is not at its bound"; exit 1; }
 echo "session equals alone; a moved parameter is caught; the bound holds on both sides"

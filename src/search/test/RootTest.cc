@@ -160,3 +160,21 @@ TEST(RootSection, ConvexCriterionStillHalves) {
   EXPECT_NEAR(b[0].good, std::pow(0.5, 1.0 / 8), 1e-9);
   EXPECT_LE(b[0].points, 30);
 }
+
+// On a concave criterion regula falsi keeps the passing end and creeps in
+// from the failing one; the passing end's Illinois weight (halved each
+// round it is kept again) moves the estimate across. Only one run passes
+// before the root, so the secant never applies: regula falsi alone.
+TEST(RootSection, ConcaveCriterionHalvesThePassingEndsWeight) {
+  std::vector<RootBracket> b(1);
+  b[0].good = 0, b[0].bad = 1;
+  auto f = [](double x) { return 1 - std::exp(-10 * (x - 0.3)); };
+  b[0].fGood = f(0), b[0].fBad = f(1);
+  SampleEval eval = each([&](size_t, double x) {
+    return Sample{f(x) <= 0 ? Outcome::Pass : Outcome::Fail, f(x)};
+  });
+  rootSection(b, eval, {1e-9, 40});
+  ASSERT_TRUE(b[0].error.empty()) << b[0].error;
+  EXPECT_NEAR(b[0].good, 0.3, 1e-9);
+  EXPECT_LE(b[0].points, 15); // 20 without the weight
+}

@@ -6,7 +6,8 @@
 #                   make bench-runner, the runner's (reports/bench_runner.txt)
 #   make release VERSION=vX.Y   tags a release; refused while GAPS.tsv holds
 #                   any row (figure, excluded or unbuilt)
-# Variables: CELLS, CORNERS, KINDS, JOBS, VIEWS, RUN, OUT, CONSTRAINT_GRID.
+# Variables: CELLS, CORNERS, KINDS, JOBS, VIEWS, RUN, OUT, CONSTRAINT_GRID,
+# MTBF_RATES (the MTBF report's clock and data rates).
 # `make` characterizes VIEWS cell files side by side (default 2: the plain
 # and extracted views of a cell), each with JOBS workers (default: the cores
 # shared among them).
@@ -25,6 +26,7 @@ RUN         ?= $(TOP)/runs/default
 OUT         ?= $(TOP)/out
 CACHE       ?= $(TOP)/runs/cache
 CONSTRAINT_GRID ?= full
+MTBF_RATES  ?= cells/mtbf_rates.tsv
 GAPS_FILE   ?= GAPS.tsv
 BUILD       := $(TOP)/build
 comma       := ,
@@ -69,7 +71,9 @@ $(OUT)/cells/$(LIBRARY)__%.lib: build
 	  $(MAKE) --no-print-directory lvs-$$cell; \
 	  net="--netlist $(RUN)/extracted/$(LIBRARY)__$$cell.ext.spice"; fi; \
 	$(NOTCH) char --cell $$cell --corner $$corner --kind $$kind $$net --jobs $(JOBS) \
-	  --out $(OUT)/cells --run $(RUN) --cache $(CACHE) --constraint-grid $(CONSTRAINT_GRID)
+	  --out $(OUT)/cells --run $(RUN) --cache $(CACHE) --constraint-grid $(CONSTRAINT_GRID); \
+	$(NOTCH) mtbf --cell $$cell --corner $$corner --kind $$kind --out $(OUT) --longest 4 \
+	  --rates $(MTBF_RATES) > /dev/null
 
 CELL_LIBS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(foreach n,$(KINDS),$(call cellfile,$(c),$(k),$(n)).lib)))
 MERGED    := $(foreach k,$(CORNERS),$(foreach n,$(KINDS),$(OUT)/notch_$(LIBRARY)__$(k)_$(n).lib))
@@ -83,14 +87,23 @@ $(OUT)/notch_$(LIBRARY)__%.lib: $(CELL_LIBS)
 	  $$(ls $(OUT)/cells/$(LIBRARY)__*__$${corner}__$${kind}.lib); \
 	cat $(OUT)/cells/*__$${corner}__$${kind}.findings.tsv | awk 'NR==1||!/^cell\t/' > $(OUT)/findings_$${ck}.tsv; \
 	cat $(OUT)/cells/*__$${corner}__$${kind}.hist.txt > $(OUT)/histograms_$${ck}.txt; \
-	for t in resolution heldout meta_heldout excluded; do \
+	for t in resolution heldout meta_heldout excluded mtbf; do \
 	  if ls $(OUT)/cells/*__$${corner}__$${kind}.$$t.tsv >/dev/null 2>&1; then \
 	    cat $(OUT)/cells/*__$${corner}__$${kind}.$$t.tsv | awk 'NR==1||!/^cell\t/' \
 	      > $(OUT)/$${t}_$${ck}.tsv; \
 	  else echo "make: no $$t table for $$ck: no cell of it ran that step"; fi; done; \
 	echo "make: wrote $@"
 
-libs: $(MERGED)
+# The ranking of every ordered pair of the cells as a two-stage
+# synchronizer, per view over every corner (the worst corner governs), and
+# its findings: which flop goes first.
+RANKS := $(foreach n,$(KINDS),$(OUT)/mtbf_rank_$(n).tsv)
+$(OUT)/mtbf_rank_%.tsv: $(MERGED)
+	@$(NOTCH) mtbf rank --cells $(subst $(space),$(comma),$(strip $(CELLS))) \
+	  --corners $(subst $(space),$(comma),$(strip $(CORNERS))) --kind $* --out $(OUT) \
+	  --rates $(MTBF_RATES) > /dev/null; echo "make: wrote $@ and $(OUT)/findings_mtbf_$*.tsv"
+
+libs: $(MERGED) $(RANKS)
 
 # Proof logs and netlists go to this run's own folder.
 proof: libs

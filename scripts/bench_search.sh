@@ -15,19 +15,24 @@
 #        ROUNDS, default 2; CELL, CORNER, KIND; FORMER, a git revision)
 set -eu
 top=$(cd "$(dirname "$0")/.." && pwd)
-out=${1:?usage: bench_search.sh OUT_DIR}
+out=$(realpath -m "${1:?usage: bench_search.sh OUT_DIR}")
 jobs=${JOBS:-$(nproc)}
 rounds=${ROUNDS:-2}
 cell=${CELL:-dfxtp_1}; corner=${CORNER:-tt_025C_1v80}; kind=${KIND:-plain}
 former=$(git -C "$top" rev-parse "${FORMER:-c676783^}")
 steps="nldm constraint power meta"
 stem=sky130_fd_sc_hd__${cell}__${corner}__${kind}
-rm -rf "$out"; mkdir -p "$out/former-src"
-# The former notch, built from its own sources beside this tree's build.
-git -C "$top" archive "$former" | tar -x -C "$out/former-src"
-cmake -S "$out/former-src" -B "$out/former-build" -DCMAKE_BUILD_TYPE=Release > "$out/former-build.log"
-cmake --build "$out/former-build" -j "$jobs" --target notch >> "$out/former-build.log"
-notch_of() { [ "$1" = former ] && echo "$out/former-build/notch" || echo "$top/build/notch"; }
+current=$(git -C "$top" rev-parse HEAD)
+rm -rf "$out"; mkdir -p "$out"
+# Both notch builds from their commits' sources (the current one HEAD's, so
+# that work in the tree during the benchmark does not touch it).
+for rev in former current; do
+  mkdir -p "$out/$rev-src"
+  git -C "$top" archive "${!rev}" | tar -x -C "$out/$rev-src"
+  cmake -S "$out/$rev-src" -B "$out/$rev-build" -DCMAKE_BUILD_TYPE=Release > "$out/$rev-build.log"
+  cmake --build "$out/$rev-build" -j "$jobs" --target notch >> "$out/$rev-build.log"
+done
+notch_of() { echo "$out/$1-build/notch"; }
 netlist=()
 if [ "$kind" = extracted ]; then
   make -C "$top" --no-print-directory "$top/runs/default/extracted/sky130_fd_sc_hd__$cell.ext.spice" \
@@ -37,15 +42,16 @@ fi
 fig() { awk -F'\t' -v k="$2" '$1 == k { print $2 }' "$1/out/$stem.figures.tsv"; }
 echo "search benchmark: $cell $corner $kind, full grids, each step with its checks, fresh cache,"
 echo "  $jobs workers; former = $(git -C "$top" log -1 --format='%h %s' "$former" | cut -c1-72)"
+echo "  current = $(git -C "$top" log -1 --format='%h %s' "$current" | cut -c1-72)"
 echo "host: $(nproc) cores, $(uname -m); ngspice $(ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1)"
 : > "$out/runs.tsv"
 for r in $(seq 1 "$rounds"); do
   for rev in former current; do
     for step in $steps; do
       run=$out/$rev$r/$step
-      "$(notch_of $rev)" char --cell "$cell" --corner "$corner" --kind "$kind" "${netlist[@]}" \
+      (cd "$out/$rev-src" && "$(notch_of $rev)" char --cell "$cell" --corner "$corner" --kind "$kind" "${netlist[@]}" \
         --steps "$step" --constraint-grid full --jobs "$jobs" --out "$run/out" --run "$run" \
-        --cache "$run/cache" 2> "$run.progress" || echo "bench: $rev$r $step exited $?"
+        --cache "$run/cache" 2> "$run.progress") || echo "bench: $rev$r $step exited $?"
       printf '%s\t%s\t%s\t%s\t%s\t%s\n' "$r" "$rev" "$step" "$(fig "$run" points_run)" \
         "$(fig "$run" ngspice_cpu_s)" "$(fig "$run" wall_s)" >> "$out/runs.tsv"
     done

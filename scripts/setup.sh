@@ -5,6 +5,7 @@ set -eu
 need=()
 dpkg -s libgtest-dev >/dev/null 2>&1 || need+=(libgtest-dev)
 dpkg -s libeigen3-dev >/dev/null 2>&1 || need+=(libeigen3-dev)
+dpkg -s libcli11-dev >/dev/null 2>&1 || need+=(libcli11-dev) # the command line (src/cli)
 command -v flex >/dev/null || need+=(flex)
 command -v bison >/dev/null || need+=(bison)
 command -v cmake >/dev/null || need+=(cmake)

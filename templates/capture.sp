@@ -55,3 +55,13 @@ VD d 0 PWL(0 'dprime*{{VDD}}' tpre 'dprime*{{VDD}}' 'tpre+td' 'dpre*{{VDD}}'
 .meas tran tcq trig v(clk) val={{VTH_CLK}} rise=2 targ v(q) val={vthq} cross=1 td={tdmeas}
 *@optional tq
 .meas tran tq trig v(q) val={vqfrom} cross=1 td={tdmeas} targ v(q) val={vqto} cross=1 td={tdmeas}
+* Q at a valid level (its far slew level) and, where the flop does not
+* capture, Q's return to where it started after a glitch (the last crossing
+* of its near slew level), with Q's extremes: the metastability bench's
+* measures of the output rather than its 50 % crossing.
+*@optional tvalid
+.meas tran tvalid trig v(clk) val={{VTH_CLK}} rise=2 targ v(q) val={vqto} cross=1 td={tdmeas}
+*@optional tret
+.meas tran tret trig v(clk) val={{VTH_CLK}} rise=2 targ v(q) val={vqfrom} cross=last td={tdmeas}
+.meas tran qmin min v(q) from={tdmeas} to={tend}
+.meas tran qmax max v(q) from={tdmeas} to={tend}

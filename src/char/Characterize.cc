@@ -511,6 +511,8 @@ int characterize(const CharOptions &opt) {
                             resolutionHeader() + "\n" + resolutionRows(ctx, meta));
     report::writeFileAtomic(stem + ".meta_heldout.tsv",
                             metaHeldOutHeader() + "\n" + metaHeldOutRows(ctx, meta));
+    report::writeFileAtomic(stem + ".mtbf_window.tsv",
+                            metaHeldOutHeader() + "\n" + mtbfWindowRows(ctx, meta));
     fig += metaFigures(meta);
   }
   if (opt.steps.count("nldm")) {

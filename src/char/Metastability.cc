@@ -4,6 +4,8 @@
 #include "char/LatchNodes.hh"
 #include "char/Nldm.hh"
 #include "liberty/TableLookup.hh"
+#include "mtbf/Report.hh"
+#include "qa/Deviation.hh"
 #include "search/Balance.hh"
 #include "report/AtomicFile.hh"
 
@@ -186,6 +188,40 @@ void latchTau(Bench &b, EdgeResolution &er, size_t e, const spice::PointResult &
                                                 ": no straight segment in the latch divergence"));
 }
 
+// The non-flipping side of each balance at the sweep's offsets (reported,
+// not judged): Q's return after its glitch, fitted as the capture side is,
+// and how far the glitch reached toward the captured value.
+void nonFlipping(Bench &b, std::vector<EdgeResolution> &edges, const std::vector<double> &sweep,
+                 double maxStep, const std::string &tag) {
+  std::vector<Query> q;
+  for (size_t e = 0; e < 2; ++e)
+    if (std::isfinite(edges[e].balance))
+      for (double d : sweep)
+        q.emplace_back(e, edges[e].balance - edges[e].captureSide * d);
+  if (q.empty())
+    return;
+  auto r = b.run(q, maxStep, "meta_" + tag + "/nonflip", false);
+  std::vector<std::vector<double>> rd(2), rt(2), reach(2);
+  for (size_t n = 0; n < q.size(); ++n) {
+    size_t e = q[n].first;
+    double d = std::abs(q[n].second - edges[e].balance);
+    if (!r[n].ok || b.captures(e, r[n]))
+      continue; // a run past the balance that captured says nothing here
+    bool rise = capturesRise(kKinds[e]);
+    double ext = rise ? r[n].values.at("qmax") : b.ctx.vdd - r[n].values.at("qmin");
+    reach[e].push_back(ext);
+    if (r[n].values.count("tret"))
+      rd[e].push_back(d), rt[e].push_back(r[n].values.at("tret"));
+  }
+  for (size_t e = 0; e < 2; ++e) {
+    auto &er = edges[e];
+    er.returns = rd[e].size();
+    er.returnFit = fit::fitLogLinear(rd[e], rt[e], fit::WindowRule());
+    if (!reach[e].empty())
+      er.glitchDeep = reach[e].front(), er.glitchShallow = reach[e].back();
+  }
+}
+
 struct Pass {
   std::vector<EdgeResolution> edges; // rise, fall
   std::vector<search::Bracket> brackets;
@@ -212,6 +248,7 @@ Pass onePass(Bench &b, double maxStep, std::vector<search::Bracket> br, const st
     er.balance = 0.5 * (br[e].good + br[e].bad);
     er.bracket = br[e].width();
     double sgn = br[e].good < br[e].bad ? -1 : 1; // capture side direction
+    er.captureSide = sgn;
     for (double d : sweep)
       q.emplace_back(e, er.balance + sgn * d);
     for (double d : held)
@@ -221,13 +258,18 @@ Pass onePass(Bench &b, double maxStep, std::vector<search::Bracket> br, const st
   }
   auto rs = b.run(q, maxStep, "meta_" + tag + "/sweep", false);
   auto rp = b.run(pair, maxStep, "meta_" + tag + "/pair", true);
+  if (withHeldOut)
+    nonFlipping(b, p.edges, sweep, maxStep, tag);
   size_t at = 0, atp = 0;
   for (size_t e = 0; e < 2; ++e) {
     auto &er = p.edges[e];
     if (!std::isfinite(er.balance))
       continue;
+    std::vector<double> vd, vt; // Q at its valid level, on the capture side
     for (double d : sweep) {
       auto &r = rs[at++];
+      if (r.ok && r.values.count("tvalid") && b.captures(e, r))
+        vd.push_back(d), vt.push_back(r.values.at("tvalid"));
       if (!b.captures(e, r)) {
         char w[64];
         std::snprintf(w, sizeof w, "%.3g", d);
@@ -241,6 +283,7 @@ Pass onePass(Bench &b, double maxStep, std::vector<search::Bracket> br, const st
     }
     fit::WindowRule rule;
     er.fit = fit::fitLogLinear(er.delta, er.tcq, rule);
+    er.validFit = fit::fitLogLinear(vd, vt, rule);
     if (!er.fit.ok)
       er.errors.push_back(b.ctx.failure(step, "META-9 D " + er.edge +
                                                   ": no log-linear window in the sweep"));
@@ -355,6 +398,74 @@ void operatingPoint(Bench &b) {
                                                     "growing natural frequency"));
 }
 
+// The MTBF model's window (the fit to the window's deep end, the
+// asymptotic tau beyond) against direct runs: for each planned t, secant
+// steps on ln|delta| toward the offset whose clock-to-Q is tRef + t, from
+// the model's own offset; the last run is the check's point.
+void mtbfWindowCheck(Bench &b, MetaResult &m, double maxStep) {
+  struct Target {
+    size_t e;
+    double t, lnd = 0, lndPrev = 0, tPrev = 0, tMeas = std::nan("");
+    bool done = false;
+  };
+  std::vector<Target> targets;
+  std::vector<mtbf::EdgeWindow> w(2);
+  for (size_t e = 0; e < 2; ++e) {
+    auto &er = m.edges[e];
+    if (!er.fit.ok || !std::isfinite(er.tRef) || !std::isfinite(er.deepDecades()))
+      continue; // no model to check (its own gates say why)
+    w[e] = mtbf::edgeWindow(er.edge, er.fit.tau, er.fit.t0, er.tRef,
+                            er.fit.dmin * std::pow(10.0, -er.deepDecades()),
+                            m.kick.fit.ok ? m.kick.fit.tau : kNoValue, er.latch.tau);
+    for (double dec : b.opt.windowDecades) {
+      double lnd = std::log(b.opt.sweepMin) - dec * std::log(10.0);
+      targets.push_back({e, w[e].resolutionTime(std::exp(lnd), true), lnd});
+    }
+  }
+  for (int round = 0; round < b.opt.windowRounds; ++round) {
+    std::vector<Query> q;
+    std::vector<Target *> at;
+    for (auto &t : targets)
+      if (!t.done) {
+        auto &er = m.edges[t.e];
+        q.emplace_back(t.e, er.balance + er.captureSide * std::exp(t.lnd));
+        at.push_back(&t);
+      }
+    if (q.empty())
+      break;
+    auto r = b.run(q, maxStep, "meta_window/r" + std::to_string(round), false);
+    for (size_t n = 0; n < q.size(); ++n) {
+      Target &t = *at[n];
+      auto &er = m.edges[t.e];
+      if (!b.captures(t.e, r[n])) {
+        m.errors.push_back(b.ctx.failure("meta window", "META-12 D " + er.edge +
+                                                             ": no capture at the window "
+                                                             "check's offset"));
+        t.done = true, t.tMeas = std::nan("");
+        continue;
+      }
+      double tm = r[n].values.at("tcq") - er.tRef, lnd = t.lnd;
+      // The next ln|delta|: along the asymptotic slope first, then the secant.
+      double slope = round == 0 ? -w[t.e].tauA : (tm - t.tPrev) / (lnd - t.lndPrev);
+      t.lndPrev = lnd, t.tPrev = tm, t.tMeas = tm;
+      if (std::abs(tm - t.t) <= b.opt.windowResolution || !(slope < 0)) {
+        t.done = true;
+        continue;
+      }
+      t.lnd = lnd + (t.t - tm) / slope;
+    }
+  }
+  for (auto &t : targets) {
+    fit::HeldOutPoint p;
+    p.delta = std::exp(t.lndPrev);
+    p.tcq = t.tMeas + m.edges[t.e].tRef;
+    p.model = w[t.e].resolutionTime(p.delta, true) + m.edges[t.e].tRef;
+    p.tolerance = qa::tolerance(t.t, b.opt.heldOutRelTol, b.opt.heldOutAbsTol);
+    p.region = fit::Region::deep;
+    m.edges[t.e].window.push_back(p);
+  }
+}
+
 } // namespace
 
 std::string latchFollows(const CellContext &ctx, const LatchNodes &row, double slew, double load,
@@ -433,6 +544,7 @@ MetaResult characterizeMetastability(const CellContext &ctx, const MetaOptions &
     out.errors.push_back(ctx.failure("meta kick", "KICK-8 no metastable point from the "
                                                   "latch_op dc job to hold the latch at"));
   }
+  mtbfWindowCheck(b, out, opt.maxStep);
   return out;
 }
 
@@ -457,7 +569,8 @@ std::string resolutionHeader() {
          "\ttau_half_step_ps\thalf_step_change_pct\ttau_kick_ps\tkick_decades\tkick_lo_v"
          "\tkick_hi_v\tkick_spread_pct\tkick_half_step_pct\tkick_half_charge_pct"
          "\ttau_kick_latch_window_ps\tlatch_vs_kick_pct\tfit_vs_kick_pct\ttcq_slope_deep_ps"
-         "\ttcq_slope_shallow_ps\tout_meta_v\tfit_kick_cause\tmodel";
+         "\ttcq_slope_shallow_ps\tout_meta_v\ttau_valid_ps\ttau_return_ps\treturn_points"
+         "\tglitch_deep_v\tglitch_shallow_v\tfit_kick_cause\tmodel";
 }
 
 namespace {
@@ -466,21 +579,28 @@ namespace {
 // the master is held at its metastable point (the kick's operating point).
 std::string fitKickCause(const CellContext &ctx, const EdgeResolution &e, const KickResult &k) {
   double rel = (e.fit.tau - k.fit.tau) / k.fit.tau;
-  if (!k.fit.ok || !std::isfinite(rel) || !std::isfinite(k.outMeta))
+  if (!k.fit.ok || !std::isfinite(rel))
     return "nan";
-  bool newHigh = capturesRise(e.edge == "rise" ? CaptureKind::SetupRise : CaptureKind::SetupFall);
-  bool metaNew = (k.outMeta > ctx.vdd / 2) == newHigh;
-  char b[512];
-  std::snprintf(b, sizeof b,
-                "%s %+.1f %%: tcq slope %.2f ps at the deep end and %.2f ps over the window's "
-                "shallow decade against the kick's %.2f ps; the output at the master's metastable "
-                "point is %.3f V, the %s value: %s",
-                std::abs(rel) > 0.05 ? "differs" : "within 5 %", rel * 100, e.slopeDeep * 1e12,
-                e.slopeShallow * 1e12, k.fit.tau * 1e12, k.outMeta,
-                metaNew ? "captured" : "old",
-                metaNew ? "the slave carries the output toward it while the master is stuck, so a "
-                          "longer stay crosses earlier and tcq grows slower than the master"
-                        : "the output holds until the master resolves");
+  auto tauOf = [](const fit::LogLinearFit &f) { return f.ok ? f.tau * 1e12 : kNoValue; };
+  const bool holds = std::isfinite(e.glitchDeep) && e.glitchDeep < 0.1 * ctx.vdd;
+  char back[160] = "";
+  if (e.returnFit.ok)
+    std::snprintf(back, sizeof back, "; Q's return there grows with tau %.2f ps (%zu offsets)",
+                  tauOf(e.returnFit), e.returns);
+  char b[1024];
+  std::snprintf(
+      b, sizeof b,
+      "%s %+.1f %%: tcq's slope against ln|delta| is %.2f ps at the deep end and %.2f ps over "
+      "the window's shallow decade, and Q's crossing of its valid level gives %.2f ps, against "
+      "the kick's %.2f ps and the latch node's %.2f ps; on the non-flipping side Q's glitch "
+      "reaches %.3f V toward the captured value at the deepest offset and %.3f V at the "
+      "shallowest%s%s; the master's nodes diverge at the latch-node tau, so the imbalance they "
+      "start from grows as |delta|^%.3f (tau_fit / tau_latch) rather than in proportion to it",
+      std::abs(rel) > 0.05 ? "differs" : "within 5 %", rel * 100, e.slopeDeep * 1e12,
+      e.slopeShallow * 1e12, tauOf(e.validFit), k.fit.tau * 1e12, e.latch.tau * 1e12,
+      e.glitchDeep, e.glitchShallow,
+      holds ? ", so Q holds its old level through the master's stay (no output effect)" : "",
+      back, e.fit.tau / e.latch.tau);
   return b;
 }
 } // namespace
@@ -508,7 +628,10 @@ std::string resolutionRows(const CellContext &ctx, const MetaResult &m,
       << g(k.halfChargeChange * 100) << '\t' << ps(k.tauLatchWindow) << '\t'
       << g((e.latch.tau - tk) / tk * 100) << '\t' << g((e.fit.tau - tk) / tk * 100) << '\t'
       << ps(e.slopeDeep) << '\t' << ps(e.slopeShallow) << '\t' << g(k.outMeta) << '\t'
-      << fitKickCause(ctx, e, k) << '\t'
+      << ps(e.validFit.ok ? e.validFit.tau : kNoValue) << '\t'
+      << ps(e.returnFit.ok ? e.returnFit.tau : kNoValue) << '\t' << e.returns << '\t'
+      << g(e.glitchDeep) << '\t' << g(e.glitchShallow) << '\t' << fitKickCause(ctx, e, k)
+      << '\t'
       << (model.count(e.edge) ? model.at(e.edge) : std::string("candidate")) << '\n';
   }
   return o.str();
@@ -531,6 +654,19 @@ std::string metaHeldOutRows(const CellContext &ctx, const MetaResult &m) {
                                           : r <= 1                       ? "ok"
                                                                          : "MISS")
         << '\n';
+    }
+  return o.str();
+}
+
+std::string mtbfWindowRows(const CellContext &ctx, const MetaResult &m) {
+  std::ostringstream o;
+  for (auto &e : m.edges)
+    for (auto &p : e.window) {
+      double r = p.ratio();
+      o << ctx.cell << '\t' << ctx.corner << '\t' << ctx.netlistKind << '\t' << e.edge
+        << "\twindow\t" << g(p.delta) << '\t' << ps(p.tcq) << '\t' << ps(p.model) << '\t'
+        << ps(p.tolerance) << '\t' << g(r) << '\t'
+        << (!std::isfinite(r) ? "FAILED" : r <= 1 ? "ok" : "MISS") << '\n';
     }
   return o.str();
 }

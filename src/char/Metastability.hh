@@ -39,10 +39,16 @@ struct EdgeResolution {
   std::string edge;                 // "rise" / "fall" (D edge)
   double balance = kNoValue;        // s, D edge after CLK at the balance point
   double bracket = kNoValue;        // s, final balance bracket width
+  double captureSide = -1;          // sign of a capturing offset's step from the balance
   std::vector<double> delta, tcq;   // the fit sweep (capture side)
   fit::LogLinearFit fit;
   size_t heldOutPlanned = 0;               // offsets the plan holds out
   std::vector<fit::HeldOutPoint> heldOut; // a row for each, NaN where it failed
+  // The MTBF model's window against direct runs (mtbf/Report.hh): for each
+  // planned resolution time t past the fit window, the offset at which the
+  // run's clock-to-Q reaches tRef + t, found by secant steps on ln|delta|;
+  // `tcq` - tRef is the t reached, `model` - tRef the model's t there.
+  std::vector<fit::HeldOutPoint> window;
   fit::DivergenceFit latch;
   double tw = kNoValue;             // s, one-sided window (fit::metastabilityWindow)
   double tRef = kNoValue;           // s, tcq at the largest delta of the sweep
@@ -53,6 +59,15 @@ struct EdgeResolution {
   // held out below the sweep and its first point) and over the fit window's
   // last decade: what Q's delay does where the fit differs from the kick.
   double slopeDeep = kNoValue, slopeShallow = kNoValue;
+  // Why the fit may differ from the kick, measured on the output: tau from
+  // Q's crossing of its valid level (the far slew level) on the capture
+  // side, and from Q's return after its glitch on the non-flipping side of
+  // the balance at the sweep's offsets (how many returned), with the
+  // glitch's reach toward the captured value (V from the start level) at
+  // the deepest and shallowest of those offsets.
+  fit::LogLinearFit validFit, returnFit;
+  size_t returns = 0;
+  double glitchDeep = kNoValue, glitchShallow = kNoValue;
   std::vector<std::string> errors;
 
   // Held-out figures: points whose run failed, the worst ratio of a region
@@ -95,6 +110,13 @@ struct MetaOptions {
   double deepDecades = 2.25;
   double shallowDecades = 1;
   double heldOutRelTol = 0.05, heldOutAbsTol = 2e-12;
+  // The MTBF window check: resolution times the model gives at these
+  // |delta| (decades below sweepMin: past the fit window, down to the
+  // deepest held-out offset, beyond which the model takes the asymptotic
+  // tau), rounds of its search, and the t within which it stops.
+  std::vector<double> windowDecades = {0.5, 1.5, 2.25};
+  int windowRounds = 4;
+  double windowResolution = 0.1e-12;
   KickOptions kick;     // step 7: the kicked latch (LatchKick.hh)
 };
 
@@ -119,8 +141,11 @@ std::string resolutionHeader();
 std::string resolutionRows(const CellContext &ctx, const MetaResult &m,
                            const std::map<std::string, std::string> &model = {});
 
-// Held-out table: one row per planned held-out offset.
+// Held-out table: one row per planned held-out offset; the MTBF window
+// check's in the same form (region "window"; times are resolution times
+// there, plus tRef).
 std::string metaHeldOutHeader();
 std::string metaHeldOutRows(const CellContext &ctx, const MetaResult &m);
+std::string mtbfWindowRows(const CellContext &ctx, const MetaResult &m);
 
 } // namespace notch::chr

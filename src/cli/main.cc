@@ -1,23 +1,27 @@
-// notch: command line. Arguments are checked here; the work is in src/.
-// `notch --help` and `notch <verb> --help` print the usage below.
+// notch: command line, on CLI11 (`notch --help`, `notch <verb> --help`):
+// options are typed and ranged here; the work is in src/.
 #include "char/Characterize.hh"
+#include "char/Kit.hh"
 #include "char/LibertyBuild.hh"
 #include "char/Path.hh"
 #include "check/Items.hh"
-#include "char/Kit.hh"
-#include "plan/CellPlan.hh"
+#include "check/Settings.hh"
 #include "check/Spec.hh"
-#include "liberty/LibertyWriter.hh"
-#include "mtbf/Mtbf.hh"
 #include "gate/Admission.hh"
 #include "gate/Engine.hh"
+#include "liberty/LibertyWriter.hh"
+#include "mtbf/Inputs.hh"
+#include "mtbf/Mtbf.hh"
+#include "plan/CellPlan.hh"
 #include "qa/Gaps.hh"
 #include "report/AtomicFile.hh"
 
+#include <CLI/CLI.hpp>
+
 #include <cstdlib>
 #include <fstream>
+#include <functional>
 #include <iostream>
-#include <map>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -26,180 +30,9 @@ using namespace notch;
 
 namespace {
 
-// Each verb's options, as `--help` prints them (units: s, Hz; files by path).
-const std::vector<std::pair<std::string, std::string>> kUsage = {
-    {"char", "--cell C --corner K [--kind plain|extracted] [--netlist F]\n"
-             "    [--out D] [--run D] [--cache D] [--jobs N]\n"
-             "    [--steps nldm,constraint,power,meta] [--constraint-grid full|first]\n"
-             "    [--runner session|batch] [--gates spec/gates.tsv]\n"
-             "    [--path-settings spec/path_settings.tsv] [--tcl tcl]\n"
-             "    measures one cell, corner and view, admits each arc by its gates and\n"
-             "    writes <out>/<cell>__<corner>__<kind>.lib with the admitted arcs only"},
-    {"plan", "--cell C [--corner K] [--cells cells]\n"
-             "    the cell plan from the shipped Liberty: pins and roles, one line per\n"
-             "    shipped timing and internal_power group with its bench or why not yet\n"
-             "    (K: the first corner of cells/corners.txt unless given)"},
-    {"path", "--cell C --corner K --sta STA_LOG [--kind K] [--netlist F]\n"
-             "    [--out D] [--run D] [--cache D] [--jobs N]\n"
-             "    OpenSTA's two-stage synchronizer against the same flops in ngspice"},
-    {"merge", "--out F --name N FILE...   one library from per-cell files"},
-    {"gate", "--spec FILE[@C+C],.. --gaps GAPS.tsv --out D --cells C,.. --corners K,..\n"
-             "    [--kinds plain,extracted] [--grid first|full]\n"
-             "    [--classes accuracy,figure,check] [--listing FILE]\n"
-             "    every gate recomputed from a run's files, through the list"},
-    {"arcs", "LIB CELL   the Liberty arcs the file holds for the cell"},
-    {"cells", "LIB   the file's cells the flop benches measure (the cells a proof times)"},
-    {"gaps", "show|release GAPS.tsv   the list by kind; release: exit 1 on any row"},
-    {"items", "--items spec/items.tsv --gaps GAPS.tsv [--gates LISTING,..]\n"
-              "    [--checks FILE] [--tests GTEST_XML]   the specification's items"},
-    {"mtbf", "--tau S --tw S --fclk HZ --fdata HZ --period S --setup S --tcq S\n"
-             "    [--stages N]   entry rate and MTBF of an N-stage chain"},
-    {"spec", "header LIB CORNER [CELL] | path SETTINGS STA_LOG | rc TABLE CORNER RECORD\n"
-             "    exit 1 on a mismatch"},
-};
-
-// The usage of one verb, or of all when `verb` is none of them.
-std::string usage(const std::string &verb) {
-  std::string out;
-  for (auto &[v, text] : kUsage)
-    if (verb == v || verb.empty())
-      out += "notch " + v + " " + text + "\n";
-  return out.empty() ? usage("") : out;
-}
-
-bool asksForHelp(int argc, char **argv) {
-  for (int i = 1; i < argc; ++i)
-    if (std::string(argv[i]) == "--help" || std::string(argv[i]) == "-h")
-      return true;
-  return false;
-}
-
-struct Args {
-  std::map<std::string, std::string> opts;
-  std::vector<std::string> rest;
-};
-
-Args parse(int argc, char **argv, int from, const std::vector<std::string> &known) {
-  Args a;
-  for (int i = from; i < argc; ++i) {
-    std::string s = argv[i];
-    if (s.rfind("--", 0) == 0) {
-      std::string k = s.substr(2);
-      bool ok = false;
-      for (auto &n : known)
-        ok = ok || n == k;
-      if (!ok)
-        throw std::runtime_error("CLI-1 unknown option " + s);
-      if (i + 1 >= argc)
-        throw std::runtime_error("CLI-2 option " + s + " needs a value");
-      a.opts[k] = argv[++i];
-    } else {
-      a.rest.push_back(s);
-    }
-  }
-  return a;
-}
-
-std::string need(const Args &a, const std::string &k) {
-  auto f = a.opts.find(k);
-  if (f == a.opts.end())
-    throw std::runtime_error("CLI-3 --" + k + " is required");
-  return f->second;
-}
-
-std::string get(const Args &a, const std::string &k, const std::string &d) {
-  auto f = a.opts.find(k);
-  return f == a.opts.end() ? d : f->second;
-}
-
-double num(const Args &a, const std::string &k) {
-  std::string v = need(a, k);
-  char *end = nullptr;
-  double x = std::strtod(v.c_str(), &end);
-  if (end == v.c_str() || *end)
-    throw std::runtime_error("CLI-4 --" + k + " wants a number, not '" + v + "'");
-  return x;
-}
-
 std::string env(const char *n) {
   const char *v = std::getenv(n);
   return v ? v : "";
-}
-
-// The options char and path share: which cell, netlist, and where runs go.
-chr::CharOptions cellOptions(const Args &a) {
-  chr::CharOptions o;
-  o.cell = need(a, "cell");
-  o.corner = need(a, "corner");
-  o.kind = get(a, "kind", "plain");
-  o.netlist = get(a, "netlist", "");
-  if (o.kind == "extracted" && o.netlist.empty())
-    throw std::runtime_error("CLI-5 --kind extracted needs --netlist (Magic's netlist)");
-  o.outDir = get(a, "out", "out");
-  o.runDir = get(a, "run", "runs/default");
-  o.cacheDir = get(a, "cache", "runs/cache");
-  o.templatesDir = get(a, "templates", "templates");
-  o.cellsDir = get(a, "cells", "cells");
-  o.gatesFile = get(a, "gates", o.gatesFile);
-  o.pathSettings = get(a, "path-settings", o.pathSettings);
-  o.tclDir = get(a, "tcl", o.tclDir);
-  o.pdkRoot = get(a, "pdk-root", env("PDK_ROOT"));
-  o.pdk = get(a, "pdk", env("PDK"));
-  o.jobs = std::stoi(get(a, "jobs", "2"));
-  return o;
-}
-
-int cmdChar(int argc, char **argv) {
-  Args a = parse(argc, argv, 2,
-                 {"cell", "corner", "kind", "netlist", "out", "run", "cache", "jobs", "steps",
-                  "constraint-grid", "pdk-root", "pdk", "templates", "cells",
-                  "runner", "gates", "path-settings", "tcl"});
-  chr::CharOptions o = cellOptions(a);
-  o.runner = get(a, "runner", "session");
-  if (o.runner != "session" && o.runner != "batch")
-    throw std::runtime_error("CLI-8 --runner is session or batch");
-  if (o.runner == "batch")
-    chr::useFormerSearchWidths(o);
-  if (a.opts.count("steps")) {
-    o.steps.clear();
-    std::stringstream ss(a.opts["steps"]);
-    std::string s;
-    while (std::getline(ss, s, ','))
-      o.steps.insert(s);
-  }
-  std::string grid = get(a, "constraint-grid", "full");
-  if (grid != "full" && grid != "first")
-    throw std::runtime_error("CLI-6 --constraint-grid is full or first");
-  o.constraint.firstPointOnly = grid == "first";
-  return chr::characterize(o);
-}
-
-int cmdPath(int argc, char **argv) {
-  Args a = parse(argc, argv, 2,
-                 {"cell", "corner", "kind", "netlist", "out", "run", "cache", "jobs", "sta",
-                  "pdk-root", "pdk", "templates", "cells", "gates", "path-settings", "tcl"});
-  return chr::pathCheck(cellOptions(a), need(a, "sta"));
-}
-
-int cmdMerge(int argc, char **argv) {
-  Args a = parse(argc, argv, 2, {"out", "name"});
-  if (a.rest.empty())
-    throw std::runtime_error("CLI-8 merge needs input files");
-  auto lib = chr::mergeLibraries(a.rest, need(a, "name"));
-  liberty::writeLibertyFile(need(a, "out"), *lib);
-  return 0;
-}
-
-int cmdMtbf(int argc, char **argv) {
-  Args a = parse(argc, argv, 2,
-                 {"tau", "tw", "fclk", "fdata", "period", "setup", "tcq", "stages"});
-  int stages = std::stoi(get(a, "stages", "2"));
-  mtbf::ResolutionModel m{num(a, "tau"), num(a, "tw")};
-  double t = mtbf::resolutionTime(stages, num(a, "period"), num(a, "setup"), num(a, "tcq"));
-  double rate = mtbf::entryRate(num(a, "fdata"), num(a, "fclk"), m.tw);
-  std::cout << "entry_rate_per_s\t" << rate << "\nresolution_time_s\t" << t
-            << "\nmtbf_s\t" << mtbf::mtbf(m, t, num(a, "fdata"), num(a, "fclk")) << "\n";
-  return 0;
 }
 
 std::vector<std::string> list(const std::string &s) {
@@ -211,46 +44,158 @@ std::vector<std::string> list(const std::string &s) {
   return v;
 }
 
-// Every gate of the spec on the sample's result files, through GAPS.tsv,
-// each with its cases just past and just inside its limit.
-int cmdGate(int argc, char **argv) {
-  Args a = parse(argc, argv, 2,
-                 {"spec", "gaps", "out", "cells", "corners", "kinds", "grid", "classes", "listing"});
-  gate::Sample s;
-  s.cells = list(need(a, "cells"));
-  s.corners = list(need(a, "corners"));
-  s.kinds = list(get(a, "kinds", "plain,extracted"));
-  s.out = need(a, "out");
-  s.grid = get(a, "grid", "full");
-  if (s.grid != "first" && s.grid != "full")
-    throw std::runtime_error("CLI-9 --grid is first or full");
-  // --spec FILE[@CELL+CELL],...: a list may hold to some of the cells only
-  // (the planted faults' to the cell they are planted on).
-  std::vector<gate::Gate> gates;
-  std::vector<std::string> otherRuns;
-  auto classes = list(get(a, "classes", "accuracy,figure,check"));
-  for (auto &entry : list(need(a, "spec"))) {
-    gate::Sample part = s;
-    auto at = entry.find('@');
-    if (at != std::string::npos) {
-      part.cells.clear();
-      std::stringstream cells(entry.substr(at + 1));
-      for (std::string c; std::getline(cells, c, '+');)
-        part.cells.push_back(c);
-    }
-    auto spec = gate::readSpec(entry.substr(0, at));
-    for (auto &g : gate::expand(spec, part))
-      for (auto &c : classes)
-        if (qa::gateClass(c) == g.cls)
-          gates.push_back(g);
-    for (auto &id : gate::idsUnderEveryGrid(spec, part))
-      otherRuns.push_back(id);
-  }
-  auto report = gate::evaluateAll(gates, qa::readGaps(need(a, "gaps")), otherRuns);
-  std::cout << gate::renderReport(report);
-  if (a.opts.count("listing"))
-    report::writeFileAtomic(a.opts["listing"], gate::listingTsv(report));
-  return report.ok() ? 0 : 1;
+// The options char and path share: which cell, netlist, and where runs go.
+void cellOptions(CLI::App *c, chr::CharOptions &o) {
+  o.pdkRoot = env("PDK_ROOT");
+  o.pdk = env("PDK");
+  c->add_option("--cell", o.cell, "cell, with or without the library prefix")->required();
+  c->add_option("--corner", o.corner, "shipped corner, e.g. tt_025C_1v80")->required();
+  c->add_option("--kind", o.kind, "netlist view")
+      ->check(CLI::IsMember({"plain", "extracted"}))
+      ->capture_default_str();
+  c->add_option("--netlist", o.netlist, "Magic's extracted netlist (--kind extracted)")
+      ->check(CLI::ExistingFile);
+  c->add_option("--out", o.outDir, "folder of the written files")->capture_default_str();
+  c->add_option("--run", o.runDir, "run folder (one per worker inside)")->capture_default_str();
+  c->add_option("--cache", o.cacheDir, "simulation cache, keyed by deck content")
+      ->capture_default_str();
+  c->add_option("--jobs", o.jobs, "ngspice workers, one thread each")
+      ->check(CLI::Range(1, 4096))
+      ->capture_default_str();
+  c->add_option("--pdk-root", o.pdkRoot, "kit root (default $PDK_ROOT)");
+  c->add_option("--pdk", o.pdk, "kit (default $PDK)");
+  c->add_option("--templates", o.templatesDir, "deck templates")->capture_default_str();
+  c->add_option("--cells", o.cellsDir, "cell tables (latch nodes, corners)")
+      ->capture_default_str();
+  c->add_option("--gates", o.gatesFile, "gate list that admits each arc")->capture_default_str();
+  c->add_option("--path-settings", o.pathSettings, "the timed path's settings")
+      ->capture_default_str();
+  c->add_option("--tcl", o.tclDir, "OpenSTA and Yosys scripts")->capture_default_str();
+}
+
+void needNetlist(const chr::CharOptions &o) {
+  if (o.kind == "extracted" && o.netlist.empty())
+    throw std::runtime_error("CLI-5 --kind extracted needs --netlist (Magic's netlist)");
+}
+
+void addChar(CLI::App &app, std::function<int()> &run) {
+  auto *c = app.add_subcommand("char", "measures one cell, corner and view, admits each arc by "
+                                       "its gates and writes <out>/<stem>.lib with the "
+                                       "admitted arcs only (the candidate beside it)");
+  auto o = std::make_shared<chr::CharOptions>();
+  auto steps = std::make_shared<std::vector<std::string>>(o->steps.begin(), o->steps.end());
+  auto grid = std::make_shared<std::string>("full");
+  cellOptions(c, *o);
+  c->add_option("--steps", *steps, "steps to run")
+      ->delimiter(',')
+      ->check(CLI::IsMember({"nldm", "constraint", "power", "meta"}))
+      ->capture_default_str();
+  c->add_option("--constraint-grid", *grid, "setup/hold on the full shipped grids or their "
+                                            "first point")
+      ->check(CLI::IsMember({"full", "first"}))
+      ->capture_default_str();
+  c->add_option("--runner", o->runner, "persistent ngspice sessions, or ngspice -b per call "
+                                       "(the benchmark's reference)")
+      ->check(CLI::IsMember({"session", "batch"}))
+      ->capture_default_str();
+  c->callback([&run, o, steps, grid] {
+    run = [o, steps, grid] {
+      needNetlist(*o);
+      if (o->runner == "batch")
+        chr::useFormerSearchWidths(*o);
+      o->steps = std::set<std::string>(steps->begin(), steps->end());
+      o->constraint.firstPointOnly = *grid == "first";
+      return chr::characterize(*o);
+    };
+  });
+}
+
+void addPath(CLI::App &app, std::function<int()> &run) {
+  auto *c = app.add_subcommand("path", "OpenSTA's two-stage synchronizer against the same "
+                                       "flops in ngspice");
+  auto o = std::make_shared<chr::CharOptions>();
+  auto sta = std::make_shared<std::string>();
+  cellOptions(c, *o);
+  c->add_option("--sta", *sta, "OpenSTA's log of the path")->required()->check(CLI::ExistingFile);
+  c->callback([&run, o, sta] {
+    run = [o, sta] {
+      needNetlist(*o);
+      return chr::pathCheck(*o, *sta);
+    };
+  });
+}
+
+void addMerge(CLI::App &app, std::function<int()> &run) {
+  auto *c = app.add_subcommand("merge", "one library from per-cell files");
+  auto out = std::make_shared<std::string>(), name = std::make_shared<std::string>();
+  auto files = std::make_shared<std::vector<std::string>>();
+  c->add_option("--out", *out, "the merged file")->required();
+  c->add_option("--name", *name, "the merged library's name")->required();
+  c->add_option("files", *files, "per-cell Liberty files")->required()->check(CLI::ExistingFile);
+  c->callback([&run, out, name, files] {
+    run = [out, name, files] {
+      liberty::writeLibertyFile(*out, *chr::mergeLibraries(*files, *name));
+      return 0;
+    };
+  });
+}
+
+// --spec FILE[@CELL+CELL],...: a list may hold to some of the cells only (the
+// planted faults' to the cell they are planted on).
+void addGate(CLI::App &app, std::function<int()> &run) {
+  auto *c = app.add_subcommand("gate", "every gate recomputed from a run's files, through the "
+                                       "list, each shown able to fail");
+  struct G {
+    std::string spec, gaps, out, cells, corners, kinds = "plain,extracted", grid = "full",
+                                                 classes = "accuracy,figure,check", listing;
+  };
+  auto g = std::make_shared<G>();
+  c->add_option("--spec", g->spec, "gate lists, FILE[@CELL+CELL],..")->required();
+  c->add_option("--gaps", g->gaps, "the list (GAPS.tsv)")->required()->check(CLI::ExistingFile);
+  c->add_option("--out", g->out, "the run's out folder")->required();
+  c->add_option("--cells", g->cells, "cells, comma-separated")->required();
+  c->add_option("--corners", g->corners, "corners, comma-separated")->required();
+  c->add_option("--kinds", g->kinds, "views, comma-separated")->capture_default_str();
+  c->add_option("--grid", g->grid, "the constraint grid the run searched")
+      ->check(CLI::IsMember({"first", "full"}))
+      ->capture_default_str();
+  c->add_option("--classes", g->classes, "gate classes judged")->capture_default_str();
+  c->add_option("--listing", g->listing, "write every verdict here (TSV)");
+  c->callback([&run, g] {
+    run = [g] {
+      gate::Sample s;
+      s.cells = list(g->cells);
+      s.corners = list(g->corners);
+      s.kinds = list(g->kinds);
+      s.out = g->out;
+      s.grid = g->grid;
+      std::vector<gate::Gate> gates;
+      std::vector<std::string> otherRuns;
+      auto classes = list(g->classes);
+      for (auto &entry : list(g->spec)) {
+        gate::Sample part = s;
+        auto at = entry.find('@');
+        if (at != std::string::npos) {
+          part.cells.clear();
+          std::stringstream cells(entry.substr(at + 1));
+          for (std::string cl; std::getline(cells, cl, '+');)
+            part.cells.push_back(cl);
+        }
+        auto spec = gate::readSpec(entry.substr(0, at));
+        for (auto &gt : gate::expand(spec, part))
+          for (auto &cls : classes)
+            if (qa::gateClass(cls) == gt.cls)
+              gates.push_back(gt);
+        for (auto &id : gate::idsUnderEveryGrid(spec, part))
+          otherRuns.push_back(id);
+      }
+      auto report = gate::evaluateAll(gates, qa::readGaps(g->gaps), otherRuns);
+      std::cout << gate::renderReport(report);
+      if (!g->listing.empty())
+        report::writeFileAtomic(g->listing, gate::listingTsv(report));
+      return report.ok() ? 0 : 1;
+    };
+  });
 }
 
 // The first corner of cells/corners.txt: what `notch plan` reads by default.
@@ -263,121 +208,299 @@ std::string firstCorner(const std::string &cellsDir) {
   throw std::runtime_error("CLI-13 " + path + ": no corner");
 }
 
-// The cell plan, as characterize() reads it from the shipped Liberty.
-int cmdPlan(int argc, char **argv) {
-  Args a = parse(argc, argv, 2, {"cell", "corner", "cells", "pdk-root", "pdk"});
-  chr::Kit kit = chr::findKit(get(a, "pdk-root", env("PDK_ROOT")), get(a, "pdk", env("PDK")));
-  std::string corner = get(a, "corner", firstCorner(get(a, "cells", "cells")));
-  std::string file = kit.libertyFor(corner);
-  auto shipped = liberty::readLibertyFile(file);
-  std::string cell = kit.cellName(need(a, "cell"));
-  const liberty::LibertyCell *c = shipped.cell(cell);
-  if (!c)
-    throw std::runtime_error("CLI-14 " + file + ": no cell " + cell);
-  std::cout << plan::planText(plan::planCell(*c, file));
-  return 0;
+void addPlan(CLI::App &app, std::function<int()> &run) {
+  auto *c = app.add_subcommand("plan", "the cell plan from the shipped Liberty: pins and roles, "
+                                       "one line per shipped timing and internal_power group "
+                                       "with its bench or why not yet");
+  struct P {
+    std::string cell, corner, cells = "cells", pdkRoot = env("PDK_ROOT"), pdk = env("PDK");
+  };
+  auto p = std::make_shared<P>();
+  c->add_option("--cell", p->cell, "cell, with or without the library prefix")->required();
+  c->add_option("--corner", p->corner, "shipped corner (default: cells/corners.txt's first)");
+  c->add_option("--cells", p->cells, "cell tables")->capture_default_str();
+  c->add_option("--pdk-root", p->pdkRoot, "kit root (default $PDK_ROOT)");
+  c->add_option("--pdk", p->pdk, "kit (default $PDK)");
+  c->callback([&run, p] {
+    run = [p] {
+      chr::Kit kit = chr::findKit(p->pdkRoot, p->pdk);
+      std::string file = kit.libertyFor(p->corner.empty() ? firstCorner(p->cells) : p->corner);
+      auto shipped = liberty::readLibertyFile(file);
+      std::string cell = kit.cellName(p->cell);
+      const liberty::LibertyCell *c = shipped.cell(cell);
+      if (!c)
+        throw std::runtime_error("CLI-14 " + file + ": no cell " + cell);
+      std::cout << plan::planText(plan::planCell(*c, file));
+      return 0;
+    };
+  });
 }
 
 // The cells of a Liberty file whose plan the flop benches measure, one a
-// line: the cells a proof times.
-int cmdCells(int argc, char **argv) {
-  if (argc != 3)
-    throw std::runtime_error("CLI-15 usage: notch cells LIB");
-  auto lib = liberty::readLibertyFile(argv[2]);
-  for (auto &[name, cell] : lib.cells)
-    if (plan::planCell(cell, argv[2]).flopBenches())
-      std::cout << name << "\n";
-  return 0;
-}
-
-// The Liberty arcs a file holds for a cell (gate/Admission.hh names), one a
-// line: what the proofs time and what they say they could not.
-int cmdArcs(int argc, char **argv) {
-  if (argc != 4)
-    throw std::runtime_error("CLI-11 usage: notch arcs LIB CELL");
-  auto lib = liberty::readLibertyFile(argv[2]);
-  const liberty::LibertyCell *c = lib.cell(argv[3]);
-  if (!c)
-    throw std::runtime_error("CLI-12 " + std::string(argv[2]) + ": no cell " + argv[3]);
-  for (auto &arc : gate::libertyArcs(*c))
-    std::cout << arc << "\n";
-  return 0;
+// line (the cells a proof times); the Liberty arcs a file holds for a cell
+// (gate/Admission.hh names), one a line.
+void addLibertyQueries(CLI::App &app, std::function<int()> &run) {
+  auto *cells = app.add_subcommand("cells", "the file's cells the flop benches measure");
+  auto lib = std::make_shared<std::string>(), cell = std::make_shared<std::string>();
+  cells->add_option("lib", *lib, "Liberty file")->required()->check(CLI::ExistingFile);
+  cells->callback([&run, lib] {
+    run = [lib] {
+      auto l = liberty::readLibertyFile(*lib);
+      for (auto &[name, c] : l.cells)
+        if (plan::planCell(c, *lib).flopBenches())
+          std::cout << name << "\n";
+      return 0;
+    };
+  });
+  auto *arcs = app.add_subcommand("arcs", "the Liberty arcs the file holds for the cell");
+  arcs->add_option("lib", *lib, "Liberty file")->required()->check(CLI::ExistingFile);
+  arcs->add_option("cell", *cell, "cell name")->required();
+  arcs->callback([&run, lib, cell] {
+    run = [lib, cell] {
+      auto l = liberty::readLibertyFile(*lib);
+      const liberty::LibertyCell *c = l.cell(*cell);
+      if (!c)
+        throw std::runtime_error("CLI-12 " + *lib + ": no cell " + *cell);
+      for (auto &arc : gate::libertyArcs(*c))
+        std::cout << arc << "\n";
+      return 0;
+    };
+  });
 }
 
 // The list by kind (CI prints it); `release` refuses while it holds a row.
-int cmdGaps(int argc, char **argv) {
-  if (argc != 4 || (std::string(argv[2]) != "show" && std::string(argv[2]) != "release"))
-    throw std::runtime_error("CLI-10 usage: notch gaps show|release GAPS.tsv");
-  auto rows = qa::readGaps(argv[3]);
-  std::cout << qa::renderByKind(rows);
-  if (std::string(argv[2]) == "release" && !rows.empty()) {
-    std::cout << "release: refused: " << argv[3] << " holds " << rows.size()
-              << " row(s); a release needs an empty list\n";
-    return 1;
-  }
-  return 0;
+void addGaps(CLI::App &app, std::function<int()> &run) {
+  auto *c = app.add_subcommand("gaps", "the list by kind; release: exit 1 on any row");
+  auto what = std::make_shared<std::string>(), file = std::make_shared<std::string>();
+  c->add_option("what", *what, "show or release")
+      ->required()
+      ->check(CLI::IsMember({"show", "release"}));
+  c->add_option("gaps", *file, "the list (GAPS.tsv)")->required()->check(CLI::ExistingFile);
+  c->callback([&run, what, file] {
+    run = [what, file] {
+      auto rows = qa::readGaps(*file);
+      std::cout << qa::renderByKind(rows);
+      if (*what == "release" && !rows.empty()) {
+        std::cout << "release: refused: " << *file << " holds " << rows.size()
+                  << " row(s); a release needs an empty list\n";
+        return 1;
+      }
+      return 0;
+    };
+  });
 }
 
 // The specification's items against the run's proofs and the list.
-int cmdItems(int argc, char **argv) {
-  Args a = parse(argc, argv, 2, {"items", "gaps", "gates", "checks", "tests"});
-  check::ProofLedger ledger;
-  for (auto &listing : list(get(a, "gates", "")))
-    ledger.addGateListing(listing);
-  if (a.opts.count("checks"))
-    ledger.addChecks(a.opts["checks"]);
-  if (a.opts.count("tests"))
-    ledger.addGtestXml(a.opts["tests"]);
-  auto v = check::judgeItems(check::readItems(need(a, "items")),
-                             qa::readGaps(need(a, "gaps")), ledger);
-  std::cout << check::renderItems(v);
-  for (auto &x : v)
-    if (x.state == check::ItemState::failed)
-      return 1;
-  return 0;
+void addItems(CLI::App &app, std::function<int()> &run) {
+  auto *c = app.add_subcommand("items", "the specification's items against the run's proofs");
+  struct I {
+    std::string items, gaps, gates, checks, tests;
+  };
+  auto i = std::make_shared<I>();
+  c->add_option("--items", i->items, "spec/items.tsv")->required()->check(CLI::ExistingFile);
+  c->add_option("--gaps", i->gaps, "the list (GAPS.tsv)")->required()->check(CLI::ExistingFile);
+  c->add_option("--gates", i->gates, "gate listings, comma-separated");
+  c->add_option("--checks", i->checks, "the flow check's verdicts");
+  c->add_option("--tests", i->tests, "the unit tests' GTest XML");
+  c->callback([&run, i] {
+    run = [i] {
+      check::ProofLedger ledger;
+      for (auto &listing : list(i->gates))
+        ledger.addGateListing(listing);
+      if (!i->checks.empty())
+        ledger.addChecks(i->checks);
+      if (!i->tests.empty())
+        ledger.addGtestXml(i->tests);
+      auto v = check::judgeItems(check::readItems(i->items), qa::readGaps(i->gaps), ledger);
+      std::cout << check::renderItems(v);
+      for (auto &x : v)
+        if (x.state == check::ItemState::failed)
+          return 1;
+      return 0;
+    };
+  });
 }
 
 // The spec a written file or a run's settings read, against the shipped or
 // committed value: each mismatch printed, exit 1 when there is one.
-int cmdSpec(int argc, char **argv) {
-  auto m = check::specMismatches(std::vector<std::string>(argv + 2, argv + argc));
-  std::cout << check::mismatchTsv(m) << "spec: " << m.size() << " mismatches\n";
-  return m.empty() ? 0 : 1;
+void addSpec(CLI::App &app, std::function<int()> &run) {
+  auto *c = app.add_subcommand("spec", "header LIB CORNER [CELL] | path SETTINGS STA_LOG | "
+                                       "rc TABLE CORNER RECORD: exit 1 on a mismatch");
+  auto args = std::make_shared<std::vector<std::string>>();
+  c->add_option("args", *args, "what to hold and its files")->required()->expected(3, 4);
+  c->callback([&run, args] {
+    run = [args] {
+      auto m = check::specMismatches(*args);
+      std::cout << check::mismatchTsv(m) << "spec: " << m.size() << " mismatches\n";
+      return m.empty() ? 0 : 1;
+    };
+  });
+}
+
+// notch mtbf: from numbers (as the calculator always took them), or a
+// cell's report from NOTCH's files; notch mtbf rank: every ordered pair of
+// cells as a two-stage synchronizer, and which goes first.
+struct MtbfArgs {
+  double tau = 0, tw = 0, fclk = 0, fdata = 0, period = 0, setup = 0, tcq = 0;
+  int stages = 2, longest = 4;
+  std::string cell, next, corner, kind = "plain", out = "out", rates = "cells/mtbf_rates.tsv",
+                               settings = "spec/path_settings.tsv",
+                               library = "sky130_fd_sc_hd";
+  std::string cells, corners;
+};
+
+mtbf::ChainPoint chainPoint(const std::string &settings) {
+  mtbf::ChainPoint at;
+  for (auto &s : check::readPathSettings(settings)) {
+    if (s.name == "clock_transition")
+      at.clockTransition = s.si;
+    if (s.name == "input_transition")
+      at.dataTransition = s.si;
+  }
+  if (!(at.clockTransition > 0) || !(at.dataTransition > 0))
+    throw std::runtime_error("CLI-16 " + settings +
+                             ": no clock_transition or input_transition setting");
+  return at;
+}
+
+std::string stemOf(const MtbfArgs &m, const std::string &cell, const std::string &corner) {
+  return mtbf::cellStem(m.out + "/cells", m.library, cell, corner, m.kind);
+}
+
+int mtbfFromNumbers(const MtbfArgs &m) {
+  mtbf::ResolutionModel r{m.tau, m.tw};
+  double t = mtbf::resolutionTime(m.stages, m.period, m.setup, m.tcq);
+  std::cout << "entry_rate_per_s\t" << mtbf::entryRate(m.fdata, m.fclk, m.tw)
+            << "\nresolution_time_s\t" << t << "\nmtbf_s\t" << mtbf::mtbf(r, t, m.fdata, m.fclk)
+            << "\n";
+  return 0;
+}
+
+int mtbfReport(const MtbfArgs &m) {
+  auto chain = mtbf::readChain(stemOf(m, m.cell, m.corner),
+                               stemOf(m, m.next.empty() ? m.cell : m.next, m.corner),
+                               chainPoint(m.settings));
+  std::string text = mtbf::reportTsv(m.library + "__" + m.cell, m.corner, m.kind, chain,
+                                     mtbf::readRates(m.rates), m.longest);
+  report::writeFileAtomic(stemOf(m, m.cell, m.corner) + ".mtbf.tsv", text);
+  std::cout << text;
+  return 0;
+}
+
+int mtbfRank(const MtbfArgs &m) {
+  auto at = chainPoint(m.settings);
+  auto rate = mtbf::readRates(m.rates).front();
+  std::vector<mtbf::PairMtbf> pairs;
+  for (auto &corner : list(m.corners))
+    for (auto &a : list(m.cells))
+      for (auto &b : list(m.cells)) {
+        mtbf::PairMtbf p{corner, m.library + "__" + a, m.library + "__" + b, rate};
+        auto chain = mtbf::readChain(stemOf(m, a, corner), stemOf(m, b, corner), at);
+        p.noModel = chain.noModel;
+        if (p.noModel.empty()) {
+          p.t = mtbf::resolutionTime(2, 1 / rate.fClock, chain.setup, chain.clockToQ);
+          p.asym = mtbf::worstEdge(chain.edges, p.t, rate.fClock, rate.fData, true);
+        }
+        pairs.push_back(p);
+      }
+  std::string text = mtbf::rankTsv(pairs, m.kind);
+  report::writeFileAtomic(m.out + "/mtbf_rank_" + m.kind + ".tsv", text);
+  qa::writeFindings(m.out + "/findings_mtbf_" + m.kind + ".tsv", mtbf::rankFindings(pairs, m.kind));
+  std::cout << text;
+  return 0;
+}
+
+void addMtbf(CLI::App &app, std::function<int()> &run) {
+  auto *c = app.add_subcommand("mtbf", "MTBF of an N-stage chain from numbers (--tau ...), or a "
+                                       "cell's report from NOTCH's files (--cell --corner): "
+                                       "chains of 1..--stages flops at every rate of --rates, "
+                                       "written to <out>/cells/<stem>.mtbf.tsv");
+  auto m = std::make_shared<MtbfArgs>();
+  c->require_subcommand(0, 1);
+  auto *tau = c->add_option("--tau", m->tau, "resolution time constant, s")
+                  ->check(CLI::PositiveNumber);
+  c->add_option("--tw", m->tw, "metastability window, s")->check(CLI::PositiveNumber);
+  c->add_option("--fclk", m->fclk, "clock frequency, Hz")->check(CLI::PositiveNumber);
+  c->add_option("--fdata", m->fdata, "data transition rate, Hz")->check(CLI::PositiveNumber);
+  c->add_option("--period", m->period, "clock period, s")->check(CLI::PositiveNumber);
+  c->add_option("--setup", m->setup, "the next flop's setup, s");
+  c->add_option("--tcq", m->tcq, "clock-to-Q, s");
+  c->add_option("--stages", m->stages, "flops in the chain")
+      ->check(CLI::Range(1, 16))
+      ->capture_default_str();
+  c->add_option("--longest", m->longest, "the longest chain a cell's report lists, flops")
+      ->check(CLI::Range(1, 16))
+      ->capture_default_str();
+  auto *cell = c->add_option("--cell", m->cell, "the first flop's cell, short name");
+  c->add_option("--next", m->next, "the next flop's cell (default: the same)");
+  auto *corner = c->add_option("--corner", m->corner, "shipped corner");
+  auto addFiles = [&](CLI::App *a) {
+    a->add_option("--kind", m->kind, "netlist view")
+        ->check(CLI::IsMember({"plain", "extracted"}))
+        ->capture_default_str();
+    a->add_option("--out", m->out, "the run's out folder")->capture_default_str();
+    a->add_option("--rates", m->rates, "clock and data rates (clock_hz, data_hz)")
+        ->check(CLI::ExistingFile)
+        ->capture_default_str();
+    a->add_option("--path-settings", m->settings,
+                  "clock and data transitions the chain is timed at")
+        ->check(CLI::ExistingFile)
+        ->capture_default_str();
+  };
+  addFiles(c);
+  tau->excludes(cell);
+  cell->needs(corner);
+  for (const char *n : {"--tw", "--fclk", "--fdata", "--period", "--setup", "--tcq"})
+    tau->needs(c->get_option(n));
+  auto *rank = c->add_subcommand("rank", "every ordered pair of --cells as a two-stage "
+                                         "synchronizer at each corner (the rates file's first "
+                                         "rate); which goes first, as findings");
+  rank->add_option("--cells", m->cells, "cells, comma-separated")->required();
+  rank->add_option("--corners", m->corners, "corners, comma-separated")->required();
+  addFiles(rank);
+  c->callback([&run, m, c, rank, tau, cell] {
+    if (rank->parsed())
+      run = [m] { return mtbfRank(*m); };
+    else if (tau->count())
+      run = [m] { return mtbfFromNumbers(*m); };
+    else if (cell->count())
+      run = [m] { return mtbfReport(*m); };
+    else
+      throw CLI::ValidationError("mtbf", "give --tau and the other numbers, or --cell and "
+                                         "--corner, or rank");
+  });
 }
 
 } // namespace
 
 int main(int argc, char **argv) {
-  std::string cmd = argc > 1 ? argv[1] : "";
-  if (cmd == "help" || asksForHelp(argc, argv)) {
-    std::cout << usage(cmd == "help" || cmd.rfind("-", 0) == 0 ? "" : cmd);
+  CLI::App app{"NOTCH: characterizes and checks synchronizer flops of the kit's libraries "
+               "(units: s, Hz, F unless an option says)",
+               "notch"};
+  app.require_subcommand(1);
+  app.fallthrough(false);
+  std::function<int()> run;
+  addChar(app, run);
+  addPlan(app, run);
+  addPath(app, run);
+  addMerge(app, run);
+  addGate(app, run);
+  addLibertyQueries(app, run);
+  addGaps(app, run);
+  addItems(app, run);
+  addSpec(app, run);
+  addMtbf(app, run);
+  if (argc == 1) {
+    std::cout << app.help();
     return 0;
   }
   try {
-    if (cmd == "char")
-      return cmdChar(argc, argv);
-    if (cmd == "merge")
-      return cmdMerge(argc, argv);
-    if (cmd == "path")
-      return cmdPath(argc, argv);
-    if (cmd == "gate")
-      return cmdGate(argc, argv);
-    if (cmd == "mtbf")
-      return cmdMtbf(argc, argv);
-    if (cmd == "spec")
-      return cmdSpec(argc, argv);
-    if (cmd == "plan")
-      return cmdPlan(argc, argv);
-    if (cmd == "cells")
-      return cmdCells(argc, argv);
-    if (cmd == "arcs")
-      return cmdArcs(argc, argv);
-    if (cmd == "gaps")
-      return cmdGaps(argc, argv);
-    if (cmd == "items")
-      return cmdItems(argc, argv);
-    std::cerr << usage("");
-    return 2;
+    app.parse(argc, argv);
+  } catch (const CLI::ParseError &e) {
+    return app.exit(e);
+  }
+  try {
+    return run();
   } catch (const std::exception &e) {
     std::cerr << "notch: " << e.what() << "\n";
     return 2;

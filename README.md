@@ -39,8 +39,14 @@ which `make` merges:
   M0, tau = dt / d ln|D| of their difference over at least three decades
   (half-decade slopes within 0.5 %, half the step and half the charge each
   under 1 %), with the latch-node and fit taus against it and, measured,
-  why the fit differs (tcq's local slope at both ends, the output's level
-  at the metastable point);
+  why the fit differs: tcq's local slope at both ends, tau from Q's crossing
+  of its valid level, and on the non-flipping side of the balance (the
+  sweep's offsets mirrored) Q's glitch toward the captured value and, where
+  Q leaves its old level, its return; on dfxtp_1 plain the D-fall glitch
+  reaches only 0.029 V (Q holds through the master's stay) and the valid
+  level grows with 41.7 ps like tcq's 41.2, while the master's nodes diverge
+  at 45.7 ps: the imbalance regeneration starts from grows as
+  |offset|^0.90 rather than in proportion to it (D rise ^0.97);
 * a metastability held-out table: clock-to-Q at offsets the fit never saw --
   the geometric midpoints between sweep points (inside the fit window and
   beyond its shallow end) and 2.25 decades below the sweep, toward balance,
@@ -70,10 +76,12 @@ make        # set-up, build, characterize the default (cells/default.txt at
 make test   # set-up, build, unit tests (ctest) and the CI flow check
 ```
 
-`make bench` is the runner benchmark (not a test): see "The runner".
+`make bench` is the search benchmark and `make bench-runner` the runner's
+(neither is a test): see "What `make` costs" and "The runner".
 
 Both run `scripts/setup.sh` first, which installs missing system packages
-(`apt-get install -y libgtest-dev libeigen3-dev flex bison cmake`) and checks
+(`apt-get install -y libgtest-dev libeigen3-dev libcli11-dev flex bison
+cmake`) and checks
 that ngspice, magic, netgen, sta and yosys are on PATH and that
 `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`) exists. `.ci/run` calls
 `make test` and prints `GAPS.tsv` grouped by kind. `make release
@@ -85,8 +93,76 @@ the candidate `out/cells/candidate/<cell>__<corner>__<kind>.lib` (every arc
 measured, admitted or not: not for sign-off), and the merged
 `out/notch_sky130_fd_sc_hd__<corner>_<kind>.lib` with
 `out/{findings,resolution,heldout,excluded}_<corner>_<kind>.tsv` and
-`out/histograms_<corner>_<kind>.txt`.
-Variables: `CELLS`, `CORNERS`, `KINDS`, `JOBS`, `CONSTRAINT_GRID=full|first`.
+`out/histograms_<corner>_<kind>.txt`; the MTBF reports
+`out/cells/<stem>.mtbf.tsv` merged as `out/mtbf_<corner>_<kind>.tsv`, and
+per view the ranking `out/mtbf_rank_<kind>.tsv` with its findings
+`out/findings_mtbf_<kind>.tsv` ("Synchronizer sign-off" below).
+Variables: `CELLS`, `CORNERS`, `KINDS`, `JOBS`, `CONSTRAINT_GRID=full|first`,
+`MTBF_RATES` (default `cells/mtbf_rates.tsv`).
+
+`notch --help` lists the verbs, `notch <verb> --help` each verb's options
+with their types, ranges, defaults and units (CLI11: `--jobs x` and
+`--jobs 0` are refused before anything runs, naming the option).
+
+## Synchronizer sign-off
+
+`notch mtbf --cell C --corner K [--kind plain|extracted] [--next C2]` (which
+`make` runs for every cell file) writes `out/cells/<stem>.mtbf.tsv`: for
+chains of 1 to 4 flops (`--longest`) at each clock and data rate of
+`cells/mtbf_rates.tsv` (1 GHz / 100 MHz, the specification's example, then
+500 / 50 and 200 / 20 MHz; edit the file or pass `--rates`), the entry rate
+FD·FC·TW, the resolution time per stage t = T - setup - clock-to-Q, the
+chain's t, the tau it rests on and which estimate it is, the governing D
+edge, MTBF and log10 MTBF, and beside them the MTBF the fit's tau would give
+and the ratio. `notch mtbf --tau S --tw S --fclk HZ --fdata HZ --period S
+--setup S --tcq S [--stages N]` is the calculator on numbers.
+
+* *The N-stage form.* A chain of N flops resolves over N - 1 stages, each a
+  clock period less the next flop's setup and the flop's own clock-to-Q, and
+  MTBF = e^(t/tau) / (TW·FC·FD) with t summed over the stages: the
+  entry rate FD·FC·TW is "Synchronizers: A Tutorial" (Ginosar), the
+  passage before "Exiting metastability" (with its example: 1 GHz, 100 MHz
+  and 20 ps give 2,000,000 entries a second), the escape probability
+  e^(-t/tau) its "Exiting metastability", the formula "Metastability (electronics)", "Resolution
+  Dynamics", and each stage "almost an entire clock cycle ... for resolving
+  possible metastability from the prior stage" its "Synchronous circuits"
+  (Figure 3). The last flop feeds logic whose delay NOTCH does not know, so
+  its period is not counted: one flop (N = 1) has t = 0, MTBF = 1 / rate.
+* *The timing it rests on.* The clock-to-Q of the first flop (the worse of
+  `cell_rise` and `cell_fall`) with its Q loaded by the next flop's D
+  capacitance, and the next flop's setup (the worse of `rise_constraint`
+  and `fall_constraint`), read from the written Liberty at
+  `spec/path_settings.tsv`'s clock and input transitions (0.05 ns). An arc
+  admission left out of the written file (GAPS.tsv lists it) is read from
+  the candidate library, and the row's `inputs` says so.
+* *Which tau.* MTBF extrapolates far past any offset simulated. Per D edge
+  the window of offsets still unresolved after t is the fit's
+  (TW·e^(-t/tau_fit)) down to the deepest offset direct runs hold the fit to
+  (the deepest held-out offset, 2.25 decades below the fit window), and
+  beyond it falls with the asymptotic tau: the largest of the kicked
+  metastable latch's, the latch node's and the fit's (never RC/(A-1)). The
+  worse edge (the larger window at t) governs. Where an edge's resolution
+  model is excluded (GAPS.tsv), the report has no MTBF and its one row says
+  why.
+* *Checked against direct runs.* For three resolution times past the fit
+  window (the model's t at 10^-16.5, 10^-17.5 and 10^-18.25 s), secant steps
+  on ln|delta| find the offset whose clock-to-Q reaches t_ref + t; the
+  model's t there must be within max(5 %, 2 ps) of t
+  (`<stem>.mtbf_window.tsv`, gate `<kind>_mtbf_window_<edge>_...`, an
+  accuracy gate of the edge's resolution model, with its cases just past and
+  just inside the limit). Anchored at the fit window's deep end instead, the
+  kick's 46.06 ps on dfxtp_1's plain D fall misses that check by 1.34 times
+  its tolerance at 2e-19 s (the model's 897.6 ps against 850.6 measured):
+  the delay's slope on D fall stays near 40 ps down to there (the figure
+  row on GAPS.tsv), so NOTCH holds the window to the runs as far as they
+  reach and extrapolates with the asymptotic tau only beyond.
+* *Which flop goes first.* `notch mtbf rank --cells A,B --corners K,.. --kind
+  N` (make runs it per view) times every ordered pair as a two-stage
+  synchronizer at every corner at the rates file's first rate
+  (`out/mtbf_rank_<kind>.tsv`), and writes one finding per two cells
+  (`out/findings_mtbf_<kind>.tsv`): "use X first", both orders' MTBF and
+  their ratio, at the corner where the better order's MTBF is least (the
+  worst corner governs, and the finding names it).
 
 ## Layout
 
@@ -95,13 +171,13 @@ Variables: `CELLS`, `CORNERS`, `KINDS`, `JOBS`, `CONSTRAINT_GRID=full|first`.
 | `src/liberty` | flex/bison Liberty parser (group/attribute tree, a line on every node), reader (units, thresholds, templates, cells), writer (fixed precision, stable order) |
 | `src/deck` | deck templates: named sections, `{{JOB}}` and `[[POINT]]` placeholders, content hash |
 | `src/spice` | the runner (below): persistent ngspice sessions kept by a pool of workers, each point also a deck file of its own, cached by the hash of its content (its text with every included file's path standing for that file's content hash: never a path), atomically, so an interrupted run resumes; an `Error:` line or an aborted analysis fails the point it belongs to, a point parameter the deck does not define fails before ngspice starts |
-| `src/search` | bracketed root finding, many searches in lock-step (one batch per round): on a measured criterion (`Root.hh`: the passing side's secant, Illinois regula falsi, a straddling pair near the root, warm-start offsets, bisection as the fallback) and on pass/fail alone (`Bracket.hh`: K-section, the balance search's) |
+| `src/search` | bracketed root finding, many searches in lock-step (one batch per round): on a measured criterion (`Root.hh`: the passing side's secant, Illinois regula falsi on both ends, a straddling pair near the root, warm-start offsets, bisection as the fallback), the balance search placed by the resolution model (`Balance.hh`: tcq = t0 - tau ln\|x - b\| solved for b from the capturing runs, the bracket kept as a K-section keeps it) and on pass/fail alone (`Bracket.hh`: K-section, the fallback) |
 | `src/plan` | the cell plan (`notch plan --cell X`): read from the shipped Liberty cell alone -- pins by role (clock or enable with its active level, data, side inputs held where next_state passes the data, clear and preset held inactive, the stored-state output, other outputs loaded, pg pins by pg_type), one planned arc per shipped `timing` and `internal_power` group, each mapped to the bench that measures it and its admission arc, or "not yet characterized" with the reason (also a findings row) |
 | `src/char` | benches: clock-to-Q NLDM, setup/hold on the 10 % push-out criterion, hidden power; Liberty building and merging; the master-latch row of `cells/latch_nodes.tsv` checked against the simulated netlist's topology each time it is read (`LatchNodes.hh`: both nodes exist, a static inverter from M0 to M1, feedback from M1 to M0 on both rails, the data pin entering at M0 through a clocked device) and in ngspice (`templates/latch_follow.sp`: with the master open, M0 swings rail to rail with D and M1 stands opposite; LATCH-9 names the row otherwise) |
 | `src/check` | the independent checks of what was written (pin capacitance, setup/hold, internal power, leakage accounting), each on the Liberty file read back, the spec checks (`notch spec`: header and pin limits against the shipped file, the OpenSTA path settings, the extraction's RC corner), and the specification's items against a run (`notch items`) |
 | `src/fit` | tau fits (delay vs offset, latch-node divergence, kicked metastable latch, RC/(A-1)) |
 | `src/power` | internal energy per edge with settled-state leakage subtracted |
-| `src/mtbf` | entry rate and MTBF of N-stage chains |
+| `src/mtbf` | entry rate and MTBF of N-stage chains; the report per cell, corner and view (`Report.hh`: each D edge's window, the asymptotic tau, the worse edge, chains of 1..4 flops) from a run's files (`Inputs.hh`), and the ranking of two-stage synchronizers with its findings |
 | `src/qa`, `src/report` | findings, deviations and their aggregates, the GAPS list and its verdicts, histograms, TSV reading |
 | `src/gate` | `notch gate`: the gate list (`spec/gates.tsv`) expanded over the sample, every figure recomputed from the files a run wrote, gated through `GAPS.tsv`, and each gate shown able to fail by perturbing its own data; admission (`Admission.hh`): which arcs a run writes |
 | `spec/` | the specification's committed tables: `gates.tsv` (every gate, its arc, class and limit), `fault_gates.tsv` (the planted faults' gates, run on the cell the faults are planted on), `items.tsv` (every item with its proofs), `path_settings.tsv` (the timed path's clock, transitions and load) |
@@ -123,6 +199,28 @@ Each subsystem's unit tests sit beside it in `src/<sub>/test/`.
   dfxtp_1 and dfxtp_4 have 5 of their 7 shipped groups measured, dfrtp_2 5
   of 13, dfstp_1 5 of 13, dfbbp_1 5 of 29, sdfxtp_1 5 of 13, edfxtp_1 5 of
   10, dlxtp_1 and dlclkp_2 none yet (no latch or clock-gate bench).
+* The metastability bench brackets each D edge's balance offset to 1e-19 s
+  (from -400/+100 ps, then again from +-1 ps at half the maximum step), and
+  places each round's four points by the resolution model tcq = t0 - tau
+  ln|x - b| rather than evenly (`src/search/Balance.hh`): b solved from the
+  three capturing runs nearest the bracket, when that model gives the fourth
+  one's delay within 2 % of its tau, or, at half the step, from the first
+  pass's fit and the nearest capturing run; the points stand at b +- a,
+  b +- a/10 with a following the last prediction's measured error, and a
+  round that narrows the bracket less than a K-section would is followed by
+  an even one. Each run is logged (`meta_balance.tsv`: offset, clock-to-Q,
+  verdict, the predicted balance, the placement). On dfxtp_1 plain this
+  takes 12 and 7 rounds where the K-section took 14 and 11, and tau, TW and
+  t0 moved by at most 0.006 %, 0.04 % and 0.06 ps (0.1 ps of a 1 ns t0),
+  far inside the 1 % half-step acceptance.
+* How each bench's transient ends: the setup/hold search's runs a measured
+  window after the later edge (above); NLDM, power and check runs at the
+  bound from their slews and load (each point is its own first measurement,
+  so nothing measured bounds it before it runs); the metastability bench
+  2.5 ns after the capturing edge, since its balance runs stand as close as
+  1e-22 s to the balance, where Q resolves about 1.3 ns after the edge at
+  tt (t0 - tau ln 1e-22 with dfxtp_1's fit), and resolution time has no
+  bound there but this.
 * Table axes are bound to their template's variables, not their position
   (`liberty::axis`, the named `lookup`): NOTCH holds a clock-to-Q grid
   transition-first and a constraint grid clock-first whatever the shipped
@@ -144,15 +242,30 @@ Each subsystem's unit tests sit beside it in `src/<sub>/test/`.
   from 0.085 to 62 ps of push-out, its slope stays within 0.13-0.17 per ps),
   so a secant through the two latest passing runs places the next offset,
   and a pair 0.09 ps apart straddles it once the runs are within 10 % of the
-  target (`src/search/Root.hh`). The grid is searched in waves over the
-  clock's transition: a point of wave k starts from a pair around its
-  neighbour's answer at k - 1 (extrapolated through k - 2); wave 0, and so
-  CI's first point, starts cold from the far ends. Each step is logged in
-  the run folder (`constraint_search.tsv`: offset, clock-to-Q, value,
-  verdict). On dfxtp_1's plain 3x3 grids this takes 427 runs where the
-  K-section took 1,044, and every written value moved by at most 0.061 ps
-  (the cold secant: 0.067 ps), inside the 0.1 ps resolution: two search
-  paths, one answer. Each point's
+  target (`src/search/Root.hh`; an end that regula falsi keeps twice in a
+  row has its value halved there, Illinois's correction, the passing end's
+  only within regula falsi so that its secant keeps the measured value).
+  The grid is searched in waves over its diagonals (i1 + i2): a point of
+  wave k starts from a pair around its neighbour's answer along the clock's
+  transition, else along the pin's (extrapolated through the one before);
+  wave 0 is the (0,0) point alone and, as CI's first point, starts cold from
+  the far ends. Each step is logged in the run folder
+  (`constraint_search.tsv`: offset, clock-to-Q, value, verdict). On
+  dfxtp_1's plain 3x3 grids this takes 403 runs where the K-section took
+  1,044 (427 with waves over the clock's transition alone and the failing
+  end's Illinois correction only), and every written value moved by at
+  most 0.079 ps, inside the 0.1 ps resolution: two search paths, one
+  answer. A search's runs after its reference end when their measures are
+  over: a window of twice the reference clock-to-Q plus twice its
+  transition after the later of the clock's and D's edges (Q's crossing
+  with a push-out up to ten times the 10 % criterion, then its settling for
+  `qend`), where the reference run, and every check run, keeps the bound
+  from the slews and load (a 1.67 ns tail at the sharpest ramps). CI holds
+  a search run at that stop against the same deck 2 ns longer: clock-to-Q
+  and Q's transition agree within 1e-6 relative (they agree exactly: the
+  stop does not touch the integration before it), Q ends on the same side,
+  and a load moved by 1e-3 is told apart (`tests/ci/stop_vs_longer.sh`).
+  Each point's
   stimulus (its half period and far-good offset) follows from its own ramps,
   never from the other points planned with it: a written value is the same
   whether CI searches that point alone or `make` searches the full grid
@@ -226,7 +339,7 @@ point whose netlist may have one more session -- one per sixteen of its
 points waiting, at least one, since a ~5 s model load costs what about ten
 capture points do; else it waits for work. As a round no longer costs a
 model load, few points per bracket reach the resolution in the fewest runs:
-the balance search's bisection places 4 per D edge (it was 15), and the
+the balance search places 4 per D edge a round (it was 15), and the
 setup/hold search places one or two (below). (`--runner batch` keeps the
 balance search's former width, as it keeps the former runner.)
 
@@ -286,7 +399,9 @@ its output on this machine is `reports/bench_runner.txt`.
 ## Packages
 
 The mission names CMake, Eigen, flex, bison and GoogleTest; all are served by
-Debian's registry and used as named (no substitutes).
+Debian's registry and used as named (no substitutes). The command line uses
+CLI11 (Debian's `libcli11-dev`, header-only) for its options' help, types
+and ranges.
 
 ## Admission: only models that meet their gates are written
 

@@ -29,8 +29,17 @@ const liberty::LibertyCell &onlyCell(const liberty::LibertyLibrary &lib) {
 }
 
 // A table read at a point given by variable name (library units), with
-// only the variables the table has.
-double valueAt(const liberty::LibertyTable &t, const std::map<std::string, double> &point) {
+// only the variables the table has. An axis of one breakpoint (CI's
+// first-point constraint grids) holds the table constant along it, as a
+// timer reads it: the lookup is on the other axes alone.
+double valueAt(liberty::LibertyTable t, const std::map<std::string, double> &point) {
+  for (size_t a = t.indices.size(); a-- > 0;)
+    if (t.indices[a].size() == 1 && t.indices.size() > 1) {
+      t.indices.erase(t.indices.begin() + (long)a); // values keep their order: the axis has one
+      t.variables.erase(t.variables.begin() + (long)a);
+    }
+  if (t.indices.size() == 1 && t.indices[0].size() == 1)
+    return t.values.at(0);
   std::map<std::string, double> at;
   for (auto &v : t.variables) {
     auto f = point.find(v);

@@ -1,0 +1,115 @@
+#include "mtbf/Inputs.hh"
+
+#include "liberty/LibertyReader.hh"
+#include "liberty/TableLookup.hh"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+using namespace notch::mtbf;
+namespace fs = std::filesystem;
+
+namespace {
+// A run's out/cells as CI's sample writes it (first-point constraint grids):
+// dfxtp_1 tt_025C_1v80, the plain view (its clock-to-Q and setup left out of
+// the written file, in the candidate) and the extracted one (its D-fall
+// resolution model excluded).
+const std::string kCells = std::string(NOTCH_SOURCE_DIR) + "/tests/cases/mtbf/cells";
+std::string stem(const std::string &dir, const std::string &kind) {
+  return cellStem(dir, "sky130_fd_sc_hd", "dfxtp_1", "tt_025C_1v80", kind);
+}
+const ChainPoint kAt{0.05e-9, 0.05e-9};
+
+std::string slurp(const std::string &p) {
+  std::ifstream in(p);
+  std::stringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+// A copy of the plain view's files whose candidate has the named tables'
+// values swapped (the two tables trade values): the worst-of must not care.
+std::string swappedCopy(const std::string &a, const std::string &b, const std::string &tag) {
+  fs::path dir = fs::temp_directory_path() / ("notch_mtbf_" + tag);
+  fs::remove_all(dir);
+  fs::create_directories(dir / "candidate");
+  const std::string s = stem(kCells, "plain"), d = stem(dir.string(), "plain");
+  fs::copy_file(s + ".lib", d + ".lib");
+  fs::copy_file(s + ".resolution.tsv", d + ".resolution.tsv");
+  std::string text = slurp(fs::path(kCells) / "candidate" / fs::path(s + ".lib").filename());
+  const std::string mark = "@@";
+  for (auto [from, to] : {std::pair{a, mark}, std::pair{b, a}, std::pair{mark, b}})
+    for (size_t at = 0; (at = text.find(from + " (", at)) != std::string::npos; at += to.size())
+      text.replace(at, from.size(), to);
+  std::ofstream(dir / "candidate" / fs::path(d + ".lib").filename()) << text;
+  return d;
+}
+// A table of the file's one cell read at the chain's point (the clock-to-Q
+// load: the D capacitance given), s.
+double tableValue(const std::string &lib, const std::string &timingType,
+                  const std::string &table, double load = 0) {
+  auto l = notch::liberty::readLibertyFile(lib);
+  for (auto &p : l.cells.begin()->second.pins)
+    for (auto &arc : p.timing)
+      if (arc.timing_type == timingType && arc.tables.count(table)) {
+        const auto &t = arc.tables.at(table);
+        if (t.values.size() == 1)
+          return t.values[0] * l.units.time;
+        return notch::liberty::lookup(t, {{"input_net_transition", kAt.clockTransition / l.units.time},
+                                          {"total_output_net_capacitance", load / l.units.capacitance}}) *
+               l.units.time;
+      }
+  return std::nan("");
+}
+} // namespace
+
+// The plain view: clock-to-Q and setup come from the candidate (the row says
+// so), read off one-point grids as the constant they hold; both D edges
+// have their window.
+TEST(MtbfInputs, PlainViewReadsTheCandidateAndOnePointGrids) {
+  ChainFlop f = readChain(stem(kCells, "plain"), stem(kCells, "plain"), kAt);
+  EXPECT_TRUE(f.noModel.empty()) << f.noModel;
+  ASSERT_EQ(f.edges.size(), 2u);
+  const std::string cand = kCells + "/candidate/" + fs::path(stem(kCells, "plain")).filename().string() + ".lib";
+  double fall = tableValue(cand, "setup_rising", "fall_constraint");
+  double rise = tableValue(cand, "setup_rising", "rise_constraint");
+  EXPECT_NE(fall, rise);
+  EXPECT_NEAR(f.setup, std::max(fall, rise), 1e-18);
+  EXPECT_GT(f.clockToQ, 100e-12);
+  EXPECT_NE(f.inputs.find("candidate library"), std::string::npos) << f.inputs;
+  for (auto &e : f.edges)
+    EXPECT_GE(e.tauA, e.tauFit);
+}
+
+// The worse of rise and fall, whichever table holds it.
+TEST(MtbfInputs, WorstOfSetupAndClockToQInBothOrders) {
+  ChainFlop base = readChain(stem(kCells, "plain"), stem(kCells, "plain"), kAt);
+  ChainFlop s = readChain(swappedCopy("rise_constraint", "fall_constraint", "setup"),
+                          swappedCopy("rise_constraint", "fall_constraint", "setup"), kAt);
+  EXPECT_NEAR(s.setup, base.setup, 1e-18);
+  std::string q = swappedCopy("cell_rise", "cell_fall", "cq");
+  ChainFlop c = readChain(q, q, kAt);
+  EXPECT_NEAR(c.clockToQ, base.clockToQ, 1e-18);
+  // the larger of the two at the next flop's D capacitance
+  auto l = notch::liberty::readLibertyFile(stem(kCells, "plain") + ".lib");
+  const auto *d = l.cells.begin()->second.pin("D");
+  ASSERT_NE(d, nullptr);
+  double load = std::max({d->capacitance, d->rise_capacitance, d->fall_capacitance}) *
+                l.units.capacitance;
+  const std::string cand = kCells + "/candidate/" + fs::path(stem(kCells, "plain")).filename().string() + ".lib";
+  double r = tableValue(cand, "rising_edge", "cell_rise", load);
+  double f = tableValue(cand, "rising_edge", "cell_fall", load);
+  EXPECT_NE(r, f);
+  EXPECT_NEAR(base.clockToQ, std::max(r, f), 1e-18);
+}
+
+// The extracted view's D-fall model is excluded: no MTBF, and why.
+TEST(MtbfInputs, AnExcludedEdgeGivesNoMtbfAndSaysWhy) {
+  ChainFlop f = readChain(stem(kCells, "extracted"), stem(kCells, "extracted"), kAt);
+  EXPECT_TRUE(f.edges.empty());
+  EXPECT_NE(f.noModel.find("D fall resolution model is excluded"), std::string::npos) << f.noModel;
+  EXPECT_NE(f.noModel.find("line 3"), std::string::npos) << f.noModel;
+}

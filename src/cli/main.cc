@@ -413,7 +413,7 @@ int mtbfRank(const MtbfArgs &m) {
 void addMtbf(CLI::App &app, std::function<int()> &run) {
   auto *c = app.add_subcommand("mtbf", "MTBF of an N-stage chain from numbers (--tau ...), or a "
                                        "cell's report from NOTCH's files (--cell --corner): "
-                                       "chains of 1..--stages flops at every rate of --rates, "
+                                       "chains of 1..--longest flops at every rate of --rates, "
                                        "written to <out>/cells/<stem>.mtbf.tsv");
   auto m = std::make_shared<MtbfArgs>();
   c->require_subcommand(0, 1);

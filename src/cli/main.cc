@@ -388,21 +388,8 @@ int mtbfReport(const MtbfArgs &m) {
 }
 
 int mtbfRank(const MtbfArgs &m) {
-  auto at = chainPoint(m.settings);
-  auto rate = mtbf::readRates(m.rates).front();
-  std::vector<mtbf::PairMtbf> pairs;
-  for (auto &corner : list(m.corners))
-    for (auto &a : list(m.cells))
-      for (auto &b : list(m.cells)) {
-        mtbf::PairMtbf p{corner, m.library + "__" + a, m.library + "__" + b, rate};
-        auto chain = mtbf::readChain(stemOf(m, a, corner), stemOf(m, b, corner), at);
-        p.noModel = chain.noModel;
-        if (p.noModel.empty()) {
-          p.t = mtbf::resolutionTime(2, 1 / rate.fClock, chain.setup, chain.clockToQ);
-          p.asym = mtbf::worstEdge(chain.edges, p.t, rate.fClock, rate.fData, true);
-        }
-        pairs.push_back(p);
-      }
+  auto pairs = mtbf::rankPairs(m.out + "/cells", m.library, list(m.cells), list(m.corners), m.kind,
+                               mtbf::readRates(m.rates).front(), chainPoint(m.settings));
   std::string text = mtbf::rankTsv(pairs, m.kind);
   report::writeFileAtomic(m.out + "/mtbf_rank_" + m.kind + ".tsv", text);
   qa::writeFindings(m.out + "/findings_mtbf_" + m.kind + ".tsv", mtbf::rankFindings(pairs, m.kind));

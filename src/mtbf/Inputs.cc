@@ -1,5 +1,7 @@
 #include "mtbf/Inputs.hh"
 
+#include "mtbf/Mtbf.hh"
+
 #include "liberty/LibertyReader.hh"
 #include "liberty/TableLookup.hh"
 #include "report/Tsv.hh"
@@ -173,6 +175,27 @@ ChainFlop readChain(const std::string &firstStem, const std::string &secondStem,
     f.inputs += "; from the candidate library (arcs left out of the written one, on GAPS.tsv): " +
                 joined(candidate);
   return f;
+}
+
+std::vector<PairMtbf> rankPairs(const std::string &outCells, const std::string &library,
+                                const std::vector<std::string> &cells,
+                                const std::vector<std::string> &corners,
+                                const std::string &kind, const Rate &rate, const ChainPoint &at) {
+  std::vector<PairMtbf> pairs;
+  for (auto &corner : corners)
+    for (auto &a : cells)
+      for (auto &b : cells) {
+        PairMtbf p{corner, library + "__" + a, library + "__" + b, rate};
+        auto chain = readChain(cellStem(outCells, library, a, corner, kind),
+                               cellStem(outCells, library, b, corner, kind), at);
+        p.noModel = chain.noModel;
+        if (p.noModel.empty()) {
+          p.t = resolutionTime(2, 1 / rate.fClock, chain.setup, chain.clockToQ);
+          p.asym = worstEdge(chain.edges, p.t, rate.fClock, rate.fData, true);
+        }
+        pairs.push_back(p);
+      }
+  return pairs;
 }
 
 } // namespace notch::mtbf

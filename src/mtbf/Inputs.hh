@@ -29,4 +29,11 @@ std::string cellStem(const std::string &outCells, const std::string &library,
 ChainFlop readChain(const std::string &firstStem, const std::string &secondStem,
                     const ChainPoint &at);
 
+// Every ordered pair of `cells` (short names) as a two-stage synchronizer at
+// each corner, at `rate`, from the files under outCells.
+std::vector<PairMtbf> rankPairs(const std::string &outCells, const std::string &library,
+                                const std::vector<std::string> &cells,
+                                const std::vector<std::string> &corners,
+                                const std::string &kind, const Rate &rate, const ChainPoint &at);
+
 } // namespace notch::mtbf

@@ -5,6 +5,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -112,4 +113,54 @@ TEST(MtbfInputs, AnExcludedEdgeGivesNoMtbfAndSaysWhy) {
   EXPECT_TRUE(f.edges.empty());
   EXPECT_NE(f.noModel.find("D fall resolution model is excluded"), std::string::npos) << f.noModel;
   EXPECT_NE(f.noModel.find("line 3"), std::string::npos) << f.noModel;
+}
+
+namespace {
+// A run folder holding dfxtp_1's plain files twice, as cells "a" and "b"
+// with the same timing; b's resolution row has every tau scaled by `scale`.
+std::string twinRun(const std::string &tag, double scaleA, double scaleB) {
+  fs::path dir = fs::temp_directory_path() / ("notch_rank_" + tag);
+  fs::remove_all(dir);
+  fs::create_directories(dir / "candidate");
+  const std::string src = stem(kCells, "plain");
+  for (auto [cell, scale] : {std::pair{"a", scaleA}, std::pair{"b", scaleB}}) {
+    const std::string d = cellStem(dir.string(), "sky130_fd_sc_hd", cell, "tt_025C_1v80", "plain");
+    fs::copy_file(src + ".lib", d + ".lib");
+    fs::copy_file(fs::path(kCells) / "candidate" / fs::path(src + ".lib").filename(),
+                  dir / "candidate" / fs::path(d + ".lib").filename());
+    std::istringstream in(slurp(src + ".resolution.tsv"));
+    std::ofstream out(d + ".resolution.tsv");
+    std::vector<size_t> taus;
+    std::string line;
+    for (int n = 0; std::getline(in, line); ++n) {
+      std::vector<std::string> f;
+      std::stringstream ls(line);
+      for (std::string x; std::getline(ls, x, '\t');)
+        f.push_back(x);
+      for (size_t i = 0; i < f.size(); ++i)
+        if (n == 0 && (f[i] == "tau_fit_ps" || f[i] == "tau_latch_ps" || f[i] == "tau_kick_ps"))
+          taus.push_back(i);
+        else if (n > 0 && std::find(taus.begin(), taus.end(), i) != taus.end())
+          f[i] = std::to_string(std::stod(f[i]) * scale);
+      for (size_t i = 0; i < f.size(); ++i)
+        out << (i ? "\t" : "") << f[i];
+      out << "\n";
+    }
+  }
+  return dir.string();
+}
+std::string firstOf(const std::string &dir) {
+  auto pairs = rankPairs(dir, "sky130_fd_sc_hd", {"a", "b"}, {"tt_025C_1v80"}, "plain",
+                         Rate{1e9, 1e8, 2}, kAt);
+  EXPECT_EQ(pairs.size(), 4u);
+  auto f = rankFindings(pairs, "plain");
+  return f.size() == 1 ? f[0].cell : "none";
+}
+} // namespace
+
+// Two cells with the same timing: the one with the smaller tau goes first,
+// and with the resolution tables' taus swapped, the other does.
+TEST(MtbfInputs, RankingFlipsWhenTheTwoCellsTauSwap) {
+  EXPECT_EQ(firstOf(twinRun("ab", 1.0, 1.1)), "sky130_fd_sc_hd__a");
+  EXPECT_EQ(firstOf(twinRun("ba", 1.1, 1.0)), "sky130_fd_sc_hd__b");
 }

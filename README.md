@@ -162,7 +162,15 @@ and the ratio. `notch mtbf --tau S --tw S --fclk HZ --fdata HZ --period S
   (`out/mtbf_rank_<kind>.tsv`), and writes one finding per two cells
   (`out/findings_mtbf_<kind>.tsv`): "use X first", both orders' MTBF and
   their ratio, at the corner where the better order's MTBF is least (the
-  worst corner governs, and the finding names it).
+  worst corner governs, and the finding names it). Checked by hand-computed
+  cases (`src/mtbf/test`: each worst-of in both orders, the window and its
+  inverse, MTBF past a double's range) and on a run's files: two cells with
+  the same timing rank the one with the smaller tau first, and with their
+  resolution tables' taus swapped in a copy, the other
+  (`MtbfInputs.RankingFlipsWhenTheTwoCellsTauSwap`). On this kit's two
+  flops the order is set by timing more than by tau: dfxtp_4's clock-to-Q
+  at a flop's D load is the longer (its larger output stage), so dfxtp_1
+  goes first.
 
 ## Layout
 

@@ -49,6 +49,7 @@ for r in $(seq 1 "$rounds"); do
   for rev in former current; do
     for step in $steps; do
       run=$out/$rev$r/$step
+      mkdir -p "$run"
       (cd "$out/$rev-src" && "$(notch_of $rev)" char --cell "$cell" --corner "$corner" --kind "$kind" "${netlist[@]}" \
         --steps "$step" --constraint-grid full --jobs "$jobs" --out "$run/out" --run "$run" \
         --cache "$run/cache" 2> "$run.progress") || echo "bench: $rev$r $step exited $?"

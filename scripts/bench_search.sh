@@ -12,7 +12,8 @@
 # between the two: every table value of the candidate Liberty (both sides
 # write every arc, admitted or not) and tau, TW and t0 of the resolution table.
 # Usage: scripts/bench_search.sh OUT_DIR   (JOBS workers, default nproc;
-#        ROUNDS, default 2; CELL, CORNER, KIND; FORMER, a git revision)
+#        ROUNDS, default 2; CELL, CORNER, KIND; FORMER, a git revision;
+#        SUMMARY_ONLY=1: summarize the runs OUT_DIR already holds)
 set -eu
 top=$(cd "$(dirname "$0")/.." && pwd)
 out=$(realpath -m "${1:?usage: bench_search.sh OUT_DIR}")
@@ -23,6 +24,7 @@ former=$(git -C "$top" rev-parse "${FORMER:-c676783^}")
 steps="nldm constraint power meta"
 stem=sky130_fd_sc_hd__${cell}__${corner}__${kind}
 current=$(git -C "$top" rev-parse HEAD)
+if [ "${SUMMARY_ONLY:-0}" != 1 ]; then
 rm -rf "$out"; mkdir -p "$out"
 # Both notch builds from their commits' sources (the current one HEAD's, so
 # that work in the tree during the benchmark does not touch it).
@@ -40,10 +42,11 @@ if [ "$kind" = extracted ]; then
   netlist=(--netlist "$top/runs/default/extracted/sky130_fd_sc_hd__$cell.ext.spice")
 fi
 fig() { awk -F'\t' -v k="$2" '$1 == k { print $2 }' "$1/out/$stem.figures.tsv"; }
-echo "search benchmark: $cell $corner $kind, full grids, each step with its checks, fresh cache,"
-echo "  $jobs workers; former = $(git -C "$top" log -1 --format='%h %s' "$former" | cut -c1-72)"
-echo "  current = $(git -C "$top" log -1 --format='%h %s' "$current" | cut -c1-72)"
-echo "host: $(nproc) cores, $(uname -m); ngspice $(ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1)"
+{ echo "search benchmark: $cell $corner $kind, full grids, each step with its checks, fresh cache,"
+  echo "  $jobs workers; former = $(git -C "$top" log -1 --format='%h %s' "$former" | cut -c1-72)"
+  echo "  current = $(git -C "$top" log -1 --format='%h %s' "$current" | cut -c1-72)"
+  echo "host: $(nproc) cores, $(uname -m); ngspice $(ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1)"
+} | tee "$out/header.txt"
 : > "$out/runs.tsv"
 for r in $(seq 1 "$rounds"); do
   for rev in former current; do
@@ -58,6 +61,8 @@ for r in $(seq 1 "$rounds"); do
     done
   done
 done
+else cat "$out/header.txt"
+fi # SUMMARY_ONLY=1: the summary of the runs already in OUT_DIR
 # Per step and in total: each side's median over the rounds and the ratio.
 awk -F'\t' '
   function median(s,   n, a, i, j, t) {
@@ -80,11 +85,10 @@ awk -F'\t' '
     po = median(TP["former"]); pn = median(TP["current"]); co = median(TC["former"]); cn = median(TC["current"])
     wo = median(TW["former"]); wn = median(TW["current"])
     printf "%-11s %8.0f %8.0f %6.3f %9.1f %9.1f %6.3f %8.1f %8.1f %6.3f\n", "view", po, pn, pn / po, co, cn, cn / co, wo, wn, wn / wo
-    printf "the cell·corner·view: %.1f CPU-minutes (former %.1f); ngspice CPU s, %d workers\n", cn / 60, co / 60, '"$jobs"' }' \
+    printf "the cell·corner·view: %.1f CPU-minutes of ngspice (former %.1f)\n", cn / 60, co / 60 }' \
   "$out/runs.tsv"
-for r in $(seq 1 "$rounds"); do
-  awk -F'\t' -v r="$r" '$1 == r { printf "round %d %s:", r, $2; for (i = 3; i <= 6; ++i) printf " %s", $i; print "" }' "$out/runs.tsv"
-done > "$out/rounds.txt"
+echo "each run (round, notch: step, points, ngspice CPU s, wall s):"
+awk -F'\t' '{ printf "  %s %-7s %-10s %5d %8.1f %7.1f\n", $1, $2, $3, $4, $5, $6 }' "$out/runs.tsv"
 # Written values: every number of every values() row of the candidate
 # Liberty, keyed by pin, timing type (or power group) and table.
 values() {
@@ -104,14 +108,18 @@ for step in $steps; do
   join -t $'\t' <(values "$a" | sort) <(values "$b" | sort) |
     awk -F'\t' -v step="$step" '{ split($1, k, "/"); kk = k[2] "/" k[3]; d = $3 - $2; if (d < 0) d = -d
                                   if (!(kk in m) || d > m[kk]) { m[kk] = d; at[kk] = $1 " " $2 " -> " $3 }; n++ }
-      END { for (kk in m) printf "  %-10s %-40s %.4g  (%s)\n", step, kk, m[kk], at[kk]; if (!n) print "  " step ": no common values" }' | sort
+      END { for (kk in m) printf "  %-10s %-40s %.4g  (%s)\n", step, kk, m[kk], at[kk]
+            if (!n) print "  " step ": writes no table (its figures: the resolution table below)" }' | sort
 done
 echo "resolution table, former -> current (round 1): tau, TW, t0 (ps) and their relative change"
 a=$out/former1/meta/out/$stem.resolution.tsv; b=$out/current1/meta/out/$stem.resolution.tsv
 if [ -f "$a" ] && [ -f "$b" ]; then
-  paste "$a" "$b" | awk -F'\t' 'NR == 1 { for (i = 1; i <= NF / 2; ++i) c[$i] = i; h = NF / 2; next }
-    { for (j = 1; j <= 3; ++j) { nm = j == 1 ? "tau_fit_ps" : j == 2 ? "tw_ps" : "t0_ps"; i = c[nm]
-        o = $i; n = $(i + h); printf "  D %-4s %-10s %14.6f -> %14.6f  %.3e\n", $(c["d_edge"]), nm, o, n, (n - o) / (o < 0 ? -o : o) } }'
+  awk -F'\t' 'FNR == 1 { for (i = 1; i <= NF; ++i) c[FILENAME, $i] = i; next }
+    FNR == NR { for (j = 1; j <= 3; ++j) { nm = j == 1 ? "tau_fit_ps" : j == 2 ? "tw_ps" : "t0_ps"
+                  old[$c[FILENAME, "d_edge"], nm] = $c[FILENAME, nm] }; next }
+    { for (j = 1; j <= 3; ++j) { nm = j == 1 ? "tau_fit_ps" : j == 2 ? "tw_ps" : "t0_ps"
+        e = $c[FILENAME, "d_edge"]; o = old[e, nm]; n = $c[FILENAME, nm]
+        printf "  D %-4s %-10s %14.6f -> %14.6f  %.3e\n", e, nm, o, n, (n - o) / (o < 0 ? -o : o) } }' "$a" "$b"
 else
   echo "  no resolution table on one side"
 fi

@@ -410,6 +410,7 @@ void mtbfWindowCheck(Bench &b, MetaResult &m, double maxStep) {
   };
   std::vector<Target> targets;
   std::vector<mtbf::EdgeWindow> w(2);
+  const double lnDeepest = std::log(b.opt.sweepMin) - b.opt.deepDecades * std::log(10.0);
   for (size_t e = 0; e < 2; ++e) {
     auto &er = m.edges[e];
     if (!er.fit.ok || !std::isfinite(er.tRef) || !std::isfinite(er.deepDecades()))
@@ -419,7 +420,7 @@ void mtbfWindowCheck(Bench &b, MetaResult &m, double maxStep) {
                             m.kick.fit.ok ? m.kick.fit.tau : kNoValue, er.latch.tau);
     for (double dec : b.opt.windowDecades) {
       double lnd = std::log(b.opt.sweepMin) - dec * std::log(10.0);
-      targets.push_back({e, w[e].resolutionTime(std::exp(lnd), true), lnd});
+      targets.push_back({e, w[e].resolutionTime(std::exp(lnd), true), lnd, lnd});
     }
   }
   for (int round = 0; round < b.opt.windowRounds; ++round) {
@@ -438,21 +439,27 @@ void mtbfWindowCheck(Bench &b, MetaResult &m, double maxStep) {
       Target &t = *at[n];
       auto &er = m.edges[t.e];
       if (!b.captures(t.e, r[n])) {
-        m.errors.push_back(b.ctx.failure("meta window", "META-12 D " + er.edge +
-                                                             ": no capture at the window "
-                                                             "check's offset"));
-        t.done = true, t.tMeas = std::nan("");
-        continue;
-      }
-      double tm = r[n].values.at("tcq") - er.tRef, lnd = t.lnd;
-      // The next ln|delta|: along the asymptotic slope first, then the secant.
-      double slope = round == 0 ? -w[t.e].tauA : (tm - t.tPrev) / (lnd - t.lndPrev);
-      t.lndPrev = lnd, t.tPrev = tm, t.tMeas = tm;
-      if (std::abs(tm - t.t) <= b.opt.windowResolution || !(slope < 0)) {
+        // A step that crossed the balance: the check keeps the run before
+        // it; at the planned offset itself there is none, loudly.
+        if (round == 0)
+          m.errors.push_back(b.ctx.failure("meta window", "META-12 D " + er.edge +
+                                                               ": no capture at the window "
+                                                               "check's planned offset"));
         t.done = true;
         continue;
       }
-      t.lnd = lnd + (t.t - tm) / slope;
+      double tm = r[n].values.at("tcq") - er.tRef, lnd = t.lnd;
+      // The next ln|delta|: along the asymptotic slope first, then the
+      // secant; never deeper than the deepest held-out offset (where the
+      // balance's bracket is still a small part of the offset).
+      double slope = round == 0 ? -w[t.e].tauA : (tm - t.tPrev) / (lnd - t.lndPrev);
+      t.lndPrev = lnd, t.tPrev = tm, t.tMeas = tm;
+      double next = std::max(lnd + (t.t - tm) / slope, lnDeepest);
+      if (std::abs(tm - t.t) <= b.opt.windowResolution || !(slope < 0) || next == lnd) {
+        t.done = true;
+        continue;
+      }
+      t.lnd = next;
     }
   }
   for (auto &t : targets) {

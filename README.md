@@ -397,7 +397,7 @@ call's points (step, round, points done/total, cached, failed, sessions
 started, elapsed) and each point's error at once.
 `--runner batch` keeps the former runner (an `ngspice -b` per worker and
 call, steps in turn, a fresh model load for every search round) as the
-benchmark's reference: `make bench` runs dfxtp_1 tt_025C_1v80 plain in CI's
+benchmark's reference: `make bench-runner` runs dfxtp_1 tt_025C_1v80 plain in CI's
 reduced form with a fresh cache in both runners, in turn and twice (batch,
 session, batch, session: a drift of this shared machine's speed touches both
 alike), and prints processes, points, analysis s, CPU s, analysis/CPU and
@@ -582,21 +582,46 @@ after a number of rounds, ngspice's Newton iterations are pinned by count
 Measured on this project's machine (`.ci/run` on a clean clone with an
 empty HOME): 16.3 minutes on 8 cores, 41.9 on 2 (`taskset -c 0,1`, with the
 full `make` running on the other six); both write the same Liberty files,
-tables, findings and check tables, byte for byte. The runner benchmark (`make bench`, 8 workers,
+tables, findings and check tables, byte for byte. The runner benchmark (`make bench-runner`, 8 workers,
 two rounds, `reports/bench_runner.txt`): the batch runner took 188 ngspice
 processes, 991 points and 2,040 / 1,922 CPU-s (analysis/CPU 0.37 / 0.39,
 399 / 350 s wall); sessions took 12 processes, 675 points and 579 / 652 CPU-s
 (analysis/CPU 0.82, 94 / 106 s wall): median session/batch CPU 0.31, wall 0.27.
 (That benchmark predates the setup/hold root finder; it compares runners.)
 
-*What `make` costs.* The full `make` (default cells dfxtp_1 and dfxtp_4 at
-tt_025C_1v80, 3x3 constraint grids, both views side by side, the
-independent checks, prove, admitted; fresh cache) took 23.0 minutes on 6
-cores (`taskset -c 2-7`, beside that 2-core CI) and 127.6 CPU-minutes
-(it took 180.7 before the setup/hold root finder). One cell·corner·view
-runs 1,105-1,131 points (1,746 with the K-section) and 1,676-2,219 s of
-ngspice CPU (dfxtp_1 plain 1,676, extracted 1,767; dfxtp_4 plain 2,142,
-extracted 2,219): about 32 CPU-minutes with NOTCH's own share. `make
-CORNERS=all` of the default cells would be 2 cells x 16 corners x 2 views
-= 64 cell·corner·views, about 34 CPU-hours (4.3 hours on 8 cores) at that
-rate; the other corners are not yet characterized (GAPS.tsv).
+*What `make` costs.* `make bench` characterizes one cell·corner·view
+(dfxtp_1 tt_025C_1v80 plain, full grids) step by step with a fresh cache,
+with this commit's notch and with the one before the root finder (the
+K-section setup/hold search, the even balance search, the fixed transient
+stops: same stimuli, same cache keys), alternating, twice, on 6 cores
+(`reports/bench_search.txt`, medians):
+
+| step (with its checks) | points, former -> now | ngspice CPU s | wall s |
+|---|---|---|---|
+| NLDM | 171 -> 171 | 130.6 -> 127.9 | 33.2 -> 31.5 |
+| setup/hold | 1,056 -> 475 (0.45) | 1,966.9 -> 735.4 (0.37) | 344.5 -> 260.9 |
+| hidden power | 72 -> 72 | 84.2 -> 83.0 | 48.4 -> 54.0 |
+| metastability | 389 -> 394 | 480.1 -> 407.1 (0.85) | 204.0 -> 171.1 |
+| the view | 1,688 -> 1,112 (0.66) | 2,661.8 -> 1,353.4 (0.51) | 630.1 -> 517.5 |
+
+So a cell·corner·view costs 22.6 CPU-minutes of ngspice (44.4 before);
+the metastability step now also runs the MTBF window check and the
+non-flipping side of the balance (about 70 runs) and still costs less, its
+balance search having saved about as many. Every written table value moved
+by at most 0.068 ps (setup fall, inside the 0.1 ps resolution), NLDM and
+power by nothing, and tau, TW and t0 by at most 0.006 %, 0.04 % and 0.08 ps.
+What bounds the rest: a setup/hold point is a transient of 4-5 ns at a
+1.7 ps maximum step (1.5 CPU-s), most of it the two half periods of 1.67 ns
+before the capturing edge that each point's stimulus keeps (shortening
+them moves clock-to-Q near the boundary by 1e-3 relative, so it is not a
+stop); each of the 36 searches needs about 10 runs to reach 0.1 ps, and
+the 108 +-delta checks stay as they are. The full `make` (dfxtp_1 and
+dfxtp_4, both views, 3x3 grids, checks, MTBF, prove, admitted) took 11.4
+minutes on 8 cores and 82.6 CPU-minutes, the capture benches re-simulated
+(their deck gained the output's measures), power and leakage from the
+cache; a view ran 968-1,024 points and 1,009-1,535 s of ngspice CPU
+(dfxtp_1 1,009 / 1,018, dfxtp_4 1,535 / 1,489 s, extracted / plain).
+`make CORNERS=all` of the default cells would be 2 cells x 16 corners x 2
+views = 64 cell·corner·views, about 24 CPU-hours (3 hours on 8 cores) at
+the benchmark's rate; the other corners are not yet characterized
+(GAPS.tsv).

@@ -123,11 +123,14 @@ std::vector<EdgeWindow> readWindows(const std::string &stem, std::string &noMode
     return {};
   }
   auto t = report::readTsv(path);
+  // The report names the table by its file name: it reads the same from
+  // any checkout.
+  const std::string name = std::filesystem::path(path).filename().string();
   std::vector<EdgeWindow> edges;
   for (size_t i = 0; i < t.rows.size(); ++i) {
     const std::string edge = t.text(i, "d_edge"), model = t.text(i, "model");
     if (model != "admitted") {
-      noModel = "the D " + edge + " resolution model is " + model + " (" + path + " line " +
+      noModel = "the D " + edge + " resolution model is " + model + " (" + name + " line " +
                 std::to_string(t.lines[i]) + ")";
       return {};
     }
@@ -138,7 +141,7 @@ std::vector<EdgeWindow> readWindows(const std::string &stem, std::string &noMode
                                t.num(i, "tau_latch_ps") * 1e-12));
   }
   if (edges.empty())
-    noModel = path + " holds no D edge";
+    noModel = name + " holds no D edge";
   return edges;
 }
 

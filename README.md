@@ -133,8 +133,8 @@ and the ratio. `notch mtbf --tau S --tw S --fclk HZ --fdata HZ --period S
   capacitance, and the next flop's setup (the worse of `rise_constraint`
   and `fall_constraint`), read from the written Liberty at
   `spec/path_settings.tsv`'s clock and input transitions (0.05 ns). An arc
-  admission left out of the written file (GAPS.tsv lists it) is read from
-  the candidate library, and the row's `inputs` says so.
+  that admission left out of the written file (GAPS.tsv lists it) is read
+  from the candidate library, and the row's `inputs` says so.
 * *Which tau.* MTBF extrapolates far past any offset simulated. Per D edge
   the window of offsets still unresolved after t is the fit's
   (TW·e^(-t/tau_fit)) down to the deepest offset direct runs hold the fit to
@@ -171,6 +171,15 @@ and the ratio. `notch mtbf --tau S --tw S --fclk HZ --fdata HZ --period S
   flops the order is set by timing more than by tau: dfxtp_4's clock-to-Q
   at a flop's D load is the longer (its larger output stage), so dfxtp_1
   goes first.
+* *Measured at tt_025C_1v80* (`make`, full grids; log10 of MTBF in s at
+  1 GHz / 100 MHz, 2 / 3 / 4 flops): plain dfxtp_1 1.40 / 8.14 / 14.89,
+  dfxtp_4 1.15 / 7.70 / 14.25 (tau 46.2 and 45.8 ps, the latch node's on D
+  rise); extracted dfxtp_4 -2.38 / 0.99 / 4.27 (tau 71.2 ps: a two-flop
+  synchronizer of it fails every 4 ms at 1 GHz, at 500 MHz every 10^4.4 s),
+  extracted dfxtp_1 none (its D-fall model is excluded). The fit's tau
+  would give 1.6x the MTBF at three flops and 2.6x at four at 1 GHz (plain
+  dfxtp_1), and 7,000x at four flops and 200 MHz. Ranked: dfxtp_1 then dfxtp_4 first
+  (plain: 10^1.41 s against 10^1.13 s the other way, 1.90x).
 
 ## Layout
 
@@ -580,9 +589,13 @@ after a number of rounds, ngspice's Newton iterations are pinned by count
 (`itl1`, `itl2`, `itl4`), and wall time is reported, never gated.
 
 Measured on this project's machine (`.ci/run` on a clean clone with an
-empty HOME): 16.3 minutes on 8 cores, 41.9 on 2 (`taskset -c 0,1`, with the
-full `make` running on the other six); both write the same Liberty files,
-tables, findings and check tables, byte for byte. The runner benchmark (`make bench-runner`, 8 workers,
+empty HOME): 16.0 minutes on 8 cores, 36.6 on 2 (`taskset -c 0,1`, the
+other six idle); both write the sample's same Liberty files, tables,
+findings, check tables and MTBF reports, byte for byte (the planted
+faults' runs, on 8 and on 2 workers, differ below the balance search's
+resolution: brackets of 2.5e-20 against 4.5e-20 s, tau by 1e-5 relative;
+a run's last digits depend on the session it shares, within the 1e-9 CI
+holds, and near balance that moves the bracket's path). The runner benchmark (`make bench-runner`, 8 workers,
 two rounds, `reports/bench_runner.txt`): the batch runner took 188 ngspice
 processes, 991 points and 2,040 / 1,922 CPU-s (analysis/CPU 0.37 / 0.39,
 399 / 350 s wall); sessions took 12 processes, 675 points and 579 / 652 CPU-s

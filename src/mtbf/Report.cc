@@ -2,6 +2,7 @@
 
 #include "mtbf/Mtbf.hh"
 #include "qa/Findings.hh"
+#include "report/Text.hh"
 #include "report/Tsv.hh"
 
 #include <algorithm>
@@ -110,15 +111,7 @@ std::vector<ReportRow> reportRows(const ChainFlop &f, const std::vector<Rate> &r
 }
 
 namespace {
-std::string num(double v, const char *f = "%.6g") {
-  if (std::isnan(v))
-    return "nan";
-  if (std::isinf(v))
-    return v > 0 ? "inf" : "-inf";
-  char b[64];
-  std::snprintf(b, sizeof b, f, v);
-  return b;
-}
+std::string num(double v, const char *f = "%.6g") { return report::formatNumber(v, f); }
 std::string ps(double s) { return num(s * 1e12, "%.4f"); }
 // log10 of an MTBF, also past a double's range (through the window).
 std::string log10Mtbf(const Worst &w, double fClock, double fData) {

@@ -44,7 +44,7 @@ merged=$(ls "$out"/notch_*.lib 2>/dev/null)
 #     ranking of the cells as two-stage synchronizers with its findings.
 check mtbf_report tests/ci/mtbf_files.sh "$out" cells/mtbf_rates.tsv "$SAMPLE_CELLS" \
   "$SAMPLE_CORNERS" "plain extracted"
-check mtbf_rank test -s "$out/findings_mtbf_plain.tsv" -a -s "$out/findings_mtbf_extracted.tsv"
+check mtbf_rank grep -q 'use .* first: MTBF .* governs' "$out/findings_mtbf_plain.tsv"
 
 # 1b. A point run in a persistent session gives what its deck gives alone.
 check session_equals_alone tests/ci/session_vs_alone.sh "$run/cache"

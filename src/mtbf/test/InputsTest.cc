@@ -164,3 +164,35 @@ TEST(MtbfInputs, RankingFlipsWhenTheTwoCellsTauSwap) {
   EXPECT_EQ(firstOf(twinRun("ab", 1.0, 1.1)), "sky130_fd_sc_hd__a");
   EXPECT_EQ(firstOf(twinRun("ba", 1.1, 1.0)), "sky130_fd_sc_hd__b");
 }
+
+namespace {
+// A copy of the plain view's files whose written D pin has one of its
+// capacitances raised to 5 fF (library units: pF).
+std::string raisedCap(const std::string &attr) {
+  fs::path dir = fs::temp_directory_path() / ("notch_cap_" + attr);
+  fs::remove_all(dir);
+  fs::create_directories(dir / "candidate");
+  const std::string s = stem(kCells, "plain"), d = stem(dir.string(), "plain");
+  fs::copy_file(s + ".resolution.tsv", d + ".resolution.tsv");
+  fs::copy_file(fs::path(kCells) / "candidate" / fs::path(s + ".lib").filename(),
+                dir / "candidate" / fs::path(d + ".lib").filename());
+  std::string text = slurp(s + ".lib");
+  size_t pin = text.find("pin (\"D\")");
+  size_t at = text.find(attr + " : ", pin);
+  size_t end = text.find(" ;", at);
+  text.replace(at, end - at, attr + " : 0.0050000000");
+  std::ofstream(d + ".lib") << text;
+  return d;
+}
+} // namespace
+
+// Q's load is the next flop's largest D capacitance, whichever of rise and
+// fall it is: raising either one lengthens clock-to-Q alike.
+TEST(MtbfInputs, LoadIsTheLargestDCapacitanceInBothOrders) {
+  ChainFlop base = readChain(stem(kCells, "plain"), stem(kCells, "plain"), kAt);
+  std::string r = raisedCap("rise_capacitance"), f = raisedCap("fall_capacitance");
+  ChainFlop byRise = readChain(stem(kCells, "plain"), r, kAt);
+  ChainFlop byFall = readChain(stem(kCells, "plain"), f, kAt);
+  EXPECT_GT(byRise.clockToQ, base.clockToQ + 1e-12);
+  EXPECT_NEAR(byRise.clockToQ, byFall.clockToQ, 1e-18);
+}
